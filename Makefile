@@ -1,0 +1,41 @@
+PYTHON ?= python3
+BUILD := build
+
+.PHONY: all gds lef views check-rings check-files signoff test clean
+
+all: gds lef check-files check-rings signoff
+
+gds:
+	$(PYTHON) -m tarps.build --build $(BUILD)
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# LEF abstracts by Magic, from the built GDS
+lef: gds
+	mkdir -p $(BUILD)/lef
+	for cell in $$(cat $(BUILD)/tops.list); do \
+	  CELL=$$cell GDS=$(BUILD)/gds/$$cell.gds LEF=$(BUILD)/lef/$$cell.lef $(MAGIC) scripts/lef.tcl \
+	    > $(BUILD)/lef/$$cell.log 2>&1 || exit 1; \
+	  test -s $(BUILD)/lef/$$cell.lef || { echo "no LEF for $$cell"; exit 1; }; \
+	done
+
+# the committed views, renewed from the build
+views: lef
+	mkdir -p lef
+	cp $(BUILD)/lef/*.lef lef/
+
+# the checks read what is built and never rebuild it, so a damaged build stays damaged
+check-files:
+	$(PYTHON) -m tarps.check_files --list $(BUILD)/cells.list $(BUILD)/cells
+
+check-rings:
+	$(PYTHON) -m tarps.check_rings --list $(BUILD)/tops.list $(BUILD)/gds
+
+signoff: gds
+	signoff run signoff/primitives.toml
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD)

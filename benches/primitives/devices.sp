@@ -1,0 +1,47 @@
+* devices: each drawn primitive, extracted, against the kit's model instance at its drawn size
+
+* nfet_01v8_lvt at Vgs = Vds = 0.75 V
+Vgate g 0 0.75
+Vd1 d1 0 0.75
+X1 d1 g 0 0 tarps_test_nfet_min
+Vm1 m1 0 0.75
+XM1 m1 g 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+Vd2 d2 0 0.75
+X2 d2 g 0 0 tarps_test_nfet_8x4
+Vm2 m2 0 0.75
+XM2 m2 g 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=8
+Vd3 d3 0 0.75
+X3 d3 g 0 0 tarps_test_nfet_120
+Vm3 m3 0 0.75
+XM3 m3 g 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=30
+
+* res_xhigh_po with 1 V across, body at ground
+Vr1 r1 0 1
+X4 r1 0 0 tarps_test_res_0p35
+Vn1 n1 0 1
+XR1 n1 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=7
+Vr2 r2 0 1
+X5 r2 0 0 tarps_test_res_4k
+Vn2 n2 0 1
+XR2 n2 nmid 0 sky130_fd_pr__res_xhigh_po_0p69 l=0.69
+XR3 nmid 0 0 sky130_fd_pr__res_xhigh_po_0p69 l=0.69
+
+.control
+set num_threads=1
+op
+let nfet_min = 100 * (i(vd1) - i(vm1)) / i(vm1)
+let nfet_8x4 = 100 * (i(vd2) - i(vm2)) / i(vm2)
+let nfet_120 = 100 * (i(vd3) - i(vm3)) / i(vm3)
+let res_0p35 = 100 * (i(vn1) - i(vr1)) / i(vr1)
+let res_4k = 100 * (i(vn2) - i(vr2)) / i(vr2)
+let ohm_0p35 = -1 / i(vr1)
+let ohm_4k = -1 / i(vr2)
+echo "nfet_lvt_err_pct = $&nfet_min"
+echo "nfet_lvt_err_pct = $&nfet_8x4"
+echo "nfet_lvt_err_pct = $&nfet_120"
+echo "res_err_pct = $&res_0p35"
+echo "res_err_pct = $&res_4k"
+echo "res_0p35_ohm = $&ohm_0p35"
+echo "res_4k_ohm = $&ohm_4k"
+.endc
+.end

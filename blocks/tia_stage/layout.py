@@ -1,0 +1,52 @@
+# tarps_tia_stage: common-source nfet_01v8_lvt with its res_xhigh_po load to vdd, in one p-tap ring
+import tomllib
+from pathlib import Path
+
+from tarps import devices, rings, tech
+from tarps.devices import contact_array, snap
+
+HERE = Path(__file__).resolve().parent
+
+
+def draw(lib, params=HERE / "params.toml"):
+    values = tomllib.loads(Path(params).read_text())
+    device, fet = devices.nfet_01v8_lvt(lib, values["input"]["w_finger"], values["input"]["l"],
+                                        values["input"]["fingers"], gate="bottom")
+    load = values["load"]
+    resistor, res = devices.res_xhigh_po(lib, load["w"], load["l"], load["segments"])
+    top, new = lib.cell("tarps_tia_stage")
+    if not new:
+        raise ValueError("tarps_tia_stage is drawn twice")
+
+    # the load sits above the drain bus, centred on the device
+    lib.place(top, device)
+    fet_x1, _, fet_x2, fet_y2 = fet["d"]
+    res_x = snap((fet_x1 + fet_x2 - res["size"][2]) / 2)
+    res_y = fet_y2 + 600
+    lib.place(top, resistor, res_x, res_y)
+    shift = lambda box: (box[0] + res_x, box[1] + res_y, box[2] + res_x, box[3] + res_y)
+    end_a, end_b = shift(res["a"]), shift(res["b"])
+
+    # drain bus up to the load's lower end on met2
+    lib.box(top, "met2", end_a[0], fet_y2 - 100, end_a[2], end_a[3])
+    contact_array(lib, top, "via", end_a[0] + 55, end_a[1] + 85, end_a[2] - 55, end_a[3] - 85)
+
+    extent = lib.bbox(top, ["diff", "poly", "li", "met1", "met2"])
+    ring_cell, ring = rings.ptap_ring(lib, rings.around(extent, 600))
+    lib.place(top, ring_cell)
+
+    # sources down to the ring on met2
+    bottom = ring["bottom"]
+    lib.box(top, "met2", fet["s"][0], bottom[1], fet["s"][2], fet["s"][3])
+    contact_array(lib, top, "via", fet["s"][0] + 85, bottom[1] + 55, fet["s"][2] - 85, bottom[3] - 55)
+
+    # one psdm over the load and the ring's top, which would otherwise stand closer than nsd.2
+    implant = tech.rule("nsd.5a")
+    outer = ring["outer"]
+    lib.box(top, "psdm", outer[0] - implant, res_y - tech.rule("rpm.5"), outer[2] + implant, outer[3] + implant)
+
+    lib.pin(top, "met1", "in", fet["g"])
+    lib.pin(top, "met2", "out", fet["d"])
+    lib.pin(top, "met1", "vdd", end_b)
+    lib.pin(top, "met1", "vss", ring["bottom"])
+    return top

@@ -1,0 +1,112 @@
+==================
+TIA design review
+==================
+
+The first plan of the TIA was read three times, each reading looking for one kind of failure: ordinary operation, limits and mode changes, and budgets. The readings worked from the requirements and the plan alone, with hand calculations and small ngspice runs of the schematic on the kit's models at the plan's initial sizes. No layout was extracted, so every number below is pre-layout. Every finding changed the plan, and the fix given is the one that the TARPS architecture now carries.
+
+Of the TIA block only the first gain-stage cell (``tarps_tia_stage``) is drawn. The primitive library has its first generators (nfet_01v8_lvt, res_xhigh_po and the p-tap guard ring), and the guard-ring and file checks exist. The sizing code, the schematic, the benches and the AGC are not built yet, so no row of the specification table has a figure. The last column names the row, bench or test that will cover each finding, and the item it is until then. Every ``tia:spec:ROW`` item named here is open under the row ``tia:*`` of ``signoff/pending``, which stands for the whole block until it is built, and the sizing code is open as ``tarps:sizing``. The onset and pm rows also carry a line of their own there, with the rules of the second review's cases.
+
+.. list-table:: Findings
+   :header-rows: 1
+   :widths: 5 15 30 8 22 20
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix in the plan
+     - covered by
+   * - R1
+     - A level shift of unity gain cannot drive the AGC devices.
+     - Going from the 1 dB onset to 300 ohm at 0.5 mA takes 200 mV to 285 mV of gate travel on MAGC1, depending on the corner, but ``out - in`` moves only about 110 mV over that range. With the onset placed inside the 10 uA to 50 uA window, the feedback resistance at 0.5 mA came down only to 412 ohm to 560 ohm. With MAGC1 sized to reach 300 ohm, it conducted in the dark and pulled zt down to about 2.0 kohm at tt and 1.4 kohm at ff with low resistors at 85 C. The native threshold also moves by 250 mV between 0 C and 85 C, so a fixed shift put the onset at 7.5 uA at ff_rlow and 85 C.
+     - blocker
+     - An error amplifier with at least 250 mV of gate travel by 0.5 mA compares the averaged ``out - in`` with a set point from a native replica. The sizing code keeps the idle gate 100 mV plus or minus 40 mV below the native threshold at every point (the TARPS architecture, Automatic transimpedance control).
+     - The onset, onset_tc, onset_mc and zt rows, and sizing tests on the idle conductance at the fast hot corner and on the resistance at 0.5 mA at the slow cold corner. Not built yet, pending as ``tia:spec:onset``, ``tia:spec:onset_tc``, ``tia:spec:onset_mc``, ``tia:spec:zt`` and ``tarps:sizing``.
+   * - R2
+     - The loop is unstable at the initial sizes, and a capacitor across Rf cannot stabilise it.
+     - Stage gains of 6.4, 4.8 and 3.8 put T0 near 100, and the phase margin came out between -24 and +10 degrees at ss_rhigh and tt. At ss_rhigh, 1.65 V and 0 C a 100 ps input kick started a 0.89 V oscillation that never decayed. Any Cf from 40 fF to 150 fF across Rf left it oscillating, 80 fF made tt ring, and the 400 MHz bandwidth row limits Cf to about 80 fF in any case.
+     - blocker
+     - T0 of 25 or less at the strongest-loop corner and 8 or more at the weakest, stage gains set by resistor ratios, compensation inside the amplifier, and no more than 80 fF of feedback capacitance in total (the TARPS architecture, Loop gain and stability).
+     - The pm and pm_tc rows in every AGC state, a sizing test on T0 and its spread over the corners, and one kick transient at the strongest-loop corner compared with the phase margin there. Not built yet, pending as ``tia:spec:pm``, ``tia:spec:pm_tc`` and ``tarps:sizing``.
+   * - R3
+     - The loop-gain probe had no place in the extracted netlist.
+     - The follower, Rf, MAGC1, the AGC filter and the load all meet on ``out`` in the flat extracted cell. A plain deck then has no branch in which to place the series source of double injection, and the pm row would get no figure at any of the 36 points.
+     - serious
+     - A res_generic_m1 strap of a few squares of metal 1 between the follower source and ``out`` is the only break point, and the command-form stb bench replaces it with the probe (the TARPS architecture, Signal path).
+     - The stb bench on the extracted netlist, and a test that the probe insertion finds exactly one strap and fails on none or two. Not built yet, pending as ``tia:spec:pm``. The res_generic_m1 generator is not drawn yet either (``primitives:*``).
+   * - R4
+     - A loop that never reaches 0 dB would pass the pm row.
+     - In the 1 mA state at ss_rlow, 1.35 V and 85 C the loop gain peaked at -28 dB, and the first plan printed pm = 180 for a state like that, which reads as a pass.
+     - serious
+     - A state without a 0 dB crossing prints no phase margin, and the bench exits non-zero. The AGC states are set more densely through the onset, at 0, 3, 10, 20, 30, 50, 100, 300 and 1000 uA of DC input (the TARPS architecture, Benches).
+     - The pm and pm_tc rows, the DC overload test of "A Three Stage Large Dynamic Range Automatic Transimpedance Control Amplifier", chapter 5.3, printed as the vin_shift stretch row (at most 30 mV), and a test with a synthetic loop gain that stays below 0 dB. Not built yet, pending as ``tia:spec:pm``, ``tia:spec:pm_tc`` and ``tia:spec:vin_shift``.
+   * - R5
+     - ngspice loses the res_xhigh_po temperature coefficient.
+     - A 4 kohm body simulates as 4019 ohm at 0 C and 25 C and 4009 ohm at 85 C. A plain 14.8 kohm resistor with the kit's coefficient reads 15.74, 14.80 and 12.75 kohm at the same temperatures. An Rf that just passes signoff at 2.73 kohm would therefore be 2.39 kohm on silicon.
+     - serious
+     - The sizing code applies the kit's formula, and the tc bench rescales every res_xhigh_po body for the run's temperature on a copy of the extracted netlist. zt, bw, pm, idd and onset must pass both with and without the coefficient, and the README and the datasheet state the gap (the TARPS architecture, The resistor temperature coefficient in ngspice).
+     - The zt_tc, bw_tc, pm_tc, idd_tc and onset_tc rows, and a test comparing a rescaled resistor with a plain one at 0 C and 85 C. Not built yet, pending as ``tia:spec:zt_tc``, ``tia:spec:bw_tc``, ``tia:spec:pm_tc``, ``tia:spec:idd_tc``, ``tia:spec:onset_tc`` and ``tarps:sizing``.
+   * - R6
+     - The supply current passes 6 mA at the fast corner.
+     - At the initial sizes the chain drew 6.1 mA to 6.3 mA in the dark at ff_rlow and 1.65 V, about 7.2 mA once the coefficient is restored, and 6.7 mA to 7.4 mA in the 1 mA state. The slow end drew 2.7 mA, a spread of 2.2x.
+     - serious
+     - The idd row counts the photocurrent in every AGC state. The chain is budgeted at about 5 mA in the dark at the fast, low-resistor, hot point. If the bandwidth and phase margin cannot close on what that leaves at the slow end, a bias that does not follow VDD/R goes to a review of its own (the TARPS architecture, Supply current).
+     - The idd and idd_tc rows, and a sizing test on the current at sf_rlow and ff_rlow, 1.65 V, 85 C. Not built yet, pending as ``tia:spec:idd``, ``tia:spec:idd_tc`` and ``tarps:sizing``.
+   * - R7
+     - There is no output headroom at the 1 mA level on the slow-NMOS corners.
+     - A 40 um native follower needs 0.36 V to 0.41 V at 1.85 mA. At 1.35 V stage 3 then runs into vdd and the loop opens on every one bit, with a loop gain of -22 dB to -35 dB at ss_rlow and fs. The room above ``in`` was 222 mV to 262 mV where 300 mV is needed.
+     - serious
+     - A follower at least 160 um wide (about 430 mV of room) with a current-sink pull-down, and a headroom budget in the sizing code at 1.35 V on fs and ss (the TARPS architecture, Output headroom).
+     - The pwd row at every point, and a sizing test on the room above ``in``. Not built yet, pending as ``tia:spec:pwd`` and ``tarps:sizing``. The nfet_03v3_nvt generator for the follower is not drawn yet either (``primitives:*``).
+   * - R8
+     - The corner table left out the slowest NMOS corner.
+     - In this kit's parameter files fs raises the lvt threshold by 27 mV and the native threshold by 43 mV, more than ss does, and sf is the fastest NMOS corner. fs with high resistors had 16 dB less loop gain than ss with high resistors, and the first table had no resistor extremes at fs or sf.
+     - serious
+     - Each process corner is paired with both resistor extremes, which gives 9 corners and, with the supply and temperature extremes, 36 points (the TARPS architecture, Corners).
+     - The locked corner list, copied into the project as ``signoff/tia.limits.toml``. The corners are locked but not yet simulated, because no bench exists.
+   * - R9
+     - The AGC-off fault would show up as a crash rather than a catch.
+     - With the MAGC gates tied to vss, an isolated zero after ones stayed at the clip level, and the waveform had 128 threshold crossings for the 64 transitions of the pattern. A post-processor that rejects garbled input would exit with an error, and signoff would see a failed bench instead of a failing row.
+     - serious
+     - A readable closed eye prints pwd_pct = 100 and the number of lost bits in lost_bits, and only an unreadable or missing waveform exits non-zero (the TARPS architecture, Benches).
+     - The AGC-off ``[[fault]]`` entry, which must fail the pwd_nominal row, and a test that takes the AGC-off waveform as a case. Not built yet, pending as ``tia:spec:pwd_nominal``.
+   * - R10
+     - ngspice finds a false operating point at some hot corners.
+     - From the default operating point at ff with typical resistors, 1.65 V and 70 C to 125 C, ngspice settled with ``in`` at 1.2 V to 1.45 V and 0.22 A drawn from vdd. The cause is the resistor voltage coefficient.
+     - minor
+     - Every bench sets ``.nodeset`` on ``in``, ``out`` and the stage outputs, and the input DC level is a row of the table (the TARPS architecture, Signal path).
+     - The vin row (0.3 V to 0.95 V) at every point. Note that ff with typical resistors is not one of the 36 points, and the nearest are ff_rhigh and ff_rlow. Not built yet, pending as ``tia:spec:vin``.
+
+Two smaller points came up as well. MAGC2's source sits 45 mV to 300 mV above MAGC1's, so one gate voltage cannot serve both, and the gate network now gives each device its own offset. A preset AGC node in the pwd bench must come from the operating point at the average current, because one PRBS7 period is only about 0.73 of the filter's time constant.
+
+The noise, first-order bandwidth, area, file-size and CI-time budgets closed. The noise was 28 nA to 46 nA before layout and about 100 nA from a hand estimate at the slow corner with 1.3 pF on the input, against a limit of 200 nA. The bandwidth closes with an amplifier gain of 15 or more, the area is about 5000 um2, the cell files stay small with contacts as array references, and CI comes to about 45 to 50 minutes on 2 cores once the pwd points and the fault rebuilds are counted.
+
+Cases from a second review
+==========================
+
+A second reading of the plan raised three cases that no row of the specification table would catch. No simulation was run for them, and the numbers are estimates from the plan's own figures. Nothing of the AGC or the stb bench is built, so each case stands as not built yet, and its rule goes into the description of the part that will carry it.
+
+.. list-table:: Cases
+   :header-rows: 1
+   :widths: 5 15 35 25 20
+
+   * - case
+     - finding
+     - failing case
+     - rule and the part that carries it
+     - covered by
+   * - 1
+     - An AGC loop that oscillates passes every row.
+     - Take 0.5 mA of average input and an error amplifier with a gain of 10. MAGC1's conductance moves two decades over about 240 mV of gate voltage, a relative slope of about 19 per volt, and ``out - in`` is 150 mV there. The AGC loop gain is then about 10 x 19 x 0.15, or 28, with the filter pole at 0.57 MHz. If the gate network and the error amplifier add two poles near 3 MHz, the phase reaches 180 degrees near 3.5 MHz with a gain of about 1.9 left, and the gain control oscillates. None of the rows would notice. The stb bench looks only at the crossover of the fast signal loop, DC and AC analyses take an unstable operating point as valid, the pwd bench starts with the AGC node preset and lasts only 408 ns, and the agc bench reports no figure from its step.
+     - The agc bench steps the average input from dark to 0.5 mA and back, each step long enough for the loop to settle. It exits non-zero when ``out`` still rings at the end of a step or settles away from its DC value, so the onset row fails. The rule goes into the agc bench's description.
+     - The onset, onset_tc and onset_mc rows. Not built yet, pending as ``tia:spec:onset``, ``tia:spec:onset_tc`` and ``tia:spec:onset_mc``.
+   * - 2
+     - The planned tenfold gain cut takes the loop gain below 1.
+     - The photodiode is a current source, so the input node has no DC path other than the feedback network. The DC feedback factor is 1 for any Rf or MAGC1 setting, and T0 equals the amplifier gain, which is 8 to 25 in the dark. The TARPS architecture (Loop gain and stability) has MAGC2 and MAGC3 cut that gain about ten times by 300 ohm, which leaves T0 at 0.8 to 2.5. At the weakest corner the loop gain then never reaches 0 dB, and the pm row fails.
+     - Every AGC state gets a T0 window whose lower end stays clearly above 1 at the weakest corner, with the stage poles placed for 45 degrees at the strongest. The sizing code checks both ends of the window in every state. The rule goes into the description of the sizing code's loop-gain relation.
+     - A sizing test on T0 in every AGC state, and the pm and pm_tc rows. Not built yet, pending as ``tarps:sizing``, ``tia:spec:pm`` and ``tia:spec:pm_tc``.
+   * - 3
+     - Phase margin is never measured at the bias that data bits set.
+     - With data from 0 to 1 mA the AGC gate settles to the 0.5 mA average, while the input current is 0 or 1 mA from bit to bit. During a zero bit MAGC1 has almost no drain-source voltage and looks like about 150 ohm, which with the 1 pF on the input puts the input pole near 1 GHz. The loop can then ring in every zero bit while the pm row passes at 0.5 mA of DC input.
+     - For each average current up to 0.5 mA, the stb bench holds the AGC filter nodes at their settled values for that average and repeats the probe at zero input current and at twice the average, printing pm_deg for each. The rule goes into the stb bench's description.
+     - The pm and pm_tc rows. Not built yet, pending as ``tia:spec:pm`` and ``tia:spec:pm_tc``.

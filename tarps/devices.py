@@ -1,0 +1,259 @@
+"""Device generators: multi-finger nfet_01v8_lvt and res_xhigh_po."""
+
+from . import tech
+from .tech import rule
+
+SIDES = ("top", "bottom", "both")
+CONTACTS = {  # name: (layer, width, height, spacing)
+    "licon": ("licon", 170, 170, rule("licon.2")),
+    "mcon": ("mcon", 170, 170, rule("ct.2")),
+    "via": ("via", 150, 150, rule("via.2")),
+    "licon_slot": ("licon", rule("licon.1b"), rule("licon.1c"), rule("licon.2")),
+}
+
+
+def contact_cell(lib, kind):
+    layer, width, height, _ = CONTACTS[kind]
+    cell, new = lib.cell(f"tarps_{kind}")
+    if new:
+        lib.box(cell, layer, 0, 0, width, height)
+    return cell
+
+
+def contact_count(span, kind, vertical=True):
+    _, width, height, spacing = CONTACTS[kind]
+    size = height if vertical else width
+    return max(0, (span + spacing) // (size + spacing))
+
+
+def contacts(lib, cell, kind, x1, y1, x2, y2, vertical=True):
+    """An array of contacts centred in the box, one column (vertical) or one row; returns their extent."""
+    _, width, height, spacing = CONTACTS[kind]
+    if vertical:
+        count = contact_count(y2 - y1, kind)
+        if count < 1 or x2 - x1 < width:
+            raise ValueError(f"{cell.name}: no room for a {kind} in ({x1}, {y1}, {x2}, {y2})")
+        pitch = height + spacing
+        span = count * pitch - spacing
+        x = snap((x1 + x2 - width) / 2)
+        y = snap((y1 + y2 - span) / 2)
+        lib.place(cell, contact_cell(lib, kind), x, y, 1, count, 0, pitch)
+        return x, y, x + width, y + span
+    count = contact_count(x2 - x1, kind, vertical=False)
+    if count < 1 or y2 - y1 < height:
+        raise ValueError(f"{cell.name}: no room for a {kind} in ({x1}, {y1}, {x2}, {y2})")
+    pitch = width + spacing
+    span = count * pitch - spacing
+    x = snap((x1 + x2 - span) / 2)
+    y = snap((y1 + y2 - height) / 2)
+    lib.place(cell, contact_cell(lib, kind), x, y, count, 1, pitch, 0)
+    return x, y, x + span, y + height
+
+
+def contact_array(lib, cell, kind, x1, y1, x2, y2):
+    """A two-dimensional array of contacts centred in the box; returns its extent."""
+    _, width, height, spacing = CONTACTS[kind]
+    columns = contact_count(x2 - x1, kind, vertical=False)
+    rows = contact_count(y2 - y1, kind)
+    if columns < 1 or rows < 1:
+        raise ValueError(f"{cell.name}: no room for a {kind} in ({x1}, {y1}, {x2}, {y2})")
+    span_x = columns * (width + spacing) - spacing
+    span_y = rows * (height + spacing) - spacing
+    x = snap((x1 + x2 - span_x) / 2)
+    y = snap((y1 + y2 - span_y) / 2)
+    lib.place(cell, contact_cell(lib, kind), x, y, columns, rows, width + spacing, height + spacing)
+    return x, y, x + span_x, y + span_y
+
+
+def snap(value):
+    return int(value // tech.GRID * tech.GRID)
+
+
+def _whole(value, what):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ValueError(f"{what} = {value!r} must be a whole number")
+    return value
+
+
+def nfet_01v8_lvt(lib, w, l, fingers, gate="top"):
+    """A multi-finger nfet_01v8_lvt: w per finger and l in um, shared source and drain.
+
+    Even source/drain columns are sources, odd ones drains. The drains meet on a met2 bus above the device, the
+    sources on one below, and the gate on a met1 bar on the chosen side. Returns (cell, ports), ports giving the
+    boxes (nm) of the bus or bar named d, s and g.
+    """
+    width, length = tech.nm(w, "w"), tech.nm(l, "l")
+    fingers = _whole(fingers, "fingers")
+    if width < 420:
+        raise ValueError(f"w = {w} um is under the nfet_01v8_lvt minimum of 0.42 um")
+    if length < 150:
+        raise ValueError(f"l = {l} um is under the nfet_01v8_lvt minimum of 0.15 um")
+    if fingers < 1:
+        raise ValueError(f"fingers = {fingers} must be at least 1")
+    if gate not in SIDES:
+        raise ValueError(f"gate = {gate!r} must be one of {', '.join(SIDES)}")
+    name = f"tarps_nfet_01v8_lvt_w{width}_l{length}_f{fingers}_{gate}"
+    cell, new = lib.cell(name)
+    plan = _nfet_plan(width, length, fingers, gate)
+    ports = plan["ports"]
+    if not new:
+        return cell, ports
+    gates, columns, total = plan["gates"], plan["columns"], plan["total"]
+
+    lib.box(cell, "diff", 0, 0, total, width)
+    implant = rule("nsd.5a")
+    lib.box(cell, "nsdm", -implant, -implant, total + implant, width + implant)
+    lvt = rule("lvtn.4b")
+    lib.box(cell, "lvtn", gates[0] - lvt, -lvt, gates[-1] + length + lvt, width + lvt)
+
+    # source and drain columns, held inside the diffusion's height; a source shared by two fingers carries
+    # twice the current, so it gets two rows of licons
+    for index, (x, double) in enumerate(columns):
+        half = 265 if double else 85
+        metal = 300 if double else 130
+        lib.box(cell, "li", x - half, 0, x + half, width)
+        lib.box(cell, "met1", x - metal, 0, x + metal, width)
+        for offset in ((-170, 170) if double else (0,)):
+            contacts(lib, cell, "licon", x + offset - 85, 80, x + offset + 85, width - 80)
+        for offset in ((-180, 180) if double else (0,)):
+            contacts(lib, cell, "mcon", x + offset - 85, 60, x + offset + 85, width - 60)
+        for offset in ((-160, 160) if double else (0,)):
+            contacts(lib, cell, "via", x + offset - 75, 85, x + offset + 75, width - 85)
+        drain = index % 2 == 1
+        bus = ports["d"] if drain else ports["s"]
+        y1, y2 = (0, bus[3]) if drain else (bus[1], width)
+        lib.box(cell, "met2", x - metal, y1, x + metal, y2)
+    lib.box(cell, "met2", *ports["d"])
+    lib.box(cell, "met2", *ports["s"])
+
+    # fingers, and a contacted poly bar on each gate side
+    sides = ("top", "bottom") if gate == "both" else (gate,)
+    bar_x1, bar_x2 = _gate_bar(gates[0], gates[-1] + length)
+    top_end = width + 440 if "top" in sides else width + rule("poly.8")
+    bottom_end = -440 if "bottom" in sides else -rule("poly.8")
+    for x in gates:
+        lib.box(cell, "poly", x, bottom_end, x + length, top_end)
+    for side in sides:
+        low = width + 110 if side == "top" else -440
+        lib.box(cell, "poly", bar_x1, low, bar_x2, low + 330)
+        lib.box(cell, "li", bar_x1, low + 80, bar_x2, low + 250)
+        row = contacts(lib, cell, "licon", bar_x1 + 80, low + 80, bar_x2 - 80, low + 250, vertical=False)
+        lib.box(cell, "npc", row[0] - 100, row[1] - 100, row[2] + 100, row[3] + 100)
+        contacts(lib, cell, "mcon", bar_x1 + 80, low + 80, bar_x2 - 80, low + 250, vertical=False)
+        lib.box(cell, "met1", bar_x1, low + 50, bar_x2, low + 280)
+    return cell, ports
+
+
+def _gate_bar(x1, x2):
+    """The poly bar over every finger, wide enough for met1's minimum area (m1.6) at 230 nm tall."""
+    shortest = 400
+    if x2 - x1 >= shortest:
+        return x1, x2
+    middle = (x1 + x2) // 2
+    return snap(middle - shortest // 2), snap(middle - shortest // 2) + shortest
+
+
+def nfet_junctions(w, l, fingers):
+    """Drain and source area (um2) and perimeter (um) for each finger, as drawn, for the schematic."""
+    width = tech.nm(w, "w")
+    plan = _nfet_plan(width, tech.nm(l, "l"), fingers, "top")
+    edges = [0] + [gate for gate in plan["gates"] for gate in (gate, gate + tech.nm(l, "l"))] + [plan["total"]]
+    regions = [edges[index + 1] - edges[index] for index in range(0, len(edges), 2)]
+    drains = regions[1::2]
+    sources = regions[0::2]
+    area = lambda parts: sum(part * width for part in parts) / 1e6 / fingers
+    perimeter = lambda parts: sum(2 * part + 2 * width for part in parts) / 1e3 / fingers
+    return {"ad": area(drains), "as": area(sources), "pd": perimeter(drains), "ps": perimeter(sources)}
+
+
+def _nfet_plan(width, length, fingers, gate):
+    """Finger and column positions, and the port boxes, of an nfet_01v8_lvt."""
+    end = rule("licon.5c") + 170 + 80
+    single, double = 80 + 170 + 80, 80 + 3 * 170 + 80
+    regions = [end] + [double if index % 2 == 0 else single for index in range(1, fingers)] + [end]
+    gates, columns, x = [], [], 0
+    for index, region in enumerate(regions):
+        if index == 0:
+            columns.append((rule("licon.5c") + 85, False))
+        elif index == fingers:
+            columns.append((x + 80 + 85, False))
+        else:
+            columns.append((x + region // 2, region == double))
+        x += region
+        if index < fingers:
+            gates.append(x)
+            x += length
+    total = x
+    # the source bus carries the whole current to its pin, so it widens with the device
+    bus = max(400, snap(total / 5))
+    top = width + (440 + 300 if gate in ("top", "both") else 300)
+    bottom = -(440 + 300 if gate in ("bottom", "both") else 300)
+    bar_x1, bar_x2 = _gate_bar(gates[0], gates[-1] + length)
+    bar = width + 160 if gate in ("top", "both") else -390
+    ports = {
+        "d": (0, top, total, top + bus),
+        "s": (0, bottom - bus, total, bottom),
+        "g": (bar_x1, bar, bar_x2, bar + 230),
+    }
+    return {"gates": gates, "columns": columns, "total": total, "ports": ports}
+
+
+def res_xhigh_po(lib, w, l, segments=1):
+    """res_xhigh_po of a fixed body width w, body length l per segment (um), segments in series.
+
+    Segments stand side by side and alternate ends, joined on met1. Returns (cell, ports), ports giving the met1
+    boxes (nm) of the two ends, a and b.
+    """
+    width, length = tech.nm(w, "w"), tech.nm(l, "l")
+    segments = _whole(segments, "segments")
+    if width not in tech.RES_XHIGH_PO_WIDTHS:
+        allowed = ", ".join(f"{value / 1000:g}" for value in tech.RES_XHIGH_PO_WIDTHS)
+        raise ValueError(f"w = {w} um is not a res_xhigh_po width Magic extracts ({allowed} um)")
+    if length < tech.RES_XHIGH_PO_MIN_LENGTH:
+        raise ValueError(f"l = {l} um is under the res_xhigh_po minimum of 0.5 um")
+    if segments < 1:
+        raise ValueError(f"segments = {segments} must be at least 1")
+    name = f"tarps_res_xhigh_po_w{width}_l{length}_s{segments}"
+    cell, new = lib.cell(name)
+    head = 80 + rule("licon.1c")
+    height = 2 * head + length
+    pitch = width + rule("poly.9")
+    ends = _res_ends(width, length, segments)
+    if not new:
+        return cell, ends
+
+    for index in range(segments):
+        x = index * pitch
+        lib.box(cell, "poly", x, 0, x + width, height)
+        lib.box(cell, "poly_res", x, head, x + width, head + length)
+        for y in (0, head + length - 80):
+            lib.box(cell, "li", x, y, x + width, y + head + 80)
+            slots = max(1, (width - 160 + 170) // 360)
+            span = slots * 360 - 170
+            x0 = x + snap((width - span) / 2)
+            lib.place(cell, contact_cell(lib, "licon_slot"), x0, y + 80, slots, 1, 360, 0)
+            lib.box(cell, "met1", x + min(0, snap((width - 230) / 2)), y + 30,
+                    x + max(width, snap((width + 230) / 2)), y + head + 50)
+            contacts(lib, cell, "mcon", x + snap((width - 170) / 2), y + 60, x + snap((width + 170) / 2), y + head + 20)
+    # series links alternate between the top and bottom heads
+    for index in range(segments - 1):
+        x = index * pitch
+        y = height - head - 50 if index % 2 == 0 else 30
+        lib.box(cell, "met1", x + snap(width / 2), y, x + pitch + snap(width / 2), y + head + 20)
+    span = (segments - 1) * pitch + width
+    lib.box(cell, "npc", -rule("rpm.4"), -rule("rpm.4"), span + rule("rpm.4"), height + rule("rpm.4"))
+    lib.box(cell, "psdm", -rule("rpm.5"), -rule("rpm.5"), span + rule("rpm.5"), height + rule("rpm.5"))
+    grow = max(rule("rpm.3"), -(-(rule("urpm.1a") - span) // (2 * tech.GRID)) * tech.GRID)
+    lib.box(cell, "urpm", -grow, -rule("rpm.3"), span + grow, height + rule("rpm.3"))
+    return cell, ends
+
+
+def _res_ends(width, length, segments):
+    head = 80 + rule("licon.1c")
+    height = 2 * head + length
+    pitch = width + rule("poly.9")
+    metal = lambda x, y: (x + min(0, snap((width - 230) / 2)), y + 30, x + max(width, snap((width + 230) / 2)), y + head + 50)
+    last = (segments - 1) * pitch
+    last_y = height - head - 80 if segments % 2 == 1 else 0
+    span = (segments - 1) * pitch + width
+    return {"a": metal(0, 0), "b": metal(last, last_y), "size": (0, 0, span, height)}

@@ -1,0 +1,126 @@
+import pytest
+
+from tarps import devices, layout, rings, testcells
+
+
+@pytest.fixture
+def lib():
+    return layout.Library()
+
+
+def shapes(lib, cell, layer):
+    return [shape.box for shape in cell.shapes(lib.layers[layer]).each()]
+
+
+@pytest.mark.parametrize("params, words", [
+    ({"w": 0.415, "l": 0.15, "fingers": 1}, "w = 0.415 um is under"),
+    ({"w": 0.42, "l": 0.145, "fingers": 1}, "l = 0.145 um is under"),
+    ({"w": 0.422, "l": 0.15, "fingers": 1}, "w = 0.422 um is off the 5 nm grid"),
+    ({"w": 0.42, "l": 0.151, "fingers": 1}, "l = 0.151 um is off the 5 nm grid"),
+    ({"w": 0.42, "l": 0.15, "fingers": 0}, "fingers = 0 must be at least 1"),
+    ({"w": 0.42, "l": 0.15, "fingers": 2.0}, "fingers = 2.0 must be a whole number"),
+    ({"w": 0.42, "l": 0.15, "fingers": 1, "gate": "left"}, "gate = 'left' must be one of"),
+])
+def test_nfet_refuses(lib, params, words):
+    with pytest.raises(ValueError, match=words):
+        devices.nfet_01v8_lvt(lib, **params)
+
+
+def test_nfet_smallest_is_drawn(lib):
+    cell, ports = devices.nfet_01v8_lvt(lib, 0.42, 0.15, 1)
+    assert shapes(lib, cell, "diff") == [shapes(lib, cell, "diff")[0]]
+    assert shapes(lib, cell, "diff")[0].height() == 420
+    assert {"d", "s", "g"} <= ports.keys()
+
+
+def test_nfet_fingers_and_gate_bars(lib):
+    cell, _ = devices.nfet_01v8_lvt(lib, 4.0, 0.15, 8, gate="both")
+    fingers = [box for box in shapes(lib, cell, "poly") if box.width() == 150]
+    bars = [box for box in shapes(lib, cell, "poly") if box.height() == 330]
+    assert len(fingers) == 8 and len(bars) == 2
+    assert all(box.top >= 4000 + 130 and box.bottom <= -130 for box in fingers)
+
+
+def test_nfet_contact_arrays_are_references(lib):
+    cell, _ = devices.nfet_01v8_lvt(lib, 4.0, 0.15, 8)
+    assert shapes(lib, cell, "licon") == []
+    licon = lib.layout.cell("tarps_licon")
+    arrays = [inst for inst in cell.each_inst() if inst.cell_index == licon.cell_index()]
+    assert arrays and all(inst.is_regular_array() or inst.size() == 1 for inst in arrays)
+
+
+def test_nfet_junctions_match_the_drawing():
+    # one finger: both regions 0.31 um by 0.42 um, as Magic reports them
+    single = devices.nfet_junctions(0.42, 0.15, 1)
+    assert single["ad"] == pytest.approx(0.1302) and single["pd"] == pytest.approx(1.46)
+    # eight fingers: four shared 0.33 um drains
+    eight = devices.nfet_junctions(4.0, 0.15, 8)
+    assert eight["ad"] == pytest.approx(4 * 0.33 * 4.0 / 8)
+
+
+@pytest.mark.parametrize("params, words", [
+    ({"w": 0.5, "l": 2.0}, "w = 0.5 um is not a res_xhigh_po width"),
+    ({"w": 0.35, "l": 0.495}, "l = 0.495 um is under"),
+    ({"w": 0.35, "l": 1.0001}, "off the 5 nm grid"),
+    ({"w": 0.35, "l": 1.0, "segments": 0}, "segments = 0 must be at least 1"),
+])
+def test_res_refuses(lib, params, words):
+    with pytest.raises(ValueError, match=words):
+        devices.res_xhigh_po(lib, **params)
+
+
+@pytest.mark.parametrize("segments", [1, 2, 3])
+def test_res_body_and_ends(lib, segments):
+    cell, ports = devices.res_xhigh_po(lib, 0.69, 0.7, segments)
+    bodies = shapes(lib, cell, "poly_res")
+    assert len(bodies) == segments
+    assert all(box.width() == 690 and box.height() == 700 for box in bodies)
+    # the free end is at the top for an odd count and at the bottom for an even one
+    assert (ports["b"][1] > ports["a"][1]) == (segments % 2 == 1)
+
+
+def test_res_smallest_length_is_drawn(lib):
+    cell, _ = devices.res_xhigh_po(lib, 0.35, 0.5)
+    assert shapes(lib, cell, "poly_res")[0].height() == 500
+
+
+def test_ring_refuses_thin_and_off_grid(lib):
+    with pytest.raises(ValueError, match="under 0.29 um"):
+        rings.ptap_ring(lib, (0, 0, 3000, 3000), 0.285)
+    with pytest.raises(ValueError, match="off the 5 nm grid"):
+        rings.ptap_ring(lib, (0, 0, 3001, 3000))
+
+
+def test_ring_sides_overlap_at_corners(lib):
+    cell, ports = rings.ptap_ring(lib, (0, 0, 3000, 2000))
+    taps = shapes(lib, cell, "tap")
+    assert len(taps) == 4
+    assert ports["outer"] == (-290, -290, 3290, 2290)
+
+
+def test_box_off_grid_is_refused(lib):
+    cell, _ = lib.cell("tarps_case")
+    with pytest.raises(ValueError, match="off the 5 nm grid"):
+        lib.box(cell, "met1", 0, 0, 102, 100)
+
+
+def test_schematics_come_from_the_list():
+    text = testcells.schematic("tarps_test_res_4k", "res_xhigh_po", {"w": 0.69, "l": 0.69, "segments": 2})
+    assert "XR1 A n1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=0.69" in text
+    assert "XR2 n1 B VSS sky130_fd_pr__res_xhigh_po_0p69 l=0.69" in text
+    nfet = testcells.schematic("tarps_test_nfet_8x4", "nfet_01v8_lvt", {"w": 4.0, "l": 0.15, "fingers": 8})
+    assert "sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=8" in nfet
+
+
+def test_unknown_generator_is_refused(lib):
+    with pytest.raises(ValueError, match="no generator"):
+        testcells.draw(lib, "tarps_case", "pnp", {})
+
+
+def test_assemble_needs_every_file(tmp_path, lib):
+    cell, _ = devices.nfet_01v8_lvt(lib, 0.42, 0.15, 1)
+    lib.write_cells(tmp_path)
+    layout.assemble(tmp_path, cell.name, tmp_path / "out.gds")
+    (tmp_path / "tarps_mcon.gds").unlink()
+    with pytest.raises(FileNotFoundError, match="tarps_mcon"):
+        layout.assemble(tmp_path, cell.name, tmp_path / "again.gds")
