@@ -5,11 +5,27 @@ from .tech import rule
 
 SIDES = ("top", "bottom", "both")
 CONTACTS = {  # name: (layer, width, height, spacing)
-    "licon": ("licon", 170, 170, rule("licon.2")),
-    "mcon": ("mcon", 170, 170, rule("ct.2")),
-    "via": ("via", 150, 150, rule("via.2")),
+    "licon": ("licon", rule("licon.1"), rule("licon.1"), rule("licon.2")),
+    "mcon": ("mcon", rule("ct.1"), rule("ct.1"), rule("ct.2")),
+    "via": ("via", rule("via.1a"), rule("via.1a"), rule("via.2")),
     "licon_slot": ("licon", rule("licon.1b"), rule("licon.1c"), rule("licon.2")),
 }
+
+LICON = rule("licon.1")
+MCON = rule("ct.1")
+VIA = rule("via.1a")
+# licon to gate is held at 80 nm, the kit's own generator's value, although licon.11 allows 55
+CONTACT_TO_GATE = 80
+END_REGION = rule("licon.5c") + LICON + CONTACT_TO_GATE
+SHARED_REGION = 2 * CONTACT_TO_GATE + LICON
+DOUBLE_REGION = 2 * CONTACT_TO_GATE + 2 * LICON + rule("licon.2")
+# the poly bar that joins the fingers: licon held licon.14 off the diffusion, enclosed by licon.8a
+BAR_HEIGHT = LICON + 2 * rule("licon.8a")
+BAR_GAP = rule("licon.14") - rule("licon.8a")
+BAR_REACH = BAR_GAP + BAR_HEIGHT
+# met2 buses clear the gate bar by this much, for room to route under them on met1
+BUS_CLEARANCE = 300
+BUS_MIN = 400
 
 
 def contact_cell(lib, kind):
@@ -109,16 +125,22 @@ def nfet_01v8_lvt(lib, w, l, fingers, gate="top"):
     # source and drain columns, held inside the diffusion's height; a source shared by two fingers carries
     # twice the current, so it gets two rows of licons
     for index, (x, double) in enumerate(columns):
-        half = 265 if double else 85
-        metal = 300 if double else 130
+        licons = _pair(LICON, rule("licon.2")) if double else (0,)
+        mcons = _pair(MCON, rule("ct.2")) if double else (0,)
+        vias = _pair(VIA, rule("via.2")) if double else (0,)
+        half = mcons[-1] + MCON // 2
+        metal = max(half + rule("m1.4"), vias[-1] + VIA // 2 + rule("via.4a"))
         lib.box(cell, "li", x - half, 0, x + half, width)
         lib.box(cell, "met1", x - metal, 0, x + metal, width)
-        for offset in ((-170, 170) if double else (0,)):
-            contacts(lib, cell, "licon", x + offset - 85, 80, x + offset + 85, width - 80)
-        for offset in ((-180, 180) if double else (0,)):
-            contacts(lib, cell, "mcon", x + offset - 85, 60, x + offset + 85, width - 60)
-        for offset in ((-160, 160) if double else (0,)):
-            contacts(lib, cell, "via", x + offset - 75, 85, x + offset + 75, width - 85)
+        for offset in licons:
+            contacts(lib, cell, "licon", x + offset - LICON // 2, rule("li.5"), x + offset + LICON // 2,
+                     width - rule("li.5"))
+        for offset in mcons:
+            contacts(lib, cell, "mcon", x + offset - MCON // 2, rule("m1.5"), x + offset + MCON // 2,
+                     width - rule("m1.5"))
+        for offset in vias:
+            contacts(lib, cell, "via", x + offset - VIA // 2, rule("via.5a"), x + offset + VIA // 2,
+                     width - rule("via.5a"))
         drain = index % 2 == 1
         bus = ports["d"] if drain else ports["s"]
         y1, y2 = (0, bus[3]) if drain else (bus[1], width)
@@ -129,19 +151,27 @@ def nfet_01v8_lvt(lib, w, l, fingers, gate="top"):
     # fingers, and a contacted poly bar on each gate side
     sides = ("top", "bottom") if gate == "both" else (gate,)
     bar_x1, bar_x2 = _gate_bar(gates[0], gates[-1] + length)
-    top_end = width + 440 if "top" in sides else width + rule("poly.8")
-    bottom_end = -440 if "bottom" in sides else -rule("poly.8")
+    top_end = width + BAR_REACH if "top" in sides else width + rule("poly.8")
+    bottom_end = -BAR_REACH if "bottom" in sides else -rule("poly.8")
     for x in gates:
         lib.box(cell, "poly", x, bottom_end, x + length, top_end)
+    enclosure = rule("licon.8a")
     for side in sides:
-        low = width + 110 if side == "top" else -440
-        lib.box(cell, "poly", bar_x1, low, bar_x2, low + 330)
-        lib.box(cell, "li", bar_x1, low + 80, bar_x2, low + 250)
-        row = contacts(lib, cell, "licon", bar_x1 + 80, low + 80, bar_x2 - 80, low + 250, vertical=False)
-        lib.box(cell, "npc", row[0] - 100, row[1] - 100, row[2] + 100, row[3] + 100)
-        contacts(lib, cell, "mcon", bar_x1 + 80, low + 80, bar_x2 - 80, low + 250, vertical=False)
-        lib.box(cell, "met1", bar_x1, low + 50, bar_x2, low + 280)
+        low = width + BAR_GAP if side == "top" else -BAR_REACH
+        lib.box(cell, "poly", bar_x1, low, bar_x2, low + BAR_HEIGHT)
+        row = (bar_x1 + enclosure, low + enclosure, bar_x2 - enclosure, low + enclosure + LICON)
+        lib.box(cell, "li", bar_x1, row[1], bar_x2, row[3])
+        licons = contacts(lib, cell, "licon", *row, vertical=False)
+        npc = rule("licon.15")
+        lib.box(cell, "npc", licons[0] - npc, licons[1] - npc, licons[2] + npc, licons[3] + npc)
+        contacts(lib, cell, "mcon", *row, vertical=False)
+        lib.box(cell, "met1", bar_x1, row[1] - rule("m1.4"), bar_x2, row[3] + rule("m1.4"))
     return cell, ports
+
+
+def _pair(size, spacing):
+    """Offsets of two contact columns at their closest, about a column's centre."""
+    return (-(size + spacing) // 2, (size + spacing) // 2)
 
 
 def _gate_bar(x1, x2):
@@ -168,32 +198,32 @@ def nfet_junctions(w, l, fingers):
 
 def _nfet_plan(width, length, fingers, gate):
     """Finger and column positions, and the port boxes, of an nfet_01v8_lvt."""
-    end = rule("licon.5c") + 170 + 80
-    single, double = 80 + 170 + 80, 80 + 3 * 170 + 80
-    regions = [end] + [double if index % 2 == 0 else single for index in range(1, fingers)] + [end]
+    regions = [END_REGION] + [DOUBLE_REGION if index % 2 == 0 else SHARED_REGION
+                              for index in range(1, fingers)] + [END_REGION]
     gates, columns, x = [], [], 0
     for index, region in enumerate(regions):
         if index == 0:
-            columns.append((rule("licon.5c") + 85, False))
+            columns.append((rule("licon.5c") + LICON // 2, False))
         elif index == fingers:
-            columns.append((x + 80 + 85, False))
+            columns.append((x + CONTACT_TO_GATE + LICON // 2, False))
         else:
-            columns.append((x + region // 2, region == double))
+            columns.append((x + region // 2, region == DOUBLE_REGION))
         x += region
         if index < fingers:
             gates.append(x)
             x += length
     total = x
     # the source bus carries the whole current to its pin, so it widens with the device
-    bus = max(400, snap(total / 5))
-    top = width + (440 + 300 if gate in ("top", "both") else 300)
-    bottom = -(440 + 300 if gate in ("bottom", "both") else 300)
+    bus = max(BUS_MIN, snap(total / 5))
+    top = width + (BAR_REACH if gate in ("top", "both") else 0) + BUS_CLEARANCE
+    bottom = -(BAR_REACH if gate in ("bottom", "both") else 0) - BUS_CLEARANCE
     bar_x1, bar_x2 = _gate_bar(gates[0], gates[-1] + length)
-    bar = width + 160 if gate in ("top", "both") else -390
+    metal = rule("licon.8a") - rule("m1.4")
+    bar = width + BAR_GAP + metal if gate in ("top", "both") else -BAR_REACH + metal
     ports = {
         "d": (0, top, total, top + bus),
         "s": (0, bottom - bus, total, bottom),
-        "g": (bar_x1, bar, bar_x2, bar + 230),
+        "g": (bar_x1, bar, bar_x2, bar + LICON + 2 * rule("m1.4")),
     }
     return {"gates": gates, "columns": columns, "total": total, "ports": ports}
 
@@ -215,31 +245,32 @@ def res_xhigh_po(lib, w, l, segments=1):
         raise ValueError(f"segments = {segments} must be at least 1")
     name = f"tarps_res_xhigh_po_w{width}_l{length}_s{segments}"
     cell, new = lib.cell(name)
-    head = 80 + rule("licon.1c")
-    height = 2 * head + length
-    pitch = width + rule("poly.9")
     ends = _res_ends(width, length, segments)
     if not new:
         return cell, ends
+    head, height, pitch = _res_head(), 2 * _res_head() + length, width + rule("poly.9")
 
+    slot_pitch = rule("licon.1b") + rule("licon.2")
+    slots = max(1, (width - 2 * rule("li.5") + rule("licon.2")) // slot_pitch)
+    slot_span = slots * slot_pitch - rule("licon.2")
     for index in range(segments):
         x = index * pitch
         lib.box(cell, "poly", x, 0, x + width, height)
         lib.box(cell, "poly_res", x, head, x + width, head + length)
-        for y in (0, head + length - 80):
-            lib.box(cell, "li", x, y, x + width, y + head + 80)
-            slots = max(1, (width - 160 + 170) // 360)
-            span = slots * 360 - 170
-            x0 = x + snap((width - span) / 2)
-            lib.place(cell, contact_cell(lib, "licon_slot"), x0, y + 80, slots, 1, 360, 0)
-            lib.box(cell, "met1", x + min(0, snap((width - 230) / 2)), y + 30,
-                    x + max(width, snap((width + 230) / 2)), y + head + 50)
-            contacts(lib, cell, "mcon", x + snap((width - 170) / 2), y + 60, x + snap((width + 170) / 2), y + head + 20)
+        for y in (0, head + length - rule("li.5")):
+            lib.box(cell, "li", x, y, x + width, y + head + rule("li.5"))
+            lib.place(cell, contact_cell(lib, "licon_slot"), x + snap((width - slot_span) / 2), y + rule("licon.8a"),
+                      slots, 1, slot_pitch, 0)
+            metal = _res_metal(width, x, y)
+            lib.box(cell, "met1", *metal)
+            contacts(lib, cell, "mcon", x + snap((width - MCON) / 2), metal[1] + rule("m1.4"),
+                     x + snap((width + MCON) / 2), metal[3] - rule("m1.4"))
     # series links alternate between the top and bottom heads
     for index in range(segments - 1):
         x = index * pitch
-        y = height - head - 50 if index % 2 == 0 else 30
-        lib.box(cell, "met1", x + snap(width / 2), y, x + pitch + snap(width / 2), y + head + 20)
+        y = head + length - rule("li.5") if index % 2 == 0 else 0
+        metal = _res_metal(width, x, y)
+        lib.box(cell, "met1", x + snap(width / 2), metal[1], x + pitch + snap(width / 2), metal[3])
     span = (segments - 1) * pitch + width
     lib.box(cell, "npc", -rule("rpm.4"), -rule("rpm.4"), span + rule("rpm.4"), height + rule("rpm.4"))
     lib.box(cell, "psdm", -rule("rpm.5"), -rule("rpm.5"), span + rule("rpm.5"), height + rule("rpm.5"))
@@ -248,12 +279,22 @@ def res_xhigh_po(lib, w, l, segments=1):
     return cell, ends
 
 
+def _res_head():
+    """Poly from a resistor's end to its body: the licon slot and its enclosure."""
+    return rule("licon.8a") + rule("licon.1c")
+
+
+def _res_metal(width, x, y):
+    """met1 over one head whose li starts at y, at least wide enough for an mcon."""
+    narrowest = MCON + 2 * rule("m1.4")
+    return (x + min(0, snap((width - narrowest) / 2)), y + rule("m1.4"),
+            x + max(width, snap((width + narrowest) / 2)), y + _res_head() + rule("li.5") - rule("m1.4"))
+
+
 def _res_ends(width, length, segments):
-    head = 80 + rule("licon.1c")
-    height = 2 * head + length
+    head = _res_head()
     pitch = width + rule("poly.9")
-    metal = lambda x, y: (x + min(0, snap((width - 230) / 2)), y + 30, x + max(width, snap((width + 230) / 2)), y + head + 50)
-    last = (segments - 1) * pitch
-    last_y = height - head - 80 if segments % 2 == 1 else 0
+    last_y = head + length - rule("li.5") if segments % 2 == 1 else 0
     span = (segments - 1) * pitch + width
-    return {"a": metal(0, 0), "b": metal(last, last_y), "size": (0, 0, span, height)}
+    return {"a": _res_metal(width, 0, 0), "b": _res_metal(width, (segments - 1) * pitch, last_y),
+            "size": (0, 0, span, 2 * head + length)}

@@ -1,10 +1,12 @@
 """Guard rings: a closed p-tap ring, contacted all round and strapped on li and met1."""
 
 from . import tech
-from .devices import contacts, snap
+from .devices import MCON, contacts, snap
 from .tech import rule
 
 RING_PREFIX = "tarps_ring_"
+# narrowest ring: an mcon row with met1's one-direction enclosure (m1.5) on both sides
+NARROWEST = MCON + 2 * rule("m1.5")
 
 
 def ptap_ring(lib, inner, width=0.29):
@@ -14,8 +16,8 @@ def ptap_ring(lib, inner, width=0.29):
     corners. ports gives the ring's outer and inner boxes and its four met1 sides.
     """
     ring = tech.nm(width, "ring width")
-    if ring < 290:
-        raise ValueError(f"ring width = {width} um is under 0.29 um (licon, mcon and met1 enclosures)")
+    if ring < NARROWEST:
+        raise ValueError(f"ring width = {width} um is under {NARROWEST / 1000:g} um (licon, mcon and met1 enclosures)")
     x1, y1, x2, y2 = inner
     for value in inner:
         if not tech.on_grid(value):
@@ -39,13 +41,14 @@ def ptap_ring(lib, inner, width=0.29):
         lib.box(cell, "li", *box)
         lib.box(cell, "met1", *box)
         bx1, by1, bx2, by2 = box
+        inset = rule("m1.5")
         if side in ("bottom", "top"):
-            contacts(lib, cell, "licon", bx1 + 60, by1, bx2 - 60, by2, vertical=False)
-            contacts(lib, cell, "mcon", bx1 + 60, by1, bx2 - 60, by2, vertical=False)
+            contacts(lib, cell, "licon", bx1 + inset, by1, bx2 - inset, by2, vertical=False)
+            contacts(lib, cell, "mcon", bx1 + inset, by1, bx2 - inset, by2, vertical=False)
         else:
             # the corners already carry the rows of top and bottom
-            contacts(lib, cell, "licon", bx1, by1 + ring + 170, bx2, by2 - ring - 170)
-            contacts(lib, cell, "mcon", bx1, by1 + ring + 190, bx2, by2 - ring - 190)
+            contacts(lib, cell, "licon", bx1, by1 + ring + rule("licon.2"), bx2, by2 - ring - rule("licon.2"))
+            contacts(lib, cell, "mcon", bx1, by1 + ring + rule("ct.2"), bx2, by2 - ring - rule("ct.2"))
     lib.box(cell, "psdm", x1 - ring - implant, y1 - ring - implant, x2 + ring + implant, y1 + implant)
     lib.box(cell, "psdm", x1 - ring - implant, y2 - implant, x2 + ring + implant, y2 + ring + implant)
     lib.box(cell, "psdm", x1 - ring - implant, y1 - ring - implant, x1 + implant, y2 + ring + implant)

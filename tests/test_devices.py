@@ -1,6 +1,6 @@
 import pytest
 
-from tarps import devices, layout, rings, testcells
+from tarps import devices, layout, rings, tech, testcells
 
 
 @pytest.fixture
@@ -124,3 +124,17 @@ def test_assemble_needs_every_file(tmp_path, lib):
     (tmp_path / "tarps_mcon.gds").unlink()
     with pytest.raises(FileNotFoundError, match="tarps_mcon"):
         layout.assemble(tmp_path, cell.name, tmp_path / "again.gds")
+
+
+@pytest.mark.parametrize("kind, draw", [
+    ("nfet_01v8_lvt", lambda lib: devices.nfet_01v8_lvt(lib, 0.42, 0.15, 1)),
+    ("res_xhigh_po", lambda lib: devices.res_xhigh_po(lib, 0.35, 1.0)),
+    ("ptap", lambda lib: rings.ptap_ring(lib, (0, 0, 3000, 2000))),
+])
+def test_recognition_layers_are_drawn(lib, kind, draw):
+    """Magic builds its device from exactly these layers, so each one must be present."""
+    cell, _ = draw(lib)
+    drawn = {name for name, index in lib.layers.items() if not cell.bbox(index).empty()}
+    assert tech.RECOGNITION[kind] <= drawn
+    if kind == "nfet_01v8_lvt":
+        assert "psdm" not in drawn and "npc" in drawn
