@@ -42,34 +42,10 @@ def contact_count(span, kind, vertical=True):
     return max(0, (span + spacing) // (size + spacing))
 
 
-def contacts(lib, cell, kind, x1, y1, x2, y2, vertical=True):
-    """An array of contacts centred in the box, one column (vertical) or one row; returns their extent."""
+def contacts(lib, cell, kind, x1, y1, x2, y2):
+    """As many contacts as fit in the box, as one array centred in it; returns the array's extent."""
     _, width, height, spacing = CONTACTS[kind]
-    if vertical:
-        count = contact_count(y2 - y1, kind)
-        if count < 1 or x2 - x1 < width:
-            raise ValueError(f"{cell.name}: no room for a {kind} in ({x1}, {y1}, {x2}, {y2})")
-        pitch = height + spacing
-        span = count * pitch - spacing
-        x = snap((x1 + x2 - width) / 2)
-        y = snap((y1 + y2 - span) / 2)
-        lib.place(cell, contact_cell(lib, kind), x, y, 1, count, 0, pitch)
-        return x, y, x + width, y + span
-    count = contact_count(x2 - x1, kind, vertical=False)
-    if count < 1 or y2 - y1 < height:
-        raise ValueError(f"{cell.name}: no room for a {kind} in ({x1}, {y1}, {x2}, {y2})")
-    pitch = width + spacing
-    span = count * pitch - spacing
-    x = snap((x1 + x2 - span) / 2)
-    y = snap((y1 + y2 - height) / 2)
-    lib.place(cell, contact_cell(lib, kind), x, y, count, 1, pitch, 0)
-    return x, y, x + span, y + height
-
-
-def contact_array(lib, cell, kind, x1, y1, x2, y2):
-    """A two-dimensional array of contacts centred in the box; returns its extent."""
-    _, width, height, spacing = CONTACTS[kind]
-    columns = contact_count(x2 - x1, kind, vertical=False)
+    columns = contact_count(x2 - x1, kind)
     rows = contact_count(y2 - y1, kind)
     if columns < 1 or rows < 1:
         raise ValueError(f"{cell.name}: no room for a {kind} in ({x1}, {y1}, {x2}, {y2})")
@@ -161,10 +137,10 @@ def nfet_01v8_lvt(lib, w, l, fingers, gate="top"):
         lib.box(cell, "poly", bar_x1, low, bar_x2, low + BAR_HEIGHT)
         row = (bar_x1 + enclosure, low + enclosure, bar_x2 - enclosure, low + enclosure + LICON)
         lib.box(cell, "li", bar_x1, row[1], bar_x2, row[3])
-        licons = contacts(lib, cell, "licon", *row, vertical=False)
+        licons = contacts(lib, cell, "licon", *row)
         npc = rule("licon.15")
         lib.box(cell, "npc", licons[0] - npc, licons[1] - npc, licons[2] + npc, licons[3] + npc)
-        contacts(lib, cell, "mcon", *row, vertical=False)
+        contacts(lib, cell, "mcon", *row)
         lib.box(cell, "met1", bar_x1, row[1] - rule("m1.4"), bar_x2, row[3] + rule("m1.4"))
     return cell, ports
 

@@ -43,8 +43,8 @@ def ptap_ring(lib, inner, width=0.29):
         bx1, by1, bx2, by2 = box
         inset = rule("m1.5")
         if side in ("bottom", "top"):
-            contacts(lib, cell, "licon", bx1 + inset, by1, bx2 - inset, by2, vertical=False)
-            contacts(lib, cell, "mcon", bx1 + inset, by1, bx2 - inset, by2, vertical=False)
+            contacts(lib, cell, "licon", bx1 + inset, by1, bx2 - inset, by2)
+            contacts(lib, cell, "mcon", bx1 + inset, by1, bx2 - inset, by2)
         else:
             # the corners already carry the rows of top and bottom
             contacts(lib, cell, "licon", bx1, by1 + ring + rule("licon.2"), bx2, by2 - ring - rule("licon.2"))

@@ -3,7 +3,7 @@ import tomllib
 from pathlib import Path
 
 from tarps import devices, rings, tech
-from tarps.devices import contact_array, snap
+from tarps.devices import contacts, snap
 
 HERE = Path(__file__).resolve().parent
 
@@ -29,7 +29,7 @@ def draw(lib, params=HERE / "params.toml"):
 
     # drain bus up to the load's lower end on met2
     lib.box(top, "met2", end_a[0], fet_y2 - 100, end_a[2], end_a[3])
-    contact_array(lib, top, "via", end_a[0] + 55, end_a[1] + 85, end_a[2] - 55, end_a[3] - 85)
+    contacts(lib, top, "via", end_a[0] + 55, end_a[1] + 85, end_a[2] - 55, end_a[3] - 85)
 
     extent = lib.bbox(top, ["diff", "poly", "li", "met1", "met2"])
     ring_cell, ring = rings.ptap_ring(lib, rings.around(extent, 600))
@@ -38,7 +38,7 @@ def draw(lib, params=HERE / "params.toml"):
     # sources down to the ring on met2
     bottom = ring["bottom"]
     lib.box(top, "met2", fet["s"][0], bottom[1], fet["s"][2], fet["s"][3])
-    contact_array(lib, top, "via", fet["s"][0] + 85, bottom[1] + 55, fet["s"][2] - 85, bottom[3] - 55)
+    contacts(lib, top, "via", fet["s"][0] + 85, bottom[1] + 55, fet["s"][2] - 85, bottom[3] - 55)
 
     # one psdm over the load and the ring's top, which would otherwise stand closer than nsd.2
     implant = tech.rule("nsd.5a")
