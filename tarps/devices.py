@@ -23,7 +23,7 @@ DOUBLE_REGION = 2 * CONTACT_TO_GATE + 2 * LICON + rule("licon.2")
 BAR_HEIGHT = LICON + 2 * rule("licon.8a")
 BAR_GAP = rule("licon.14") - rule("licon.8a")
 BAR_REACH = BAR_GAP + BAR_HEIGHT
-# met2 buses clear the gate bar by this much, for room to route under them on met1
+# gap between the gate bar and the met2 buses
 BUS_CLEARANCE = 300
 BUS_MIN = 400
 
@@ -36,17 +36,15 @@ def contact_cell(lib, kind):
     return cell
 
 
-def contact_count(span, kind, vertical=True):
-    _, width, height, spacing = CONTACTS[kind]
-    size = height if vertical else width
+def contact_count(span, size, spacing):
     return max(0, (span + spacing) // (size + spacing))
 
 
 def contacts(lib, cell, kind, x1, y1, x2, y2):
     """As many contacts as fit in the box, as one array centred in it; returns the array's extent."""
     _, width, height, spacing = CONTACTS[kind]
-    columns = contact_count(x2 - x1, kind)
-    rows = contact_count(y2 - y1, kind)
+    columns = contact_count(x2 - x1, width, spacing)
+    rows = contact_count(y2 - y1, height, spacing)
     if columns < 1 or rows < 1:
         raise ValueError(f"{cell.name}: no room for a {kind} in ({x1}, {y1}, {x2}, {y2})")
     span_x = columns * (width + spacing) - spacing
@@ -99,7 +97,7 @@ def nfet_01v8_lvt(lib, w, l, fingers, gate="top"):
     lib.box(cell, "lvtn", gates[0] - lvt, -lvt, gates[-1] + length + lvt, width + lvt)
 
     # source and drain columns, held inside the diffusion's height; a source shared by two fingers carries
-    # twice the current, so it gets two rows of licons
+    # twice the current, so it gets two columns of licons
     for index, (x, double) in enumerate(columns):
         licons = _pair(LICON, rule("licon.2")) if double else (0,)
         mcons = _pair(MCON, rule("ct.2")) if double else (0,)

@@ -138,3 +138,12 @@ def test_recognition_layers_are_drawn(lib, kind, draw):
     assert tech.RECOGNITION[kind] <= drawn
     if kind == "nfet_01v8_lvt":
         assert "psdm" not in drawn and "npc" in drawn
+
+
+def test_contacts_count_each_side_by_its_own_size(lib):
+    # a 0.19 by 2.0 um slot: three fit across 1.0 um, one fits in 2.0 um of height
+    cell, _ = lib.cell("tarps_case")
+    x1, y1, x2, y2 = devices.contacts(lib, cell, "licon_slot", 0, 0, 1000, 2000)
+    assert (x2 - x1, y2 - y1) == (3 * 190 + 2 * 170, 2000)
+    with pytest.raises(ValueError, match="no room"):
+        devices.contacts(lib, cell, "licon_slot", 0, 0, 1000, 1995)

@@ -29,7 +29,8 @@ def draw(lib, params=HERE / "params.toml"):
 
     # drain bus up to the load's lower end on met2
     lib.box(top, "met2", end_a[0], fet_y2 - 100, end_a[2], end_a[3])
-    contacts(lib, top, "via", end_a[0] + 55, end_a[1] + 85, end_a[2] - 55, end_a[3] - 85)
+    side, end = tech.rule("via.4a"), tech.rule("via.5a")
+    contacts(lib, top, "via", end_a[0] + side, end_a[1] + end, end_a[2] - side, end_a[3] - end)
 
     extent = lib.bbox(top, ["diff", "poly", "li", "met1", "met2"])
     ring_cell, ring = rings.ptap_ring(lib, rings.around(extent, 600))
@@ -38,7 +39,7 @@ def draw(lib, params=HERE / "params.toml"):
     # sources down to the ring on met2
     bottom = ring["bottom"]
     lib.box(top, "met2", fet["s"][0], bottom[1], fet["s"][2], fet["s"][3])
-    contacts(lib, top, "via", fet["s"][0] + 85, bottom[1] + 55, fet["s"][2] - 85, bottom[3] - 55)
+    contacts(lib, top, "via", fet["s"][0] + end, bottom[1] + side, fet["s"][2] - end, bottom[3] - side)
 
     # one psdm over the load and the ring's top, which would otherwise stand closer than nsd.2
     implant = tech.rule("nsd.5a")
