@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import kit
+
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 MIN_ROWS = 3
 TAIL = 0.2
@@ -198,3 +200,163 @@ def report(figures):
         number(value, name)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+
+
+# the bench around the TIA: photodiode, load and the input current; agc is left to the block
+
+DIODE_F = 0.6e-12
+LOAD_F = 100e-15
+SWEEP_STOP_A = 1e-3
+SWEEP_STEP_A = 1e-6
+RAMP_START_S = 10e-6
+RAMP_S = 2e-3
+RAMP_PRINT_S = 1e-6
+RAMP_MAX_S = 2e-6
+ONSET_CURRENTS_A = tuple(float(f"{value:.4g}") for value in np.logspace(-6, -3, 25))
+ZT_HZ = 10e6
+STEP_A = 0.5e-3
+STEP_EDGE_S = 10e-9
+STEP_HOLD_S = 30e-6
+STEP_MAX_S = 20e-9
+BAND_V = 3e-3
+JUMP_V = 5e-3
+GUESS = {"in": 0.75, "out": 0.75, "x1.n1": 0.8, "x1.n2": 0.8, "x1.n3": 0.75, "x1.fsrc": 0.75,
+         "x1.ina": 0.75, "agc": 0.6, "x1.e": 0.55, "x1.sr": 0.75}
+
+
+def circuit(cell_text, vdd, current=0.0, source=None, nodeset=None, ac=True):
+    """The TIA with its photodiode and load; source replaces the DC input current when given."""
+    nodeset = GUESS if nodeset is None else nodeset
+    lines = [cell_text, f"Vdd vdd 0 {vdd}", source or f"Iin in 0 dc {current}" + (" ac 1" if ac else ""),
+             f"Cpd in 0 {DIODE_F}", f"Cload out 0 {LOAD_F}", "X1 in out agc vdd 0 tarps_tia",
+             ".nodeset " + " ".join(f"v({node})={value:.6f}" for node, value in nodeset.items())]
+    return "\n".join(lines) + "\n"
+
+
+def raw(path):
+    """Vectors of an ASCII ngspice raw file, by name."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: {error}") from error
+    fields = {}
+    for index, line in enumerate(lines):
+        key, _, value = line.partition(":")
+        if key in ("No. Variables", "No. Points"):
+            fields[key] = value.strip()
+        if key == "Variables":
+            start = index + 1
+            break
+    else:
+        raise ValueError(f"{path}: no Variables section")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError) as error:
+        raise ValueError(f"{path}: no variable or point count") from error
+    names = []
+    for line in lines[start:start + count]:
+        tokens = line.split()
+        if len(tokens) < 2:
+            raise ValueError(f"{path}: unreadable variable line {line!r}")
+        names.append(tokens[1].lower())
+    if lines[start + count:start + count + 1] != ["Values:"]:
+        raise ValueError(f"{path}: no Values section after {count} variables")
+    tokens = " ".join(lines[start + count + 1:]).split()
+    if len(tokens) != points * (count + 1):
+        raise ValueError(f"{path}: {len(tokens)} values, expected {points * (count + 1)}")
+    try:
+        table = np.array([float(token) for token in tokens]).reshape(points, count + 1)[:, 1:]
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from error
+    if not np.isfinite(table).all():
+        raise ValueError(f"{path}: NaN or infinite values")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def sweep(cell_text, header, vdd, folder, stop=SWEEP_STOP_A, step=SWEEP_STEP_A):
+    """Every node against DC input current, on a grid of step from 0 to stop.
+
+    The input is ramped slowly in a transient rather than swept in DC. A DC sweep loses its way in
+    the AGC's high-impedance nodes under ngspice's HSPICE mode, and lands on solutions above vdd.
+    """
+    start, length = RAMP_START_S, RAMP_S
+    source = f"Iin in 0 pwl(0 0 {start:g} 0 {start + length:g} {stop:g})"
+    deck = [header, circuit(cell_text, vdd, source=source), ".control", "set num_threads=1", "set filetype=ascii",
+            f"tran {RAMP_PRINT_S:g} {start + length:g} 0 {RAMP_MAX_S:g}", "linearize", "write sweep.raw",
+            ".endc", ".end"]
+    kit.ngspice("\n".join(deck) + "\n", folder)
+    vectors = raw(Path(folder) / "sweep.raw")
+    if "time" not in vectors:
+        raise ValueError("the ramp has no time scale")
+    time = vectors.pop("time")
+    if time[-1] < start + length * (1 - 1e-6):
+        raise ValueError(f"the ramp stopped at {time[-1] * 1e6:g} us")
+    currents = np.arange(int(round(stop / step)) + 1) * step
+    moments = start + currents / stop * length
+    nodes = {name[2:-1]: np.interp(moments, time, values) for name, values in vectors.items()
+             if name.startswith("v(") and name.endswith(")")}
+    for name in ("in", "out"):
+        if name not in nodes:
+            raise ValueError(f"the ramp has no v({name})")
+    return currents, nodes
+
+
+def guess(sweep_result, current):
+    """Node voltages at one current, interpolated on the sweep, for a nodeset."""
+    currents, nodes = sweep_result
+    if not currents[0] <= current <= currents[-1]:
+        raise ValueError(f"{current * 1e6:g} uA is outside the sweep")
+    return {name: float(np.interp(current, currents, values)) for name, values in nodes.items()}
+
+
+def small_signal(cell_text, header, vdd, folder, sweep_result, currents=ONSET_CURRENTS_A):
+    """|v(out)| at 10 MHz for a 1 A input at each DC current, on the sweep's operating point."""
+    found = []
+    for index, current in enumerate(currents):
+        start = guess(sweep_result, current)
+        deck = [header, circuit(cell_text, vdd, current, nodeset=start), ".control", "set num_threads=1",
+                "op", "print v(in)", "print v(out)", f"ac lin 1 {ZT_HZ:g} {ZT_HZ:g}", "print mag(v(out))", ".endc", ".end"]
+        output = kit.ngspice("\n".join(deck) + "\n", Path(folder) / f"point{index}")
+        values = {}
+        for name in ("v(in)", "v(out)", "mag(v(out))"):
+            match = re.search(rf"^{re.escape(name)}\s*=\s*({NUMBER.pattern})\s*$", output, re.M)
+            if not match:
+                raise ValueError(f"{current * 1e6:g} uA: ngspice printed no {name}")
+            values[name] = float(match.group(1))
+        for name in ("in", "out"):
+            if abs(values[f"v({name})"] - start[name]) > JUMP_V:
+                raise ValueError(f"{current * 1e6:g} uA: v({name}) {values[f'v({name})']:.4f} V is off the sweep's "
+                                 f"{start[name]:.4f} V, another operating point")
+        found.append(values["mag(v(out))"])
+    return np.array(currents), np.array(found)
+
+
+def steps(cell_text, header, vdd, folder, sweep_result, high=STEP_A, hold=STEP_HOLD_S):
+    """Average input stepped from the dark to high and back; the settling time of out after each step, in us."""
+    currents, nodes = sweep_result
+    targets = {level: float(np.interp(level, currents, nodes["out"])) for level in (0.0, high)}
+    up, down, stop = STEP_EDGE_S, STEP_EDGE_S + hold, 2 * hold
+    source = (f"Iin in 0 pwl(0 0 {up:g} 0 {up + STEP_EDGE_S:g} {high:g} {down:g} {high:g} "
+              f"{down + STEP_EDGE_S:g} 0)")
+    deck = [header, circuit(cell_text, vdd, source=source, nodeset=guess(sweep_result, 0.0)), ".control",
+            "set num_threads=1", f"tran {STEP_MAX_S:g} {stop:g} 0 {STEP_MAX_S:g}",
+            "set wr_singlescale", "set wr_vecnames", "wrdata step.txt v(out)", ".endc", ".end"]
+    kit.ngspice("\n".join(deck) + "\n", folder)
+    data = read(Path(folder) / "step.txt", ["time", "v(out)"])
+    time, out = data[:, 0], data[:, 1]
+    rising = settle(time, out, up, down, targets[high], BAND_V)
+    falling = settle(time, out, down, stop, targets[0.0], BAND_V)
+    return rising, falling
+
+
+def measure(cell_text, header, vdd, folder):
+    """The agc bench's figures on one netlist at one corner."""
+    folder = Path(folder)
+    result = sweep(cell_text, header, vdd, folder / "sweep")
+    currents, nodes = result
+    figures = {"onset_ua": onset(*small_signal(cell_text, header, vdd, folder / "zt", result)),
+               "vin_shift_mv": shift(currents, nodes["in"]),
+               "zt_600_ohm": incremental(currents, nodes["out"])}
+    figures["settle_us"] = max(steps(cell_text, header, vdd, folder / "step", result))
+    return figures

@@ -48,6 +48,10 @@ def header(process="tt", res="typ", cap="typ", vdd=1.5, temp=27):
     return "\n".join(lines) + "\n"
 
 
+# the start-up lines that signoff gives ngspice; outside signoff we give the same, so that both solve alike
+STARTUP = ("set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa")
+
+
 def ngspice(deck, folder):
     """Run deck in batch mode in folder; the output text, or an error naming the deck."""
     if shutil.which("ngspice") is None:
@@ -56,7 +60,11 @@ def ngspice(deck, folder):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "run.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    environment = dict(os.environ)
+    if not environment.get("SPICE_USERINIT_DIR"):
+        (folder / ".spiceinit").write_text("\n".join(STARTUP) + "\n")
+        environment["SPICE_USERINIT_DIR"] = str(folder.resolve())
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, env=environment)
     output = result.stdout + result.stderr
     (folder / "run.out").write_text(output)
     if result.returncode != 0 or "Error" in output.replace("error_", ""):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, netlist, tempco
+from . import agcbench, kit, netlist, tempco
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/tia.limits.toml"
@@ -43,8 +43,16 @@ DESIGN = {
     "agc3": {"w_finger": 4.0, "fingers": 2, "l": 0.5},
     "gate": {"rbp_ohm": 100e3, "cbp_w": 10.0, "cbp_l": 10.0},
     "strap": {"w": 2.0, "l": 2.0},
-    # stand-in for the error amplifier of the next issue: gate = idle + gain * (out - in - set)
-    "law": {"gain": 10.0, "set_v": 0.125, "idle_v": 0.1},
+    # AGC: averaging with the set-point divider, resistor reference, error amplifier, native replica
+    "filter": {"ragc_ohm": 294e3, "roff_ohm": 1667e3, "ragi_ohm": 250e3, "cap_w": 44.7, "cap_l": 44.7},
+    "reference": {"w_finger": 1.0, "fingers": 1, "l": 2.0, "load_ohm": 450e3},
+    "tail": {"w_finger": 1.0, "fingers": 2, "l": 2.0},
+    "bleed": {"w_finger": 1.0, "fingers": 1, "l": 8.0},
+    "pair": {"w_finger": 4.0, "fingers": 1, "l": 0.5},
+    "mirror": {"w_finger": 1.0, "fingers": 1, "l": 1.0},
+    "mirror_out": {"w_finger": 1.0, "fingers": 2, "l": 1.0},
+    "transconductor": {"w_finger": 1.0, "fingers": 1, "l": 4.0, "source_ohm": 100e3},
+    "replica": {"w_finger": 5.0, "fingers": 4, "l": 0.5},
 }
 
 LOAD_WIDTH = 5.73
@@ -125,7 +133,14 @@ def design(zt_min):
     rbp = length(gate["rbp_ohm"], GATE_WIDTH)
     params["gate"] = {"rbp_l": rbp, "rbp2_l": rbp, "rbp3_l": rbp, "cbp_w": gate["cbp_w"], "cbp_l": gate["cbp_l"]}
     params["strap"] = dict(DESIGN["strap"])
-    params["law"] = dict(DESIGN["law"])
+    for name in ("tail", "bleed", "pair", "mirror", "mirror_out", "replica"):
+        params[name] = dict(DESIGN[name])
+    for name, load in (("reference", "load"), ("transconductor", "source")):
+        params[name] = {key: DESIGN[name][key] for key in ("w_finger", "fingers", "l")}
+        params[name][f"{load}_l"] = length(DESIGN[name][f"{load}_ohm"], GATE_WIDTH)
+    choice = DESIGN["filter"]
+    params["filter"] = {f"{name}_l": length(choice[f"{name}_ohm"], GATE_WIDTH) for name in ("ragc", "roff", "ragi")}
+    params["filter"].update(cap_w=choice["cap_w"], cap_l=choice["cap_l"])
     return params
 
 
@@ -182,31 +197,7 @@ def _values(output, names):
     return found
 
 
-def replica(width, fingers, length_um):
-    """A native replica of MAGC1 with its source on in, for the threshold that sets the idle gate."""
-    return (f"Erep rs 0 in 0 1\nErd rd 0 in 0 1\nVrd rdd rd 0.05\n"
-            f"Xrep rdd rs rs 0 sky130_fd_pr__nfet_03v3_nvt w={width} l={length_um} m={fingers}\n")
-
-
-def agc_gates(cell_text, header, vdd, law, agc1, currents, folder):
-    """The gate voltage that the AGC law gives for each DC input, and the node voltages there."""
-    folder = Path(folder)
-    deck = [header, bench(cell_text, vdd), replica(agc1["w_finger"], agc1["fingers"], agc1["l"]),
-            ".control", "set num_threads=1", "set wr_singlescale", "op",
-            "print v(in) @m.xrep.msky130_fd_pr__nfet_03v3_nvt[vth]"]
-    for index, current in enumerate(currents):
-        deck += [f"alter Iin dc = {current}", f"dc Vagc 0 {vdd} 0.005",
-                 f"wrdata sweep{index}.txt " + " ".join(f"v({node})" for node in NODES)]
-    deck += [".endc", ".end"]
-    output = kit.ngspice("\n".join(deck) + "\n", folder)
-    dark = _values(output, ["v(in)", "@m.xrep.msky130_fd_pr__nfet_03v3_nvt[vth]"])
-    idle = dark["v(in)"] + dark["@m.xrep.msky130_fd_pr__nfet_03v3_nvt[vth]"] - law["idle_v"]
-    states = []
-    for index, current in enumerate(currents):
-        data = _sweep(folder / f"sweep{index}.txt", len(NODES))
-        gate, nodes = solve(data[:, 0], data[:, 1:], idle, law, vdd)
-        states.append({"current": current, "agc": gate, "nodeset": dict(zip(NODES, nodes)), "idle": idle})
-    return states
+AGC_NODES = ("x1.ina", "x1.e", "x1.sr")
 
 
 def _sweep(path, count):
@@ -219,21 +210,18 @@ def _sweep(path, count):
     return data
 
 
-def solve(gate, nodes, idle, law, vdd):
-    """The first gate voltage on the sweep where gate = idle + gain * (out - in - set), within 0 and vdd."""
-    target = np.clip(idle + law["gain"] * np.maximum(0, nodes[:, 1] - nodes[:, 0] - law["set_v"]), 0, vdd)
-    target = np.maximum(target, min(idle, vdd))
-    error = gate - target
-    above = np.flatnonzero(error >= 0)
-    if not above.size:
-        raise RuntimeError("the AGC law has no gate voltage inside the sweep")
-    k = above[0]
-    if k == 0:
-        if error[0] > 0.005:
-            raise RuntimeError(f"the sweep starts at {gate[0]:.3f} V, above the law's gate voltage")
-        return float(gate[0]), nodes[0]
-    share = -error[k - 1] / (error[k] - error[k - 1])
-    return float(gate[k - 1] + share * (gate[k] - gate[k - 1])), nodes[k - 1] + share * (nodes[k] - nodes[k - 1])
+def agc_states(cell_text, header, vdd, currents, folder):
+    """The AGC's settled filter voltage and the node voltages for each DC input, from a slow ramp."""
+    result = agcbench.sweep(cell_text, header, vdd, Path(folder) / "ramp")
+    states = []
+    for current in currents:
+        settled = agcbench.guess(result, current)
+        missing = [node for node in NODES + AGC_NODES + ("agc",) if node not in settled]
+        if missing:
+            raise RuntimeError(f"the ramp has no {', '.join(missing)}")
+        states.append({"current": current, "agc": settled["agc"],
+                       "nodeset": {node: settled[node] for node in NODES + AGC_NODES}})
+    return states, result
 
 
 def operating_points(cell_text, header, vdd, states, folder):
@@ -440,7 +428,7 @@ def evaluate(cell_text, point, params, folder, restore=False):
     if restore:
         text, _ = tempco.rescale(cell_text, temp, res)
     header = kit.header(process, res, res, vdd, temp)
-    states = agc_gates(text, header, vdd, params["law"], params["agc1"], STATES_A, Path(folder) / "gates")
+    states, _ = agc_states(text, header, vdd, STATES_A, Path(folder) / "gates")
     ops = operating_points(text, header, vdd, states, folder)
     ohms = resistors(params, res, temp if restore else None)
     out = []
@@ -597,7 +585,7 @@ def noise_at(cell_text, result, params, folder):
     rows, corners = limits()
     point = result["point"]
     header = kit.header(point[1], point[2], point[2], point[3], point[4])
-    gates = agc_gates(cell_text, header, point[3], params["law"], params["agc1"], [0], Path(folder) / "gates")
+    gates, _ = agc_states(cell_text, header, point[3], [0.0], Path(folder) / "gates")
     op = operating_points(cell_text, header, point[3], gates, folder)[0]
     return noise(op, result["ohms"], state["ct"], point[4])
 

@@ -4,10 +4,9 @@ body noise restored (noise), and ac and stb with its temperature coefficient res
 import os
 import re
 import sys
-import tomllib
 from pathlib import Path
 
-from . import kit, probe, sizing, tempco
+from . import agcbench, kit, probe, sizing, tempco
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches/tia"
@@ -28,31 +27,68 @@ def environment():
             "res": os.environ["SIGNOFF_RES"]}
 
 
-def parameters(path=sizing.PARAMS):
-    try:
-        values = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise RuntimeError(f"{path}: {error}") from error
-    for section in ("law", "agc1"):
-        if section not in values:
-            raise RuntimeError(f"{path}: no [{section}] section")
-    return values
+REPEAT_MAX_A = 0.5e-3
 
 
-def stability(cell_text, header, vdd, folder, params):
-    """pm_deg, lg10_db and idd_ma in each AGC state; pm_deg is None where |T| never falls through 0 dB."""
+def expose(text, cell, nets):
+    """The netlist with inner nets of cell added to its ports, so that a bench can hold them."""
+    lines = text.splitlines()
+    heads = [index for index, line in enumerate(lines)
+             if line.split()[:2] and [word.casefold() for word in line.split()[:2]] == [".subckt", cell.casefold()]]
+    if len(heads) != 1:
+        raise ValueError(f"the netlist defines {cell} {len(heads)} times, not once")
+    head = heads[0]
+    if head + 1 < len(lines) and lines[head + 1].lstrip().startswith("+"):
+        raise ValueError(f"the .subckt line of {cell} runs on to a second line")
+    ends = next((index for index in range(head + 1, len(lines)) if lines[index].split()[:1] == [".ends"]), None)
+    if ends is None:
+        raise ValueError(f"{cell} has no .ends")
+    ports = {word.casefold() for word in lines[head].split()[2:] if "=" not in word}
+    inside = {word.casefold() for line in lines[head + 1:ends] for word in line.split()[1:]}
+    for net in nets:
+        if net.casefold() in ports:
+            raise ValueError(f"{net} is already a port of {cell}")
+        if net.casefold() not in inside:
+            raise ValueError(f"{cell} has no net {net}")
+    words = lines[head].split()
+    at = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    lines[head] = " ".join(words[:at] + list(nets) + words[at:])
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
+
+
+def states(sweep_result, currents=sizing.STATES_A, repeat_max=REPEAT_MAX_A):
+    """Each AGC state with its held voltages, then for each average current up to repeat_max the
+    runs at zero and at twice that current with the same held voltages."""
+    out = []
+    for current in currents:
+        settled = agcbench.guess(sweep_result, current)
+        held = {"agc": settled["agc"], "ina": settled["x1.ina"]}
+        out.append({"current": current, "average": current, "held": held, "nodeset": settled})
+    for current in currents:
+        if 0 < current <= repeat_max:
+            held = out[currents.index(current)]["held"]
+            for level in (0.0, 2 * current):
+                out.append({"current": level, "average": current, "held": held,
+                            "nodeset": agcbench.guess(sweep_result, level)})
+    return out
+
+
+def stability(cell_text, header, vdd, folder, currents=sizing.STATES_A):
+    """pm_deg, lg10_db and idd_ma in each AGC state and data level; pm_deg is None where |T| never
+    falls through 0 dB."""
     folder = Path(folder)
-    states = sizing.agc_gates(cell_text, header, vdd, params["law"], params["agc1"], sizing.STATES_A,
-                              folder / "gates")
-    probed = probe.insert(cell_text)
+    result = agcbench.sweep(cell_text, header, vdd, folder / "sweep")
+    probed = expose(probe.insert(cell_text), "tarps_tia_probed", ["ina"])
     results = []
-    for index, state in enumerate(states):
-        nodeset = dict(state["nodeset"])
-        nodeset["probe_follower"] = nodeset.pop("x1.fsrc")
-        nodeset["probe_out"] = nodeset["out"]
-        bench = sizing.bench(probed, vdd, state["current"], state["agc"], nodeset)
+    for index, state in enumerate(states(result, list(currents))):
+        nodeset = {name: value for name, value in state["nodeset"].items()
+                   if name in ("in", "out", "x1.n1", "x1.n2", "x1.n3", "x1.e", "x1.sr")}
+        nodeset["probe_follower"] = state["nodeset"]["x1.fsrc"]
+        nodeset["probe_out"] = state["nodeset"]["out"]
+        bench = agcbench.circuit(probed, vdd, state["current"], nodeset=nodeset, ac=False)
         bench = bench.replace("X1 in out agc vdd 0 tarps_tia\n",
-                              "X1 in out agc vdd 0 probe_follower probe_out tarps_tia_probed\n")
+                              "X1 in out agc vdd 0 probe_follower probe_out ina tarps_tia_probed\n"
+                              f"Vagc agc 0 {state['held']['agc']:.6f}\nVina ina 0 {state['held']['ina']:.6f}\n")
         control = probe.deck_lines()
         at = control.index("set num_threads=1") + 1
         control[at:at] = ["op", "print i(Vdd)"]
@@ -61,7 +97,6 @@ def stability(cell_text, header, vdd, folder, params):
         supply = re.search(rf"^i\(vdd\)[ \t]*=[ \t]*({NUMBER})", output, re.M)
         if not supply:
             raise RuntimeError(f"state {index}: ngspice printed no supply current")
-        idd = -float(supply.group(1))
         frequency, (vx, vy, ix, iy) = probe.read(run / "loop.dat")
         loop = probe.loop_gain(vx, vy, ix, iy)
         try:
@@ -70,8 +105,9 @@ def stability(cell_text, header, vdd, folder, params):
             pm, reason = None, str(error)
         else:
             reason = ""
-        results.append({"current": state["current"], "agc": state["agc"], "pm_deg": pm, "reason": reason,
-                        "lg10_db": probe.lg_db(frequency, loop), "idd_ma": idd * 1e3})
+        results.append({"current": state["current"], "average": state["average"], "agc": state["held"]["agc"],
+                        "pm_deg": pm, "reason": reason, "lg10_db": probe.lg_db(frequency, loop),
+                        "idd_ma": -float(supply.group(1)) * 1e3})
     return results
 
 
@@ -99,6 +135,8 @@ def report(results):
     status = 0 if results else 1
     for result in results:
         label = f"{result['current'] * 1e6:g} uA, agc {result['agc']:.3f} V"
+        if result.get("average", result["current"]) != result["current"]:
+            label = f"{result['current'] * 1e6:g} uA on the {result['average'] * 1e6:g} uA state, agc {result['agc']:.3f} V"
         if result["pm_deg"] is None:
             print(f"# {label}: no phase margin, {result['reason']}")
             status = 1
@@ -111,8 +149,13 @@ def report(results):
 
 def stb_command():
     run = environment()
-    results = stability(run["netlist"], run["header"], run["vdd"], run["folder"], parameters())
-    return report(results)
+    return report(stability(run["netlist"], run["header"], run["vdd"], run["folder"]))
+
+
+def agc_command():
+    run = environment()
+    agcbench.report(agcbench.measure(run["netlist"], run["header"], run["vdd"], run["folder"]))
+    return 0
 
 
 def noise_command():
@@ -136,15 +179,16 @@ def tc_command():
     figures = ac(text, run["header"], run["vdd"], run["folder"] / "ac")
     for name in ("zt_ohm", "bw_mhz"):
         print(f"{name} = {figures[name]:.4f}")
-    results = stability(text, run["header"], run["vdd"], run["folder"] / "stb", parameters())
-    return report(results)
+    onset = agcbench.measure(text, run["header"], run["vdd"], run["folder"] / "agc")["onset_ua"]
+    print(f"onset_ua = {onset:.4f}")
+    return report(stability(text, run["header"], run["vdd"], run["folder"] / "stb"))
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    commands = {"stb": stb_command, "tc": tc_command, "noise": noise_command}
+    commands = {"stb": stb_command, "tc": tc_command, "noise": noise_command, "agc": agc_command}
     if len(argv) != 1 or argv[0] not in commands:
-        print("usage: python3 -m tarps.tiabench stb|tc|noise", file=sys.stderr)
+        print("usage: python3 -m tarps.tiabench stb|tc|noise|agc", file=sys.stderr)
         return 2
     return commands[argv[0]]()
 

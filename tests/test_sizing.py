@@ -188,50 +188,6 @@ def test_room_stops_at_the_first_cut():
     assert sizing.room([0.1, 0.2, 0.3, 0.4, 0.6], [5.0, 4.0, 0.5, 2.0, 3.0]) == 0.2
 
 
-# AGC law
-
-def sweep(difference, top=cases.VDD, bottom=0.0):
-    gate = np.linspace(bottom, top, round((top - bottom) / 0.005) + 1)
-    inside = np.full_like(gate, 0.75)
-    nodes = np.column_stack([inside, inside + difference(gate), np.full_like(gate, 0.8),
-                             np.full_like(gate, 0.8), np.full_like(gate, 0.75), np.full_like(gate, 0.74)])
-    return gate, nodes
-
-
-def test_law_fixed_point_by_hand():
-    gate, nodes = sweep(lambda gate: 0.5 - 0.2 * gate)
-    # 0.31 + 10 * (0.5 - 0.2 g - 0.125) = g
-    expected = (0.31 + 10 * 0.375) / 3
-    found, at = sizing.solve(gate, nodes, cases.IDLE_V, cases.LAW, cases.VDD)
-    assert abs(found - expected) < 1e-3
-    assert at[1] - at[0] == pytest.approx(0.5 - 0.2 * found, abs=1e-6)
-    assert at[2:].tolist() == pytest.approx([0.8, 0.8, 0.75, 0.74])
-
-
-def test_law_under_set_point_gives_idle():
-    gate, nodes = sweep(lambda gate: 0.1 - 0.01 * gate)
-    found, _ = sizing.solve(gate, nodes, cases.IDLE_V, cases.LAW, cases.VDD)
-    assert abs(found - cases.IDLE_V) < 1e-3
-
-
-def test_law_clipped_at_supply():
-    gate, nodes = sweep(lambda gate: np.full_like(gate, 0.6))
-    found, _ = sizing.solve(gate, nodes, cases.IDLE_V, cases.LAW, cases.VDD)
-    assert abs(found - cases.VDD) < 1e-3
-
-
-def test_law_without_solution_in_sweep():
-    gate, nodes = sweep(lambda gate: np.full_like(gate, 0.5), top=0.5)
-    with pytest.raises(RuntimeError, match="no gate voltage inside the sweep"):
-        sizing.solve(gate, nodes, cases.IDLE_V, cases.LAW, cases.VDD)
-
-
-def test_law_sweep_starting_above_answer():
-    gate, nodes = sweep(lambda gate: np.full_like(gate, 0.1), bottom=0.5)
-    with pytest.raises(RuntimeError):
-        sizing.solve(gate, nodes, cases.IDLE_V, cases.LAW, cases.VDD)
-
-
 # limits file
 
 @pytest.mark.parametrize("text", [None, cases.GARBLED, cases.limits_text(without="zt"),

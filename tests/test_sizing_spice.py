@@ -21,14 +21,14 @@ def typical(tmp_path_factory):
     spice = tiabench.ac(cell, header, 1.5, folder / "ac")
     noisy, _ = tempco.noisy(cell)
     spice.update(tiabench.deck("noise", ("noise_na",), noisy, header, 1.5, folder / "noise"))
-    states = tiabench.stability(cell, header, 1.5, folder / "stb", params)
+    states = tiabench.stability(cell, header, 1.5, folder / "stb", currents=[0.0])
     loop10 = abs(sizing.loop(hand_op(cell, header, params, folder), hand["ohms"], [10e6])[0])
     return {"hand": hand, "dark": dark, "spice": spice, "states": states, "ohms": hand["ohms"],
             "noise": sizing.noise(op, hand["ohms"], dark["ct"], 27), "loop10": loop10}
 
 
 def hand_op(cell, header, params, folder):
-    gates = sizing.agc_gates(cell, header, 1.5, params["law"], params["agc1"], [0], folder / "gates10")
+    gates, _ = sizing.agc_states(cell, header, 1.5, [0.0], folder / "gates10")
     return sizing.operating_points(cell, header, 1.5, gates, folder / "op10")[0]
 
 

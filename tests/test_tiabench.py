@@ -31,26 +31,6 @@ def test_report_state_without_crossing(capsys):
                      "lg10_db = -3.200", "idd_ma = 5.7500"]
 
 
-# parameters
-
-def test_parameters_read(tmp_path):
-    path = tmp_path / "params.toml"
-    path.write_text(cases.PARAMS)
-    values = tiabench.parameters(path)
-    assert values["law"]["set_v"] == 0.125 and values["agc1"]["fingers"] == 8
-
-
-@pytest.mark.parametrize("text", [None, cases.GARBLED, cases.PARAMS.replace("[law]", "[rule]"),
-                                  cases.PARAMS.replace("[agc1]", "[agc]")],
-                         ids=["missing", "garbled", "no law", "no agc1"])
-def test_parameters_refused(tmp_path, text):
-    path = tmp_path / "params.toml"
-    if text is not None:
-        path.write_text(text)
-    with pytest.raises(RuntimeError, match=str(path)):
-        tiabench.parameters(path)
-
-
 # signoff variables
 
 def signoff(monkeypatch, folder):

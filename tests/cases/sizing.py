@@ -1,4 +1,4 @@
-"""Hand-built sizing results, limits files and law sweeps for the sizing tests."""
+"""Hand-built sizing results and limits files for the sizing tests."""
 
 # points as (name, process, res, vdd, temp)
 STRONG = ("ff_rhigh", "ff", "high", 1.65, 0)
@@ -49,8 +49,3 @@ def limits_text(without=None, corner=True):
 
 
 GARBLED = '[[spec]]\nname = "zt\nmin = 2500\n'
-
-# AGC law of DESIGN, with an idle gate off the sweep grid
-LAW = {"gain": 10.0, "set_v": 0.125, "idle_v": 0.1}
-IDLE_V = 0.31
-VDD = 1.5

@@ -1,21 +1,4 @@
-"""Parameter files and ngspice output for the TIA bench tests."""
-
-PARAMS = """[stage1]
-w_finger = 4
-fingers = 20
-
-[agc1]
-w_finger = 5
-fingers = 8
-l = 0.5
-
-[law]
-gain = 10
-set_v = 0.125
-idle_v = 0.1
-"""
-
-GARBLED = "[law]\ngain = 10\nset_v = \n"
+"""ngspice output for the TIA bench tests."""
 
 # the ac deck's printout as ngspice gives it in batch mode
 AC_OUTPUT = """
