@@ -254,12 +254,17 @@ def raw(path):
         count, points = int(fields["No. Variables"]), int(fields["No. Points"])
     except (KeyError, ValueError) as error:
         raise ValueError(f"{path}: no variable or point count") from error
+    if count < 1 or points < 1:
+        raise ValueError(f"{path}: {count} variables and {points} points")
     names = []
     for line in lines[start:start + count]:
         tokens = line.split()
         if len(tokens) < 2:
             raise ValueError(f"{path}: unreadable variable line {line!r}")
         names.append(tokens[1].lower())
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise ValueError(f"{path}: {', '.join(repeated)} named more than once")
     if lines[start + count:start + count + 1] != ["Values:"]:
         raise ValueError(f"{path}: no Values section after {count} variables")
     tokens = " ".join(lines[start + count + 1:]).split()
@@ -290,6 +295,10 @@ def sweep(cell_text, header, vdd, folder, stop=SWEEP_STOP_A, step=SWEEP_STEP_A):
     if "time" not in vectors:
         raise ValueError("the ramp has no time scale")
     time = vectors.pop("time")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("the ramp's time does not rise")
+    if time[0] > start:
+        raise ValueError(f"the ramp starts at {time[0] * 1e6:g} us")
     if time[-1] < start + length * (1 - 1e-6):
         raise ValueError(f"the ramp stopped at {time[-1] * 1e6:g} us")
     currents = np.arange(int(round(stop / step)) + 1) * step
@@ -320,7 +329,7 @@ def small_signal(cell_text, header, vdd, folder, sweep_result, currents=ONSET_CU
         output = kit.ngspice("\n".join(deck) + "\n", Path(folder) / f"point{index}")
         values = {}
         for name in ("v(in)", "v(out)", "mag(v(out))"):
-            match = re.search(rf"^{re.escape(name)}\s*=\s*({NUMBER.pattern})\s*$", output, re.M)
+            match = re.search(rf"^{re.escape(name)}[ \t]*=[ \t]*({NUMBER.pattern})[ \t]*$", output, re.M)
             if not match:
                 raise ValueError(f"{current * 1e6:g} uA: ngspice printed no {name}")
             values[name] = float(match.group(1))

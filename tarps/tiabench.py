@@ -40,16 +40,21 @@ def expose(text, cell, nets):
     head = heads[0]
     if head + 1 < len(lines) and lines[head + 1].lstrip().startswith("+"):
         raise ValueError(f"the .subckt line of {cell} runs on to a second line")
-    ends = next((index for index in range(head + 1, len(lines)) if lines[index].split()[:1] == [".ends"]), None)
+    ends = next((index for index in range(head + 1, len(lines))
+                 if [word.casefold() for word in lines[index].split()[:1]] == [".ends"]), None)
     if ends is None:
         raise ValueError(f"{cell} has no .ends")
     ports = {word.casefold() for word in lines[head].split()[2:] if "=" not in word}
-    inside = {word.casefold() for line in lines[head + 1:ends] for word in line.split()[1:]}
+    inside = {word.casefold() for line in lines[head + 1:ends] if not line.lstrip().startswith("*")
+              for word in line.split()[1:]}
     for net in nets:
         if net.casefold() in ports:
             raise ValueError(f"{net} is already a port of {cell}")
         if net.casefold() not in inside:
             raise ValueError(f"{cell} has no net {net}")
+    # ngspice leaves a repeated port name unconnected
+    if len({net.casefold() for net in nets}) != len(nets):
+        raise ValueError(f"a net is named twice in {' '.join(nets)}")
     words = lines[head].split()
     at = next((index for index, word in enumerate(words) if "=" in word), len(words))
     lines[head] = " ".join(words[:at] + list(nets) + words[at:])
@@ -59,6 +64,9 @@ def expose(text, cell, nets):
 def states(sweep_result, currents=sizing.STATES_A, repeat_max=REPEAT_MAX_A):
     """Each AGC state with its held voltages, then for each average current up to repeat_max the
     runs at zero and at twice that current with the same held voltages."""
+    missing = [name for name in ("agc", "x1.ina") if name not in sweep_result[1]]
+    if missing:
+        raise ValueError(f"the sweep has no {' or '.join(missing)}")
     out = []
     for current in currents:
         settled = agcbench.guess(sweep_result, current)

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from cases import tiabench as cases
@@ -29,6 +30,119 @@ def test_report_state_without_crossing(capsys):
     assert lines == ["pm_deg = 62.500", "lg10_db = 24.500", "idd_ma = 4.2500",
                      "# 1000 uA, agc 1.200 V: no phase margin, |T| stays under 0 dB, at most -3.2 dB",
                      "lg10_db = -3.200", "idd_ma = 5.7500"]
+
+
+def test_report_repeat_labels(capsys):
+    results = [state(300e-6, 0.6, None), state(0, 0.6, None), state(600e-6, 0.6, 48.0)]
+    for result in results[1:]:
+        result["average"] = 300e-6
+    assert tiabench.report(results) == 1
+    notes = [line for line in capsys.readouterr().out.splitlines() if line.startswith("#")]
+    assert notes == ["# 300 uA, agc 0.600 V: no phase margin, |T| stays under 0 dB, at most -3.2 dB",
+                     "# 0 uA on the 300 uA state, agc 0.600 V: no phase margin, |T| stays under 0 dB, at most -3.2 dB"]
+
+
+def test_report_nothing(capsys):
+    assert tiabench.report([]) == 1
+    assert capsys.readouterr().out == ""
+
+
+# expose
+
+def test_expose_before_parameters():
+    text = tiabench.expose(cases.NETLIST, "tarps_tia_probed", ["ina", "GATE"])
+    lines = text.splitlines()
+    assert lines[5] == ".subckt tarps_tia_probed in out agc vdd vss probe_follower probe_out ina GATE mult=1"
+    assert lines[:5] + lines[6:] == cases.NETLIST.splitlines()[:5] + cases.NETLIST.splitlines()[6:]
+    assert text.endswith(".end\n")
+
+
+def test_expose_without_parameters():
+    text = cases.NETLIST.replace(" mult=1\n", "\n").rstrip("\n")
+    found = tiabench.expose(text, "TARPS_TIA_PROBED", ["ina"])
+    assert found.splitlines()[5].endswith("probe_follower probe_out ina") and not found.endswith("\n")
+
+
+def test_expose_upper_case():
+    text = cases.NETLIST.replace(".subckt", ".SUBCKT").replace(".ends", ".ENDS")
+    assert "probe_out ina mult=1" in tiabench.expose(text, "tarps_tia_probed", ["ina"])
+
+
+def test_expose_prefix_of_another_cell():
+    text = cases.NETLIST.replace("tarps_bias", "tarps_tia_probed_bias")
+    assert "probe_out ina mult=1" in tiabench.expose(text, "tarps_tia_probed", ["ina"])
+
+
+@pytest.mark.parametrize("nets, match", [
+    (["agc"], "agc is already a port"),
+    (["ina", "PROBE_OUT"], "PROBE_OUT is already a port"),
+    (["mid"], "has no net mid"),
+    (["sense"], "has no net sense"),
+    (["ina", "gate", "INA"], "named twice"),
+], ids=["port", "port, other case", "other cell", "comment only", "twice"])
+def test_expose_net_refused(nets, match):
+    with pytest.raises(ValueError, match=match):
+        tiabench.expose(cases.NETLIST, "tarps_tia_probed", nets)
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda text: text + text, "2 times"),
+    (lambda text: text.replace("tarps_tia_probed", "tarps_tia"), "0 times"),
+    (lambda text: text.replace(" probe_out mult=1\n", "\n+ probe_out mult=1\n"), "second line"),
+    (lambda text: text.replace("x1 vdd vss nbias tarps_bias\n.ends", "x1 vdd vss nbias tarps_bias"), "no .ends"),
+], ids=["twice", "absent", "continued", "no ends"])
+def test_expose_cell_refused(change, match):
+    with pytest.raises(ValueError, match=match):
+        tiabench.expose(change(cases.NETLIST), "tarps_tia_probed", ["ina"])
+
+
+# states
+
+GRID = np.linspace(0, 1e-3, 11)
+NODES = {"in": 0.75 + 20 * GRID, "out": 0.9 + 500 * GRID, "agc": 0.3 + 1000 * GRID, "x1.ina": 0.7 + 100 * GRID}
+
+
+def runs(found):
+    return np.array([(run["current"], run["average"], run["held"]["agc"], run["held"]["ina"], run["nodeset"]["agc"])
+                     for run in found])
+
+
+def test_states_order():
+    found = runs(tiabench.states((GRID, NODES), [0, 1e-4, 3e-4, 6e-4], repeat_max=5e-4))
+    assert found == pytest.approx(np.array([
+        (0, 0, 0.3, 0.7, 0.3), (1e-4, 1e-4, 0.4, 0.71, 0.4), (3e-4, 3e-4, 0.6, 0.73, 0.6),
+        (6e-4, 6e-4, 0.9, 0.76, 0.9),
+        (0, 1e-4, 0.4, 0.71, 0.3), (2e-4, 1e-4, 0.4, 0.71, 0.5),
+        (0, 3e-4, 0.6, 0.73, 0.3), (6e-4, 3e-4, 0.6, 0.73, 0.9)]))
+
+
+def test_states_order_reversed():
+    found = runs(tiabench.states((GRID, NODES), [3e-4, 0, 1e-4], repeat_max=5e-4))
+    assert found[3:, :3] == pytest.approx(np.array([
+        (0, 3e-4, 0.6), (6e-4, 3e-4, 0.6), (0, 1e-4, 0.4), (2e-4, 1e-4, 0.4)]))
+
+
+def test_states_repeat_limit():
+    assert len(tiabench.states((GRID, NODES), [5e-4], repeat_max=5e-4)) == 3
+    assert len(tiabench.states((GRID, NODES), [5e-4 * (1 + 1e-9)], repeat_max=5e-4)) == 1
+
+
+def test_states_default():
+    found = tiabench.states((GRID, NODES))
+    assert len(found) == 9 + 2 * 7
+    assert [run["current"] for run in found[-2:]] == pytest.approx([0, 600e-6])
+
+
+def test_states_repeat_outside_the_sweep():
+    with pytest.raises(ValueError, match="outside the sweep"):
+        tiabench.states((GRID[:7], {name: values[:7] for name, values in NODES.items()}), [4e-4], repeat_max=5e-4)
+
+
+@pytest.mark.parametrize("name", ["x1.ina", "agc"])
+def test_states_node_missing(name):
+    nodes = {key: value for key, value in NODES.items() if key != name}
+    with pytest.raises(ValueError, match=f"the sweep has no {name}"):
+        tiabench.states((GRID, nodes), [0, 1e-4])
 
 
 # signoff variables
