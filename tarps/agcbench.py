@@ -215,7 +215,10 @@ RAMP_MAX_S = 2e-6
 ONSET_CURRENTS_A = tuple(float(f"{value:.4g}") for value in np.logspace(-6, -3, 25))
 ZT_HZ = 10e6
 STEP_A = 0.5e-3
-STEP_EDGE_S = 10e-9
+STEP_START_S = 10e-9
+# a 10 ns edge put n1 at -1.05 V at ss_rlow, 1.65 V, 0 C, a state in which every branch current
+# flows into n1; the kit's res_xhigh_po expressions allow it, the devices do not
+STEP_EDGE_S = 100e-9
 STEP_HOLD_S = 30e-6
 STEP_MAX_S = 20e-9
 BAND_V = 3e-3
@@ -345,7 +348,7 @@ def steps(cell_text, header, vdd, folder, sweep_result, high=STEP_A, hold=STEP_H
     """Average input stepped from the dark to high and back; the settling time of out after each step, in us."""
     currents, nodes = sweep_result
     targets = {level: float(np.interp(level, currents, nodes["out"])) for level in (0.0, high)}
-    up, down, stop = STEP_EDGE_S, STEP_EDGE_S + hold, 2 * hold
+    up, down, stop = STEP_START_S, STEP_START_S + hold, 2 * hold
     source = (f"Iin in 0 pwl(0 0 {up:g} 0 {up + STEP_EDGE_S:g} {high:g} {down:g} {high:g} "
               f"{down + STEP_EDGE_S:g} 0)")
     deck = [header, circuit(cell_text, vdd, source=source, nodeset=guess(sweep_result, 0.0)), ".control",

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import agcbench
+
 STRAP = "sky130_fd_pr__res_generic_m1"
 SWEEP = "dec 40 1e6 20e9"
 HEADER = ["frequency"] + [name for name in ("vx", "vy", "ix", "iy") for _ in range(2)]
@@ -171,31 +173,9 @@ def lg_db(freq, loop, at=10e6):
 
 def read(path):
     """Frequency and the four measured arrays (vx, vy, ix, iy) from the wrdata file."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise ValueError(f"{path}: {error}") from error
-    if not lines or lines[0].split() != HEADER:
-        raise ValueError(f"{path}: header is not {' '.join(HEADER)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        if not line.strip():
-            continue
-        try:
-            values = [float(token) for token in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != len(HEADER):
-            raise ValueError(f"{path}:{number}: unreadable line {line.strip()!r}")
-        rows.append(values)
-
-    if len(rows) < MIN_POINTS:
-        raise ValueError(f"{path}: {len(rows)} points, fewer than {MIN_POINTS}")
-    data = np.array(rows)
-    if not np.isfinite(data).all():
-        raise ValueError(f"{path}: NaN or infinite values")
+    data = agcbench.read(path, HEADER)
+    if len(data) < MIN_POINTS:
+        raise ValueError(f"{path}: {len(data)} points, fewer than {MIN_POINTS}")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise ValueError(f"{path}: frequencies do not rise")
     return data[:, 0], tuple(data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(4))

@@ -463,7 +463,7 @@ def test_small_signal_outside_the_sweep(monkeypatch, tmp_path):
 # steps
 
 STEP_TIME = np.linspace(0, 2 * agcbench.STEP_HOLD_S, 3001)
-UP = agcbench.STEP_EDGE_S
+UP = agcbench.STEP_START_S
 DOWN = UP + agcbench.STEP_HOLD_S
 DARK, LIT = 0.9, 0.9 + 500 * agcbench.STEP_A
 
