@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import agcbench, kit, netlist, tempco
+from . import agcbench, kit, netlist, probe, tempco
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/tia.limits.toml"
@@ -29,6 +29,13 @@ T0_WEAKEST_MIN = 8
 T0_STATE_MIN = 2
 PM_HIGH_MIN = 45
 RF_MARGIN = 1.15
+
+# AGC (architecture, automatic transimpedance control)
+IDLE_MARGIN_MV = (60, 140)
+GATE_TRAVEL_MIN_MV = 250
+AGC_PM_MIN = 45
+AGC_HIGH_A = 0.5e-3
+AGC_LOOP_SWEEP = "dec 20 1e3 1e9"
 
 # our choices; the sizing code turns them into lengths and checks them
 DESIGN = {
@@ -68,7 +75,7 @@ def limits(path=LIMITS):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ValueError(f"{path}: {error}") from error
     rows = {row["name"]: row for row in table.get("spec", [])}
-    for name in ("zt", "bw", "noise", "idd", "sensitivity"):
+    for name in ("zt", "bw", "noise", "idd", "sensitivity", "onset"):
         if name not in rows:
             raise ValueError(f"{path}: no spec row {name}")
     corners = {corner["name"]: corner for corner in table.get("corner", [])}
@@ -167,6 +174,7 @@ def schematic(params):
 # ngspice runs
 
 NODES = ("in", "out", "x1.n1", "x1.n2", "x1.n3", "x1.fsrc")
+PRINTED = NODES + ("x1.g1",)
 DEVICES = {"m1": "xm1", "m2": "xm2", "m3": "xm3", "mf": "xmf", "ms": "xms",
            "a1": "xma1", "a2": "xma2", "a3": "xma3"}
 MODEL = {"m1": "nfet_01v8_lvt", "m2": "nfet_01v8_lvt", "m3": "nfet_01v8_lvt", "ms": "nfet_01v8_lvt",
@@ -213,15 +221,33 @@ def _sweep(path, count):
 def agc_states(cell_text, header, vdd, currents, folder):
     """The AGC's settled filter voltage and the node voltages for each DC input, from a slow ramp."""
     result = agcbench.sweep(cell_text, header, vdd, Path(folder) / "ramp")
+    return settled_states(result, currents), result
+
+
+def settled_states(result, currents, every=False):
+    """The states at currents on a ramp; with every, the nodeset holds every circuit node of the ramp.
+
+    The signal-path nodes alone let some ops at fast and slow corners jump to another solution, with in
+    a volt or more off the ramp, and a full nodeset keeps them on it.
+    """
     states = []
     for current in currents:
         settled = agcbench.guess(result, current)
         missing = [node for node in NODES + AGC_NODES + ("agc",) if node not in settled]
         if missing:
             raise RuntimeError(f"the ramp has no {', '.join(missing)}")
+        if every:
+            names = [name for name in settled if "#" not in name and name not in ("vdd", "agc")]
+        else:
+            names = NODES + AGC_NODES
         states.append({"current": current, "agc": settled["agc"],
-                       "nodeset": {node: settled[node] for node in NODES + AGC_NODES}})
-    return states, result
+                       "nodeset": {node: settled[node] for node in names}})
+    return states
+
+
+def off_ramp(found, settled):
+    """Whether in or out of an op lies further than the agc bench allows from the ramp."""
+    return max(abs(found[node] - settled[node]) for node in ("in", "out")) > agcbench.JUMP_V
 
 
 def operating_points(cell_text, header, vdd, states, folder):
@@ -233,14 +259,14 @@ def operating_points(cell_text, header, vdd, states, folder):
     for index, state in enumerate(states):
         deck = [header, bench(cell_text, vdd, state["current"], state["agc"], state["nodeset"]),
                 ".control", "set num_threads=1", "op",
-                "print " + " ".join(f"v({node})" for node in NODES) + " i(Vdd)"]
+                "print " + " ".join(f"v({node})" for node in PRINTED) + " i(Vdd)"]
         deck += [f"print {name}" for name in prints]
         deck += [".endc", ".end"]
         output = kit.ngspice("\n".join(deck) + "\n", Path(folder) / f"op{index}")
-        values = _values(output, [f"v({node})" for node in NODES] + ["i(vdd)"] + prints)
+        values = _values(output, [f"v({node})" for node in PRINTED] + ["i(vdd)"] + prints)
         devices = {key: {quantity: values[f"@m.x1.{name}.msky130_fd_pr__{MODEL[key]}[{quantity}]"]
                          for quantity in QUANTITIES} for key, name in DEVICES.items()}
-        results.append({"nodes": {node: values[f"v({node})"] for node in NODES},
+        results.append({"nodes": {node: values[f"v({node})"] for node in PRINTED},
                         "idd": -values["i(vdd)"], "devices": devices, **state})
     return results
 
@@ -420,6 +446,90 @@ def sensitivity_dbm(noise_a):
     return 10 * math.log10(1000 * 6.5 * noise_a / RESPONSIVITY)
 
 
+# the AGC at one point
+
+def onset_by_hand(currents, gds, rf):
+    """Input current in uA where Rf in parallel with MAGC1's gds falls 1 dB under its value at the first current.
+
+    CBP carries in onto MAGC1's gate at signal frequencies, so its gm and gmbs drop out and only gds shunts Rf.
+    """
+    gds = agcbench.series(gds, "gds")
+    rf = agcbench.number(rf, "rf")
+    return float(agcbench.onset(currents, 1 / (1 / rf + gds)))
+
+
+def broken_at_agc(cell_text):
+    """The netlist with RAGC's end on agc moved to a new port agc_loop, after the cell's own ports."""
+    # tiabench imports this module as it loads
+    from .tiabench import expose
+
+    lines = cell_text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[:1] and line.split()[0].casefold() == "xragc"]
+    if len(found) != 1 or lines[found[0]].split()[1:3].count("agc") != 1:
+        raise ValueError("the netlist has no single RAGC with one end on agc")
+    words = lines[found[0]].split()
+    words[words.index("agc", 1)] = "agc_loop"
+    lines[found[0]] = " ".join(words)
+    return expose("\n".join(lines) + "\n", "tarps_tia", ["agc_loop"])
+
+
+def agc_loop(cell_text, header, vdd, ramp, folder, current=AGC_HIGH_A):
+    """The AGC loop broken by double injection where RAGC meets agc, at a DC input on the ramp's operating point.
+
+    Gives T at 1 kHz in dB, the phase margin (None where |T| never falls through 0 dB) and the largest |T| in dB.
+    """
+    settled = agcbench.guess(ramp, current)
+    nodeset = settled_states(ramp, [current], every=True)[0]["nodeset"]
+    nodeset.update(agc=settled["agc"], agc_loop=settled["agc"])
+    bench = agcbench.circuit(broken_at_agc(cell_text), vdd, current, nodeset=nodeset, ac=False)
+    bench = bench.replace("X1 in out agc vdd 0 tarps_tia\n", "X1 in out agc vdd 0 agc_loop tarps_tia\n")
+    control = probe.deck_lines(follower="agc_loop", out="agc", sweep=AGC_LOOP_SWEEP)
+    at = control.index("set num_threads=1") + 1
+    control[at:at] = ["op", "print v(in) v(out)"]
+    output = kit.ngspice(header + bench + "\n".join(control) + "\n.end\n", folder)
+    values = _values(output, ["v(in)", "v(out)"])
+    if off_ramp({node: values[f"v({node})"] for node in ("in", "out")}, settled):
+        raise RuntimeError(f"{folder}: the op at {current * 1e6:g} uA lands off the ramp")
+
+    frequency, measured = probe.read(Path(folder) / "loop.dat")
+    loop = probe.loop_gain(*measured)
+    try:
+        pm = probe.margin(frequency, loop)["pm_deg"]
+    except probe.NoCrossing:
+        pm = None
+    return {"loop_db": probe.lg_db(frequency, loop, 1e3), "pm_deg": pm,
+            "peak_db": float(20 * np.log10(np.abs(loop)).max())}
+
+
+def agc(cell_text, header, vdd, ramp, rf, folder):
+    """Idle margin of MAGC1's gate under its threshold in the dark, gate travel and feedback resistance at 0.5 mA
+    from the ramp, the onset by hand and the AGC loop."""
+    folder = Path(folder)
+    currents = (0.0,) + agcbench.ONSET_CURRENTS_A
+    ops = operating_points(cell_text, header, vdd, settled_states(ramp, currents, every=True), folder / "ops")
+    landed = [not off_ramp(op["nodes"], op["nodeset"]) for op in ops]
+    if not landed[0]:
+        raise RuntimeError(f"{folder}: the dark op lands off the ramp")
+    dark = ops[0]
+    idle = dark["devices"]["a1"]["vth"] - (dark["nodes"]["x1.g1"] - dark["nodes"]["in"])
+
+    # an op off the ramp ends the onset series, so the 1 dB point must come before it
+    end = landed.index(False) if False in landed else len(ops)
+    try:
+        onset = onset_by_hand(currents[1:end], [op["devices"]["a1"]["gds"] for op in ops[1:end]], rf)
+    except ValueError as error:
+        if end == len(ops):
+            raise
+        raise RuntimeError(f"{folder}: {error}, and the op at {currents[end] * 1e6:.3g} uA is off the ramp") \
+            from error
+
+    start, high = agcbench.guess(ramp, 0.0), agcbench.guess(ramp, AGC_HIGH_A)
+    found = {"margin_mv": idle * 1e3, "travel_mv": (high["x1.g1"] - start["x1.g1"]) * 1e3,
+             "rfb_ohm": (high["out"] - high["in"]) / AGC_HIGH_A, "onset_ua": onset}
+    found.update(agc_loop(cell_text, header, vdd, ramp, folder / "loop"))
+    return found
+
+
 # one point, every state
 
 def evaluate(cell_text, point, params, folder, restore=False):
@@ -428,7 +538,7 @@ def evaluate(cell_text, point, params, folder, restore=False):
     if restore:
         text, _ = tempco.rescale(cell_text, temp, res)
     header = kit.header(process, res, res, vdd, temp)
-    states, _ = agc_states(text, header, vdd, STATES_A, Path(folder) / "gates")
+    states, ramp = agc_states(text, header, vdd, STATES_A, Path(folder) / "gates")
     ops = operating_points(text, header, vdd, states, folder)
     ohms = resistors(params, res, temp if restore else None)
     out = []
@@ -437,7 +547,10 @@ def evaluate(cell_text, point, params, folder, restore=False):
         found.update(current=op["current"], agc=op["agc"], idd=op["idd"], nodes=op["nodes"],
                      stage3_id=op["devices"]["m3"]["id"], gm1=op["devices"]["m1"]["gm"])
         out.append(found)
-    return {"point": point, "ohms": ohms, "states": out}
+    result = {"point": point, "ohms": ohms, "states": out}
+    if not restore:
+        result["agc"] = agc(text, header, vdd, ramp, ohms["rf"], Path(folder) / "agc")
+    return result
 
 
 def label(point):
@@ -524,17 +637,75 @@ def checks(results, restored, rooms, rows, params):
         state = result["states"][0]
         value = result["ohms"]["rf"] * state["t0"] / (1 + state["t0"])
         out.append(("rf_low_hot", value, f">= {zt_min}", value >= zt_min, label(result["point"])))
-    return out
+    return out + agc_checks(results, rooms, rows)
 
 
-def run(folder, write_params=True):
+def _agc_values(results, key):
+    if not results:
+        raise ValueError(f"no points to pick an AGC {key} from")
+    try:
+        return [agcbench.number(result["agc"][key], key) for result in results]
+    except KeyError as error:
+        raise ValueError(f"a point has no AGC {key}") from error
+
+
+def agc_checks(results, rooms, rows):
+    """The AGC rows: the worst point of each, and the drop of 1 mA on the feedback resistance at 0.5 mA
+    against the room at each room point."""
+    out = []
+    onset = rows["onset"]
+    for name, key, sign, limit in (("idle_margin_min_mv", "margin_mv", ">=", IDLE_MARGIN_MV[0]),
+                                   ("idle_margin_max_mv", "margin_mv", "<=", IDLE_MARGIN_MV[1]),
+                                   ("gate_travel_mv", "travel_mv", ">=", GATE_TRAVEL_MIN_MV),
+                                   ("onset_hand_min_ua", "onset_ua", ">=", onset["min"]),
+                                   ("onset_hand_max_ua", "onset_ua", "<=", onset["max"])):
+        values = _agc_values(results, key)
+        value = min(values) if sign == ">=" else max(values)
+        ok = value >= limit if sign == ">=" else value <= limit
+        out.append((name, value, f"{sign} {limit:g}", ok, label(results[values.index(value)]["point"])))
+
+    by_point = {result["point"]: result for result in results}
+    for point, (available, _) in rooms.items():
+        if point not in by_point:
+            raise ValueError(f"no AGC result at the room point {label(point)}")
+        drop = 1e-3 * _agc_values([by_point[point]], "rfb_ohm")[0]
+        out.append(("rfb_drop_1ma_mv", drop * 1e3, f"<= {available * 1e3:.0f}", drop <= available, label(point)))
+    return out + [agc_loop_check(results)]
+
+
+def agc_loop_check(results):
+    """The AGC loop's row: the smallest phase margin over the points whose |T| falls through 0 dB.
+
+    A loop that stays under 0 dB at every frequency cannot oscillate, so it passes with no margin to show.
+    One that has no downward crossing but reaches 0 dB, or is still above it at 1 GHz, fails.
+    """
+    gains, peaks = _agc_values(results, "loop_db"), _agc_values(results, "peak_db")
+    try:
+        margins = [result["agc"]["pm_deg"] for result in results]
+    except KeyError as error:
+        raise ValueError("a point has no AGC pm_deg") from error
+    margins = [None if pm is None else agcbench.number(pm, "pm_deg") for pm in margins]
+    name, limit = "agc_loop_pm_deg", f">= {AGC_PM_MIN}"
+    for result, pm, peak in zip(results, margins, peaks):
+        if pm is None and peak >= 0:
+            return name, float("nan"), limit, False, f"{label(result['point'])}, |T| {peak:.1f} dB, no crossing"
+    crossing = [index for index, pm in enumerate(margins) if pm is not None]
+    if not crossing:
+        top = peaks.index(max(peaks))
+        return name, float("nan"), limit, True, f"{label(results[top]['point'])}, |T| at most {peaks[top]:.1f} dB"
+    worst = min(crossing, key=lambda index: margins[index])
+    return (name, margins[worst], limit, margins[worst] >= AGC_PM_MIN,
+            f"{label(results[worst]['point'])}, {gains[worst]:.1f} dB at 1 kHz")
+
+
+def run(folder, write_params=True, jobs=8):
     rows, corners = limits()
     params = design(rows["zt"]["min"])
     cell_text = schematic(params)
     every = points(corners)
     folder = Path(folder)
 
-    with ThreadPoolExecutor(8) as pool:
+    with ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(lambda point: evaluate(cell_text, point, params, folder / _slug(point)), every))
         picked = [point for point in every if (point[0], point[3], point[4]) in CHECK_POINTS["idd"]]
         restored = list(pool.map(lambda point: evaluate(cell_text, point, params, folder / ("tc_" + _slug(point)),
@@ -599,8 +770,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", default="build/sizing")
     parser.add_argument("--no-write", action="store_true")
+    parser.add_argument("--jobs", type=int, default=8, help="ngspice runs at once")
     args = parser.parse_args(argv)
-    params, summary, found, results = run(args.work, write_params=not args.no_write)
+    params, summary, found, results = run(args.work, write_params=not args.no_write, jobs=args.jobs)
     for key, value in summary.items():
         print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
     failed = 0

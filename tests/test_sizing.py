@@ -9,15 +9,15 @@ from tarps import sizing
 HIGH = len(sizing.STATES_A) - 1
 
 
-def result(point, t0s, pm=60.0, idd=0.004, rf=3800.0):
+def result(point, t0s, pm=60.0, idd=0.004, rf=3800.0, **agc):
     states = [{"t0": t0, "pm": 65.0, "idd": idd, "nodes": {"in": 0.75, "out": 1.05}} for t0 in t0s]
     states[HIGH]["pm"] = pm
-    return {"point": point, "ohms": {"rf": rf}, "states": states}
+    return {"point": point, "ohms": {"rf": rf}, "states": states, "agc": {**cases.AGC, **agc}}
 
 
 def baseline():
     results = [result(cases.STRONG, cases.STRONG_T0, cases.STRONG_PM),
-               result(cases.WEAK, cases.WEAK_T0, cases.WEAK_PM)]
+               result(cases.WEAK, cases.WEAK_T0, cases.WEAK_PM), result(cases.ROOM, cases.ROOM_T0)]
     restored = [result(cases.RESTORED, [cases.RESTORED_T0] * len(sizing.STATES_A), idd=cases.RESTORED_IDD_A,
                        rf=cases.RESTORED_RF)]
     rooms = {cases.ROOM: (cases.ROOM_VALUE, cases.ROOM_NEED)}
@@ -40,7 +40,7 @@ def test_baseline_passes():
     found = run_checks(*baseline())
     assert [entry[0] for entry in found] == (["t0_strongest", "t0_weakest"] + list(cases.STATE_CHECKS)
                                              + ["pm_highest_state", "idd_1ma_restored", "room_above_in_mv",
-                                                "rf_low_hot"])
+                                                "rf_low_hot"] + list(cases.AGC_CHECKS))
     assert all(entry[3] for entry in found)
     assert row(found, "t0_strongest")[1:] == (20.0, "<= 25", True, "ff_rhigh 1.65 V 0 C")
     assert row(found, "t0_weakest")[1:] == (10.0, ">= 8", True, "ss_rlow 1.35 V 85 C")
@@ -136,6 +136,197 @@ def test_check_that_cannot_run_raises(missing):
         run_checks(results, restored, rooms)
 
 
+# AGC rows
+
+def agc_row(results, name):
+    _, restored, rooms = baseline()
+    return row(run_checks(results, restored, rooms), name)
+
+
+@pytest.mark.parametrize("name, key, value, ok", [
+    ("idle_margin_min_mv", "margin_mv", 59.9, False), ("idle_margin_min_mv", "margin_mv", 60.1, True),
+    ("idle_margin_max_mv", "margin_mv", 140.1, False), ("idle_margin_max_mv", "margin_mv", 139.9, True),
+    ("gate_travel_mv", "travel_mv", 249.9, False), ("gate_travel_mv", "travel_mv", 250.1, True),
+    ("onset_hand_min_ua", "onset_ua", 9.9, False), ("onset_hand_min_ua", "onset_ua", 10.1, True),
+    ("onset_hand_max_ua", "onset_ua", 50.1, False), ("onset_hand_max_ua", "onset_ua", 49.9, True),
+    ("agc_loop_pm_deg", "pm_deg", 44.9, False), ("agc_loop_pm_deg", "pm_deg", 45.1, True),
+])
+def test_agc_limits(name, key, value, ok):
+    results, _, _ = baseline()
+    results[1]["agc"][key] = value
+    found = agc_row(results, name)
+    assert found[1] == value and found[3] == ok and found[4].startswith("ss_rlow 1.35 V 85 C")
+
+
+def test_agc_limit_strings():
+    results, restored, rooms = baseline()
+    found = run_checks(results, restored, rooms)
+    assert [row(found, name)[2] for name in cases.AGC_CHECKS] == [">= 60", "<= 140", ">= 250", ">= 10", "<= 50",
+                                                                  "<= 300", ">= 45"]
+
+
+@pytest.mark.parametrize("name, key, worse, better", [
+    ("idle_margin_min_mv", "margin_mv", 70.0, 80.0), ("idle_margin_max_mv", "margin_mv", 130.0, 120.0),
+    ("gate_travel_mv", "travel_mv", 260.0, 270.0), ("onset_hand_min_ua", "onset_ua", 12.0, 13.0),
+    ("onset_hand_max_ua", "onset_ua", 45.0, 44.0), ("agc_loop_pm_deg", "pm_deg", 50.0, 55.0),
+])
+@pytest.mark.parametrize("order", ["worse first", "worse second"])
+def test_agc_worst_point(name, key, worse, better, order):
+    pair = [result(cases.STRONG, cases.STRONG_T0, **{key: worse}),
+            result(cases.WEAK, cases.WEAK_T0, **{key: better})]
+    results = (pair if order == "worse first" else pair[::-1]) + [result(cases.ROOM, cases.ROOM_T0, **{key: better})]
+    found = agc_row(results, name)
+    assert found[1] == worse and found[4].startswith("ff_rhigh 1.65 V 0 C")
+
+
+@pytest.mark.parametrize("rfb, ok", [(299.9, True), (300.1, False)])
+def test_feedback_drop_against_the_room(rfb, ok):
+    results, _, _ = baseline()
+    results[2]["agc"]["rfb_ohm"] = rfb
+    name, value, limit, passed, where = agc_row(results, "rfb_drop_1ma_mv")
+    assert value == pytest.approx(rfb) and (limit, passed, where) == ("<= 300", ok, "fs_rhigh 1.35 V 0 C")
+
+
+def test_feedback_drop_at_each_room_point():
+    results, restored, _ = baseline()
+    results[1]["agc"]["rfb_ohm"] = 280.0
+    rooms = {cases.ROOM: (cases.ROOM_VALUE, cases.ROOM_NEED), cases.WEAK: (0.27, cases.ROOM_NEED)}
+    found = [entry for entry in run_checks(results, restored, rooms) if entry[0] == "rfb_drop_1ma_mv"]
+    assert [(entry[4], entry[3]) for entry in found] == [("fs_rhigh 1.35 V 0 C", True),
+                                                          ("ss_rlow 1.35 V 85 C", False)]
+
+
+@pytest.mark.parametrize("peaks, ok, where", [
+    ((-3.0, -1.0, -2.0), True, "ss_rlow 1.35 V 85 C, |T| at most -1.0 dB"),
+    ((-3.0, 0.0, -2.0), False, "ss_rlow 1.35 V 85 C, |T| 0.0 dB, no crossing"),
+], ids=["under 0 dB", "reaches 0 dB"])
+def test_agc_loop_without_crossing(peaks, ok, where):
+    results, _, _ = baseline()
+    for entry, peak in zip(results, peaks):
+        entry["agc"].update(pm_deg=None, peak_db=peak, loop_db=peak)
+    name, value, limit, passed, found = agc_row(results, "agc_loop_pm_deg")
+    assert math.isnan(value) and (passed, found) == (ok, where)
+
+
+def test_agc_loop_fails_where_one_point_never_crosses():
+    results, _, _ = baseline()
+    results[2]["agc"].update(pm_deg=None, peak_db=25.0)
+    name, value, limit, passed, where = agc_row(results, "agc_loop_pm_deg")
+    assert math.isnan(value) and not passed and where.startswith("fs_rhigh 1.35 V 0 C")
+
+
+def test_agc_loop_reports_its_gain():
+    results, _, _ = baseline()
+    results[0]["agc"].update(pm_deg=50.0, loop_db=21.25)
+    assert agc_row(results, "agc_loop_pm_deg")[4] == "ff_rhigh 1.65 V 0 C, 21.2 dB at 1 kHz"
+
+
+@pytest.mark.parametrize("key, value", [
+    ("margin_mv", float("nan")), ("travel_mv", float("inf")), ("onset_ua", None), ("rfb_ohm", "240"),
+    ("rfb_ohm", float("nan")), ("loop_db", float("nan")), ("peak_db", None), ("pm_deg", float("nan")),
+    ("pm_deg", "60"),
+])
+def test_garbled_agc_figure_raises(key, value):
+    results, restored, rooms = baseline()
+    results[2]["agc"][key] = value
+    with pytest.raises(ValueError):
+        run_checks(results, restored, rooms)
+
+
+@pytest.mark.parametrize("key", list(cases.AGC))
+def test_missing_agc_figure_raises(key):
+    results, restored, rooms = baseline()
+    del results[2]["agc"][key]
+    with pytest.raises(ValueError):
+        run_checks(results, restored, rooms)
+
+
+@pytest.mark.parametrize("missing", ["agc", "room point", "results"])
+def test_agc_rows_without_input_raise(missing):
+    results, restored, rooms = baseline()
+    if missing == "agc":
+        del results[0]["agc"]
+    elif missing == "room point":
+        results = results[:2]
+    else:
+        results = []
+    with pytest.raises(ValueError):
+        sizing.agc_checks(results, rooms, cases.ROWS)
+
+
+# onset by hand
+
+def test_onset_by_hand():
+    # Rfb falls 1 dB from 4000 ohm between 20 and 40 uA, half way in log current
+    rf = 4000.0
+    low, high = 10 ** (-0.5 / 20), 10 ** (-1.5 / 20)
+    gds = [0.0, 0.0, 1 / (rf * low) - 1 / rf, 1 / (rf * high) - 1 / rf]
+    currents = [1e-6, 10e-6, 20e-6, 40e-6]
+    assert sizing.onset_by_hand(currents, gds, rf) == pytest.approx(math.sqrt(20 * 40), rel=1e-9)
+
+
+def test_onset_by_hand_is_the_bench_reading_on_rfb():
+    currents = np.logspace(-6, -3, 25)
+    gds = 1e-7 * (currents / 1e-6) ** 1.3
+    rfb = 1 / (1 / 4366.0 + gds)
+    assert sizing.onset_by_hand(currents, gds, 4366.0) == sizing.agcbench.onset(currents, rfb)
+
+
+@pytest.mark.parametrize("gds, rf", [
+    ([0.0, float("nan"), 1e-3], 4000.0), ([], 4000.0), ([0.0, 1e-4], 4000.0), ([0.0, 1e-4, 1e-3], float("nan")),
+    ([0.0, 1e-4, 1e-3], None), ([0.0, 1e-9, 2e-9], 4000.0),
+], ids=["nan gds", "empty", "unequal", "nan rf", "no rf", "never falls"])
+def test_onset_by_hand_garbled(gds, rf):
+    with pytest.raises(ValueError):
+        sizing.onset_by_hand([1e-6, 10e-6, 100e-6], gds, rf)
+
+
+# states on the ramp and the broken AGC loop
+
+RAMP = (np.array([0.0, 1e-6, 2e-6]),
+        {name: np.array([0.7, 0.8, 0.9]) for name in sizing.NODES + sizing.AGC_NODES
+         + ("agc", "vdd", "x1.g1", "m.x1.xma1.msky130_fd_pr__nfet_03v3_nvt#body")})
+
+
+def test_settled_states():
+    short, full = sizing.settled_states(RAMP, [1.5e-6]), sizing.settled_states(RAMP, [1.5e-6], every=True)
+    assert short[0]["agc"] == full[0]["agc"] == pytest.approx(0.85)
+    assert list(short[0]["nodeset"]) == list(sizing.NODES + sizing.AGC_NODES)
+    assert sorted(full[0]["nodeset"]) == sorted(sizing.NODES + sizing.AGC_NODES + ("x1.g1",))
+
+
+def test_settled_states_without_agc_raises():
+    currents, nodes = RAMP
+    with pytest.raises(RuntimeError):
+        sizing.settled_states((currents, {name: values for name, values in nodes.items() if name != "agc"}), [0.0])
+
+
+@pytest.mark.parametrize("shift, off", [(0.0049, False), (0.0051, True), (-0.0051, True)])
+@pytest.mark.parametrize("node", ["in", "out"])
+def test_off_ramp(node, shift, off):
+    settled = {"in": 0.75, "out": 0.9}
+    found = dict(settled)
+    found[node] += shift
+    assert sizing.off_ramp(found, settled) is off
+
+
+def test_broken_at_agc():
+    text = sizing.broken_at_agc(sizing.schematic(sizing.design(2500)))
+    assert ".subckt tarps_tia in out agc vdd vss agc_loop" in text.splitlines()
+    assert [line.split()[1:3] for line in text.splitlines() if line.startswith("XRAGC")] == [["agc_loop", "out"]]
+    on_agc = [line.split()[0] for line in text.splitlines() if line[:1] == "X" and " agc " in line]
+    assert on_agc == ["XROFF", "XCAGC", "XMAP"]
+
+
+@pytest.mark.parametrize("edit", [lambda text: text.replace("XRAGC agc out", "XRAGC n9 out"),
+                                  lambda text: text.replace("XRAGC agc out", "XRAGC agc agc"),
+                                  lambda text: "\n".join(line for line in text.splitlines() if "XRAGC" not in line)],
+                         ids=["not on agc", "both ends on agc", "no RAGC"])
+def test_broken_at_agc_refused(edit):
+    with pytest.raises(ValueError):
+        sizing.broken_at_agc(edit(sizing.schematic(sizing.design(2500))))
+
+
 # strongest and weakest
 
 @pytest.mark.parametrize("state", [0, 6])
@@ -191,8 +382,8 @@ def test_room_stops_at_the_first_cut():
 # limits file
 
 @pytest.mark.parametrize("text", [None, cases.GARBLED, cases.limits_text(without="zt"),
-                                  cases.limits_text(corner=False)],
-                         ids=["missing", "garbled", "no zt row", "no tt corner"])
+                                  cases.limits_text(without="onset"), cases.limits_text(corner=False)],
+                         ids=["missing", "garbled", "no zt row", "no onset row", "no tt corner"])
 def test_limits_refused(tmp_path, text):
     path = tmp_path / "tia.limits.toml"
     if text is not None:
@@ -211,7 +402,7 @@ def test_smallest_limits_file(tmp_path):
 
 def test_locked_limits_points():
     rows, corners = sizing.limits()
-    assert (rows["zt"]["min"], rows["idd"]["max"]) == (2500, 6)
+    assert (rows["zt"]["min"], rows["idd"]["max"], rows["onset"]["min"], rows["onset"]["max"]) == (2500, 6, 10, 50)
     found = sizing.points(corners)
     assert len(found) == 33 == 1 + 8 * 2 * 2
     assert [point for point in found if point[0] == "tt"] == [("tt", "tt", "typ", 1.5, 27)]

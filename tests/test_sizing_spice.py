@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from tarps import kit, sizing, tempco, tiabench
+from tarps import agcbench, kit, sizing, tempco, tiabench
 
 TOLERANCE = 0.25
 TT = ("tt", "tt", "typ", 1.5, 27)
@@ -23,8 +23,10 @@ def typical(tmp_path_factory):
     spice.update(tiabench.deck("noise", ("noise_na",), noisy, header, 1.5, folder / "noise"))
     states = tiabench.stability(cell, header, 1.5, folder / "stb", currents=[0.0])
     loop10 = abs(sizing.loop(hand_op(cell, header, params, folder), hand["ohms"], [10e6])[0])
+    ramp = agcbench.sweep(cell, header, 1.5, folder / "ramp")
+    onset = agcbench.onset(*agcbench.small_signal(cell, header, 1.5, folder / "zt", ramp))
     return {"hand": hand, "dark": dark, "spice": spice, "states": states, "ohms": hand["ohms"],
-            "noise": sizing.noise(op, hand["ohms"], dark["ct"], 27), "loop10": loop10}
+            "noise": sizing.noise(op, hand["ohms"], dark["ct"], 27), "loop10": loop10, "onset": onset}
 
 
 def hand_op(cell, header, params, folder):
@@ -53,9 +55,15 @@ def test_transimpedance_against_the_ac_bench(typical):
     assert within(typical["dark"]["zt"], typical["spice"]["zt_ohm"])
 
 
+def test_onset_by_hand_against_the_agc_bench(typical):
+    assert within(typical["hand"]["agc"]["onset_ua"], typical["onset"])
+
+
 def test_a_factor_of_two_would_fail(typical):
     assert not within(2 * typical["noise"] * 1e9, typical["spice"]["noise_na"])
     assert not within(typical["dark"]["bandwidth"] / 2e6, typical["spice"]["bw_mhz"])
+    assert not within(2 * typical["hand"]["agc"]["onset_ua"], typical["onset"])
+    assert not within(typical["hand"]["agc"]["onset_ua"] / 2, typical["onset"])
 
 
 def test_resistor_formula_against_the_kit_model(tmp_path):

@@ -20,10 +20,17 @@ RESTORED_IDD_A = 0.005
 # room above in and its need, V
 ROOM_VALUE = 0.30
 ROOM_NEED = 0.25
+ROOM_T0 = (15.0, 13.5, 12.0, 10.5, 9.0, 7.5, 6.0, 4.5, 3.0)
+
+# AGC figures that pass every AGC row; 240 ohm drops 240 mV at 1 mA, under the 300 mV of room
+AGC = {"margin_mv": 100.0, "travel_mv": 300.0, "rfb_ohm": 240.0, "onset_ua": 25.0, "loop_db": 18.0,
+       "pm_deg": 60.0, "peak_db": 18.0}
+AGC_CHECKS = ("idle_margin_min_mv", "idle_margin_max_mv", "gate_travel_mv", "onset_hand_min_ua",
+              "onset_hand_max_ua", "rfb_drop_1ma_mv", "agc_loop_pm_deg")
 
 # rows in the limits file's shape
 ROWS = {"zt": {"min": 2500}, "bw": {"min": 400}, "noise": {"max": 200}, "idd": {"max": 6},
-        "sensitivity": {"max": -33}}
+        "sensitivity": {"max": -33}, "onset": {"min": 10, "max": 50}}
 
 # check names, one per state, from 0 to 1 mA
 STATE_CHECKS = ("t0_state_0ua", "t0_state_3ua", "t0_state_10ua", "t0_state_20ua", "t0_state_30ua",
@@ -39,7 +46,7 @@ vdd = 1.5
 temp = 27
 """
 SPEC = {"zt": "min = 2500", "bw": "min = 400", "noise": "max = 200", "idd": "max = 6",
-        "sensitivity": "max = -33"}
+        "sensitivity": "max = -33", "onset": "min = 10\nmax = 50"}
 
 
 def limits_text(without=None, corner=True):
