@@ -221,7 +221,7 @@ def _sweep(path, count):
 def agc_states(cell_text, header, vdd, currents, folder):
     """The AGC's settled filter voltage and the node voltages for each DC input, from a slow ramp."""
     result = agcbench.sweep(cell_text, header, vdd, Path(folder) / "ramp")
-    return settled_states(result, currents), result
+    return settled_states(result, currents, every=True), result
 
 
 def settled_states(result, currents, every=False):

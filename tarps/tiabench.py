@@ -61,6 +61,11 @@ def expose(text, cell, nets):
     return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
 
 
+# the held AGC drives these, so a run at another input current starts them at the state's values
+GATE_NODES = ("x1.e", "x1.sr", "x1.g1", "x1.g2", "x1.g3", "x1.da", "x1.d0", "x1.ta", "x1.sgs", "x1.sgr")
+LEFT_OUT = ("vdd", "agc", "x1.ina", "x1.fsrc")
+
+
 def states(sweep_result, currents=sizing.STATES_A, repeat_max=REPEAT_MAX_A):
     """Each AGC state with its held voltages, then for each average current up to repeat_max the
     runs at zero and at twice that current with the same held voltages."""
@@ -74,10 +79,11 @@ def states(sweep_result, currents=sizing.STATES_A, repeat_max=REPEAT_MAX_A):
         out.append({"current": current, "average": current, "held": held, "nodeset": settled})
     for current in currents:
         if 0 < current <= repeat_max:
-            held = out[currents.index(current)]["held"]
+            state = out[currents.index(current)]
             for level in (0.0, 2 * current):
-                out.append({"current": level, "average": current, "held": held,
-                            "nodeset": agcbench.guess(sweep_result, level)})
+                nodeset = agcbench.guess(sweep_result, level)
+                nodeset.update({name: state["nodeset"][name] for name in GATE_NODES if name in nodeset})
+                out.append({"current": level, "average": current, "held": state["held"], "nodeset": nodeset})
     return out
 
 
@@ -90,7 +96,7 @@ def stability(cell_text, header, vdd, folder, currents=sizing.STATES_A):
     results = []
     for index, state in enumerate(states(result, list(currents))):
         nodeset = {name: value for name, value in state["nodeset"].items()
-                   if name in ("in", "out", "x1.n1", "x1.n2", "x1.n3", "x1.e", "x1.sr")}
+                   if "#" not in name and name not in LEFT_OUT}
         nodeset["probe_follower"] = state["nodeset"]["x1.fsrc"]
         nodeset["probe_out"] = state["nodeset"]["out"]
         bench = agcbench.circuit(probed, vdd, state["current"], nodeset=nodeset, ac=False)
@@ -99,12 +105,21 @@ def stability(cell_text, header, vdd, folder, currents=sizing.STATES_A):
                               f"Vagc agc 0 {state['held']['agc']:.6f}\nVina ina 0 {state['held']['ina']:.6f}\n")
         control = probe.deck_lines()
         at = control.index("set num_threads=1") + 1
-        control[at:at] = ["op", "print i(Vdd)"]
+        control[at:at] = ["op", "print i(Vdd)", "print v(in)", "print v(out)"]
         run = folder / f"state{index}"
         output = kit.ngspice(header + bench + "\n".join(control) + "\n.end\n", run)
-        supply = re.search(rf"^i\(vdd\)[ \t]*=[ \t]*({NUMBER})", output, re.M)
-        if not supply:
-            raise RuntimeError(f"state {index}: ngspice printed no supply current")
+        printed = {}
+        for name in ("i(vdd)", "v(in)", "v(out)"):
+            match = re.search(rf"^{re.escape(name)}[ \t]*=[ \t]*({NUMBER})[ \t]*$", output, re.M)
+            if not match:
+                raise RuntimeError(f"state {index}: ngspice printed no {name}")
+            printed[name] = float(match.group(1))
+        # a settled state must land where the ramp found it
+        if state["current"] == state["average"]:
+            for name in ("in", "out"):
+                if abs(printed[f"v({name})"] - state["nodeset"][name]) > agcbench.JUMP_V:
+                    raise RuntimeError(f"{state['current'] * 1e6:g} uA: v({name}) {printed[f'v({name})']:.4f} V is off "
+                                       f"the ramp's {state['nodeset'][name]:.4f} V, another operating point")
         frequency, (vx, vy, ix, iy) = probe.read(run / "loop.dat")
         loop = probe.loop_gain(vx, vy, ix, iy)
         try:
@@ -115,7 +130,7 @@ def stability(cell_text, header, vdd, folder, currents=sizing.STATES_A):
             reason = ""
         results.append({"current": state["current"], "average": state["average"], "agc": state["held"]["agc"],
                         "pm_deg": pm, "reason": reason, "lg10_db": probe.lg_db(frequency, loop),
-                        "idd_ma": -float(supply.group(1)) * 1e3})
+                        "idd_ma": -printed["i(vdd)"] * 1e3})
     return results
 
 
