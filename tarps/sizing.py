@@ -51,7 +51,7 @@ DESIGN = {
     "gate": {"rbp_ohm": 100e3, "cbp_w": 10.0, "cbp_l": 10.0},
     "strap": {"w": 2.0, "l": 2.0},
     # AGC: averaging with the set-point divider, resistor reference, error amplifier, native replica
-    "filter": {"ragc_ohm": 294e3, "roff_ohm": 1667e3, "ragi_ohm": 250e3, "cap_w": 44.7, "cap_l": 44.7},
+    "filter": {"ragc_ohm": 588e3, "roff_ohm": 3333e3, "ragi_ohm": 500e3, "cap_w": 44.7, "cap_l": 44.7},
     "reference": {"w_finger": 1.0, "fingers": 1, "l": 2.0, "load_ohm": 450e3},
     "tail": {"w_finger": 1.0, "fingers": 2, "l": 2.0},
     "bleed": {"w_finger": 1.0, "fingers": 1, "l": 8.0},
@@ -60,6 +60,8 @@ DESIGN = {
     "mirror_out": {"w_finger": 1.0, "fingers": 2, "l": 1.0},
     "transconductor": {"w_finger": 1.0, "fingers": 1, "l": 4.0, "source_ohm": 100e3},
     "replica": {"w_finger": 5.0, "fingers": 4, "l": 0.5},
+    # input capacitor switched in with MAGC1's gate, so the input pole stays dominant as Rf is shunted
+    "compensation": {"w_finger": 5.0, "fingers": 56, "l": 0.5, "cap_w": 40.0, "cap_l": 40.0},
 }
 
 LOAD_WIDTH = 5.73
@@ -140,7 +142,7 @@ def design(zt_min):
     rbp = length(gate["rbp_ohm"], GATE_WIDTH)
     params["gate"] = {"rbp_l": rbp, "rbp2_l": rbp, "rbp3_l": rbp, "cbp_w": gate["cbp_w"], "cbp_l": gate["cbp_l"]}
     params["strap"] = dict(DESIGN["strap"])
-    for name in ("tail", "bleed", "pair", "mirror", "mirror_out", "replica"):
+    for name in ("tail", "bleed", "pair", "mirror", "mirror_out", "replica", "compensation"):
         params[name] = dict(DESIGN[name])
     for name, load in (("reference", "load"), ("transconductor", "source")):
         params[name] = {key: DESIGN[name][key] for key in ("w_finger", "fingers", "l")}

@@ -673,3 +673,27 @@ C {lab_pin.sym} 1220 1770 0 0 {name=l1078 lab=vdd}
 C {lab_pin.sym} 1180 1800 0 0 {name=l1079 lab=e}
 C {lab_pin.sym} 1220 1830 0 0 {name=l1080 lab=sr}
 C {lab_pin.sym} 1220 1800 0 0 {name=l1081 lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1400 900 0 0 {name=MCX
+L=%compensation.l%
+W=%compensation.w_finger%
+nf=1
+mult=%compensation.fingers%
+ad=%compensation.ad%
+as=%compensation.as%
+pd=%compensation.pd%
+ps=%compensation.ps%
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=nfet_03v3_nvt
+spiceprefix=X
+}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 900 0 0 {name=CCX model=cap_mim_m3_1 W=%compensation.cap_w% L=%compensation.cap_l% MF=1 spiceprefix=X}
+C {lab_pin.sym} 1420 870 0 0 {name=l1200 lab=xc}
+C {lab_pin.sym} 1380 900 0 0 {name=l1201 lab=g1}
+C {lab_pin.sym} 1420 930 0 0 {name=l1202 lab=in}
+C {lab_pin.sym} 1420 900 0 0 {name=l1203 lab=vss}
+C {lab_pin.sym} 1600 870 0 0 {name=l1204 lab=xc}
+C {lab_pin.sym} 1600 930 0 0 {name=l1205 lab=vss}
