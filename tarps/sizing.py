@@ -178,9 +178,13 @@ def schematic(params):
 NODES = ("in", "out", "x1.n1", "x1.n2", "x1.n3", "x1.fsrc")
 PRINTED = NODES + ("x1.g1",)
 DEVICES = {"m1": "xm1", "m2": "xm2", "m3": "xm3", "mf": "xmf", "ms": "xms",
-           "a1": "xma1", "a2": "xma2", "a3": "xma3"}
+           "a1": "xma1", "a2": "xma2", "a3": "xma3", "cx": "xmcx"}
 MODEL = {"m1": "nfet_01v8_lvt", "m2": "nfet_01v8_lvt", "m3": "nfet_01v8_lvt", "ms": "nfet_01v8_lvt",
-         "mf": "nfet_03v3_nvt", "a1": "nfet_03v3_nvt", "a2": "nfet_03v3_nvt", "a3": "nfet_03v3_nvt"}
+         "mf": "nfet_03v3_nvt", "a1": "nfet_03v3_nvt", "a2": "nfet_03v3_nvt", "a3": "nfet_03v3_nvt",
+         "cx": "nfet_03v3_nvt"}
+# cap_mim_m3_1 at the typical corner: 2 fF/um2 over the drawn size grown by 0.15 um
+MIM_F_PER_UM2 = 2e-15
+MIM_GROWTH_UM = 0.15
 QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "capbd", "capbs", "vth")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -300,7 +304,7 @@ def _caps(device):
 
 def network(op, ohms):
     """Node list and stamp functions for the linear circuit at one operating point."""
-    names = ["in", "n1", "s1", "n2", "s2", "n3", "s3", "out", "gate"]
+    names = ["in", "n1", "s1", "n2", "s2", "n3", "s3", "out", "gate", "xc"]
     index = {name: k for k, name in enumerate(names)}
     size = len(names)
     conductance = np.zeros((size, size))
@@ -329,8 +333,11 @@ def network(op, ohms):
     for key, drain, gate, source in (("m1", "n1", "in", "s1"), ("m2", "n2", "n1", "s2"),
                                      ("m3", "n3", "n2", "s3"), ("ms", "out", "ground", "ground"),
                                      ("a1", "out", "ground", "in"), ("a2", "n2", "ground", "n1"),
-                                     ("a3", "n1", "ground", "in")):
+                                     ("a3", "n1", "ground", "in"), ("cx", "xc", "ground", "in")):
         device(key, drain, gate, source)
+    compensation = DESIGN["compensation"]
+    branch(capacitance, "xc", "ground", MIM_F_PER_UM2 * (compensation["cap_w"] + MIM_GROWTH_UM)
+           * (compensation["cap_l"] + MIM_GROWTH_UM))
     for a, b, key in (("n1", "ground", "r1"), ("s1", "ground", "rs1"), ("n2", "ground", "r2"),
                       ("s2", "ground", "rs2"), ("n3", "ground", "r3"), ("s3", "ground", "rs3"),
                       ("out", "in", "rf")):
@@ -412,7 +419,7 @@ def figures(op, ohms):
     gate_source, gate_drain, _, _ = _caps(first)
     stage_gain = first["gm"] * ohms["r1"] / (1 + (first["gm"] + first["gmbs"]) * ohms["rs1"])
     capacitance = DIODE_F + gate_source + gate_drain * (1 + stage_gain)
-    for key in ("a1", "a3"):
+    for key in ("a1", "a3", "cx"):
         capacitance += _caps(op["devices"][key])[3]
     return {"t0": t0, "pm": pm, "zt": reference, "bandwidth": bandwidth, "ct": capacitance,
             "cgs_cgd": gate_source + gate_drain, "stage1_gain": stage_gain}
@@ -439,7 +446,9 @@ def noise(op, ohms, ct, temp):
     second, _ = stage("m2", "r2", "rs2")
     series = first + second / gain ** 2
     band = NOISE_BAND_HZ
-    power = 4 * BOLTZMANN * kelvin / ohms["rf"] * band + series * (2 * math.pi * ct) ** 2 * band ** 3 / 3
+    # MCX's channel reaches CCX, which is a short across most of the band, so it adds as a resistor on in
+    shunt = 1 / ohms["rf"] + op["devices"]["cx"]["gds"]
+    power = 4 * BOLTZMANN * kelvin * shunt * band + series * (2 * math.pi * ct) ** 2 * band ** 3 / 3
     return math.sqrt(power)
 
 

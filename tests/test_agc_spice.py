@@ -59,3 +59,19 @@ def test_agc_loop_gain_against_a_dc_step(typical):
     assert dc > 1
     assert 10 ** (found["loop_db"] / 20) == pytest.approx(dc, rel=0.1)
     assert not 10 ** (found["loop_db"] / 20) == pytest.approx(2 * dc, rel=0.1)
+
+
+# start-up: a supply ramp from 0 V must land on the idle gate that the ramp's dark point holds
+
+@pytest.mark.parametrize("corner", [("tt", "typ", 1.5, 27), ("ff", "high", 1.35, 85)], ids=["tt", "ff_rhigh"])
+def test_power_up_lands_on_the_idle_gate(tmp_path, corner):
+    process, res, vdd, temp = corner
+    cell = sizing.schematic(sizing.design(2500))
+    header = kit.header(process, res, res, vdd, temp)
+    dark = agcbench.guess(agcbench.sweep(cell, header, vdd, tmp_path / "ramp"), 0.0)
+    bench = agcbench.circuit(cell, vdd, 0.0).replace(f"Vdd vdd 0 {vdd}", f"Vdd vdd 0 pwl(0 0 20u {vdd})")
+    deck = [header, bench, ".control", "set num_threads=1", "tran 10n 60u uic", "set wr_singlescale",
+            "wrdata up.txt v(x1.g1) v(in)", ".endc", ".end"]
+    kit.ngspice("\n".join(deck) + "\n", tmp_path / "up")
+    gate, level = np.loadtxt(tmp_path / "up" / "up.txt")[-1, [1, 2]]
+    assert gate - level == pytest.approx(dark["x1.g1"] - dark["in"], abs=0.01)

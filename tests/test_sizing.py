@@ -457,7 +457,7 @@ def test_sensitivity_thesis_number():
     assert sizing.sensitivity_dbm(100e-9) - sizing.sensitivity_dbm(50e-9) == pytest.approx(3.0103, abs=1e-4)
 
 
-OP = {"devices": {"m1": {"gm": 0.02, "gmbs": 0.004}, "m2": {"gm": 0.01, "gmbs": 0.002}}}
+OP = {"devices": {"m1": {"gm": 0.02, "gmbs": 0.004}, "m2": {"gm": 0.01, "gmbs": 0.002}, "cx": {"gds": 0.0}}}
 OHMS = {"rf": 3800.0, "rs1": 66.5, "r1": 840.0, "rs2": 285.0, "r2": 1042.0}
 
 
@@ -488,6 +488,14 @@ def test_noise_scales_with_capacitance():
     single = sizing.noise(OP, OHMS, CT_F, 27) ** 2 - shunt
     double = sizing.noise(OP, OHMS, 2 * CT_F, 27) ** 2 - shunt
     assert double / single == pytest.approx(4, rel=1e-6)
+
+
+def test_noise_counts_the_switch_channel():
+    four_kt = 4 * 1.380649e-23 * 300.15
+    shunt = four_kt / 3800 * 470e6
+    switched = {"devices": dict(OP["devices"], cx={"gds": 1 / 3800})}
+    added = sizing.noise(switched, OHMS, CT_F, 27) ** 2 - sizing.noise(OP, OHMS, CT_F, 27) ** 2
+    assert added == pytest.approx(shunt, rel=1e-6)
 
 
 def test_noise_source_resistor_with_body_effect():

@@ -17,7 +17,8 @@ def typical(tmp_path_factory):
     header = kit.header("tt", "typ", "typ", 1.5, 27)
     hand = sizing.evaluate(cell, TT, params, folder / "hand")
     dark = hand["states"][0]
-    op = sizing.operating_points(cell, header, 1.5, [dict(current=0.0, agc=0.0, nodeset=None)], folder / "op")[0]
+    settled, _ = sizing.agc_states(cell, header, 1.5, [0.0], folder / "dark")
+    op = sizing.operating_points(cell, header, 1.5, settled, folder / "op")[0]
     spice = tiabench.ac(cell, header, 1.5, folder / "ac")
     noisy, _ = tempco.noisy(cell)
     spice.update(tiabench.deck("noise", ("noise_na",), noisy, header, 1.5, folder / "noise"))
