@@ -1,8 +1,8 @@
-===================================
-TIA signal path and its sizing
-===================================
+=========================================
+TIA signal path, AGC loop and sizing
+=========================================
 
-``tarps_tia`` is a transimpedance amplifier for a photodiode of 0.6 pF at 0.9 A/W. Light pulls current out of ``in``, and ``out`` rises by that current times the feedback resistance. The amplifier is three resistor-loaded common-source stages of nfet_01v8_lvt and a native source follower, closed by Rf from ``out`` to ``in``. Three native devices (MAGC1 to MAGC3) lower the transimpedance and the stage gains as the average photocurrent rises. This note covers the signal path as it stands after the sizing issue. It exists as an xschem schematic (``blocks/tia/tia.sch``) whose sizes all come from ``blocks/tia/params.toml``, and no layout has been drawn yet.
+``tarps_tia`` is a transimpedance amplifier for a photodiode of 0.6 pF at 0.9 A/W. Light pulls current out of ``in``, and ``out`` rises by that current times the feedback resistance. The amplifier is three resistor-loaded common-source stages of nfet_01v8_lvt and a native source follower, closed by Rf from ``out`` to ``in``. Three native devices (MAGC1 to MAGC3) lower the transimpedance and the stage gains as the average photocurrent rises. This note covers the signal path and the AGC loop. The block exists as an xschem schematic (``blocks/tia/tia.sch``) whose sizes all come from ``blocks/tia/params.toml``, and no layout has been drawn yet.
 
 Ports
 =====
@@ -21,7 +21,7 @@ Ports
      - drives the post-amplifier; the benches load it with 100 fF
    * - agc
      - analog
-     - gate drive of MAGC1 to MAGC3; held by the benches in this release
+     - AGC filter node, 0.85 of the averaged ``out``; an external capacitor may be added here
    * - vdd
      - supply
      - 1.35 V to 1.65 V
@@ -67,6 +67,29 @@ The signal path
      - res_xhigh_po, 0.69 um
      - 4371 ohm
      - feedback
+
+Each gain stage sets its gain by the ratio of its load to its source resistor, and the source resistors take 0.08 V to 0.15 V. The input level is therefore one lvt gate-source voltage plus that drop, 0.69 V to 0.86 V over the 36 points. The stages are wide enough to run in moderate inversion, where gm/Id is high, so a small source drop still degenerates each stage by a factor of two to three. This brings the dark loop gain T0 to between 7.7 and 14.2 over every point (the sizing code's figures), a spread of 1.9 where plain gm R stages spread by three or more.
+
+We did not set the input device's Cgs + Cgd equal to the diode capacitance, as the thesis does (chapter 1.2). At 80 um it is 53 fF, and the whole input node is 0.78 pF with the Miller part of M1's Cgd and MCX's source junction. The noise budget has room (108 nA against 200 nA at tt), and a larger M1 would cost stage current or input bandwidth.
+
+No fixed compensation capacitor is drawn. With T0 near 11 and the stage poles above 1.5 GHz, the dark loop holds 61 degrees or more at every point, measured by the probe. The capacitor that MCX switches onto ``in`` (see below) serves only the AGC states.
+
+The follower is native so that ``out`` costs little headroom: its gate sits 0.05 V below to 0.15 V above ``out``. With the AGC held off, ``out`` can rise 368 mV to 451 mV above ``in`` at 1.35 V on fs and ss before stage 3 falls to a fifth of its dark current. With data from 0 to 1 mA, a one bit raises ``out`` by 1 mA times the feedback resistance that the AGC sets at 0.5 mA, which is 254 mV to 285 mV at those points.
+
+The supply current is 1.8 mA to 3.9 mA in the dark. In the 1 mA state with the resistor coefficient restored, the sizing run finds 5.12 mA at ff_rlow, 1.65 V, 85 C, the photocurrent included.
+
+Automatic transimpedance control
+================================
+
+Three native devices lower the transimpedance as the average photocurrent rises. MAGC1 shunts Rf. MAGC2 and MAGC3 shunt stages 2 and 1 from output to input, so they cut the stage gain and move the stage's poles up together. A loop of its own drives their gates: ``out`` and ``in`` are averaged, an error amplifier compares the averaged ``out - in`` with a set point, and a native replica turns its output current into a gate voltage that starts from a fixed distance under the native threshold.
+
+.. list-table:: AGC devices, as written by ``tarps.sizing``
+   :header-rows: 1
+
+   * - part
+     - device
+     - size
+     - role
    * - MAGC1
      - nfet_03v3_nvt
      - 8 fingers of 5 um, L = 0.5 um
@@ -79,38 +102,105 @@ The signal path
      - nfet_03v3_nvt
      - 2 fingers of 4 um, L = 0.5 um
      - across stage 1 (``in`` to n1)
+   * - RAGC, ROFF, CAGC
+     - res_xhigh_po 0.35 um, cap_mim_m3_1
+     - 588 kohm, 3.33 Mohm, 44.7 um square (4.0 pF)
+     - average ``out`` onto ``agc`` through a divider of 0.85, time constant 2.0 us
+   * - RAGI, CAGI
+     - res_xhigh_po 0.35 um, cap_mim_m3_1
+     - 500 kohm, 4.0 pF
+     - average ``in`` onto ina with the same time constant
+   * - RREF, MR
+     - res_xhigh_po 0.35 um, nfet_01v8_lvt
+     - 450 kohm, 1 um by 2 um
+     - resistor reference, about 2 uA
+   * - MTA, MSR, MRL
+     - nfet_01v8_lvt
+     - 2 fingers of 1 um by 2 um; 1 um by 2 um; 1 um by 8 um
+     - pair tail, replica sink, bleed
+   * - MAP, MAN
+     - nfet_01v8_lvt
+     - 4 um, L = 0.5 um
+     - error amplifier pair, gates on ``agc`` and ina
+   * - MPA, MPE, MPD, MPL
+     - pfet_01v8
+     - 1 um by 1 um (MPE two fingers)
+     - mirror of MAP's current into e at twice its size, and the bleed source into MPA's diode
+   * - MGR, MGS, RGR, RGS, MP0, MPB
+     - nfet_01v8_lvt, res_xhigh_po 0.35 um, pfet_01v8
+     - 1 um by 4 um, 100 kohm each, 1 um by 1 um
+     - degenerated transconductor that balances the replica's source sr against ina
+   * - MRF
+     - nfet_03v3_nvt
+     - 4 fingers of 5 um, L = 0.5 um
+     - native replica, a follower from e down to sr
    * - RBP, RBP2, RBP3
      - res_xhigh_po, 0.35 um
      - 100 kohm each
-     - from ``agc`` to each AGC gate
+     - from e to each AGC gate
    * - CBP
      - cap_mim_m3_1
      - 10 um by 10 um
      - bootstraps the MAGC1 gate to ``in``
+   * - MCX, CCX
+     - nfet_03v3_nvt, cap_mim_m3_1
+     - 56 fingers of 5 um, L = 0.5 um; 40 um square (3.2 pF)
+     - input capacitor switched in with MAGC1's gate
 
-Each gain stage sets its gain by the ratio of its load to its source resistor, and the source resistors take 0.08 V to 0.15 V. The input level is therefore one lvt gate-source voltage plus that drop, 0.69 V to 0.86 V over the 36 points. The stages are wide enough to run in moderate inversion, where gm/Id is high, so a small source drop still degenerates each stage by a factor of two to three. This brings the dark loop gain T0 to between 7.6 and 14.2 over every point (the sizing code's figures), a spread of 1.9 where plain gm R stages spread by three or more.
+The averaging filter of ``out`` is a divider, so at DC ``agc`` sits at 0.85 of ``out`` while ina sits at ``in``. The pair therefore sees 0.85 (``out - in``) minus 0.15 ``in``, about 115 mV short of balance in the dark. That offset is the set point. It is a ratio of two resistors of one kind, so it holds over the resistor corners and temperature, and it moves only with the input level. Its filter node is the ``agc`` port, where a user may add an external capacitor to slow the loop further.
 
-We did not set the input device's Cgs + Cgd equal to the diode capacitance, as the thesis does (chapter 1.2). At 80 um it is 53 fF, and the whole input node is 0.71 pF with the Miller part of M1's Cgd. The noise budget has room (86 nA against 200 nA at tt), and a larger M1 would cost stage current or input bandwidth.
+MAP's current is mirrored twice over into e. In the dark the pair still leaks a few percent of its tail through MAP, and the bleed (MPL, a quarter of the reference current) feeds that into MPA's diode, so nothing reaches e until the pair has moved well past the leak. This dead zone keeps the idle gate where the replica puts it.
 
-No compensation capacitor is drawn. With T0 near 11 and the stage poles above 1.5 GHz, the dark loop holds 59 degrees or more at every point, measured by the probe.
+The gate node e drives the native follower MRF, whose source sr carries the replica sink's current. MGS compares sr with ina through a 100 kohm degeneration, against MGR's copy of ina, and pulls e down until the two currents and MPE's current balance. In the dark MPE gives nothing, so sr settles on ina and e sits one native gate-source voltage at the sink's current density under ``in``. At 0.1 uA per um that is 90 mV to 131 mV under the native threshold over the 33 sizing points, because the replica is the same device as MAGC1 at the same source potential and tracks its threshold over process and temperature. Above the onset MPE's current raises sr above ina by twice the pair's excess current times 100 kohm, and e follows. Between 30 uA and 0.5 mA the gate rises 6.1 to 6.5 times as fast as ``out - in`` (ramp runs at tt, fs_rhigh 1.35 V 0 C and ff_rlow 1.65 V 85 C), and the 0.5 mA point needs about 300 mV of travel.
 
-The follower is native so that ``out`` costs little headroom: its gate sits 0.05 V below to 0.15 V above ``out``. With the AGC held off, ``out`` can rise 375 mV above ``in`` at 1.35 V on fs and ss before stage 3 falls to a fifth of its dark current. In the 1 mA state the AGC law holds ``out - in`` at 158 mV to 169 mV.
+The replica loop could not be a plain diode-connected native. MAGC1's idle gate-source voltage is -0.12 V to -0.39 V over the corners, so a native diode would sit with its drain below its source. The follower and the transconductor keep the native's drain on vdd.
 
-The supply current is 1.8 mA to 3.9 mA in the dark. In the 1 mA state with the resistor coefficient restored, the sizing run finds 5.09 mA at ff_rlow, 1.65 V, 85 C, the photocurrent included.
+MCX and CCX keep the fast loop stable once MAGC1 conducts. MAGC1 in a zero bit has almost no drain-source voltage and a resistance near 150 ohm, so the feedback pole moves up among the amplifier's own poles at 1.5 GHz to 2 GHz, and without MCX the probe found -17 degrees in the zero bits of the 300 uA state. MCX shares MAGC1's gate and source, so it switches CCX onto ``in`` as MAGC1 comes on, and the input pole stays dominant in every state. MCX's drain sees only the capacitor, so it carries no DC current and changes none of the AGC's DC figures. The price is bandwidth in the middle AGC states and some noise in the dark. At ss_rhigh, 1.35 V, 85 C the small-signal bandwidth is 622 MHz in the dark, 102 MHz at 30 uA, 167 MHz at 100 uA, 358 MHz at 300 uA and 473 MHz at 1 mA (a run of the ac deck with the AGC nodes held, at 4 of the 36 points, made while the filter still ran at 1 us, which leaves these frequencies alone). In the dark MCX is partly on into CCX, which puts about 12 kohm of channel on ``in`` at tt. The noise deck at tt read 89 nA before MCX was added and reads 108 nA now. The pwd bench will show what the low middle-state bandwidth costs at 622 Mb/s.
 
-AGC devices and the gate network
-================================
+Before MCX we tried, on the 8 points of ss_rhigh and sf_rhigh first and then on all 33 where a change looked good: MAGC3 of 4, 8 and 16 fingers; a fixed 77 fF across Rf; CBP of 20 um; RBP of 30 kohm; lifting MAGC2's gate, and MAGC3's, by 60 mV to 150 mV; a capacitor switched onto n1, n2 or n3 instead of ``in``; and the capacitor to n1 in Miller form. None held 45 degrees in the zero bits without losing the crossing in the 1000 uA state, and the Miller form fell to -47 degrees in the 1000 uA state. The switched input capacitor passed with 48 or more fingers and 40 um or more of MIM, and we drew 56 fingers for margin.
 
-MAGC1 shunts Rf. MAGC2 and MAGC3 shunt stages 2 and 1 from output to input, so they cut the stage gain and move the stage's poles up together. MAGC3 shares its source (``in``) and its gate drive with MAGC1, so its conductance follows MAGC1's. MAGC2's source is n1, 0.08 V to 0.09 V above ``in``, and its drain-source voltage runs from 1 mV at fs, 1.35 V to 146 mV at sf, 1.65 V. That makes it the least predictable of the three, and it is kept small.
+.. list-table:: AGC figures from the sizing run (``make sizing``) and the agc bench
+   :header-rows: 1
 
-In this release the gates are driven from the ``agc`` port through RBP, RBP2 and RBP3, and the benches hold ``agc``. The averaging filter, the native-replica set point and the error amplifier come in the next issue, and ``agc`` then becomes the filter node. Until then the sizing code stands in for the error amplifier with a law of its own: the gate sits at an idle voltage, 100 mV below the threshold of a native replica of MAGC1 with its source on ``in``, and above that it rises by 10 times the excess of ``out - in`` over a set point of 125 mV. The gain of 10 is the one the second review assumed (S1). For each AGC state the stb bench finds the gate voltage that satisfies this law from a DC sweep of ``agc`` at that current, and then holds ``agc`` there.
+   * - figure
+     - worst, or range
+     - limit
+     - where
+   * - idle gate under the native threshold
+     - 89.6 mV to 131.2 mV
+     - 60 mV to 140 mV
+     - fs_rlow, 1.65 V, 0 C and sf_rhigh, 1.35 V, 85 C
+   * - gate travel by 0.5 mA
+     - 269.7 mV
+     - 250 mV or more
+     - fs_rlow, 1.35 V, 0 C
+   * - onset by hand, from MAGC1's gds on the ramp
+     - 16.0 uA to 35.4 uA
+     - 10 uA to 50 uA
+     - ff_rhigh, 1.35 V, 85 C and ss_rlow, 1.65 V, 0 C
+   * - 1 mA times the feedback resistance at 0.5 mA
+     - 285 mV against 393 mV of room
+     - the room above ``in``
+     - ss_rhigh, 1.35 V, 0 C
+   * - AGC loop at 0.5 mA
+     - 53.6 deg, 22.7 dB at 1 kHz
+     - 45 deg or more
+     - fs_rhigh, 1.65 V, 0 C
+   * - settling after a step to 0.5 mA and back
+     - 1.40 us to 2.54 us
+     - settled within 3 mV by the end of 30 us
+     - fs_rhigh, 1.65 V, 85 C
+
+The AGC loop is broken where RAGC meets ``agc`` and probed by double injection at 0.5 mA. At tt its gain at 1 kHz is 8.12, and a DC step of 2 mV on ``agc`` gives 8.12 as well (``tests/test_agc_spice.py``). A supply ramp from 0 V lands on the idle gate at all 33 points, so the loop has no second state at power-up. Some plain operating points with short nodesets do land on a state with e near vdd, but it is a solver artifact, and every bench now starts from every node of a slow input ramp.
 
 The sizing code
 ===============
 
-``python3 -m tarps.sizing`` (or ``make sizing``) writes ``blocks/tia/params.toml`` and prints each check. Our choices (widths, loads and source resistors in ohms, the AGC device sizes and the stand-in law) are the ``DESIGN`` table at the top of the module. The code turns resistances into body lengths with the kit's own formula (heads, trim and sheet), which agrees with the kit's model in ngspice within 1 %, and computes Rf from the zt row. Rf must give 2500 ohm at low resistors and 85 C with the kit's coefficient (0.74 of typical) at the weakest loop gain of 8, which needs 3801 ohm. We add 15 % and draw 4371 ohm.
+``python3 -m tarps.sizing`` (or ``make sizing``) writes ``blocks/tia/params.toml`` and prints each check. Our choices (widths, loads, source and filter resistors in ohms, the AGC device sizes) are the ``DESIGN`` table at the top of the module. The code turns resistances into body lengths with the kit's own formula (heads, trim and sheet), which agrees with the kit's model in ngspice within 1 %, and computes Rf from the zt row. Rf must give 2500 ohm at low resistors and 85 C with the kit's coefficient (0.74 of typical) at the weakest loop gain of 8, which needs 3801 ohm. We add 15 % and draw 4371 ohm.
 
-It then netlists the schematic with those numbers and, at each of the 33 corner points, runs ngspice for the operating point in each AGC state. From the devices' gm, gds, gmbs and capacitances it builds the small-signal circuit and solves that linear circuit for the loop gain (broken at the follower gate), the closed-loop transimpedance and the input capacitance. The noise integral follows the thesis's FET front-end form (chapter 3, equation 12) for a brick-wall band to 470 MHz: 4kT/Rf times the band, plus the input stage's series voltage noise times (2 pi CT)^2 times the band cubed over three. That series noise holds M1's channel, its source resistor referred to the gate, its load referred back, and stage 2's noise referred through stage 1.
+It then netlists the schematic with those numbers and, at each of the 33 corner points, ramps the DC input slowly from 0 to 1 mA (``tarps.agcbench.sweep``) and takes each AGC state from the ramp. The operating point of each state holds ``agc`` at the ramp's value and starts every node at the ramp's voltage. From the devices' gm, gds, gmbs and capacitances it builds the small-signal circuit and solves that linear circuit for the loop gain (broken at the follower gate), the closed-loop transimpedance and the input capacitance. The noise integral follows the thesis's FET front-end form (chapter 3, equation 12) for a brick-wall band to 470 MHz: 4kT times the shunt conductance at ``in`` (1/Rf and MCX's channel) times the band, plus the input stage's series voltage noise times (2 pi CT)^2 times the band cubed over three. That series noise holds M1's channel, its source resistor referred to the gate, its load referred back, and stage 2's noise referred through stage 1.
+
+The AGC part takes the idle margin from a dark operating point (MAGC1's threshold less its gate-source voltage), the gate travel and the feedback resistance at 0.5 mA from the ramp, and the onset by hand. For the onset it reads MAGC1's gds at 25 currents from 1 uA to 1 mA, forms 1/(1/Rf + gds), and finds where that has fallen 1 dB, as the agc bench does with the transimpedance at 10 MHz. CBP carries ``in`` onto MAGC1's gate at those frequencies, so its gm drops out. It also breaks the AGC loop at ``agc`` and probes it by double injection at 0.5 mA.
 
 .. list-table:: Sizing figures at tt, 1.5 V, 27 C, and the same from ngspice on the schematic
    :header-rows: 1
@@ -120,43 +210,51 @@ It then netlists the schematic with those numbers and, at each of the 33 corner 
      - ngspice
      - difference
    * - loop gain at 10 MHz
-     - 11.2
-     - 10.5 (probe)
-     - +6.5 %
+     - 8.62
+     - 8.25 (probe)
+     - +4.5 %
    * - Rin = Rf/(1 + T0)
-     - 353 ohm
+     - 351 ohm
      -
      -
    * - input capacitance CT
-     - 707 fF
+     - 776 fF
      -
      -
    * - bandwidth by equation 3
-     - 587 MHz
+     - 536 MHz
      -
      -
    * - bandwidth with the stage poles
-     - 1060 MHz
-     - 940 MHz (ac)
-     - +13 %
+     - 913 MHz
+     - 772 MHz (ac)
+     - +18 %
    * - transimpedance at 10 MHz
-     - 3790 ohm
-     - 4001 ohm (ac)
-     - -5 %
+     - 3734 ohm
+     - 3703 ohm (ac)
+     - +0.8 %
    * - input noise to 470 MHz
-     - 76 nA
-     - 86 nA (noise, body noise restored)
-     - -12 %
+     - 85 nA
+     - 108 nA (noise, body noise restored)
+     - -21 %
    * - sensitivity
-     - -32.8 dBm
+     - -32.1 dBm
      -
      -
    * - phase margin, dark
-     - 71.8 deg
-     - 65.5 deg (probe)
+     - 76.2 deg
+     - 70.5 deg (probe)
      -
+   * - AGC onset
+     - 25.9 uA (from MAGC1's gds)
+     - 24.4 uA (agc)
+     - +6 %
+   * - AGC loop gain at 1 kHz, 0.5 mA
+     - 8.12 (double injection)
+     - 8.12 (DC step of 2 mV on ``agc``)
+     - 0.1 %
 
-The ngspice column was run by ``tests/test_sizing_spice.py``, which requires agreement within 25 % on the noise, the bandwidth, the transimpedance and the loop gain, and shows that a factor of two would fail.
+The ngspice column was run by ``tests/test_sizing_spice.py`` and ``tests/test_agc_spice.py``, which require agreement within 25 % (10 % for the AGC loop gain) and show that a factor of two would fail. The hand model gives MCX's gate no signal, as it does MAGC1's, and reads its channel as a plain resistor on ``in``, which is why the noise and bandwidth stand furthest apart.
 
 .. list-table:: Sizing checks, from the run that wrote the committed parameter file
    :header-rows: 1
@@ -172,47 +270,52 @@ The ngspice column was run by ``tests/test_sizing_spice.py``, which requires agr
      - ss_rhigh, 1.65 V, 0 C
      - met
    * - dark T0, weakest loop
-     - 7.61
+     - 7.68
      - 8 or more
      - ff_rlow, 1.35 V, 85 C
      - missed
    * - T0 in the 3 uA to 50 uA states
-     - 3.04 (50 uA)
+     - 2.85 (50 uA)
      - 2 or more
      - fs_rhigh, 1.35 V, 0 C
      - met
    * - T0 in the 100 uA, 300 uA and 1000 uA states
-     - 1.76, 0.97, 0.78
+     - 1.79, 1.10, 0.28
      - 2 or more
-     - fs_rhigh, 1.35 V, 0 C
-     - missed
+     - fs_rhigh, 1.35 V, 0 C (1.65 V for 1000 uA)
+     - missed by the hand model
    * - phase margin, strongest loop, 1000 uA state
-     - 72.1 deg (hand model)
+     - 111 deg (hand model)
      - 45 deg or more
      - ss_rlow, 1.65 V, 85 C
-     - met by the hand model only
+     - met
    * - supply current, 1 mA, coefficient restored
-     - 5.09 mA
+     - 5.12 mA
      - 6 mA or less
      - ff_rlow, 1.65 V, 85 C
      - met
    * - room above ``in`` at 1.35 V, fs and ss
-     - 375 mV against 158 mV needed
+     - 368 mV against 147 mV needed
      -
-     - fs_rhigh and ss_rhigh, 0 C
+     - fs_rhigh, 0 C
      - met
    * - Rf at low resistors, 85 C, coefficient restored, times T0/(1 + T0)
-     - 2907 ohm
+     - 2908 ohm
      - 2500 ohm or more
      - ff_rlow, 1.65 V, 85 C
      - met
+   * - idle margin, gate travel, onset by hand, feedback resistance against the room, AGC loop
+     - see the AGC table above
+     -
+     -
+     - met
 
-The hand model's phase margin in the high AGC states is not to be trusted. It treats the MAGC gates as AC ground and leaves out the bootstrap, and where it finds 72 degrees the probe finds either no crossing or 25 to 28 degrees. Only the dark state at tt is compared with ngspice. The room figure is quantised by the 5 uA step of its sweep, which is about 25 mV of ``out - in``.
+The hand model is not to be trusted in the high AGC states. It treats the MAGC and MCX gates as AC ground and leaves out the bootstrap. In the 1000 uA state at fs_rhigh, 1.65 V, 0 C it finds T0 of 0.28, where the probe reads a loop gain of 2.49 at 1 MHz. The probe's own low-frequency loop gain does fall under 2 in the 1000 uA state at the weak points, 1.48 at fs_rhigh, 1.35 V, 0 C and 1.39 at ff_rlow, 1.35 V, 85 C, and is 7.33 in the dark at ff_rlow, 1.35 V, 85 C. The loop still crosses 0 dB there with more than 79 degrees. The room figure is quantised by the 5 uA step of its sweep, which is about 25 mV of ``out - in``.
 
 The benches
 ===========
 
-Every bench holds the 0.6 pF photodiode and the 100 fF load, and sets ``.nodeset`` on ``in``, ``out``, the stage outputs and the follower source.
+Every bench holds the 0.6 pF photodiode and the 100 fF load, and sets ``.nodeset`` on ``in``, ``out``, the stage outputs, the follower source and the AGC nodes. None of them drives ``agc``, so the AGC loop sets itself in every run except where stb holds it on purpose.
 
 .. list-table::
    :header-rows: 1
@@ -221,7 +324,7 @@ Every bench holds the 0.6 pF photodiode and the 100 fF load, and sets ``.nodeset
      - kind
      - figures
    * - ac
-     - deck, ``agc`` at 0 V
+     - deck
      - zt_ohm at 10 MHz, bw_mhz (first fall 3 dB below the 10 MHz value), peaking_db above 10 MHz, vin_v
    * - noise
      - command: the deck run on a copy with the resistor body noise restored
@@ -229,21 +332,24 @@ Every bench holds the 0.6 pF photodiode and the 100 fF load, and sets ``.nodeset
    * - psrr
      - deck, 1 V AC on vdd
      - psrr_db at 10 MHz at ``out``
+   * - agc
+     - command
+     - onset_ua, vin_shift_mv, zt_600_ohm, settle_us
    * - stb
      - command
-     - pm_deg, lg10_db (at 10 MHz) and idd_ma in each of the nine AGC states
+     - pm_deg, lg10_db (at 10 MHz) and idd_ma in each of the nine AGC states and at the data levels of each state up to 0.5 mA
    * - tc
      - command
-     - zt_ohm and bw_mhz from the ac deck, then pm_deg, lg10_db and idd_ma from stb, on a copy with every res_xhigh_po body set for the run's temperature
+     - zt_ohm and bw_mhz from the ac deck, onset_ua from agc, then pm_deg, lg10_db and idd_ma from stb, on a copy with every res_xhigh_po body set for the run's temperature
 
-stb takes the strap out of a copy of the netlist (``tarps.probe``), brings its two nets out as ports, and runs a voltage and a current injection there. The loop gain follows from Middlebrook's double injection ("Measurement of loop gain in feedback systems"). Where the loop gain of a state never falls through 0 dB inside 1 MHz to 20 GHz, the bench prints a comment in place of pm_deg and exits non-zero, so the run gives no figure and the row fails there.
+The agc bench first ramps the input from 0 to 1 mA over 2 ms in a transient and reads every node on a 1 uA grid. A DC sweep would be the plain choice, but under ngspice's HSPICE mode, which signoff uses, it loses its way in the AGC's high-impedance nodes and lands on solutions above vdd. The ramp is slow against the 2 us filter, and plain operating points at 0, 500 uA and 600 uA give the same input shift and slope within 0.5 mV of ``out`` (``tests/test_agc_spice.py``). vin_shift_mv is the change of ``in`` from 0 to 600 uA, and zt_600_ohm the slope of ``out`` from 500 uA to 600 uA. For the onset the bench runs an operating point and a 10 MHz AC point at 25 currents from 1 uA to 1 mA, each started from every node of the ramp, and refuses a point that lands more than 5 mV off the ramp. onset_ua is where the transimpedance has fallen 1 dB below its value at 1 uA, interpolated in log current. Last, the input steps from the dark to 0.5 mA with a 100 ns edge, holds 30 us, and steps back. settle_us is the later of the two times at which ``out`` last leaves 3 mV of its DC value. If ``out`` still swings more than 3 mV over the last fifth of a step, or settles away from its DC value, the bench exits non-zero and the run gives no onset, so an AGC loop that rings fails the onset row. With a 10 ns edge, one point (ss_rlow, 1.65 V, 0 C) settled with n1 at -1.05 V, a state where every branch current flows into n1, which the kit's res_xhigh_po expressions allow and the devices do not. The 100 ns edge stays clear of it.
 
-Note that ac, noise and psrr hold ``agc`` at 0 V, with the AGC devices fully off, while stb's dark state holds the idle gate of the stand-in law. At idle MAGC1 is near 300 kohm against Rf of 4.4 kohm, so the two differ by about 1.5 % in zt.
+stb takes the strap out of a copy of the netlist (``tarps.probe``), brings its two nets out as ports, and runs a voltage and a current injection there. The loop gain follows from Middlebrook's double injection ("Measurement of loop gain in feedback systems"). Each AGC state comes from the same ramp as agc: stb holds ``agc`` and ina at the ramp's values for that DC input and starts every node there. A state that lands more than 5 mV off the ramp stops the run. For each average current from 3 uA to 300 uA it then keeps those held values and probes again with the input at zero and at twice the average, the levels of a zero bit and a one bit. Where the loop gain of any run never falls through 0 dB inside 1 MHz to 20 GHz, the bench prints a comment in place of pm_deg and exits non-zero, so the run gives no figure and the row fails there.
 
 Results on the schematic
 ========================
 
-The table is from ``signoff run signoff/tia.toml`` as ``.ci/run`` ran it on a clean clone of d9520cd with an empty HOME. Its spec group took 65 s on 8 cores, and the whole CI run 106 s. Each row is judged on the schematic until the layout exists, and every binding row is open in ``signoff/pending`` for that reason alone where the schematic meets it.
+The table is from ``signoff run signoff/tia.toml`` as ``.ci/run`` ran it on a clean clone of COMMIT with an empty HOME. Its spec group took SPEC s on 8 cores, and the whole CI run CI s. Each row is judged on the schematic until the layout exists, and every binding row is open in ``signoff/pending`` for that reason alone, because the schematic meets them all.
 
 .. list-table::
    :header-rows: 1
@@ -255,77 +361,107 @@ The table is from ``signoff run signoff/tia.toml`` as ``.ci/run`` ran it on a cl
      - margin
    * - zt
      - 2500 ohm or more
-     - 3260 ohm
+     - 2980 ohm
      - ff_rlow, 1.35 V, 85 C
-     - 760 ohm
+     - 480 ohm
    * - bw
      - 400 MHz or more
-     - 618 MHz
+     - 506 MHz
      - ff_rhigh, 1.35 V, 85 C
-     - 218 MHz
+     - 106 MHz
    * - noise
      - 200 nA or less
-     - 105 nA
+     - 135 nA
      - fs_rhigh, 1.35 V, 85 C
-     - 95 nA
+     - 65 nA
+   * - pm
+     - 45 deg or more, every state and data level
+     - 54.1 deg
+     - ss_rhigh, 1.65 V, 0 C, zero bit of the 50 uA state
+     - 9.1 deg
+   * - idd
+     - 6 mA or less
+     - 4.68 mA
+     - ff_rlow, 1.65 V, 85 C
+     - 1.32 mA
    * - vin
      - 0.3 V to 0.95 V
      - 0.856 V
      - fs_rlow, 1.65 V, 0 C
      - 94 mV
-   * - zt_mc
-     - 2500 ohm or more
-     - 3631 ohm
-     - tt, sample 18 of 30
-     - 1131 ohm
-   * - pm
-     - 45 deg or more, every state
-     - 25.2 deg; no crossing at 13 points, and one run stopped
-     - sf_rhigh, 1.65 V, 0 C, 300 uA state
-     - missed
-   * - idd
-     - 6 mA or less
-     - 4.66 mA where measured
-     - 
-     - not measured at 14 points
+   * - onset
+     - 10 uA to 50 uA
+     - 14.4 uA to 33.8 uA
+     - ff_rhigh, 1.35 V, 85 C (lowest)
+     - 4.4 uA
    * - zt_tc
      - 2500 ohm or more
-     - 2826 ohm where measured
+     - 2587 ohm
      - ff_rlow, 1.35 V, 85 C
-     - not measured at 9 points
+     - 87 ohm
    * - bw_tc
      - 400 MHz or more
-     - 668 MHz where measured
+     - 541 MHz
      - ff_rhigh, 1.35 V, 85 C
-     - not measured at 9 points
+     - 141 MHz
    * - pm_tc
-     - 45 deg or more, every state
-     - 26.1 deg, and no crossing at 5 points
-     - tt, 1.65 V, 0 C
-     - missed
+     - 45 deg or more, every state and data level
+     - 51.5 deg
+     - ss_rhigh, 1.65 V, 0 C
+     - 6.5 deg
    * - idd_tc
      - 6 mA or less
-     - 5.09 mA where measured
-     - 
-     - not measured at 9 points
+     - 5.12 mA
+     - ff_rlow, 1.65 V, 85 C
+     - 0.88 mA
+   * - onset_tc
+     - 10 uA to 50 uA
+     - 17.5 uA to 32.1 uA
+     - ff_rhigh, 1.35 V, 85 C (lowest)
+     - 7.5 uA
+   * - zt_mc
+     - 2500 ohm or more
+     - 3103 ohm
+     - tt, sample 19 of 30
+     - 603 ohm
+   * - onset_mc
+     - 10 uA to 50 uA
+     - 20.2 uA to 31.2 uA
+     - tt, sample 24 of 30 (lowest)
+     - 10.2 uA
+   * - vin_shift (stretch)
+     - 30 mV or less
+     - 48.3 mV
+     - fs_rhigh, 1.35 V, 0 C
+     - missed at all 36 points
+   * - zt_overload (stretch)
+     - 250 ohm to 1200 ohm
+     - -45 ohm to 33 ohm
+     - fs_rhigh, 1.35 V, 0 C (lowest)
+     - missed at all 36 points
    * - sensitivity (stretch)
      - -33 dBm or less
-     - -31.2 dBm
+     - -30.1 dBm
      - fs_rhigh, 1.35 V, 85 C
      - missed
    * - psrr (stretch)
      - 20 dB or more
-     - 13.8 dB
-     - ss_rlow, 1.35 V, 85 C
+     - 11.7 dB
+     - ss_rhigh, 1.35 V, 85 C
      - missed
    * - peaking (stretch)
      - 2 dB or less
-     - 1.31 dB
+     - 0.17 dB
      - ss_rhigh, 1.65 V, 0 C
-     - 0.69 dB
+     - 1.83 dB
+   * - pm_wide (stretch)
+     - 45 deg or more
+     - 61.5 deg
+     - tt, 1.5 V, -40 C
+     - 16.5 deg
 
-A run of stb that exits non-zero gives no figure of any kind, so idd and the tc rows have no value at the points where a high AGC state has no crossing. At ss_rlow, 1.65 V, 0 C the stb run stopped because one state's loop gain started at -174 degrees at 1 MHz, which the margin reader refuses. The onset, pwd and their mismatch and tc forms have no bench yet.
+The worst margin of each group of stb runs, over all 36 points, is 61.4 degrees in the settled states, 54.1 degrees in the zero bits and 61.2 degrees in the one bits. The dark and low states and the zero bits of the middle states are the tightest now. From 50 uA up, the settled states and their one bits hold 80 degrees or more, because CCX makes the loop overdamped there.
 
-The dark states and the states up to 30 uA hold 52 degrees or more at every point. The margin falls to 44 degrees at 50 uA and 34 degrees at 100 uA, and at 300 uA and 1000 uA the loop either rings (25 to 28 degrees at 1.65 V) or loses its crossing (at 1.35 V). The spread between those two is the spread of the MAGC3 cut over the supply: the same gate drive cuts stage 1 harder at 1.35 V, where the stage has less current. We tried MAGC3 of 4, 6, 8, 12 and 16 um with MAGC1 of 20 um and 40 um and MAGC2 of 0 and 2 um. A smaller cut left 12 to 30 degrees at 1.65 V, and a larger one took the loop gain below 0 dB at 1.35 V. The next issue's error amplifier can give MAGC2 and MAGC3 offsets of their own, and a cut that follows the stage current rather than the supply is the next thing to try. Some of the 300 uA and 1000 uA points also show loop gains near -50 dB, where the DC sweep that sets the state jumped to another operating point. Those states are not trustworthy either way.
+The overload rows miss in a way that shows the AGC gain is too high at the top. Between 500 uA and 600 uA ``in`` falls by more than ``out - in`` rises, so ``out`` itself falls, and ``in`` moves 31 mV to 48 mV from the dark to 600 uA. We have not yet traced which device moves ``in``. MAGC3, which carries DC current from n1 into ``in`` once it conducts, is the first suspect.
 
-The noise rows use the restored body noise. Without it, the deck alone gave 43 nA to 69 nA, so the plain ngspice figure would have read 35 % low.
+The pwd rows and their fault have no bench yet.

@@ -4,7 +4,7 @@ TARPS is a Python library that draws SKY130 devices in klayout.db, and the optic
 
 The library draws every device the TIA's schematic uses (the table below), matched pairs of its MOS devices, the guard rings and a deep n-well island. The first central cell of the amplifier, `tarps_tia_stage`, is one gain stage: a 120 um nfet_01v8_lvt in 30 fingers with a 495 ohm res_xhigh_po load to vdd, inside a p-tap ring, sized from `blocks/tia_stage/params.toml`.
 
-The TIA itself, `tarps_tia`, exists so far as a schematic (`blocks/tia/tia.sch`) sized by `tarps.sizing`, and signoff holds that schematic to the specification's rows until the layout is drawn. Its design and figures are in `doc/tia.rst`. The AGC gates are driven from the `agc` port for now, which the benches hold.
+The TIA itself, `tarps_tia`, exists so far as a schematic (`blocks/tia/tia.sch`) sized by `tarps.sizing`, with its automatic transimpedance control: averaging filters, an error amplifier and a native replica that drives the AGC gates. Signoff holds that schematic to the specification's rows until the layout is drawn, and it meets every row but pwd, whose bench is not built yet. Its design and figures are in `doc/tia.rst`. The `agc` port is the AGC's filter node, for an optional external capacitor.
 
 ## Set-up and use
 
@@ -83,9 +83,9 @@ GDS, waveforms and extraction output are never committed.
 
 ## Two model gaps in ngspice
 
-ngspice drops the res_xhigh_po body temperature coefficient of the kit (tc1 near -2.5e-3 per kelvin), because the kit writes the body as a voltage-dependent resistance. Every figure that signoff simulates therefore sees the resistors at their 25 C values. At 85 C with low resistors a res_xhigh_po is about 0.72 to 0.74 of its typical value on silicon, and at 0 C with high resistors about 1.22 of it. The TIA's rows are held both ways: the `tc` bench restores the coefficient on a copy of the netlist and runs ac and stb on it, and its figures are the rows zt_tc, bw_tc, pm_tc and idd_tc.
+ngspice drops the res_xhigh_po body temperature coefficient of the kit (tc1 near -2.5e-3 per kelvin), because the kit writes the body as a voltage-dependent resistance. Every figure that signoff simulates therefore sees the resistors at their 25 C values. At 85 C with low resistors a res_xhigh_po is about 0.72 to 0.74 of its typical value on silicon, and at 0 C with high resistors about 1.22 of it. The TIA's rows are held both ways: the `tc` bench restores the coefficient on a copy of the netlist and runs ac, agc and stb on it, and its figures are the rows zt_tc, bw_tc, pm_tc, idd_tc and onset_tc.
 
-For the same reason the body has no thermal noise in ngspice. A res_xhigh_po of 12.6 kohm gave 17.4 uV of output noise from 1 MHz to 100 MHz, the noise of its two heads alone, against 144 uV for a plain 12.6 kohm resistor. The TIA's noise bench is therefore a command (`benches/tia/noise.py`): it puts beside each body a plain resistor with a conductance of minus its value, so the operating point and the response stay as they were while the body's noise comes back (`tarps.tempco.noisy`), and runs the noise deck on that copy. On the TIA at tt, 1.5 V and 27 C this raises the integrated input noise from 52 nA to 86 nA.
+For the same reason the body has no thermal noise in ngspice. A res_xhigh_po of 12.6 kohm gave 17.4 uV of output noise from 1 MHz to 100 MHz, the noise of its two heads alone, against 144 uV for a plain 12.6 kohm resistor. The TIA's noise bench is therefore a command (`benches/tia/noise.py`): it puts beside each body a plain resistor with a conductance of minus its value, so the operating point and the response stay as they were while the body's noise comes back (`tarps.tempco.noisy`), and runs the noise deck on that copy. On the TIA at tt, 1.5 V and 27 C, before the AGC loop was drawn, this raised the integrated input noise from 52 nA to 86 nA.
 
 `tarps.tempco` rescales a netlist for one temperature and res corner. It reads tc1, tc2 and tnom of the kit's `resbody` model and the corner's sheet value from the kit's own files, and sets every res_xhigh_po body length so that the body has the kit's resistance at that temperature. The length is scaled about the kit's 0.0592 um trim, since the body is proportional to l - 0.0592. Both xschem's instances and Magic's extracted ones are handled, and a res_xhigh_po line that cannot be read is refused.
 
@@ -94,3 +94,5 @@ python3 -m tarps.tempco stage.spice stage_85.spice --temp 85 --res low
 ```
 
 The deck that runs the result must be at the same temperature and corner (`kit.header`). The heads need no help, because ngspice does apply the `reshead` coefficients (the two heads of a 5.73 um body go from 53.1 ohm at 25 C to 49.3 ohm at 85 C, as the model gives). Note that the kit also sizes the body's capacitance to substrate from l, so at 85 C a rescaled body carries about 5 % less of it than it should.
+
+Our own ngspice runs (`tarps.kit.ngspice`) start with the lines that signoff gives ngspice, `set ngbehavior=hsa` among them, so the sizing code and the benches solve the same way inside and outside signoff. In that mode a DC sweep of the TIA's input lost its way in the AGC's high-impedance nodes, so the AGC states come from a slow transient ramp of the input instead (`doc/tia.rst`, The benches).
