@@ -349,7 +349,7 @@ stb takes the strap out of a copy of the netlist (``tarps.probe``), brings its t
 Results on the schematic
 ========================
 
-The table is from ``signoff run signoff/tia.toml`` as ``.ci/run`` ran it on a clean clone of COMMIT with an empty HOME. Its spec group took SPEC s on 8 cores, and the whole CI run CI s. Each row is judged on the schematic until the layout exists, and every binding row is open in ``signoff/pending`` for that reason alone, because the schematic meets them all.
+The table is from ``signoff run signoff/tia.toml`` as ``.ci/run`` ran it on a clean clone of c7db259 with an empty HOME. Its spec group took 196 s on 8 cores, and the whole CI run 261 s. Each row is judged on the schematic until the layout exists, and every binding row is open in ``signoff/pending`` for that reason alone, because the schematic meets them all.
 
 .. list-table::
    :header-rows: 1

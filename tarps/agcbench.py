@@ -314,6 +314,17 @@ def sweep(cell_text, header, vdd, folder, stop=SWEEP_STOP_A, step=SWEEP_STEP_A):
     return currents, nodes
 
 
+def printed(output, names, label):
+    """The values that ngspice printed as name = number, each on a line of its own."""
+    values = {}
+    for name in names:
+        match = re.search(rf"^{re.escape(name)}[ \t]*=[ \t]*({NUMBER.pattern})[ \t]*$", output, re.M)
+        if not match:
+            raise ValueError(f"{label}: ngspice printed no {name}")
+        values[name] = float(match.group(1))
+    return values
+
+
 def guess(sweep_result, current):
     """Node voltages at one current, interpolated on the sweep, for a nodeset."""
     currents, nodes = sweep_result
@@ -330,12 +341,7 @@ def small_signal(cell_text, header, vdd, folder, sweep_result, currents=ONSET_CU
         deck = [header, circuit(cell_text, vdd, current, nodeset=start), ".control", "set num_threads=1",
                 "op", "print v(in)", "print v(out)", f"ac lin 1 {ZT_HZ:g} {ZT_HZ:g}", "print mag(v(out))", ".endc", ".end"]
         output = kit.ngspice("\n".join(deck) + "\n", Path(folder) / f"point{index}")
-        values = {}
-        for name in ("v(in)", "v(out)", "mag(v(out))"):
-            match = re.search(rf"^{re.escape(name)}[ \t]*=[ \t]*({NUMBER.pattern})[ \t]*$", output, re.M)
-            if not match:
-                raise ValueError(f"{current * 1e6:g} uA: ngspice printed no {name}")
-            values[name] = float(match.group(1))
+        values = printed(output, ("v(in)", "v(out)", "mag(v(out))"), f"{current * 1e6:g} uA")
         for name in ("in", "out"):
             if abs(values[f"v({name})"] - start[name]) > JUMP_V:
                 raise ValueError(f"{current * 1e6:g} uA: v({name}) {values[f'v({name})']:.4f} V is off the sweep's "

@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import re
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -186,7 +185,6 @@ MODEL = {"m1": "nfet_01v8_lvt", "m2": "nfet_01v8_lvt", "m3": "nfet_01v8_lvt", "m
 MIM_F_PER_UM2 = 2e-15
 MIM_GROWTH_UM = 0.15
 QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "capbd", "capbs", "vth")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def bench(cell_text, vdd, current=0.0, agc=0.0, nodeset=None):
@@ -202,13 +200,7 @@ def bench(cell_text, vdd, current=0.0, agc=0.0, nodeset=None):
 
 
 def _values(output, names):
-    found = {}
-    for name in names:
-        match = re.search(rf"^{re.escape(name)}[ \t]*=[ \t]*({NUMBER})", output, re.M)
-        if not match:
-            raise RuntimeError(f"ngspice printed no {name}")
-        found[name] = float(match.group(1))
-    return found
+    return agcbench.printed(output, names, "sizing run")
 
 
 AGC_NODES = ("x1.ina", "x1.e", "x1.sr")

@@ -2,7 +2,6 @@
 body noise restored (noise), and ac and stb with its temperature coefficient restored (tc)."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -10,7 +9,6 @@ from . import agcbench, kit, probe, sizing, tempco
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches/tia"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def environment():
@@ -108,12 +106,7 @@ def stability(cell_text, header, vdd, folder, currents=sizing.STATES_A):
         control[at:at] = ["op", "print i(Vdd)", "print v(in)", "print v(out)"]
         run = folder / f"state{index}"
         output = kit.ngspice(header + bench + "\n".join(control) + "\n.end\n", run)
-        printed = {}
-        for name in ("i(vdd)", "v(in)", "v(out)"):
-            match = re.search(rf"^{re.escape(name)}[ \t]*=[ \t]*({NUMBER})[ \t]*$", output, re.M)
-            if not match:
-                raise RuntimeError(f"state {index}: ngspice printed no {name}")
-            printed[name] = float(match.group(1))
+        printed = agcbench.printed(output, ("i(vdd)", "v(in)", "v(out)"), f"state {index}")
         # a settled state must land where the ramp found it
         if state["current"] == state["average"]:
             for name in ("in", "out"):
@@ -139,13 +132,10 @@ def deck(bench, names, cell_text, header, vdd, folder):
     lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
     body = "\n".join(lines[1:]).replace("{vdd}", f"{vdd:g}")
     output = kit.ngspice(f"{lines[0]}\n{header}{cell_text}\n{body}\n", folder)
-    found = {}
-    for name in names:
-        match = re.search(rf"^{name}[ \t]*=[ \t]*({NUMBER})[ \t]*$", output, re.M)
-        if not match:
-            raise RuntimeError(f"the {bench} deck printed no {name}")
-        found[name] = float(match.group(1))
-    return found
+    try:
+        return agcbench.printed(output, names, f"the {bench} deck")
+    except ValueError as error:
+        raise RuntimeError(str(error)) from error
 
 
 def ac(cell_text, header, vdd, folder):
