@@ -216,11 +216,12 @@ ONSET_CURRENTS_A = tuple(float(f"{value:.4g}") for value in np.logspace(-6, -3, 
 ZT_HZ = 10e6
 STEP_A = 0.5e-3
 STEP_START_S = 10e-9
-# a 10 ns edge put n1 at -1.05 V at ss_rlow, 1.65 V, 0 C, a state in which every branch current
-# flows into n1; the kit's res_xhigh_po expressions allow it, the devices do not
+# With steps of up to 20 ns the solver left the devices' reach on an edge: n1 at -1.05 V at
+# ss_rlow, 1.65 V, 0 C with a 10 ns edge, and out above 6 V at fs_rhigh, 1.65 V, 0 C with the
+# coefficient restored and a 100 ns edge. Steps of 5 ns keep both runs physical.
 STEP_EDGE_S = 100e-9
 STEP_HOLD_S = 30e-6
-STEP_MAX_S = 20e-9
+STEP_MAX_S = 5e-9
 BAND_V = 3e-3
 JUMP_V = 5e-3
 GUESS = {"in": 0.75, "out": 0.75, "x1.n1": 0.8, "x1.n2": 0.8, "x1.n3": 0.75, "x1.fsrc": 0.75,
@@ -357,7 +358,8 @@ def steps(cell_text, header, vdd, folder, sweep_result, high=STEP_A, hold=STEP_H
     up, down, stop = STEP_START_S, STEP_START_S + hold, 2 * hold
     source = (f"Iin in 0 pwl(0 0 {up:g} 0 {up + STEP_EDGE_S:g} {high:g} {down:g} {high:g} "
               f"{down + STEP_EDGE_S:g} 0)")
-    deck = [header, circuit(cell_text, vdd, source=source, nodeset=guess(sweep_result, 0.0)), ".control",
+    dark = {name: value for name, value in guess(sweep_result, 0.0).items() if "#" not in name}
+    deck = [header, circuit(cell_text, vdd, source=source, nodeset=dark), ".control",
             "set num_threads=1", f"tran {STEP_MAX_S:g} {stop:g} 0 {STEP_MAX_S:g}",
             "set wr_singlescale", "set wr_vecnames", "wrdata step.txt v(out)", ".endc", ".end"]
     kit.ngspice("\n".join(deck) + "\n", folder)
