@@ -312,6 +312,8 @@ The ngspice column was run by ``tests/test_sizing_spice.py`` and ``tests/test_ag
 
 The hand model is not to be trusted in the high AGC states. It treats the MAGC and MCX gates as AC ground and leaves out the bootstrap. In the 1000 uA state at fs_rhigh, 1.65 V, 0 C it finds T0 of 0.28, where the probe reads a loop gain of 2.49 at 1 MHz. The probe's own low-frequency loop gain does fall under 2 in the 1000 uA state at the weak points, 1.48 at fs_rhigh, 1.35 V, 0 C and 1.39 at ff_rlow, 1.35 V, 85 C, and is 7.33 in the dark at ff_rlow, 1.35 V, 85 C. The loop still crosses 0 dB there with more than 79 degrees. The room figure is quantised by the 5 uA step of its sweep, which is about 25 mV of ``out - in``.
 
+To close the dark T0 window we tried a stage 1 load of 880, 930 and 950 ohm, which gave 7.84, 8.007 and 8.07 at the weakest point. At 950 ohm the worst phase margin fell to 47.3 degrees, one tc run and one wide-temperature noise run landed on false operating points, so the load stays at 840 ohm and the check stays open.
+
 The benches
 ===========
 
@@ -342,7 +344,7 @@ Every bench holds the 0.6 pF photodiode and the 100 fF load, and sets ``.nodeset
      - command
      - zt_ohm and bw_mhz from the ac deck, onset_ua from agc, then pm_deg, lg10_db and idd_ma from stb, on a copy with every res_xhigh_po body set for the run's temperature
 
-The agc bench first ramps the input from 0 to 1 mA over 2 ms in a transient and reads every node on a 1 uA grid. A DC sweep would be the plain choice, but under ngspice's HSPICE mode, which signoff uses, it loses its way in the AGC's high-impedance nodes and lands on solutions above vdd. The ramp is slow against the 2 us filter, and plain operating points at 0, 500 uA and 600 uA give the same input shift and slope within 0.5 mV of ``out`` (``tests/test_agc_spice.py``). vin_shift_mv is the change of ``in`` from 0 to 600 uA, and zt_600_ohm the slope of ``out`` from 500 uA to 600 uA. For the onset the bench runs an operating point and a 10 MHz AC point at 25 currents from 1 uA to 1 mA, each started from every node of the ramp, and refuses a point that lands more than 5 mV off the ramp. onset_ua is where the transimpedance has fallen 1 dB below its value at 1 uA, interpolated in log current. Last, the input steps from the dark to 0.5 mA with a 100 ns edge, holds 30 us, and steps back. settle_us is the later of the two times at which ``out`` last leaves 3 mV of its DC value. If ``out`` still swings more than 3 mV over the last fifth of a step, or settles away from its DC value, the bench exits non-zero and the run gives no onset, so an AGC loop that rings fails the onset row. With a 10 ns edge, one point (ss_rlow, 1.65 V, 0 C) settled with n1 at -1.05 V, a state where every branch current flows into n1, which the kit's res_xhigh_po expressions allow and the devices do not. The 100 ns edge stays clear of it.
+The agc bench first ramps the input from 0 to 1 mA over 2 ms in a transient and reads every node on a 1 uA grid. A DC sweep would be the plain choice, but under ngspice's HSPICE mode, which signoff uses, it loses its way in the AGC's high-impedance nodes and lands on solutions above vdd. The ramp is slow against the 2 us filter, and plain operating points at 0, 500 uA and 600 uA give the same input shift and slope within 0.5 mV of ``out`` (``tests/test_agc_spice.py``). vin_shift_mv is the change of ``in`` from 0 to 600 uA, and zt_600_ohm the slope of ``out`` from 500 uA to 600 uA. For the onset the bench runs an operating point and a 10 MHz AC point at 25 currents from 1 uA to 1 mA, each started from every node of the ramp, and refuses a point that lands more than 5 mV off the ramp. onset_ua is where the transimpedance has fallen 1 dB below its value at 1 uA, interpolated in log current. Last, the input steps from the dark to 0.5 mA with a 100 ns edge, holds 30 us, and steps back. settle_us is the later of the two times at which ``out`` last leaves 3 mV of its DC value. If ``out`` still swings more than 3 mV over the last fifth of a step, or settles away from its DC value, the bench exits non-zero and the run gives no onset, so an AGC loop that rings fails the onset row. With time steps of up to 20 ns the solver twice left what the devices allow on an edge. With a 10 ns edge at ss_rlow, 1.65 V, 0 C it settled with n1 at -1.05 V, a state where every branch current flows into n1. With a 100 ns edge, the coefficient restored and the stage 1 load at 950 ohm (a trial described under the sizing checks), ``out`` went above 6 V at fs_rhigh, 1.65 V, 0 C. The bench now holds the time step to 5 ns, which keeps both runs physical.
 
 stb takes the strap out of a copy of the netlist (``tarps.probe``), brings its two nets out as ports, and runs a voltage and a current injection there. The loop gain follows from Middlebrook's double injection ("Measurement of loop gain in feedback systems"). Each AGC state comes from the same ramp as agc: stb holds ``agc`` and ina at the ramp's values for that DC input and starts every node there. A state that lands more than 5 mV off the ramp stops the run. For each average current from 3 uA to 300 uA it then keeps those held values and probes again with the input at zero and at twice the average, the levels of a zero bit and a one bit. Where the loop gain of any run never falls through 0 dB inside 1 MHz to 20 GHz, the bench prints a comment in place of pm_deg and exits non-zero, so the run gives no figure and the row fails there.
 
