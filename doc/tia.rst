@@ -312,7 +312,7 @@ The ngspice column was run by ``tests/test_sizing_spice.py`` and ``tests/test_ag
 
 The hand model is not to be trusted in the high AGC states. It treats the MAGC and MCX gates as AC ground and leaves out the bootstrap. In the 1000 uA state at fs_rhigh, 1.65 V, 0 C it finds T0 of 0.28, where the probe reads a loop gain of 2.49 at 1 MHz. The probe's own low-frequency loop gain does fall under 2 in the 1000 uA state at the weak points, 1.48 at fs_rhigh, 1.35 V, 0 C and 1.39 at ff_rlow, 1.35 V, 85 C, and is 7.33 in the dark at ff_rlow, 1.35 V, 85 C. The loop still crosses 0 dB there with more than 79 degrees. The room figure is quantised by the 5 uA step of its sweep, which is about 25 mV of ``out - in``.
 
-To close the dark T0 window we tried a stage 1 load of 880, 930 and 950 ohm, which gave 7.84, 8.007 and 8.07 at the weakest point. At 950 ohm the worst phase margin fell to 47.3 degrees, one tc run and one wide-temperature noise run landed on false operating points, so the load stays at 840 ohm and the check stays open.
+To close the dark T0 window we tried a stage 1 load of 880, 930 and 950 ohm, which gave 7.84, 8.007 and 8.07 at the weakest point. At 950 ohm the worst phase margin fell to 47.3 degrees, a tc step run went above 6 V on ``out``, and a wide-temperature noise run read 7527 nA at fs_rhigh, -40 C, so the load stays at 840 ohm and the check stays open.
 
 The benches
 ===========
