@@ -21,7 +21,7 @@ The TIA now exists as a schematic sized by ``tarps.sizing``, with its AGC loop, 
      - Going from the 1 dB onset to 300 ohm at 0.5 mA takes 200 mV to 285 mV of gate travel on MAGC1, depending on the corner, but ``out - in`` moves only about 110 mV over that range. With the onset placed inside the 10 uA to 50 uA window, the feedback resistance at 0.5 mA came down only to 412 ohm to 560 ohm. With MAGC1 sized to reach 300 ohm, it conducted in the dark and pulled zt down to about 2.0 kohm at tt and 1.4 kohm at ff with low resistors at 85 C. The native threshold also moves by 250 mV between 0 C and 85 C, so a fixed shift put the onset at 7.5 uA at ff_rlow and 85 C.
      - blocker
      - An error amplifier with at least 250 mV of gate travel by 0.5 mA compares the averaged ``out - in`` with a set point from a native replica. The sizing code keeps the idle gate 100 mV plus or minus 40 mV below the native threshold at every point (the TARPS architecture, Automatic transimpedance control).
-     - The error amplifier drives the gates through a native replica follower whose idle sits 90 mV to 131 mV under the native threshold at the 33 sizing points, with 270 mV or more of gate travel by 0.5 mA. The onset is 14.4 uA to 33.8 uA over the 36 points (agc bench), 17.5 uA to 32.1 uA with the coefficient restored, and 20.2 uA to 31.2 uA over 30 mismatch samples, and zt holds 2980 ohm or more in the dark. The sizing checks the idle margin, the travel, the onset by hand from MAGC1's gds, and 1 mA times the feedback resistance at 0.5 mA against the room at the fs and ss points, each with tests just past its limits (``tests/test_sizing.py``). Open only for the layout.
+     - The error amplifier drives the gates through a native replica follower whose idle sits 90 mV to 131 mV under the native threshold at the 33 sizing points, with 270 mV or more of gate travel by 0.5 mA. The onset is 14.4 uA to 33.8 uA over the 36 points (agc bench), 17.5 uA to 32.1 uA with the coefficient restored, and 20.2 uA to 31.2 uA over 30 mismatch samples, and zt holds 2980 ohm or more in the dark. The sizing checks the idle margin, the travel, the onset from MAGC1's gds, and 1 mA times the feedback resistance at 0.5 mA against the room at the fs and ss points, each with tests just past its limits (``tests/test_sizing.py``). Open only for the layout.
    * - R2
      - The loop is unstable at the initial sizes, and a capacitor across Rf cannot stabilise it.
      - Stage gains of 6.4, 4.8 and 3.8 put T0 near 100, and the phase margin came out between -24 and +10 degrees at ss_rhigh and tt. At ss_rhigh, 1.65 V and 0 C a 100 ps input kick started a 0.89 V oscillation that never decayed. Any Cf from 40 fF to 150 fF across Rf left it oscillating, 80 fF made tt ring, and the 400 MHz bandwidth row limits Cf to about 80 fF in any case.

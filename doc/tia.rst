@@ -174,7 +174,7 @@ Before MCX we tried, on the 8 points of ss_rhigh and sf_rhigh first and then on 
      - 269.7 mV
      - 250 mV or more
      - fs_rlow, 1.35 V, 0 C
-   * - onset by hand, from MAGC1's gds on the ramp
+   * - onset from MAGC1's gds on the ramp
      - 16.0 uA to 35.4 uA
      - 10 uA to 50 uA
      - ff_rhigh, 1.35 V, 85 C and ss_rlow, 1.65 V, 0 C
@@ -200,7 +200,7 @@ The sizing code
 
 It then netlists the schematic with those numbers and, at each of the 33 corner points, ramps the DC input slowly from 0 to 1 mA (``tarps.agcbench.sweep``) and takes each AGC state from the ramp. The operating point of each state holds ``agc`` at the ramp's value and starts every node at the ramp's voltage. From the devices' gm, gds, gmbs and capacitances it builds the small-signal circuit and solves that linear circuit for the loop gain (broken at the follower gate), the closed-loop transimpedance and the input capacitance. The noise integral follows the thesis's FET front-end form (chapter 3, equation 12) for a brick-wall band to 470 MHz: 4kT times the shunt conductance at ``in`` (1/Rf and MCX's channel) times the band, plus the input stage's series voltage noise times (2 pi CT)^2 times the band cubed over three. That series noise holds M1's channel, its source resistor referred to the gate, its load referred back, and stage 2's noise referred through stage 1.
 
-The AGC part takes the idle margin from a dark operating point (MAGC1's threshold less its gate-source voltage), the gate travel and the feedback resistance at 0.5 mA from the ramp, and the onset by hand. For the onset it reads MAGC1's gds at 25 currents from 1 uA to 1 mA, forms 1/(1/Rf + gds), and finds where that has fallen 1 dB, as the agc bench does with the transimpedance at 10 MHz. CBP carries ``in`` onto MAGC1's gate at those frequencies, so its gm drops out. It also breaks the AGC loop at ``agc`` and probes it by double injection at 0.5 mA.
+The AGC part takes the idle margin from a dark operating point (MAGC1's threshold less its gate-source voltage), the gate travel and the feedback resistance at 0.5 mA from the ramp, and an onset of its own. For that onset it reads MAGC1's gds at 25 currents from 1 uA to 1 mA, forms 1/(1/Rf + gds), and finds where that has fallen 1 dB, as the agc bench does with the transimpedance at 10 MHz. CBP carries ``in`` onto MAGC1's gate at those frequencies, so its gm drops out. It also breaks the AGC loop at ``agc`` and probes it by double injection at 0.5 mA.
 
 .. list-table:: Sizing figures at tt, 1.5 V, 27 C, and the same from ngspice on the schematic
    :header-rows: 1
@@ -304,7 +304,7 @@ The ngspice column was run by ``tests/test_sizing_spice.py`` and ``tests/test_ag
      - 2500 ohm or more
      - ff_rlow, 1.65 V, 85 C
      - met
-   * - idle margin, gate travel, onset by hand, feedback resistance against the room, AGC loop
+   * - idle margin, gate travel, onset from MAGC1's gds, feedback resistance against the room, AGC loop
      - see the AGC table above
      -
      -

@@ -506,7 +506,7 @@ def agc_loop(cell_text, header, vdd, ramp, folder, current=AGC_HIGH_A):
 
 def agc(cell_text, header, vdd, ramp, rf, folder):
     """Idle margin of MAGC1's gate under its threshold in the dark, gate travel and feedback resistance at 0.5 mA
-    from the ramp, the onset by hand and the AGC loop."""
+    from the ramp, the onset from MAGC1's conductance and the AGC loop."""
     folder = Path(folder)
     currents = (0.0,) + agcbench.ONSET_CURRENTS_A
     ops = operating_points(cell_text, header, vdd, settled_states(ramp, currents, every=True), folder / "ops")

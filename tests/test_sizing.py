@@ -254,7 +254,7 @@ def test_agc_rows_without_input_raise(missing):
         sizing.agc_checks(results, rooms, cases.ROWS)
 
 
-# onset by hand
+# onset from MAGC1's conductance
 
 def test_onset_by_hand():
     # Rfb falls 1 dB from 4000 ohm between 20 and 40 uA, half way in log current
