@@ -339,7 +339,8 @@ def small_signal(cell_text, header, vdd, folder, sweep_result, currents=ONSET_CU
     found = []
     for index, current in enumerate(currents):
         start = guess(sweep_result, current)
-        deck = [header, circuit(cell_text, vdd, current, nodeset=start), ".control", "set num_threads=1",
+        nodeset = {name: value for name, value in start.items() if "#" not in name}
+        deck = [header, circuit(cell_text, vdd, current, nodeset=nodeset), ".control", "set num_threads=1",
                 "op", "print v(in)", "print v(out)", f"ac lin 1 {ZT_HZ:g} {ZT_HZ:g}", "print mag(v(out))", ".endc", ".end"]
         output = kit.ngspice("\n".join(deck) + "\n", Path(folder) / f"point{index}")
         values = printed(output, ("v(in)", "v(out)", "mag(v(out))"), f"{current * 1e6:g} uA")
