@@ -97,6 +97,37 @@ def insert(text, cell="tarps_tia"):
     return "\n".join(out) + ("\n" if text.endswith("\n") else "")
 
 
+def expose(text, cell, nets):
+    """The netlist with inner nets of cell added to its ports, so that a bench can hold them."""
+    lines = text.splitlines()
+    heads = [index for index, line in enumerate(lines)
+             if line.split()[:2] and [word.casefold() for word in line.split()[:2]] == [".subckt", cell.casefold()]]
+    if len(heads) != 1:
+        raise ValueError(f"the netlist defines {cell} {len(heads)} times, not once")
+    head = heads[0]
+    if head + 1 < len(lines) and lines[head + 1].lstrip().startswith("+"):
+        raise ValueError(f"the .subckt line of {cell} runs on to a second line")
+    ends = next((index for index in range(head + 1, len(lines))
+                 if [word.casefold() for word in lines[index].split()[:1]] == [".ends"]), None)
+    if ends is None:
+        raise ValueError(f"{cell} has no .ends")
+    ports = {word.casefold() for word in lines[head].split()[2:] if "=" not in word}
+    inside = {word.casefold() for line in lines[head + 1:ends] if not line.lstrip().startswith("*")
+              for word in line.split()[1:]}
+    for net in nets:
+        if net.casefold() in ports:
+            raise ValueError(f"{net} is already a port of {cell}")
+        if net.casefold() not in inside:
+            raise ValueError(f"{cell} has no net {net}")
+    # ngspice leaves a repeated port name unconnected
+    if len({net.casefold() for net in nets}) != len(nets):
+        raise ValueError(f"a net is named twice in {' '.join(nets)}")
+    words = lines[head].split()
+    at = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    lines[head] = " ".join(words[:at] + list(nets) + words[at:])
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
+
+
 def deck_lines(follower="probe_follower", out="probe_out", sweep=SWEEP, data="loop.dat"):
     """Probe sources and the .control block for the two AC runs, written to data in the run folder."""
     return [

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import agcbench, kit, netlist, probe, tempco
+from .probe import expose
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/tia.limits.toml"
@@ -463,9 +464,6 @@ def onset_by_hand(currents, gds, rf):
 
 def broken_at_agc(cell_text):
     """The netlist with RAGC's end on agc moved to a new port agc_loop, after the cell's own ports."""
-    # tiabench imports this module as it loads
-    from .tiabench import expose
-
     lines = cell_text.splitlines()
     found = [index for index, line in enumerate(lines) if line.split()[:1] and line.split()[0].casefold() == "xragc"]
     if len(found) != 1 or lines[found[0]].split()[1:3].count("agc") != 1:
