@@ -6,6 +6,7 @@ from .tech import rule
 
 RING_PREFIX = "tarps_ring_"
 ISLAND_PREFIX = "tarps_island_"
+STRIP_PREFIX = "tarps_strip_ptap_"
 # narrowest ring: an mcon row with met1's one-direction enclosure (m1.5) on both sides
 NARROWEST = MCON + 2 * rule("m1.5")
 # smallest inner box: the implant reaches nsd.5a into it from each side, and the hole it leaves must be nsd.2 wide
@@ -81,6 +82,30 @@ def dnwell_island(lib, inner, width=0.29, ntap_width=0.29):
         lib.place(cell, ptap_cell)
         lib.place(cell, ntap_cell)
     return cell, ports
+
+
+def ptap_strip(lib, length, width=0.29):
+    """A straight p-tap strip along x, length and width in um, contacted along its length on li and met1.
+
+    It ties the substrate where a device lies too far from its ring (LU.2 wants a p-tap within 15 um of every
+    n-diffusion); the caller joins its met1 to vss. Returns (cell, ports), ports giving the tap and met1 box (nm)
+    under "tap", with the cell's origin at the strip's lower left.
+    """
+    strip = _ring_width(width, "strip width")
+    span = tech.nm(length, "strip length")
+    least = 2 * rule("licon.7") + rule("licon.1")
+    if span < least:
+        raise ValueError(f"strip length = {length} um is under {least / 1000:g} um, the shortest that holds a licon")
+    box = (0, 0, span, strip)
+    cell, new = lib.cell(f"{STRIP_PREFIX}{span}_w{strip}")
+    if new:
+        for layer in ("tap", "li", "met1"):
+            lib.box(cell, layer, *box)
+        contacts(lib, cell, "licon", rule("licon.7"), 0, span - rule("licon.7"), strip)
+        contacts(lib, cell, "mcon", rule("m1.5"), 0, span - rule("m1.5"), strip)
+        enclosure = rule("nsd.5a")
+        lib.box(cell, "psdm", -enclosure, -enclosure, span + enclosure, strip + enclosure)
+    return cell, {"tap": box}
 
 
 def around(box, margin):
