@@ -46,7 +46,8 @@ def test_metal_width_limit(tmp_path, capsys, scale, status):
 
 
 def test_poly_width(tmp_path, capsys):
-    status, output = run(capsys, cases.write(tmp_path, bodies=cases.changed(0, model="sky130_fd_pr__res_xhigh_po_1p41")))
+    bodies = cases.changed(0, model="sky130_fd_pr__res_xhigh_po_1p41")
+    status, output = run(capsys, cases.write(tmp_path, bodies=bodies))
     assert status == 1
     assert "XR1 (a, b): extracted X0: w 1.41 um, +104.35 % from the schematic's 0.69 um" in output
 
