@@ -1,9 +1,16 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all gds lef views check-rings check-files check-centroids sizing signoff test clean
+# the cell that check-resistors, wiring and floorplan read, and its signoff configuration; the TIA's signal path
+# takes CONFIG=tia CELL=tarps_tia_signal NETS="in n1 n2 n3 fsrc out"
+CONFIG ?= primitives
+CELL ?= tarps_tia_stage
+NETS ?= in out
 
-all: gds lef check-files check-rings check-centroids signoff
+.PHONY: all gds lef views check-rings check-files check-centroids extract check-resistors wiring floorplan sizing \
+	signoff test clean
+
+all: gds lef check-files check-rings check-centroids check-resistors wiring signoff
 
 gds:
 	$(PYTHON) -m tarps.build --build $(BUILD)
@@ -33,6 +40,19 @@ check-rings:
 
 check-centroids:
 	$(PYTHON) -m tarps.check_centroids --list $(BUILD)/pairs.list $(BUILD)/gds
+
+# Magic's flat netlist of CELL, build/extracted/CELL.spice
+extract:
+	signoff extract signoff/$(CONFIG).toml $(CELL)
+
+check-resistors: extract
+	$(PYTHON) -m tarps.check_resistors --cell $(CELL) $(BUILD)/schematic/$(CELL).spice $(BUILD)/extracted/$(CELL).spice
+
+wiring: extract
+	$(PYTHON) -m tarps.wiring --cell $(CELL) $(BUILD)/extracted/$(CELL).spice $(NETS)
+
+floorplan:
+	$(PYTHON) scripts/floorplan.py $(BUILD)/gds/$(CELL).gds $(CELL) $(BUILD)/floorplan/$(CELL).png
 
 # rewrites blocks/tia/params.toml and prints each sizing check; exits 1 while one fails
 sizing:

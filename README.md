@@ -25,9 +25,16 @@ make test                                             # the tests
 | `make check-files` | every cell file holds exactly one cell and is at most 50,000 bytes |
 | `make check-rings` | every guard ring is a closed loop of tap, contacted along its length, wholly under its implant (and an n-well ring's tap wholly in n-well), and tied to a labelled supply pin |
 | `make check-centroids` | in every pair listed in `build/pairs.list` (the common-centroid test cells), the gate-area centroids of the A devices (a source or drain on a net labelled DA) and the B devices (DB) lie less than 5 nm apart in x and in y, dummies left out |
+| `make check-resistors` | `signoff extract` of `CELL`, then every res_xhigh_po and res_generic_m1 of the extracted netlist against the schematic's: the same end nets, and width, length and segment count within 1 % |
+| `make wiring` | `signoff extract` of `CELL`, then the parasitic capacitance on each of `NETS` and on the whole cell, as `wiring_fF NET = value` |
+| `make floorplan` | a PNG of `CELL`'s main layers, 800 pixels wide, in `build/floorplan/CELL.png` |
 | `make sizing` | reruns `tarps.sizing`, rewrites `blocks/tia/params.toml` and prints each sizing check (exits 1 while one fails) |
 | `make signoff` | `signoff run` on `signoff/primitives.toml` and `signoff/tia.toml` |
 | `make test` | pytest |
+
+The resistor check, the wiring report and the floorplan read one cell, `CELL` (by default `tarps_tia_stage`), extracted with the signoff configuration `CONFIG` (`primitives`), and the wiring report lists the nets in `NETS` (`in out`). The TIA's signal path takes `make check-resistors wiring CONFIG=tia CELL=tarps_tia_signal NETS="in n1 n2 n3 fsrc out"`.
+
+Signoff's LVS does not compare resistor bodies, so the resistor check does. Magic writes one body for each segment, with its ends in either order, so on both sides bodies of one kind and width in series, joined through a net that no port and no other device touches, count as one resistor. Resistors are then paired by kind and end nets, and resistors on the same two nets by their figures, whatever their order in the netlists. A schematic resistor must therefore be written as one line for each segment, as `tarps_test_res_4k` is. The wiring report counts Magic's plain capacitors, a coupling one on both its nets, and folds the pieces of a net (`in__label0xt3`) into the net. A name also finds a net inside an instance (`n1` finds `x1_n1`), and a name that could mean two nets is refused. Its total equals signoff's figure `CELL.wiring_fF` (29.85 fF for the stage).
 
 ## Devices
 
