@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit
+from . import kit, nets
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 MIN_ROWS = 3
@@ -224,13 +224,23 @@ STEP_HOLD_S = 30e-6
 STEP_MAX_S = 5e-9
 BAND_V = 3e-3
 JUMP_V = 5e-3
-GUESS = {"in": 0.75, "out": 0.75, "x1.n1": 0.8, "x1.n2": 0.8, "x1.n3": 0.75, "x1.fsrc": 0.75,
-         "x1.ina": 0.75, "agc": 0.6, "x1.e": 0.55, "x1.sr": 0.75}
+# a first guess, by port or inner net
+GUESS = {"in": 0.75, "out": 0.75, "n1": 0.8, "n2": 0.8, "n3": 0.75, "fsrc": 0.75, "ina": 0.75, "agc": 0.6,
+         "e": 0.55, "sr": 0.75}
+PORTS = ("in", "out", "agc")
+
+
+def start(cell_text):
+    """GUESS on the netlist's own nodes, or on the ports alone where it lacks one of the inner nets."""
+    found = nets.resolve(cell_text, [name for name in GUESS if name not in PORTS])
+    if nets.missing(found):
+        return {name: value for name, value in GUESS.items() if name in PORTS}
+    return {found.get(name, name): value for name, value in GUESS.items()}
 
 
 def circuit(cell_text, vdd, current=0.0, source=None, nodeset=None, ac=True):
     """The TIA with its photodiode and load; source replaces the DC input current when given."""
-    nodeset = GUESS if nodeset is None else nodeset
+    nodeset = start(cell_text) if nodeset is None else nodeset
     lines = [cell_text, f"Vdd vdd 0 {vdd}", source or f"Iin in 0 dc {current}" + (" ac 1" if ac else ""),
              f"Cpd in 0 {DIODE_F}", f"Cload out 0 {LOAD_F}", "X1 in out agc vdd 0 tarps_tia",
              ".nodeset " + " ".join(f"v({node})={value:.6f}" for node, value in nodeset.items())]

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import agcbench
+from . import agcbench, nets
 
 STRAP = "sky130_fd_pr__res_generic_m1"
 SWEEP = "dec 40 1e6 20e9"
@@ -16,69 +16,89 @@ class NoCrossing(Exception):
     """|T| does not fall through 0 dB inside the sweep."""
 
 
-def _statements(lines):
-    groups = []
-    last = None
-    for number, line in enumerate(lines):
-        stripped = line.strip()
-        if stripped.startswith("+") and last is not None:
-            last.append(number)
-            continue
-        groups.append([number])
-        last = None if not stripped or stripped.startswith("*") else groups[-1]
-    return groups
-
-
-def _tokens(lines, group):
-    return " ".join(lines[number].strip().lstrip("+") for number in group).split()
-
-
 def _on_out(net, port):
     names = {port.casefold(), "out"}
     net = net.casefold()
     return net in names or any(net.startswith(name + "__") for name in names)
 
 
+def _fresh(name, taken):
+    """name, or name_probe (then name_probe2 ...) where a net of that name is already there."""
+    candidate, count = name, 1
+    while candidate.casefold() in taken:
+        candidate = f"{name}_probe" if count == 1 else f"{name}_probe{count}"
+        count += 1
+    taken.add(candidate.casefold())
+    return candidate
+
+
+def _straps(netlist, cell):
+    """The straps nearest the top: the cell's own, or else those one level down, and so on."""
+    level = [([], cell)]
+    while level:
+        found = [(chain, index) for chain, holder in level for index in holder.members
+                 if netlist.words[index][:1] and netlist.words[index][0][0] in "rx" and STRAP in netlist.words[index]]
+        if found:
+            return found
+        below = []
+        for chain, holder in level:
+            for name, nets_placed, child in netlist.placed(holder):
+                if child is cell or child in [link[2] for link in chain]:
+                    raise ValueError(f"{child.name} places itself")
+                below.append((chain + [(name, nets_placed, child)], child))
+        level = below
+    return []
+
+
+def _header(netlist, cell, name, extra):
+    tokens = netlist.tokens[cell.head]
+    return [" ".join([tokens[0], name] + cell.ports + extra + cell.options)]
+
+
+def _closing(netlist, cell, name):
+    return [".ends" if len(netlist.tokens[cell.ends]) == 1 else f"{netlist.tokens[cell.ends][0]} {name}"]
+
+
 def insert(text, cell="tarps_tia"):
     """Netlist text with the cell's strap taken out and the cell renamed <cell>_probed.
 
-    The strap's two nets are appended to the ports, follower side first, then out's side.
+    The strap may sit in the cell or in a subcircuit below it, which is then renamed <name>_probed too. The
+    strap's two nets are carried up to the ports of <cell>_probed, follower side first, then out's side.
     """
-    lines = text.splitlines()
-    groups = _statements(lines)
-    words = [[token.casefold() for token in _tokens(lines, group)] for group in groups]
+    netlist = nets.Netlist(text)
+    top = netlist.cell(cell)
+    if len(top.ports) < 2:
+        raise ValueError(f"{cell} has {len(top.ports)} ports, so no out port")
+    found = _straps(netlist, top)
+    if len(found) != 1:
+        raise ValueError(f"{cell} holds {len(found)} {STRAP} straps, not exactly one")
+    chain, strap = found[0]
 
-    heads = [index for index, tokens in enumerate(words) if tokens[:2] == [".subckt", cell.casefold()]]
-    if len(heads) != 1:
-        raise ValueError(f"the netlist defines {cell} {len(heads)} times, not once")
-    head = heads[0]
-    ends = next((index for index in range(head + 1, len(groups)) if words[index][:1] == [".ends"]), None)
-    if ends is None:
-        raise ValueError(f"{cell} has no .ends")
+    # out's name in the strap's own cell
+    out = top.ports[1]
+    for name, placed_nets, child in chain:
+        if len(placed_nets) != len(child.ports):
+            raise ValueError(f"{name} connects {len(placed_nets)} nets to the {len(child.ports)} ports of {child.name}")
+        if netlist.uses(child.name) != 1:
+            raise ValueError(f"{child.name} is placed {netlist.uses(child.name)} times, so it cannot be probed alone")
+        if out.casefold() not in placed_nets:
+            raise ValueError(f"{out} does not reach {child.name}")
+        out = child.ports[placed_nets.index(out.casefold())]
 
-    header = _tokens(lines, groups[head])
-    ports = [token for token in header[2:] if "=" not in token]
-    options = [token for token in header[2:] if "=" in token]
-    if len(ports) < 2:
-        raise ValueError(f"{cell} has {len(ports)} ports, so no out port")
-
-    straps = [index for index in range(head + 1, ends)
-              if words[index] and words[index][0][0] in "rx" and STRAP in words[index]]
-    if len(straps) != 1:
-        raise ValueError(f"{cell} holds {len(straps)} {STRAP} straps, not exactly one")
-    tokens = _tokens(lines, groups[straps[0]])
-    nets = tokens[1:words[straps[0]].index(STRAP)]
-    if len(nets) != 2:
-        raise ValueError(f"strap {tokens[0]} has {len(nets)} nets, not two")
-    sides = [_on_out(net, ports[1]) for net in nets]
+    tokens = netlist.tokens[strap]
+    strap_nets = tokens[1:netlist.words[strap].index(STRAP)]
+    if len(strap_nets) != 2:
+        raise ValueError(f"strap {tokens[0]} has {len(strap_nets)} nets, not two")
+    sides = [_on_out(net, out) for net in strap_nets]
     if sides.count(True) != 1:
-        raise ValueError(f"strap {tokens[0]} ({' '.join(nets)}): {sides.count(True)} of its nets are on {ports[1]}")
-    follower, load = nets if sides[1] else nets[::-1]
+        raise ValueError(f"strap {tokens[0]} ({' '.join(strap_nets)}): {sides.count(True)} of its nets are on {out}")
+    follower, load = strap_nets if sides[1] else strap_nets[::-1]
 
     # ngspice leaves a repeated port name unconnected, so a net that is
     # already a port comes out under an alias tied to it by a 0 V source.
+    holder = chain[-1][2] if chain else top
     extra, ties = [], []
-    taken = {port.casefold() for port in ports}
+    taken = {port.casefold() for port in holder.ports}
     for net in (follower, load):
         if net.casefold() in taken:
             alias = f"{net}_probe"
@@ -87,45 +107,66 @@ def insert(text, cell="tarps_tia"):
         extra.append(net)
         taken.add(net.casefold())
 
-    probed = f"{cell}_probed"
-    closing = ".ends" if len(words[ends]) == 1 else f".ends {probed}"
-    dropped = set(groups[head]) | set(groups[straps[0]]) | set(groups[ends])
-    body = [lines[number] for group in groups[head + 1:ends] for number in group if number not in dropped]
-    before = [lines[number] for group in groups[:head] for number in group]
-    after = [lines[number] for group in groups[ends + 1:] for number in group]
-    out = before + [" ".join([".subckt", probed] + ports + extra + options)] + body + ties + [closing] + after
-    return "\n".join(out) + ("\n" if text.endswith("\n") else "")
+    replaced = {strap: []}
+    levels = [top] + [child for _, _, child in chain]
+    for depth in range(len(levels) - 1, -1, -1):
+        level = levels[depth]
+        name = f"{level.name if depth else cell}_probed"
+        replaced[level.head] = _header(netlist, level, name, extra)
+        replaced[level.ends] = (ties if level is holder else []) + _closing(netlist, level, name)
+        if depth == 0:
+            break
+        parent = levels[depth - 1]
+        instance = netlist.where(parent, chain[depth - 1][0])
+        taken = set(parent.nets) | {port.casefold() for port in parent.ports}
+        extra = [_fresh(net, taken) for net in extra]
+        words = netlist.tokens[instance]
+        at = next((index for index, word in enumerate(words) if "=" in word), len(words)) - 1
+        replaced[instance] = [" ".join(words[:at] + extra + [name] + words[at + 1:])]
+    return netlist.rebuilt(replaced)
 
 
-def expose(text, cell, nets):
-    """The netlist with inner nets of cell added to its ports, so that a bench can hold them."""
-    lines = text.splitlines()
-    heads = [index for index, line in enumerate(lines)
-             if line.split()[:2] and [word.casefold() for word in line.split()[:2]] == [".subckt", cell.casefold()]]
-    if len(heads) != 1:
-        raise ValueError(f"the netlist defines {cell} {len(heads)} times, not once")
-    head = heads[0]
-    if head + 1 < len(lines) and lines[head + 1].lstrip().startswith("+"):
-        raise ValueError(f"the .subckt line of {cell} runs on to a second line")
-    ends = next((index for index in range(head + 1, len(lines))
-                 if [word.casefold() for word in lines[index].split()[:1]] == [".ends"]), None)
-    if ends is None:
-        raise ValueError(f"{cell} has no .ends")
-    ports = {word.casefold() for word in lines[head].split()[2:] if "=" not in word}
-    inside = {word.casefold() for line in lines[head + 1:ends] if not line.lstrip().startswith("*")
-              for word in line.split()[1:]}
-    for net in nets:
-        if net.casefold() in ports:
-            raise ValueError(f"{net} is already a port of {cell}")
-        if net.casefold() not in inside:
-            raise ValueError(f"{cell} has no net {net}")
+def expose(text, cell, names):
+    """The netlist with inner nets of cell added to its ports, so that a bench can hold them.
+
+    A name xctl.ina is the net ina inside the subcircuit that the instance xctl places; it becomes a port of that
+    subcircuit too, and comes out of cell as ina.
+    """
+    netlist = nets.Netlist(text)
+    top = netlist.cell(cell)
+    ports = {port.casefold() for port in top.ports}
+    inner = netlist.inner(top)
+    added, below = [], {}
+    for name in names:
+        instance, _, net = name.rpartition(".")
+        if not instance:
+            if net.casefold() in ports:
+                raise ValueError(f"{net} is already a port of {cell}")
+            if net.casefold() not in inner:
+                raise ValueError(f"{cell} has no net {net}")
+            added.append(net)
+            continue
+        index = netlist.where(top, instance)
+        child = next(child for placed, _, child in netlist.placed(top) if placed == instance.casefold())
+        if net.casefold() not in netlist.inner(child):
+            raise ValueError(f"{child.name} has no inner net {net}")
+        if netlist.uses(child.name) != 1:
+            raise ValueError(f"{child.name} is placed {netlist.uses(child.name)} times, so a port cannot be added")
+        if net.casefold() in top.nets or net.casefold() in ports:
+            raise ValueError(f"{net} is already a net of {cell}")
+        below.setdefault(index, (child, []))[1].append(net)
+        added.append(net)
     # ngspice leaves a repeated port name unconnected
-    if len({net.casefold() for net in nets}) != len(nets):
-        raise ValueError(f"a net is named twice in {' '.join(nets)}")
-    words = lines[head].split()
-    at = next((index for index, word in enumerate(words) if "=" in word), len(words))
-    lines[head] = " ".join(words[:at] + list(nets) + words[at:])
-    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
+    if len({net.casefold() for net in added}) != len(added):
+        raise ValueError(f"a net is named twice in {' '.join(names)}")
+
+    replaced = {top.head: _header(netlist, top, netlist.tokens[top.head][1], added)}
+    for index, (child, extra) in below.items():
+        replaced[child.head] = _header(netlist, child, netlist.tokens[child.head][1], extra)
+        words = netlist.tokens[index]
+        at = next((position for position, word in enumerate(words) if "=" in word), len(words)) - 1
+        replaced[index] = [" ".join(words[:at] + extra + words[at:])]
+    return netlist.rebuilt(replaced)
 
 
 def deck_lines(follower="probe_follower", out="probe_out", sweep=SWEEP, data="loop.dat"):

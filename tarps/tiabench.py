@@ -2,10 +2,11 @@
 body noise restored (noise), and ac and stb with its temperature coefficient restored (tc)."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
-from . import agcbench, kit, probe, sizing, tempco
+from . import agcbench, kit, nets, probe, sizing, tempco
 from .probe import expose
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,47 +31,75 @@ REPEAT_MAX_A = 0.5e-3
 
 
 # the held AGC drives these, so a run at another input current starts them at the state's values
-GATE_NODES = ("x1.e", "x1.sr", "x1.g1", "x1.g2", "x1.g3", "x1.da", "x1.d0", "x1.ta", "x1.sgs", "x1.sgr")
-LEFT_OUT = ("vdd", "agc", "x1.ina", "x1.fsrc")
+GATE_NETS = ("e", "sr", "g1", "g2", "g3", "da", "d0", "ta", "sgs", "sgr")
 
 
-def states(sweep_result, currents=sizing.STATES_A, repeat_max=REPEAT_MAX_A):
+def hierarchy():
+    """Every inner net at its place in the schematic's hierarchy."""
+    return {name: nets.hierarchical(name) for name in nets.HOMES}
+
+
+def states(sweep_result, currents=sizing.STATES_A, repeat_max=REPEAT_MAX_A, found=None):
     """Each AGC state with its held voltages, then for each average current up to repeat_max the
-    runs at zero and at twice that current with the same held voltages."""
-    missing = [name for name in ("agc", "x1.ina") if name not in sweep_result[1]]
+    runs at zero and at twice that current with the same held voltages.
+
+    found gives the ramp's node of each inner net (nets.resolve); where one is missing, agc alone is held and
+    no node is carried over from the state."""
+    found = hierarchy() if found is None else found
+    alone = bool(nets.missing(found))
+    ina = None if alone else found["ina"]
+    missing = [name for name in ("agc", ina) if name and name not in sweep_result[1]]
     if missing:
         raise ValueError(f"the sweep has no {' or '.join(missing)}")
+    gates = [] if alone else [found[name] for name in GATE_NETS]
     out = []
     for current in currents:
         settled = agcbench.guess(sweep_result, current)
-        held = {"agc": settled["agc"], "ina": settled["x1.ina"]}
+        held = {"agc": settled["agc"]}
+        if ina:
+            held["ina"] = settled[ina]
         out.append({"current": current, "average": current, "held": held, "nodeset": settled})
     for current in currents:
         if 0 < current <= repeat_max:
             state = out[currents.index(current)]
             for level in (0.0, 2 * current):
                 nodeset = agcbench.guess(sweep_result, level)
-                nodeset.update({name: state["nodeset"][name] for name in GATE_NODES if name in nodeset})
+                nodeset.update({name: state["nodeset"][name] for name in gates if name in nodeset})
                 out.append({"current": level, "average": current, "held": state["held"], "nodeset": nodeset})
     return out
 
 
+def _below(node, instance="x1"):
+    """A bench node x1.xctl.ina as a net of the placed cell, xctl.ina."""
+    return node[len(instance) + 1:]
+
+
 def stability(cell_text, header, vdd, folder, currents=sizing.STATES_A):
     """pm_deg, lg10_db and idd_ma in each AGC state and data level; pm_deg is None where |T| never
-    falls through 0 dB."""
+    falls through 0 dB. Without one of the inner nets the runs start from the ports alone and hold agc alone."""
     folder = Path(folder)
+    found = nets.resolve(cell_text)
+    alone = bool(nets.missing(found))
     result = agcbench.sweep(cell_text, header, vdd, folder / "sweep")
-    probed = expose(probe.insert(cell_text), "tarps_tia_probed", ["ina"])
+    probed = probe.insert(cell_text)
+    if not alone:
+        probed = expose(probed, "tarps_tia_probed", [_below(found["ina"])])
+    # the follower and ina turn into ports of the probed cell, so ngspice no longer knows their inner names
+    left_out = {"vdd", "agc"} | ({found["ina"], found["fsrc"]} if not alone else set())
     results = []
-    for index, state in enumerate(states(result, list(currents))):
-        nodeset = {name: value for name, value in state["nodeset"].items()
-                   if "#" not in name and name not in LEFT_OUT}
-        nodeset["probe_follower"] = state["nodeset"]["x1.fsrc"]
+    for index, state in enumerate(states(result, list(currents), found=found)):
+        if alone:
+            nodeset = {name: state["nodeset"][name] for name in ("in", "out")}
+        else:
+            nodeset = {name: value for name, value in state["nodeset"].items()
+                       if "#" not in name and name not in left_out}
+        nodeset["probe_follower"] = state["nodeset"]["out" if alone else found["fsrc"]]
         nodeset["probe_out"] = state["nodeset"]["out"]
         bench = agcbench.circuit(probed, vdd, state["current"], nodeset=nodeset, ac=False)
+        held = "".join(f"V{name} {name} 0 {value:.6f}\n" for name, value in state["held"].items())
         bench = bench.replace("X1 in out agc vdd 0 tarps_tia\n",
-                              "X1 in out agc vdd 0 probe_follower probe_out ina tarps_tia_probed\n"
-                              f"Vagc agc 0 {state['held']['agc']:.6f}\nVina ina 0 {state['held']['ina']:.6f}\n")
+                              f"X1 in out agc vdd 0 probe_follower probe_out{'' if alone else ' ina'} "
+                              f"tarps_tia_probed\n{held}")
         control = probe.deck_lines()
         at = control.index("set num_threads=1") + 1
         control[at:at] = ["op", "print i(Vdd)", "print v(in)", "print v(out)"]
@@ -97,10 +126,41 @@ def stability(cell_text, header, vdd, folder, currents=sizing.STATES_A):
     return results
 
 
+NODESET = re.compile(r"v\(([^)]+)\)\s*=\s*(\S+)", re.I)
+
+
+def nodesets(body, cell_text):
+    """A plain deck's .nodeset lines on this netlist: each inner net under the name it has here, or the ports alone
+    where the netlist lacks one of them."""
+    lines = body.splitlines()
+    groups = [group for group in nets.statements(lines) if lines[group[0]].strip().casefold().startswith(".nodeset")]
+    if not groups:
+        return body
+    places = {node: name for name, node in hierarchy().items()}
+    named = {node.casefold(): value for group in groups for number in group
+             for node, value in NODESET.findall(lines[number])}
+    unknown = [node for node in named if node not in places and node not in agcbench.PORTS]
+    if unknown:
+        raise ValueError(f"the deck sets {', '.join(unknown)}, which is no port or inner net of tarps_tia")
+    found = nets.resolve(cell_text, [places[node] for node in named if node in places])
+    alone = bool(nets.missing(found))
+    kept = [(node if node in agcbench.PORTS else found[places[node]], value) for node, value in named.items()
+            if node in agcbench.PORTS or not alone]
+    joined = ".nodeset " + " ".join(f"v({node})={value}" for node, value in kept)
+    dropped = {number for group in groups for number in group}
+    out = []
+    for number, line in enumerate(lines):
+        if number == groups[0][0]:
+            out.append(joined)
+        elif number not in dropped:
+            out.append(line)
+    return "\n".join(out)
+
+
 def deck(bench, names, cell_text, header, vdd, folder):
     """One of the plain decks on this netlist, as signoff would run it; the figures in names."""
     lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
-    body = "\n".join(lines[1:]).replace("{vdd}", f"{vdd:g}")
+    body = nodesets("\n".join(lines[1:]), cell_text).replace("{vdd}", f"{vdd:g}")
     output = kit.ngspice(f"{lines[0]}\n{header}{cell_text}\n{body}\n", folder)
     try:
         return agcbench.printed(output, names, f"the {bench} deck")
@@ -111,6 +171,13 @@ def deck(bench, names, cell_text, header, vdd, folder):
 def ac(cell_text, header, vdd, folder):
     """The ac deck: zt_ohm, bw_mhz, peaking_db and vin_v."""
     return deck("ac", ("zt_ohm", "bw_mhz", "peaking_db", "vin_v"), cell_text, header, vdd, folder)
+
+
+def note(cell_text, held=False):
+    """Prints the bench's line on inner nets the netlist lacks, if any."""
+    line = nets.note(nets.missing(nets.resolve(cell_text)), held)
+    if line:
+        print(line)
 
 
 def report(results):
@@ -132,17 +199,20 @@ def report(results):
 
 def stb_command():
     run = environment()
+    note(run["netlist"], held=True)
     return report(stability(run["netlist"], run["header"], run["vdd"], run["folder"]))
 
 
 def agc_command():
     run = environment()
+    note(run["netlist"])
     agcbench.report(agcbench.measure(run["netlist"], run["header"], run["vdd"], run["folder"]))
     return 0
 
 
 def noise_command():
     run = environment()
+    note(run["netlist"])
     text, count = tempco.noisy(run["netlist"], run["res"])
     if not count:
         raise RuntimeError("no res_xhigh_po in the netlist to give noise")
@@ -155,6 +225,7 @@ def noise_command():
 
 def tc_command():
     run = environment()
+    note(run["netlist"], held=True)
     text, count = tempco.rescale(run["netlist"], run["temp"], run["res"])
     if not count:
         raise RuntimeError("no res_xhigh_po in the netlist to rescale")

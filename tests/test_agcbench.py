@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from cases import agcbench as cases
+from cases import nets as sheets
 from tarps import agcbench, kit
 
 BAND = 0.002
@@ -341,11 +342,12 @@ def ramped(monkeypatch, names, rows):
 
 
 RAMP_NAMES = ["time", "v(in)", "v(out)", "v(x1.ina)", "i(vdd)"]
+TOP = ".subckt tarps_tia in out agc vdd vss\n.ends\n"
 
 
 def test_sweep_grid(monkeypatch, tmp_path):
     decks = ramped(monkeypatch, RAMP_NAMES, ramp_rows())
-    currents, nodes = agcbench.sweep(".subckt tarps_tia\n.ends\n", "* header\n", 1.5, tmp_path)
+    currents, nodes = agcbench.sweep(TOP, "* header\n", 1.5, tmp_path)
     assert len(currents) == 1001 and currents[1] == pytest.approx(1e-6) and currents[-1] == pytest.approx(1e-3)
     assert sorted(nodes) == ["in", "out", "x1.ina"]
     assert nodes["in"] == pytest.approx(0.75 + 20 * currents, abs=1e-12)
@@ -356,17 +358,17 @@ def test_sweep_grid(monkeypatch, tmp_path):
 
 def test_sweep_coarse_grid(monkeypatch, tmp_path):
     ramped(monkeypatch, RAMP_NAMES, ramp_rows())
-    currents, nodes = agcbench.sweep("", "", 1.5, tmp_path, stop=1e-3, step=1e-4)
+    currents, nodes = agcbench.sweep(TOP, "", 1.5, tmp_path, stop=1e-3, step=1e-4)
     assert currents == pytest.approx(np.arange(11) * 1e-4)
     assert nodes["out"][5] == pytest.approx(1.15)
 
 
 def test_sweep_end_of_ramp(monkeypatch, tmp_path):
     ramped(monkeypatch, RAMP_NAMES, ramp_rows(end=RAMP_START + RAMP * (1 - 0.5e-6)))
-    agcbench.sweep("", "", 1.5, tmp_path)
+    agcbench.sweep(TOP, "", 1.5, tmp_path)
     ramped(monkeypatch, RAMP_NAMES, ramp_rows(end=RAMP_START + RAMP * (1 - 2e-6)))
     with pytest.raises(ValueError, match="the ramp stopped at"):
-        agcbench.sweep("", "", 1.5, tmp_path)
+        agcbench.sweep(TOP, "", 1.5, tmp_path)
 
 
 @pytest.mark.parametrize("names, rows, match", [
@@ -380,13 +382,13 @@ def test_sweep_end_of_ramp(monkeypatch, tmp_path):
 def test_sweep_refused(monkeypatch, tmp_path, names, rows, match):
     ramped(monkeypatch, names, rows)
     with pytest.raises(ValueError, match=match):
-        agcbench.sweep("", "", 1.5, tmp_path)
+        agcbench.sweep(TOP, "", 1.5, tmp_path)
 
 
 def test_sweep_no_raw(monkeypatch, tmp_path):
     monkeypatch.setattr(kit, "ngspice", lambda deck, folder: "")
     with pytest.raises(ValueError, match="sweep.raw"):
-        agcbench.sweep("", "", 1.5, tmp_path)
+        agcbench.sweep(TOP, "", 1.5, tmp_path)
 
 
 # guess
@@ -547,3 +549,27 @@ def test_measure_slower_step(monkeypatch, tmp_path, settling):
     assert figures["settle_us"] == 4.0
     assert figures["vin_shift_mv"] == pytest.approx(12.0) and figures["zt_600_ohm"] == pytest.approx(0.0, abs=1e-9)
     assert ONSET[10] * 1e6 < figures["onset_ua"] < ONSET[11] * 1e6
+
+
+# the first guess on each form of the netlist
+
+@pytest.mark.parametrize("netlist, inner", [
+    (sheets.HIERARCHICAL, ["x1.xsig.n1", "x1.xsig.n2", "x1.xsig.n3", "x1.xsig.fsrc", "x1.xctl.ina", "x1.e",
+                           "x1.xctl.sr"]),
+    (sheets.FLATTENED, ["x1.xsig_n1", "x1.xsig_n2", "x1.xsig_n3", "x1.xsig_fsrc", "x1.xctl_ina", "x1.e", "x1.xctl_sr"]),
+    (sheets.FLAT, ["x1.n1", "x1.n2", "x1.n3", "x1.fsrc", "x1.ina", "x1.e", "x1.sr"]),
+    (sheets.RENAMED, []),
+    (sheets.HIERARCHICAL.replace(" sr ", " net_7 "), []),
+], ids=["hierarchical", "flattened", "old flat", "unnamed", "one missing"])
+def test_start(netlist, inner):
+    nodes = agcbench.start(netlist)
+    assert sorted(nodes) == sorted(["in", "out", "agc"] + inner)
+    assert nodes["agc"] == agcbench.GUESS["agc"]
+    line = agcbench.circuit(netlist, 1.5).splitlines()[-1]
+    assert line.startswith(".nodeset v(in)=0.750000 v(out)=0.750000 ")
+    assert line.count("v(") == 3 + len(inner)
+
+
+def test_start_on_a_garbled_netlist():
+    with pytest.raises(ValueError, match="defines no tarps_tia"):
+        agcbench.circuit(sheets.HIERARCHICAL.replace("tarps_tia in", "tarps_amp in"), 1.5)

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from cases import nets as sheets
 from cases import probe as cases
 from tarps import kit, probe
 
@@ -47,13 +48,60 @@ def test_extracted_strap_turned_round():
 
 
 @pytest.mark.parametrize("text, message", [
-    (cases.SCHEMATIC.replace(cases.STRAP, ""), "0 sky130_fd_pr__res_generic_m1 straps"),
+    (cases.SCHEMATIC.replace(cases.STRAP, "").replace("R9 vdd nbias sky130_fd_pr__res_generic_m1", "R9 vdd nbias 1k"),
+     "0 sky130_fd_pr__res_generic_m1 straps"),
+    (cases.SCHEMATIC.replace(cases.STRAP, ""), "out does not reach tarps_bias"),
     (cases.SCHEMATIC.replace(cases.STRAP, cases.STRAP + "\n" + cases.STRAP.replace("R1", "R2")), "holds 2 "),
     (cases.SCHEMATIC.replace(cases.STRAP, cases.STRAP.replace("fsrc out", "fsrc agc")), "0 of its nets are on out"),
     (cases.SCHEMATIC.replace(cases.STRAP, cases.STRAP.replace("fsrc out", "out__a out")), "2 of its nets"),
-    (cases.SCHEMATIC.replace("tarps_tia in", "tarps_amp in"), "defines tarps_tia 0 times"),
+    (cases.SCHEMATIC.replace("tarps_tia in", "tarps_amp in"), "defines no tarps_tia"),
 ])
 def test_insertion_fails(text, message):
+    with pytest.raises(ValueError, match=message):
+        probe.insert(text)
+
+
+# the strap one level down
+
+def test_strap_in_the_signal_sheet():
+    text = probe.insert(sheets.HIERARCHICAL)
+    assert header(text)[1:] == ["tarps_tia_probed", "in", "out", "agc", "vdd", "vss", "fsrc", "out_probe"]
+    assert header(text, "tarps_tia_signal_probed")[2:] == ["in", "out", "e", "vdd", "vss", "fsrc", "out_probe"]
+    lines = text.splitlines()
+    assert "xsig in out e vdd vss fsrc out_probe tarps_tia_signal_probed" in lines
+    assert "xctl in out agc e vdd vss tarps_tia_control" in lines
+    signal = text.split(".subckt tarps_tia_signal_probed")[1].split(".ends")[0]
+    assert "Vtie_out out_probe out 0" in signal
+    assert "RSTRAP" not in text and ".subckt tarps_tia_signal " not in text and ".subckt tarps_tia " not in text
+
+
+def test_strap_in_the_flat_extraction():
+    assert header(probe.insert(sheets.FLATTENED))[-2:] == ["xsig_fsrc", "out_probe"]
+
+
+def test_names_taken_in_the_top():
+    text = sheets.HIERARCHICAL.replace("xctl in out", "R9 fsrc out_probe 1k\nxctl in out")
+    text = probe.insert(text)
+    assert header(text)[-2:] == ["fsrc_probe", "out_probe_probe"]
+    assert "xsig in out e vdd vss fsrc_probe out_probe_probe tarps_tia_signal_probed" in text.splitlines()
+
+
+@pytest.mark.parametrize("text, message", [
+    (sheets.HIERARCHICAL.replace("RSTRAP out fsrc sky130_fd_pr__res_generic_m1", "RSTRAP out fsrc 1"),
+     "0 sky130_fd_pr__res_generic_m1 straps"),
+    (sheets.HIERARCHICAL.replace("XRAGC", "R2 agc ta sky130_fd_pr__res_generic_m1 W=2 L=2\nXRAGC"), "holds 2 "),
+    (sheets.HIERARCHICAL.replace("xctl in out", "xsig2 in out e vdd vss tarps_tia_signal\nxctl in out"),
+     "holds 2 "),
+    (sheets.HIERARCHICAL.replace("RSTRAP out fsrc", "RSTRAP n1 fsrc"), "0 of its nets are on out"),
+    (sheets.HIERARCHICAL.replace("xsig in out e", "xsig in agc e"), "out does not reach tarps_tia_signal"),
+    (sheets.HIERARCHICAL.replace("xsig in out e vdd vss", "xsig in out e vdd"), "connects 4 nets to the 5 ports"),
+    (sheets.HIERARCHICAL.replace(".end\n", ".subckt other a\nx9 a a a a a tarps_tia_signal\n.ends\n.end\n"),
+     "placed 2 times"),
+    (sheets.HIERARCHICAL.replace("RSTRAP out fsrc sky130_fd_pr__res_generic_m1", "RSTRAP out fsrc 1").replace(
+        "XRBP g1 e vss", "xloop in out e vdd vss tarps_tia_signal\nXRBP g1 e vss"), "places itself"),
+], ids=["none", "one in each sheet", "sheet placed twice in the top", "not on out", "out not carried",
+        "short instance", "placed elsewhere", "loop"])
+def test_insertion_below_fails(text, message):
     with pytest.raises(ValueError, match=message):
         probe.insert(text)
 
@@ -143,8 +191,9 @@ def test_read_fails(tmp_path, change):
 
 # ngspice
 
-def test_ideal_loop_against_analytic(tmp_path):
-    deck = cases.BENCH + probe.insert(cases.IDEAL) + "\n".join(probe.deck_lines()) + "\n.end\n"
+@pytest.mark.parametrize("ideal", [cases.IDEAL, cases.IDEAL_SHEETS], ids=["flat", "in a sheet"])
+def test_ideal_loop_against_analytic(tmp_path, ideal):
+    deck = cases.BENCH + probe.insert(ideal) + "\n".join(probe.deck_lines()) + "\n.end\n"
     kit.ngspice(deck, tmp_path)
     freq, measured = probe.read(tmp_path / "loop.dat")
     expected = cases.loop_gain(freq)

@@ -1,8 +1,13 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+from cases import agcbench as ramps
+from cases import nets as sheets
 from cases import tiabench as cases
-from tarps import kit, tiabench
+from tarps import agcbench, kit, nets, probe, tiabench
 
 
 def state(current, agc, pm, lg10=24.5, idd=4.25):
@@ -86,20 +91,56 @@ def test_expose_net_refused(nets, match):
 
 
 @pytest.mark.parametrize("change, match", [
-    (lambda text: text + text, "2 times"),
-    (lambda text: text.replace("tarps_tia_probed", "tarps_tia"), "0 times"),
-    (lambda text: text.replace(" probe_out mult=1\n", "\n+ probe_out mult=1\n"), "second line"),
-    (lambda text: text.replace("x1 vdd vss nbias tarps_bias\n.ends", "x1 vdd vss nbias tarps_bias"), "no .ends"),
-], ids=["twice", "absent", "continued", "no ends"])
+    (lambda text: text + text, "twice"),
+    (lambda text: text.replace("tarps_tia_probed", "tarps_tia"), "defines no tarps_tia_probed"),
+    (lambda text: text.replace("R2 mid nbias 10k\n.ends\n", "R2 mid nbias 10k\n"), "opens inside tarps_bias"),
+    (lambda text: text.replace("x1 vdd vss nbias tarps_bias\n.ends\n.end", "x1 vdd vss nbias tarps_bias\n.end"),
+     "has no .ends"),
+], ids=["twice", "absent", "no ends", "no ends at the end"])
 def test_expose_cell_refused(change, match):
     with pytest.raises(ValueError, match=match):
         tiabench.expose(change(cases.NETLIST), "tarps_tia_probed", ["ina"])
 
 
+def test_expose_continued_header():
+    text = cases.NETLIST.replace(" probe_out mult=1\n", "\n+ probe_out mult=1\n")
+    found = tiabench.expose(text, "tarps_tia_probed", ["ina"])
+    assert ".subckt tarps_tia_probed in out agc vdd vss probe_follower probe_out ina mult=1" in found.splitlines()
+    assert "\n+ probe_out" not in found
+
+
+def test_expose_through_a_sheet():
+    lines = tiabench.expose(sheets.HIERARCHICAL, "tarps_tia", ["xctl.ina", "xsig.fsrc"]).splitlines()
+    assert ".subckt tarps_tia in out agc vdd vss ina fsrc" in lines
+    assert ".subckt tarps_tia_control in out agc e vdd vss ina" in lines
+    assert ".subckt tarps_tia_signal in out e vdd vss fsrc" in lines
+    assert "xctl in out agc e vdd vss ina tarps_tia_control" in lines
+    assert "xsig in out e vdd vss fsrc tarps_tia_signal" in lines
+
+
+def test_expose_flattened_net():
+    text = tiabench.expose(sheets.FLATTENED, "tarps_tia", ["xctl_ina"])
+    assert ".subckt tarps_tia in out agc vdd vss xctl_ina" in text.splitlines()
+
+
+@pytest.mark.parametrize("text, names, match", [
+    (sheets.HIERARCHICAL, ["xnone.ina"], "places no subcircuit as xnone"),
+    (sheets.HIERARCHICAL, ["xctl.agc"], "tarps_tia_control has no inner net agc"),
+    (sheets.HIERARCHICAL, ["xctl.n1"], "tarps_tia_control has no inner net n1"),
+    (sheets.HIERARCHICAL, ["xctl.ina", "xctl.ina"], "named twice"),
+    (sheets.HIERARCHICAL.replace("xctl in out", "R9 ina vss 1k\nxctl in out"), ["xctl.ina"], "ina is already a net"),
+    (sheets.HIERARCHICAL.replace(".end\n", ".subckt other a\nx9 a a a a a a tarps_tia_control\n.ends\n.end\n"),
+     ["xctl.ina"], "placed 2 times"),
+], ids=["no instance", "port", "other sheet", "twice", "taken", "placed elsewhere"])
+def test_expose_through_a_sheet_refused(text, names, match):
+    with pytest.raises(ValueError, match=match):
+        tiabench.expose(text, "tarps_tia", names)
+
+
 # states
 
 GRID = np.linspace(0, 1e-3, 11)
-NODES = {"in": 0.75 + 20 * GRID, "out": 0.9 + 500 * GRID, "agc": 0.3 + 1000 * GRID, "x1.ina": 0.7 + 100 * GRID}
+NODES = {"in": 0.75 + 20 * GRID, "out": 0.9 + 500 * GRID, "agc": 0.3 + 1000 * GRID, "x1.xctl.ina": 0.7 + 100 * GRID}
 
 
 def runs(found):
@@ -138,7 +179,7 @@ def test_states_repeat_outside_the_sweep():
         tiabench.states((GRID[:7], {name: values[:7] for name, values in NODES.items()}), [4e-4], repeat_max=5e-4)
 
 
-@pytest.mark.parametrize("name", ["x1.ina", "agc"])
+@pytest.mark.parametrize("name", ["x1.xctl.ina", "agc"])
 def test_states_node_missing(name):
     nodes = {key: value for key, value in NODES.items() if key != name}
     with pytest.raises(ValueError, match=f"the sweep has no {name}"):
@@ -177,6 +218,9 @@ def test_environment_missing(monkeypatch, tmp_path, name, empty):
 
 # ac output
 
+TOP = ".subckt tarps_tia in out agc vdd vss\n.ends\n"
+
+
 def canned(monkeypatch, output):
     decks = []
 
@@ -202,17 +246,160 @@ def test_ac_missing_figure(monkeypatch, tmp_path, name):
     lines = [line for line in cases.AC_OUTPUT.splitlines() if not line.startswith(f"{name} =")]
     canned(monkeypatch, "\n".join(lines))
     with pytest.raises(RuntimeError, match=f"printed no {name}"):
-        tiabench.ac("", "", 1.65, tmp_path)
+        tiabench.ac(TOP, "", 1.65, tmp_path)
 
 
 @pytest.mark.parametrize("garbled", ["bw_mhz = nan", "bw_mhz = ", "bw_mhz = 512.3 MHz"])
 def test_ac_garbled_figure(monkeypatch, tmp_path, garbled):
     canned(monkeypatch, cases.AC_OUTPUT.replace("bw_mhz = 512.3456", garbled))
     with pytest.raises(RuntimeError, match="printed no bw_mhz"):
-        tiabench.ac("", "", 1.65, tmp_path)
+        tiabench.ac(TOP, "", 1.65, tmp_path)
 
 
 def test_ac_value_on_the_next_line(monkeypatch, tmp_path):
     canned(monkeypatch, "zt_ohm =\n4000\nbw_mhz = 900\npeaking_db = 0.5\nvin_v = 0.7\n")
     with pytest.raises(RuntimeError):
         tiabench.ac(".subckt tarps_tia\n.ends\n", "* header\n", 1.5, tmp_path)
+
+
+# the benches on each form of the netlist
+
+NODESET = re.compile(r"^\.nodeset (.*)$", re.M)
+
+
+def set_nodes(deck):
+    return {name for line in NODESET.findall(deck) for name in re.findall(r"v\(([^)]+)\)", line)}
+
+
+def loop_file():
+    frequency = np.logspace(6, 10.3, 60)
+    loop = 30 / ((1 + 1j * frequency / 1e7) * (1 + 1j * frequency / 2e9))
+    # with a huge current ratio the double injection reads the voltage ratio alone
+    columns = [np.ones_like(loop), -loop, np.ones_like(loop), np.full_like(loop, 1e12)]
+    rows = [" ".join([f"{point:e}"] + [f"{part:e}" for column in columns for part in (column[k].real, column[k].imag)])
+            for k, point in enumerate(frequency)]
+    return " ".join(probe.HEADER) + "\n" + "\n".join(rows) + "\n"
+
+
+def served(monkeypatch, names):
+    """ngspice stood in for: a flat ramp over the named nodes, and a two-pole loop in every state."""
+    decks = []
+
+    def ngspice(deck, folder):
+        decks.append(deck)
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        if "write sweep.raw" in deck:
+            times = (0.0, agcbench.RAMP_START_S, agcbench.RAMP_START_S + agcbench.RAMP_S)
+            rows = [[time] + [0.75 + 0.01 * index for index in range(len(names))] for time in times]
+            (folder / "sweep.raw").write_text(ramps.raw(["time"] + [f"v({name})" for name in names], rows))
+            return ""
+        (folder / "loop.dat").write_text(loop_file())
+        return "i(vdd) = -2.000000e-03\nv(in) = 7.500000e-01\nv(out) = 7.600000e-01\n"
+
+    monkeypatch.setattr(kit, "ngspice", ngspice)
+    return decks
+
+
+def signoff_run(monkeypatch, folder, netlist):
+    signoff(monkeypatch, folder)
+    (folder / "tia.spice").write_text(netlist)
+
+
+FORMS = {
+    "hierarchical": (sheets.HIERARCHICAL, {name: nets.hierarchical(name) for name in nets.HOMES}),
+    "flattened": (sheets.FLATTENED, nets.resolve(sheets.FLATTENED)),
+    "old flat": (sheets.FLAT, {name: f"x1.{name}" for name in nets.HOMES}),
+}
+
+
+@pytest.mark.parametrize("form", FORMS)
+def test_stb_on_named_nets(monkeypatch, tmp_path, capsys, form):
+    netlist, found = FORMS[form]
+    decks = served(monkeypatch, ("in", "out", "agc") + tuple(found.values()))
+    signoff_run(monkeypatch, tmp_path, netlist)
+    assert tiabench.stb_command() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert not [line for line in lines if line.startswith("#")]
+    assert len([line for line in lines if line.startswith("pm_deg = ")]) == 9 + 2 * 7
+
+    sweep, runs = decks[0], decks[1:]
+    guessed = ("n1", "n2", "n3", "fsrc", "ina", "e", "sr")
+    assert set_nodes(sweep) == {"in", "out", "agc"} | {found[name] for name in guessed}
+    for deck in runs:
+        assert "X1 in out agc vdd 0 probe_follower probe_out ina tarps_tia_probed\nVagc agc 0 " in deck
+        assert "\nVina ina 0 " in deck
+        held = set_nodes(deck)
+        assert found["n1"] in held and found["g1"] in held and "probe_follower" in held
+        assert not held & {found["fsrc"], found["ina"], "agc", "vdd"}
+
+
+def test_stb_on_unnamed_nets(monkeypatch, tmp_path, capsys):
+    decks = served(monkeypatch, ("in", "out", "agc", "net_0", "net_8"))
+    signoff_run(monkeypatch, tmp_path, sheets.RENAMED)
+    assert tiabench.stb_command() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == ("# the netlist has no " + ", ".join(nets.HOMES) + ", so the bench used the ports alone where "
+                        "it names inner nets, and held agc alone")
+    assert len([line for line in lines if line.startswith("#")]) == 1
+    assert len([line for line in lines if line.startswith("pm_deg = ")]) == 9 + 2 * 7
+
+    sweep, runs = decks[0], decks[1:]
+    assert set_nodes(sweep) == {"in", "out", "agc"}
+    for deck in runs:
+        assert "X1 in out agc vdd 0 probe_follower probe_out tarps_tia_probed\nVagc agc 0 " in deck
+        assert "Vina" not in deck and set_nodes(deck) == {"in", "out", "probe_follower", "probe_out"}
+
+
+def test_stb_on_a_garbled_netlist(monkeypatch, tmp_path):
+    served(monkeypatch, ("in", "out", "agc"))
+    signoff_run(monkeypatch, tmp_path, sheets.HIERARCHICAL.replace(".ends\n.end", ".end"))
+    with pytest.raises(ValueError, match="has no .ends"):
+        tiabench.stb_command()
+
+
+def test_states_without_the_inner_nets():
+    found = dict.fromkeys(nets.HOMES)
+    runs = tiabench.states((GRID, {name: NODES[name] for name in ("in", "out", "agc")}), [0, 1e-4], found=found)
+    assert [sorted(run["held"]) for run in runs] == [["agc"]] * 4
+
+
+@pytest.mark.parametrize("form", ["hierarchical", "flattened", "unnamed"])
+def test_plain_deck_nodesets(form):
+    netlist = {"hierarchical": sheets.HIERARCHICAL, "flattened": sheets.FLATTENED, "unnamed": sheets.RENAMED}[form]
+    body = (tiabench.BENCHES / "ac.sp").read_text()
+    names = set_nodes(tiabench.nodesets(body, netlist))
+    inner = {"n1", "n2", "n3", "fsrc", "ina", "e", "sr"}
+    expected = {"hierarchical": {nets.hierarchical(name) for name in inner},
+                "flattened": {nets.resolve(sheets.FLATTENED)[name] for name in inner}, "unnamed": set()}[form]
+    assert names == {"in", "out", "agc"} | expected
+    assert tiabench.nodesets(body, netlist).count(".nodeset") == 1 and "\n+ v(" not in tiabench.nodesets(body, netlist)
+
+
+def test_plain_deck_names_an_unknown_node():
+    body = (tiabench.BENCHES / "psrr.sp").read_text().replace("v(x1.xsig.n2)", "v(x1.n7)")
+    with pytest.raises(ValueError, match="x1.n7, which is no port or inner net"):
+        tiabench.nodesets(body, sheets.HIERARCHICAL)
+
+
+def test_the_decks_name_the_hierarchy():
+    for bench in ("ac", "noise", "psrr"):
+        body = (tiabench.BENCHES / f"{bench}.sp").read_text()
+        assert tiabench.nodesets(body, sheets.HIERARCHICAL).split(".nodeset")[1].split("\n")[0] == \
+            " " + " ".join(f"v({node})={value}" for node, value in tiabench.NODESET.findall(body))
+
+
+def test_ac_deck_on_unnamed_nets(monkeypatch, tmp_path):
+    decks = canned(monkeypatch, cases.AC_OUTPUT)
+    tiabench.ac(sheets.RENAMED, "* header\n", 1.5, tmp_path)
+    assert set_nodes(decks[0]) == {"in", "out", "agc"}
+
+
+@pytest.mark.parametrize("netlist, line", [
+    (sheets.HIERARCHICAL, None),
+    (sheets.HIERARCHICAL.replace(" sgs ", " net_9 "), "# the netlist has no sgs, so the bench used the ports alone "
+                                                     "where it names inner nets"),
+])
+def test_note(capsys, netlist, line):
+    tiabench.note(netlist)
+    assert capsys.readouterr().out == (f"{line}\n" if line else "")

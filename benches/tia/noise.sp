@@ -4,8 +4,8 @@ Iin in 0 dc 0 ac 1
 Cpd in 0 0.6p
 Cload out 0 100f
 X1 in out agc vdd 0 tarps_tia
-.nodeset v(in)=0.75 v(out)=0.75 v(x1.n1)=0.8 v(x1.n2)=0.8 v(x1.n3)=0.75 v(x1.fsrc)=0.75
-+ v(x1.ina)=0.75 v(agc)=0.6 v(x1.e)=0.55 v(x1.sr)=0.75
+.nodeset v(in)=0.75 v(out)=0.75 v(x1.xsig.n1)=0.8 v(x1.xsig.n2)=0.8 v(x1.xsig.n3)=0.75 v(x1.xsig.fsrc)=0.75
++ v(x1.xctl.ina)=0.75 v(agc)=0.6 v(x1.e)=0.55 v(x1.xctl.sr)=0.75
 
 .control
 set num_threads=1

@@ -78,3 +78,10 @@ def loop_gain(freq):
     load = RF + RIN
     shunt = load / (1 + s * C2 * load)
     return A / (1 + s * R1 * C1) * shunt / (R2 + shunt) * RIN / load
+
+# the same stand-in with its loop in a sheet of its own below the top
+IDEAL_SHEETS = IDEAL.replace(".subckt tarps_tia ", ".subckt tarps_tia_signal ") + """
+.subckt tarps_tia in out agc vdd vss
+xsig in out agc vdd vss tarps_tia_signal
+.ends
+"""
