@@ -1,12 +1,18 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all gds lef views check-rings check-files check-centroids sizing signoff test clean
+.PHONY: all gds sym lef views check-rings check-files check-centroids sizing signoff test clean
 
 all: gds lef check-files check-rings check-centroids signoff
 
 gds:
 	$(PYTHON) -m tarps.build --build $(BUILD)
+
+# symbols of the sheets that a block's top sheet places (every sheet but blocks/NAME/NAME.sch)
+SHEETS := $(filter-out $(foreach block,$(wildcard blocks/*),$(block)/$(notdir $(block)).sch),$(wildcard blocks/*/*.sch))
+
+sym:
+	$(PYTHON) -m tarps.symbol $(SHEETS)
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

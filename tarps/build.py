@@ -13,12 +13,16 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def blocks():
-    """Each blocks/NAME/layout.py that has a draw(lib) function."""
-    for script in sorted((ROOT / "blocks").glob("*/layout.py")):
-        spec = importlib.util.spec_from_file_location(f"block_{script.parent.name}", script)
+    """Each blocks/NAME/ that holds the sheet NAME.sch, with its layout module, or None before it has one."""
+    for folder in sorted(path for path in (ROOT / "blocks").iterdir() if (path / f"{path.name}.sch").is_file()):
+        script = folder / "layout.py"
+        if not script.exists():
+            yield folder.name, None
+            continue
+        spec = importlib.util.spec_from_file_location(f"block_{folder.name}", script)
         module = importlib.util.module_from_spec(spec)
         spec.loader.exec_module(module)
-        yield module
+        yield folder.name, module
 
 
 def main(argv=None):
@@ -37,17 +41,15 @@ def main(argv=None):
         schematic = build / "schematic" / f"{name}.spice"
         schematic.parent.mkdir(parents=True, exist_ok=True)
         schematic.write_text(testcells.schematic(name, kind, params))
-    for module in blocks():
+    # a block's layout may draw the block itself or one of its sheets, so each sheet's subcircuit has a file
+    for name, module in blocks():
+        cells = netlist.block(name, build / "schematic" / f"tarps_{name}.spice")
+        if module is None:
+            continue
         top = module.draw(lib).name
+        if top not in cells:
+            raise ValueError(f"blocks/{name}/layout.py draws {top}, which is none of the sheets {', '.join(cells)}")
         tops.append(top)
-        name = Path(module.__file__).parent.name
-        netlist.block(name, build / "schematic" / f"{top}.spice")
-
-    # blocks drawn so far only as schematics
-    for sheet in sorted((ROOT / "blocks").glob("*/*.sch")):
-        name = sheet.parent.name
-        if sheet.stem == name and not (sheet.parent / "layout.py").exists():
-            netlist.block(name, build / "schematic" / f"tarps_{name}.spice")
 
     written = lib.write_cells(build / "cells")
     (build / "cells.list").write_text("".join(f"{path.stem}\n" for path in written))

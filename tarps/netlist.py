@@ -8,7 +8,7 @@ import tempfile
 import tomllib
 from pathlib import Path
 
-from . import mos
+from . import mos, symbol
 
 ROOT = Path(__file__).resolve().parent.parent
 TOKEN = re.compile(r"%([A-Za-z_][\w]*)\.([A-Za-z_]\w*)%")
@@ -33,7 +33,8 @@ def with_junctions(values):
 
 
 def substitute(text, values, cell):
-    """Numbers for every %section.key% token, and the top subcircuit opened and named cell."""
+    """Numbers for every %section.key% token, the top subcircuit opened and named cell, and each sheet under it
+    named tarps_SHEET and put ahead of it."""
     def number(match):
         section, key = match.groups()
         try:
@@ -52,14 +53,59 @@ def substitute(text, values, cell):
         raise ValueError(f"{cell}: xschem's netlist has {len(heads)} top subcircuits")
     text = re.sub(r"^\*\*\.subckt \S+", f".subckt {cell}", text, flags=re.M)
     text = re.sub(r"^\*\*\.ends", ".ends", text, flags=re.M)
-    return text
+    return _sheets_first(text, cell)
+
+
+# xschem's comments above a sheet's subcircuit go with it
+SHEET = re.compile(r"^((?:\*(?!\*?\.)[^\n]*\n)*)\.subckt[ \t]+(\S+)[^\n]*\n.*?^\.ends\b[^\n]*\n?", re.M | re.S)
+
+
+def _sheets_first(text, cell):
+    """The sheets' subcircuits renamed tarps_SHEET and moved ahead of cell's."""
+    found = list(SHEET.finditer(text))
+    tops = [match for match in found if match[2] == cell]
+    if len(tops) != 1:
+        raise ValueError(f"{cell}: the netlist defines it {len(tops)} times, not once")
+    sheets = [match for match in found if match[2] != cell]
+    names = {match[2]: match[2] if match[2].startswith("tarps_") else f"tarps_{match[2]}" for match in sheets}
+    if len(names) != len(sheets):
+        raise ValueError(f"{cell}: a sheet's subcircuit is defined twice")
+    for match in reversed(sheets):
+        text = text[:match.start()] + text[match.end():]
+    start = tops[0].start()
+    text = text[:start] + "".join(match[0].rstrip("\n") + "\n\n" for match in sheets) + text[start:]
+
+    def renamed(line):
+        words = line.split()
+        if not words:
+            return line
+        if words[0].casefold() == ".subckt":
+            return " ".join(words[:1] + [names.get(words[1], words[1])] + words[2:])
+        if words[0][0] not in "xX":
+            return line
+        last = next((index for index, word in enumerate(words) if "=" in word), len(words)) - 1
+        if last < 1 or words[last] not in names:
+            return line
+        return " ".join(words[:last] + [names[words[last]]] + words[last + 1:])
+
+    return re.sub(r"\n{3,}", "\n\n", "\n".join(renamed(line) for line in text.split("\n")))
+
+
+def subcircuit(text, cell):
+    """The one .subckt of cell in a netlist, through its .ends."""
+    found = [match for match in re.finditer(rf"^\.subckt[ \t]+{re.escape(cell)}(?=\s).*?^\.ends\b[^\n]*\n?",
+                                            text, re.M | re.S | re.I)]
+    if len(found) != 1:
+        raise ValueError(f"the netlist defines {cell} {len(found)} times, not once")
+    return found[0][0].rstrip("\n") + "\n"
 
 
 def xschem(schematic, folder):
-    """xschem's SPICE netlist of schematic, with the kit's symbol library."""
+    """xschem's SPICE netlist of schematic, with the kit's symbol library and our blocks' symbols."""
     if shutil.which("xschem") is None:
         raise RuntimeError("xschem is not on PATH")
-    rcfile = Path(_pdk()) / "sky130A/libs.tech/xschem/xschemrc"
+    _pdk()
+    rcfile = ROOT / "xschemrc"
     command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl", "set undo_type memory",
                "-o", str(folder), str(schematic)]
     result = subprocess.run(command, capture_output=True, text=True, timeout=120)
@@ -78,19 +124,39 @@ def _pdk():
 
 
 def schematic(name, values):
-    """The block's xschem netlist with values put in, as the subcircuit tarps_NAME."""
+    """The block's xschem netlist with values put in, as the subcircuit tarps_NAME after those of its sheets."""
+    folder = ROOT / "blocks" / name
+    # a stale symbol would connect the sheet's ports in the wrong order
+    for sheet in sorted(folder.glob("*.sch")):
+        drawn = sheet.with_suffix(".sym")
+        if sheet.stem != name and drawn.exists() and drawn.read_text() != symbol.draw(sheet.read_text(), sheet.name):
+            raise ValueError(f"{drawn.relative_to(ROOT)} does not match the pins of {sheet.name}; "
+                             f"rerun python3 -m tarps.symbol {sheet.relative_to(ROOT)}")
     with tempfile.TemporaryDirectory() as work:
-        raw = xschem(ROOT / "blocks" / name / f"{name}.sch", work)
+        raw = xschem(folder / f"{name}.sch", work)
     return substitute(raw, with_junctions(values), f"tarps_{name}")
 
 
 def block(name, output):
+    """Writes the block's netlist to output, and each sheet under it alone beside it as tarps_SHEET.spice.
+
+    Returns the cells written, the block's own first.
+    """
     values = parameters(ROOT / "blocks" / name / "params.toml")
-    text = f"* tarps_{name}: xschem netlist of blocks/{name}/{name}.sch with params.toml, by tarps.netlist\n"
-    text += schematic(name, values)
-    Path(output).parent.mkdir(parents=True, exist_ok=True)
-    Path(output).write_text(text)
-    return output
+    text = schematic(name, values)
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(f"* tarps_{name}: xschem netlist of blocks/{name}/{name}.sch with params.toml, by tarps.netlist\n"
+                      + text)
+    cells = [f"tarps_{name}"]
+    for sheet in re.findall(r"^\.subckt[ \t]+(\S+)", text, re.M):
+        if sheet == cells[0]:
+            continue
+        (output.parent / f"{sheet}.spice").write_text(
+            f"* {sheet}: one sheet of the xschem netlist of blocks/{name}/{name}.sch, by tarps.netlist\n"
+            + subcircuit(text, sheet))
+        cells.append(sheet)
+    return cells
 
 
 def main(argv=None):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import agcbench, kit, netlist, probe, tempco
+from . import agcbench, kit, netlist, nets, probe, tempco
 from .probe import expose
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -175,10 +175,13 @@ def schematic(params):
 
 # ngspice runs
 
-NODES = ("in", "out", "x1.n1", "x1.n2", "x1.n3", "x1.fsrc")
-PRINTED = NODES + ("x1.g1",)
-DEVICES = {"m1": "xm1", "m2": "xm2", "m3": "xm3", "mf": "xmf", "ms": "xms",
-           "a1": "xma1", "a2": "xma2", "a3": "xma3", "cx": "xmcx"}
+NODES = ("in", "out") + tuple(nets.hierarchical(name) for name in ("n1", "n2", "n3", "fsrc"))
+GATE = nets.hierarchical("g1")
+PRINTED = NODES + (GATE,)
+# the signal path's devices, under the instance of its sheet
+DEVICES = {key: f"{nets.SIGNAL}.{name}" for key, name in (
+    ("m1", "xm1"), ("m2", "xm2"), ("m3", "xm3"), ("mf", "xmf"), ("ms", "xms"),
+    ("a1", "xma1"), ("a2", "xma2"), ("a3", "xma3"), ("cx", "xmcx"))}
 MODEL = {"m1": "nfet_01v8_lvt", "m2": "nfet_01v8_lvt", "m3": "nfet_01v8_lvt", "ms": "nfet_01v8_lvt",
          "mf": "nfet_03v3_nvt", "a1": "nfet_03v3_nvt", "a2": "nfet_03v3_nvt", "a3": "nfet_03v3_nvt",
          "cx": "nfet_03v3_nvt"}
@@ -204,7 +207,7 @@ def _values(output, names):
     return agcbench.printed(output, names, "sizing run")
 
 
-AGC_NODES = ("x1.ina", "x1.e", "x1.sr")
+AGC_NODES = tuple(nets.hierarchical(name) for name in ("ina", "e", "sr"))
 
 
 def _sweep(path, count):
@@ -463,15 +466,20 @@ def onset_by_hand(currents, gds, rf):
 
 
 def broken_at_agc(cell_text):
-    """The netlist with RAGC's end on agc moved to a new port agc_loop, after the cell's own ports."""
-    lines = cell_text.splitlines()
-    found = [index for index, line in enumerate(lines) if line.split()[:1] and line.split()[0].casefold() == "xragc"]
-    if len(found) != 1 or lines[found[0]].split()[1:3].count("agc") != 1:
+    """The netlist with RAGC's end on agc moved to a new net agc_loop, which comes out as a port of tarps_tia after
+    its own ports."""
+    netlist = nets.Netlist(cell_text)
+    top = netlist.cell("tarps_tia")
+    holders = [top] + [child for _, _, child in netlist.placed(top)]
+    found = [(cell, index) for cell in holders for index in cell.members if netlist.words[index][:1] == ["xragc"]]
+    if len(found) != 1 or netlist.words[found[0][1]][1:3].count("agc") != 1:
         raise ValueError("the netlist has no single RAGC with one end on agc")
-    words = lines[found[0]].split()
+    holder, index = found[0]
+    words = netlist.tokens[index]
     words[words.index("agc", 1)] = "agc_loop"
-    lines[found[0]] = " ".join(words)
-    return expose("\n".join(lines) + "\n", "tarps_tia", ["agc_loop"])
+    text = netlist.rebuilt({index: [" ".join(words)]})
+    instance = next((name for name, _, child in netlist.placed(top) if child is holder), "")
+    return expose(text, "tarps_tia", [f"{instance}.agc_loop" if instance else "agc_loop"])
 
 
 def agc_loop(cell_text, header, vdd, ramp, folder, current=AGC_HIGH_A):
@@ -512,7 +520,7 @@ def agc(cell_text, header, vdd, ramp, rf, folder):
     if not landed[0]:
         raise RuntimeError(f"{folder}: the dark op lands off the ramp")
     dark = ops[0]
-    idle = dark["devices"]["a1"]["vth"] - (dark["nodes"]["x1.g1"] - dark["nodes"]["in"])
+    idle = dark["devices"]["a1"]["vth"] - (dark["nodes"][GATE] - dark["nodes"]["in"])
 
     # an op off the ramp ends the onset series, so the 1 dB point must come before it
     end = landed.index(False) if False in landed else len(ops)
@@ -525,7 +533,7 @@ def agc(cell_text, header, vdd, ramp, rf, folder):
             from error
 
     start, high = agcbench.guess(ramp, 0.0), agcbench.guess(ramp, AGC_HIGH_A)
-    found = {"margin_mv": idle * 1e3, "travel_mv": (high["x1.g1"] - start["x1.g1"]) * 1e3,
+    found = {"margin_mv": idle * 1e3, "travel_mv": (high[GATE] - start[GATE]) * 1e3,
              "rfb_ohm": (high["out"] - high["in"]) / AGC_HIGH_A, "onset_ua": onset}
     found.update(agc_loop(cell_text, header, vdd, ramp, folder / "loop"))
     return found
@@ -582,9 +590,10 @@ def headroom(cell_text, point, folder):
     """Room above in with stage 3 still conducting: the largest out - in over a DC input sweep to 1.2 mA
     with the AGC held off, up to where stage 3 falls to a fifth of its dark current."""
     name, process, res, vdd, temp = point
+    current = f"@m.x1.{DEVICES['m3']}.msky130_fd_pr__nfet_01v8_lvt[id]"
     deck = [kit.header(process, res, res, vdd, temp), bench(cell_text, vdd), ".control", "set num_threads=1",
-            "set wr_singlescale", "save all @m.x1.xm3.msky130_fd_pr__nfet_01v8_lvt[id]", "dc Iin 0 1.2m 5u",
-            "wrdata room.txt v(out) v(in) @m.x1.xm3.msky130_fd_pr__nfet_01v8_lvt[id]", ".endc", ".end"]
+            "set wr_singlescale", f"save all {current}", "dc Iin 0 1.2m 5u", f"wrdata room.txt v(out) v(in) {current}",
+            ".endc", ".end"]
     kit.ngspice("\n".join(deck) + "\n", folder)
     data = _sweep(Path(folder) / "room.txt", 3)
     return room(data[:, 1] - data[:, 2], data[:, 3])

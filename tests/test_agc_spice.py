@@ -71,7 +71,7 @@ def test_power_up_lands_on_the_idle_gate(tmp_path, corner):
     dark = agcbench.guess(agcbench.sweep(cell, header, vdd, tmp_path / "ramp"), 0.0)
     bench = agcbench.circuit(cell, vdd, 0.0).replace(f"Vdd vdd 0 {vdd}", f"Vdd vdd 0 pwl(0 0 20u {vdd})")
     deck = [header, bench, ".control", "set num_threads=1", "tran 10n 60u uic", "set wr_singlescale",
-            "wrdata up.txt v(x1.g1) v(in)", ".endc", ".end"]
+            f"wrdata up.txt v({sizing.GATE}) v(in)", ".endc", ".end"]
     kit.ngspice("\n".join(deck) + "\n", tmp_path / "up")
     gate, level = np.loadtxt(tmp_path / "up" / "up.txt")[-1, [1, 2]]
-    assert gate - level == pytest.approx(dark["x1.g1"] - dark["in"], abs=0.01)
+    assert gate - level == pytest.approx(dark[sizing.GATE] - dark["in"], abs=0.01)

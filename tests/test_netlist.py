@@ -54,8 +54,75 @@ def test_junctions_join_an_nfet_section(tmp_path):
 
 
 def test_stage_netlist_from_xschem(tmp_path):
-    output = netlist.block("tia_stage", tmp_path / "tarps_tia_stage.spice")
-    text = output.read_text()
+    assert netlist.block("tia_stage", tmp_path / "tarps_tia_stage.spice") == ["tarps_tia_stage"]
+    text = (tmp_path / "tarps_tia_stage.spice").read_text()
     assert ".subckt tarps_tia_stage in out vdd vss" in text
     assert "%" not in text
     assert "sky130_fd_pr__res_xhigh_po_5p73 L=1.35" in text
+
+
+# a block of sheets
+
+SHEETS = """** sch_path: amp.sch
+**.subckt amp a b vss
+*.ipin a
+xcore a b vss amp_core
+xfar b vss amp_far L=2
+**.ends
+
+* expanding   symbol:  amp/amp_core.sym # of pins=3
+** sym_path: amp/amp_core.sym
+** sch_path: amp/amp_core.sch
+.subckt amp_core a b vss
+XR1 a b vss sky130_fd_pr__res_xhigh_po_0p35 L=%core.l% mult=1 m=1
+.ends
+
+
+* expanding   symbol:  amp/amp_far.sym # of pins=2
+** sym_path: amp/amp_far.sym
+.subckt amp_far b vss
+XR2 b vss vss sky130_fd_pr__res_xhigh_po_0p35 L=%core.l% mult=1 m=1
+.ends
+
+.end
+"""
+
+
+def test_sheets_come_first_and_named_tarps():
+    text = netlist.substitute(SHEETS, {"core": {"l": 7.0}}, "tarps_amp")
+    heads = [line for line in text.splitlines() if line.startswith(".subckt")]
+    assert heads == [".subckt tarps_amp_core a b vss", ".subckt tarps_amp_far b vss", ".subckt tarps_amp a b vss"]
+    assert "xcore a b vss tarps_amp_core" in text.splitlines() and "xfar b vss tarps_amp_far L=2" in text.splitlines()
+    assert text.index("** sym_path: amp/amp_core.sym") < text.index(".subckt tarps_amp_core")
+    assert text.index("** sch_path: amp.sch") > text.index(".subckt tarps_amp_far")
+    assert text.rstrip().endswith(".ends\n\n.end") and "\n\n\n" not in text and text.count("L=7 ") == 2
+
+
+def test_sheet_twice_fails():
+    text = SHEETS.replace(".subckt amp_far", ".subckt amp_core")
+    with pytest.raises(ValueError, match="defined twice"):
+        netlist.substitute(text, {"core": {"l": 7.0}}, "tarps_amp")
+
+
+def test_one_subcircuit():
+    text = netlist.substitute(SHEETS, {"core": {"l": 7.0}}, "tarps_amp")
+    assert netlist.subcircuit(text, "tarps_amp_far") == (".subckt tarps_amp_far b vss\nXR2 b vss vss "
+                                                         "sky130_fd_pr__res_xhigh_po_0p35 L=7 mult=1 m=1\n.ends\n")
+    with pytest.raises(ValueError, match="defines tarps_amp_near 0 times"):
+        netlist.subcircuit(text, "tarps_amp_near")
+    with pytest.raises(ValueError, match="defines tarps_amp_far 2 times"):
+        netlist.subcircuit(text + text, "tarps_amp_far")
+
+
+def test_tia_netlist_from_xschem(tmp_path):
+    assert netlist.block("tia", tmp_path / "tarps_tia.spice") == ["tarps_tia", "tarps_tia_signal", "tarps_tia_control"]
+    text = (tmp_path / "tarps_tia.spice").read_text()
+    heads = [line for line in text.splitlines() if line.startswith(".subckt")]
+    assert heads == [".subckt tarps_tia_signal in out e vdd vss", ".subckt tarps_tia_control in out agc e vdd vss",
+                     ".subckt tarps_tia in out agc vdd vss"]
+    assert "xsig in out e vdd vss tarps_tia_signal" in text and "xctl in out agc e vdd vss tarps_tia_control" in text
+    assert "%" not in text
+    for cell in ("tarps_tia_signal", "tarps_tia_control"):
+        alone = (tmp_path / f"{cell}.spice").read_text()
+        assert alone.count(".subckt") == 1 and alone.endswith(netlist.subcircuit(text, cell))
+

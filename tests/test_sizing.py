@@ -285,14 +285,14 @@ def test_onset_by_hand_garbled(gds, rf):
 
 RAMP = (np.array([0.0, 1e-6, 2e-6]),
         {name: np.array([0.7, 0.8, 0.9]) for name in sizing.NODES + sizing.AGC_NODES
-         + ("agc", "vdd", "x1.g1", "m.x1.xma1.msky130_fd_pr__nfet_03v3_nvt#body")})
+         + ("agc", "vdd", sizing.GATE, "m.x1.xsig.xma1.msky130_fd_pr__nfet_03v3_nvt#body")})
 
 
 def test_settled_states():
     short, full = sizing.settled_states(RAMP, [1.5e-6]), sizing.settled_states(RAMP, [1.5e-6], every=True)
     assert short[0]["agc"] == full[0]["agc"] == pytest.approx(0.85)
     assert list(short[0]["nodeset"]) == list(sizing.NODES + sizing.AGC_NODES)
-    assert sorted(full[0]["nodeset"]) == sorted(sizing.NODES + sizing.AGC_NODES + ("x1.g1",))
+    assert sorted(full[0]["nodeset"]) == sorted(sizing.NODES + sizing.AGC_NODES + (sizing.GATE,))
 
 
 def test_settled_states_without_agc_raises():
@@ -312,9 +312,12 @@ def test_off_ramp(node, shift, off):
 
 def test_broken_at_agc():
     text = sizing.broken_at_agc(sizing.schematic(sizing.design(2500)))
-    assert ".subckt tarps_tia in out agc vdd vss agc_loop" in text.splitlines()
-    assert [line.split()[1:3] for line in text.splitlines() if line.startswith("XRAGC")] == [["agc_loop", "out"]]
-    on_agc = [line.split()[0] for line in text.splitlines() if line[:1] == "X" and " agc " in line]
+    lines = text.splitlines()
+    assert ".subckt tarps_tia in out agc vdd vss agc_loop" in lines
+    assert ".subckt tarps_tia_control in out agc e vdd vss agc_loop" in lines
+    assert "xctl in out agc e vdd vss agc_loop tarps_tia_control" in lines
+    assert [line.split()[1:3] for line in lines if line.startswith("XRAGC")] == [["agc_loop", "out"]]
+    on_agc = [line.split()[0] for line in lines if line[:1] == "X" and " agc " in line]
     assert on_agc == ["XROFF", "XCAGC", "XMAP"]
 
 

@@ -1,0 +1,381 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -200 -300 0 0 {name=p1 lab=in}
+C {ipin.sym} -200 -340 0 0 {name=p2 lab=out}
+C {iopin.sym} -200 -380 0 0 {name=p3 lab=agc}
+C {opin.sym} -200 -420 0 0 {name=p4 lab=e}
+C {iopin.sym} -200 -460 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -200 -500 0 0 {name=p6 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 0 0 0 {name=RAGC
+L=%filter.ragc_l%
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 0 0 0 {name=ROFF
+L=%filter.roff_l%
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CAGC model=cap_mim_m3_1 W=%filter.cap_w% L=%filter.cap_l% MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 0 0 0 {name=RAGI
+L=%filter.ragi_l%
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CAGI model=cap_mim_m3_1 W=%filter.cap_w% L=%filter.cap_l% MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 300 0 0 {name=RREF
+L=%reference.load_l%
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=MR
+L=%reference.l%
+W=%reference.w_finger%
+nf=1
+mult=%reference.fingers%
+ad=%reference.ad%
+as=%reference.as%
+pd=%reference.pd%
+ps=%reference.ps%
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=MTA
+L=%tail.l%
+W=%tail.w_finger%
+nf=1
+mult=%tail.fingers%
+ad=%tail.ad%
+as=%tail.as%
+pd=%tail.pd%
+ps=%tail.ps%
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=MRL
+L=%bleed.l%
+W=%bleed.w_finger%
+nf=1
+mult=%bleed.fingers%
+ad=%bleed.ad%
+as=%bleed.as%
+pd=%bleed.pd%
+ps=%bleed.ps%
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MPD
+L=%mirror.l%
+W=%mirror.w_finger%
+nf=1
+mult=%mirror.fingers%
+ad=%mirror.ad%
+as=%mirror.as%
+pd=%mirror.pd%
+ps=%mirror.ps%
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=MPL
+L=%mirror.l%
+W=%mirror.w_finger%
+nf=1
+mult=%mirror.fingers%
+ad=%mirror.ad%
+as=%mirror.as%
+pd=%mirror.pd%
+ps=%mirror.ps%
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=MSR
+L=%reference.l%
+W=%reference.w_finger%
+nf=1
+mult=%reference.fingers%
+ad=%reference.ad%
+as=%reference.as%
+pd=%reference.pd%
+ps=%reference.ps%
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MAP
+L=%pair.l%
+W=%pair.w_finger%
+nf=1
+mult=%pair.fingers%
+ad=%pair.ad%
+as=%pair.as%
+pd=%pair.pd%
+ps=%pair.ps%
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 600 0 0 {name=MAN
+L=%pair.l%
+W=%pair.w_finger%
+nf=1
+mult=%pair.fingers%
+ad=%pair.ad%
+as=%pair.as%
+pd=%pair.pd%
+ps=%pair.ps%
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MPA
+L=%mirror.l%
+W=%mirror.w_finger%
+nf=1
+mult=%mirror.fingers%
+ad=%mirror.ad%
+as=%mirror.as%
+pd=%mirror.pd%
+ps=%mirror.ps%
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MPE
+L=%mirror_out.l%
+W=%mirror_out.w_finger%
+nf=1
+mult=%mirror_out.fingers%
+ad=%mirror_out.ad%
+as=%mirror_out.as%
+pd=%mirror_out.pd%
+ps=%mirror_out.ps%
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MGR
+L=%transconductor.l%
+W=%transconductor.w_finger%
+nf=1
+mult=%transconductor.fingers%
+ad=%transconductor.ad%
+as=%transconductor.as%
+pd=%transconductor.pd%
+ps=%transconductor.ps%
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 900 0 0 {name=RGR
+L=%transconductor.source_l%
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=MP0
+L=%mirror.l%
+W=%mirror.w_finger%
+nf=1
+mult=%mirror.fingers%
+ad=%mirror.ad%
+as=%mirror.as%
+pd=%mirror.pd%
+ps=%mirror.ps%
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=MPB
+L=%mirror.l%
+W=%mirror.w_finger%
+nf=1
+mult=%mirror.fingers%
+ad=%mirror.ad%
+as=%mirror.as%
+pd=%mirror.pd%
+ps=%mirror.ps%
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 900 0 0 {name=MGS
+L=%transconductor.l%
+W=%transconductor.w_finger%
+nf=1
+mult=%transconductor.fingers%
+ad=%transconductor.ad%
+as=%transconductor.as%
+pd=%transconductor.pd%
+ps=%transconductor.ps%
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 900 0 0 {name=RGS
+L=%transconductor.source_l%
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 900 0 0 {name=MRF
+L=%replica.l%
+W=%replica.w_finger%
+nf=1
+mult=%replica.fingers%
+ad=%replica.ad%
+as=%replica.as%
+pd=%replica.pd%
+ps=%replica.ps%
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=nfet_03v3_nvt
+spiceprefix=X
+}
+C {lab_pin.sym} 0 30 0 0 {name=l1000 lab=agc}
+C {lab_pin.sym} 0 -30 0 0 {name=l1001 lab=out}
+C {lab_pin.sym} -20 0 0 0 {name=l1002 lab=vss}
+C {lab_pin.sym} 200 30 0 0 {name=l1003 lab=vss}
+C {lab_pin.sym} 200 -30 0 0 {name=l1004 lab=agc}
+C {lab_pin.sym} 180 0 0 0 {name=l1005 lab=vss}
+C {lab_pin.sym} 400 -30 0 0 {name=l1006 lab=agc}
+C {lab_pin.sym} 400 30 0 0 {name=l1007 lab=vss}
+C {lab_pin.sym} 600 30 0 0 {name=l1008 lab=ina}
+C {lab_pin.sym} 600 -30 0 0 {name=l1009 lab=in}
+C {lab_pin.sym} 580 0 0 0 {name=l1010 lab=vss}
+C {lab_pin.sym} 800 -30 0 0 {name=l1011 lab=ina}
+C {lab_pin.sym} 800 30 0 0 {name=l1012 lab=vss}
+C {lab_pin.sym} 0 330 0 0 {name=l1013 lab=nr}
+C {lab_pin.sym} 0 270 0 0 {name=l1014 lab=vdd}
+C {lab_pin.sym} -20 300 0 0 {name=l1015 lab=vss}
+C {lab_pin.sym} 220 270 0 0 {name=l1016 lab=nr}
+C {lab_pin.sym} 180 300 0 0 {name=l1017 lab=nr}
+C {lab_pin.sym} 220 330 0 0 {name=l1018 lab=vss}
+C {lab_pin.sym} 220 300 0 0 {name=l1019 lab=vss}
+C {lab_pin.sym} 420 270 0 0 {name=l1020 lab=ta}
+C {lab_pin.sym} 380 300 0 0 {name=l1021 lab=nr}
+C {lab_pin.sym} 420 330 0 0 {name=l1022 lab=vss}
+C {lab_pin.sym} 420 300 0 0 {name=l1023 lab=vss}
+C {lab_pin.sym} 620 270 0 0 {name=l1024 lab=pb}
+C {lab_pin.sym} 580 300 0 0 {name=l1025 lab=nr}
+C {lab_pin.sym} 620 330 0 0 {name=l1026 lab=vss}
+C {lab_pin.sym} 620 300 0 0 {name=l1027 lab=vss}
+C {lab_pin.sym} 820 270 0 0 {name=l1028 lab=vdd}
+C {lab_pin.sym} 780 300 0 0 {name=l1029 lab=pb}
+C {lab_pin.sym} 820 330 0 0 {name=l1030 lab=pb}
+C {lab_pin.sym} 820 300 0 0 {name=l1031 lab=vdd}
+C {lab_pin.sym} 1020 270 0 0 {name=l1032 lab=vdd}
+C {lab_pin.sym} 980 300 0 0 {name=l1033 lab=pb}
+C {lab_pin.sym} 1020 330 0 0 {name=l1034 lab=da}
+C {lab_pin.sym} 1020 300 0 0 {name=l1035 lab=vdd}
+C {lab_pin.sym} 1220 270 0 0 {name=l1036 lab=sr}
+C {lab_pin.sym} 1180 300 0 0 {name=l1037 lab=nr}
+C {lab_pin.sym} 1220 330 0 0 {name=l1038 lab=vss}
+C {lab_pin.sym} 1220 300 0 0 {name=l1039 lab=vss}
+C {lab_pin.sym} 20 570 0 0 {name=l1040 lab=da}
+C {lab_pin.sym} -20 600 0 0 {name=l1041 lab=agc}
+C {lab_pin.sym} 20 630 0 0 {name=l1042 lab=ta}
+C {lab_pin.sym} 20 600 0 0 {name=l1043 lab=vss}
+C {lab_pin.sym} 220 570 0 0 {name=l1044 lab=vdd}
+C {lab_pin.sym} 180 600 0 0 {name=l1045 lab=ina}
+C {lab_pin.sym} 220 630 0 0 {name=l1046 lab=ta}
+C {lab_pin.sym} 220 600 0 0 {name=l1047 lab=vss}
+C {lab_pin.sym} 420 570 0 0 {name=l1048 lab=vdd}
+C {lab_pin.sym} 380 600 0 0 {name=l1049 lab=da}
+C {lab_pin.sym} 420 630 0 0 {name=l1050 lab=da}
+C {lab_pin.sym} 420 600 0 0 {name=l1051 lab=vdd}
+C {lab_pin.sym} 620 570 0 0 {name=l1052 lab=vdd}
+C {lab_pin.sym} 580 600 0 0 {name=l1053 lab=da}
+C {lab_pin.sym} 620 630 0 0 {name=l1054 lab=e}
+C {lab_pin.sym} 620 600 0 0 {name=l1055 lab=vdd}
+C {lab_pin.sym} 20 870 0 0 {name=l1056 lab=d0}
+C {lab_pin.sym} -20 900 0 0 {name=l1057 lab=ina}
+C {lab_pin.sym} 20 930 0 0 {name=l1058 lab=sgr}
+C {lab_pin.sym} 20 900 0 0 {name=l1059 lab=vss}
+C {lab_pin.sym} 200 930 0 0 {name=l1060 lab=sgr}
+C {lab_pin.sym} 200 870 0 0 {name=l1061 lab=vss}
+C {lab_pin.sym} 180 900 0 0 {name=l1062 lab=vss}
+C {lab_pin.sym} 420 870 0 0 {name=l1063 lab=vdd}
+C {lab_pin.sym} 380 900 0 0 {name=l1064 lab=d0}
+C {lab_pin.sym} 420 930 0 0 {name=l1065 lab=d0}
+C {lab_pin.sym} 420 900 0 0 {name=l1066 lab=vdd}
+C {lab_pin.sym} 620 870 0 0 {name=l1067 lab=vdd}
+C {lab_pin.sym} 580 900 0 0 {name=l1068 lab=d0}
+C {lab_pin.sym} 620 930 0 0 {name=l1069 lab=e}
+C {lab_pin.sym} 620 900 0 0 {name=l1070 lab=vdd}
+C {lab_pin.sym} 820 870 0 0 {name=l1071 lab=e}
+C {lab_pin.sym} 780 900 0 0 {name=l1072 lab=sr}
+C {lab_pin.sym} 820 930 0 0 {name=l1073 lab=sgs}
+C {lab_pin.sym} 820 900 0 0 {name=l1074 lab=vss}
+C {lab_pin.sym} 1000 930 0 0 {name=l1075 lab=sgs}
+C {lab_pin.sym} 1000 870 0 0 {name=l1076 lab=vss}
+C {lab_pin.sym} 980 900 0 0 {name=l1077 lab=vss}
+C {lab_pin.sym} 1220 870 0 0 {name=l1078 lab=vdd}
+C {lab_pin.sym} 1180 900 0 0 {name=l1079 lab=e}
+C {lab_pin.sym} 1220 930 0 0 {name=l1080 lab=sr}
+C {lab_pin.sym} 1220 900 0 0 {name=l1081 lab=vss}

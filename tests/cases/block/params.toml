@@ -1,0 +1,3 @@
+# a block of two sheets for the build tests
+[core]
+l = 7.0
