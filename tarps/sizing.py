@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import agcbench, kit, netlist, nets, probe, tempco
+from . import agcbench, kit, netlist, nets, pairs, probe, tempco
 from .probe import expose
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -55,7 +55,8 @@ DESIGN = {
     "reference": {"w_finger": 1.0, "fingers": 1, "l": 2.0, "load_ohm": 450e3},
     "tail": {"w_finger": 1.0, "fingers": 2, "l": 2.0},
     "bleed": {"w_finger": 1.0, "fingers": 1, "l": 8.0},
-    "pair": {"w_finger": 4.0, "fingers": 1, "l": 0.5},
+    # common-centroid pair, with its generator's dummies on each gate
+    "pair": {"w_finger": 1.0, "fingers": 4, "l": 0.5, "dummies": pairs.DUMMIES["common_centroid"]},
     "mirror": {"w_finger": 1.0, "fingers": 1, "l": 1.0},
     "mirror_out": {"w_finger": 1.0, "fingers": 2, "l": 1.0},
     "transconductor": {"w_finger": 1.0, "fingers": 1, "l": 4.0, "source_ohm": 100e3},

@@ -126,3 +126,16 @@ def test_tia_netlist_from_xschem(tmp_path):
         alone = (tmp_path / f"{cell}.spice").read_text()
         assert alone.count(".subckt") == 1 and alone.endswith(netlist.subcircuit(text, cell))
 
+
+def test_pair_and_its_dummies(tmp_path):
+    from tarps import pairs
+    netlist.block("tia", tmp_path / "tarps_tia.spice")
+    text = (tmp_path / "tarps_tia_control.spice").read_text().replace("\n+", " ")
+    params = netlist.parameters(netlist.ROOT / "blocks/tia/params.toml")["pair"]
+    assert params["fingers"] % 4 == 0 and params["dummies"] == pairs.DUMMIES["common_centroid"]
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("XMA")}
+    assert lines["XMAP"][1:5] == ["da", "agc", "ta", "vss"] and lines["XMAN"][1:5] == ["vdd", "ina", "ta", "vss"]
+    assert lines["XMAPD"][1:5] == ["ta", "agc", "ta", "vss"] and lines["XMAND"][1:5] == ["ta", "ina", "ta", "vss"]
+    for name, count in (("XMAP", params["fingers"]), ("XMAN", params["fingers"]), ("XMAPD", params["dummies"]),
+                        ("XMAND", params["dummies"])):
+        assert f"m={count}" in lines[name] and f"W={params['w_finger']:g}" in lines[name]

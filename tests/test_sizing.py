@@ -318,7 +318,7 @@ def test_broken_at_agc():
     assert "xctl in out agc e vdd vss agc_loop tarps_tia_control" in lines
     assert [line.split()[1:3] for line in lines if line.startswith("XRAGC")] == [["agc_loop", "out"]]
     on_agc = [line.split()[0] for line in lines if line[:1] == "X" and " agc " in line]
-    assert on_agc == ["XROFF", "XCAGC", "XMAP"]
+    assert on_agc == ["XROFF", "XCAGC", "XMAP", "XMAPD"]
 
 
 @pytest.mark.parametrize("edit", [lambda text: text.replace("XRAGC agc out", "XRAGC n9 out"),

@@ -379,3 +379,45 @@ C {lab_pin.sym} 1220 870 0 0 {name=l1078 lab=vdd}
 C {lab_pin.sym} 1180 900 0 0 {name=l1079 lab=e}
 C {lab_pin.sym} 1220 930 0 0 {name=l1080 lab=sr}
 C {lab_pin.sym} 1220 900 0 0 {name=l1081 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 600 0 0 {name=MAPD
+L=%pair.l%
+W=%pair.w_finger%
+nf=1
+mult=%pair.dummies%
+ad=%pair.ad%
+as=%pair.as%
+pd=%pair.pd%
+ps=%pair.ps%
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 600 0 0 {name=MAND
+L=%pair.l%
+W=%pair.w_finger%
+nf=1
+mult=%pair.dummies%
+ad=%pair.ad%
+as=%pair.as%
+pd=%pair.pd%
+ps=%pair.ps%
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 820 570 0 0 {name=l1300 lab=ta}
+C {lab_pin.sym} 780 600 0 0 {name=l1301 lab=agc}
+C {lab_pin.sym} 820 630 0 0 {name=l1302 lab=ta}
+C {lab_pin.sym} 820 600 0 0 {name=l1303 lab=vss}
+C {lab_pin.sym} 1020 570 0 0 {name=l1304 lab=ta}
+C {lab_pin.sym} 980 600 0 0 {name=l1305 lab=ina}
+C {lab_pin.sym} 1020 630 0 0 {name=l1306 lab=ta}
+C {lab_pin.sym} 1020 600 0 0 {name=l1307 lab=vss}
