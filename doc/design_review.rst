@@ -21,13 +21,13 @@ The TIA now exists as a schematic sized by ``tarps.sizing``, with its AGC loop, 
      - Going from the 1 dB onset to 300 ohm at 0.5 mA takes 200 mV to 285 mV of gate travel on MAGC1, depending on the corner, but ``out - in`` moves only about 110 mV over that range. With the onset placed inside the 10 uA to 50 uA window, the feedback resistance at 0.5 mA came down only to 412 ohm to 560 ohm. With MAGC1 sized to reach 300 ohm, it conducted in the dark and pulled zt down to about 2.0 kohm at tt and 1.4 kohm at ff with low resistors at 85 C. The native threshold also moves by 250 mV between 0 C and 85 C, so a fixed shift put the onset at 7.5 uA at ff_rlow and 85 C.
      - blocker
      - An error amplifier with at least 250 mV of gate travel by 0.5 mA compares the averaged ``out - in`` with a set point from a native replica. The sizing code keeps the idle gate 100 mV plus or minus 40 mV below the native threshold at every point (the TARPS architecture, Automatic transimpedance control).
-     - The error amplifier drives the gates through a native replica follower whose idle sits 90 mV to 131 mV under the native threshold at the 33 sizing points, with 270 mV or more of gate travel by 0.5 mA. The onset is 14.4 uA to 33.8 uA over the 36 points (agc bench), 17.5 uA to 32.1 uA with the coefficient restored, and 20.2 uA to 31.2 uA over 30 mismatch samples, and zt holds 2980 ohm or more in the dark. The sizing checks the idle margin, the travel, the onset from MAGC1's gds, and 1 mA times the feedback resistance at 0.5 mA against the room at the fs and ss points, each with tests just past its limits (``tests/test_sizing.py``). Open only for the layout.
+     - The error amplifier drives the gates through a native replica follower whose idle sits 90 mV to 131 mV under the native threshold at the 33 sizing points, with 270 mV or more of gate travel by 0.5 mA. The onset is 13.4 uA to 32.4 uA over the 36 points (agc bench), 15.8 uA to 30.5 uA with the coefficient restored, and 17.5 uA to 30.1 uA over 30 mismatch samples, and zt holds 2980 ohm or more in the dark. The sizing checks the idle margin, the travel, the onset from MAGC1's gds, and 1 mA times the feedback resistance at 0.5 mA against the room at the fs and ss points, each with tests just past its limits (``tests/test_sizing.py``). Open only for the layout.
    * - R2
      - The loop is unstable at the initial sizes, and a capacitor across Rf cannot stabilise it.
      - Stage gains of 6.4, 4.8 and 3.8 put T0 near 100, and the phase margin came out between -24 and +10 degrees at ss_rhigh and tt. At ss_rhigh, 1.65 V and 0 C a 100 ps input kick started a 0.89 V oscillation that never decayed. Any Cf from 40 fF to 150 fF across Rf left it oscillating, 80 fF made tt ring, and the 400 MHz bandwidth row limits Cf to about 80 fF in any case.
      - blocker
      - T0 of 25 or less at the strongest-loop corner and 8 or more at the weakest, stage gains set by resistor ratios, compensation inside the amplifier, and no more than 80 fF of feedback capacitance in total (the TARPS architecture, Loop gain and stability).
-     - The pm and pm_tc rows in every AGC state and data level, measured on the schematic by the stb and tc benches at all 36 points: 54.1 degrees and 51.5 degrees at worst. The sizing code checks T0 at the strongest and weakest points (14.2 and 7.68, so the weakest misses 8, pending as ``tarps:sizing:t0_weakest``). The kick transient at ss_rhigh, 1.65 V, 0 C (``tests/test_tia_spice.py``) reads 49.4 degrees from the ringing with a two-pole model against 59.4 degrees from the probe, 10.03 degrees apart, and is kept as a listed miss. The high AGC states needed an input capacitor switched in with MAGC1's gate (MCX, CCX), which doc/tia.rst describes.
+     - The pm and pm_tc rows in every AGC state and data level, measured on the schematic by the stb and tc benches at all 36 points: 53.9 degrees and 51.4 degrees at worst. The sizing code checks T0 at the strongest and weakest points (14.2 and 7.68, so the weakest misses 8, pending as ``tarps:sizing:t0_weakest``). The kick transient at ss_rhigh, 1.65 V, 0 C (``tests/test_tia_spice.py``) reads 49.4 degrees from the ringing with a two-pole model against 59.4 degrees from the probe, 10.03 degrees apart, and is kept as a listed miss. The high AGC states needed an input capacitor switched in with MAGC1's gate (MCX, CCX), which doc/tia.rst describes.
    * - R3
      - The loop-gain probe had no place in the extracted netlist.
      - The follower, Rf, MAGC1, the AGC filter and the load all meet on ``out`` in the flat extracted cell. A plain deck then has no branch in which to place the series source of double injection, and the pm row would get no figure at any of the 36 points.
@@ -45,7 +45,7 @@ The TIA now exists as a schematic sized by ``tarps.sizing``, with its AGC loop, 
      - A 4 kohm body simulates as 4019 ohm at 0 C and 25 C and 4009 ohm at 85 C. A plain 14.8 kohm resistor with the kit's coefficient reads 15.74, 14.80 and 12.75 kohm at the same temperatures. An Rf that just passes signoff at 2.73 kohm would therefore be 2.39 kohm on silicon.
      - serious
      - The sizing code applies the kit's formula, and the tc bench rescales every res_xhigh_po body for the run's temperature on a copy of the extracted netlist. zt, bw, pm, idd and onset must pass both with and without the coefficient, and the README and the datasheet state the gap (the TARPS architecture, The resistor temperature coefficient in ngspice).
-     - The tc bench runs ac and stb on a copy with every body rescaled (``tarps.tempco``), and ``tests/test_tempco.py`` matches a rescaled resistor to a plain one with the kit's coefficient at 0 C and 85 C within 1 %. zt_tc, bw_tc, pm_tc, idd_tc and onset_tc hold at all 36 points (2587 ohm, 541 MHz, 51.5 degrees, 5.12 mA, and 17.5 uA to 32.1 uA). tc stops on its agc part where the AGC loop rings, so a ringing loop voids the tc figures there as well. The sizing code applies the coefficient to Rf (2907 ohm at ff_rlow, 85 C, against 2500). A second gap of the same kind was found: the body has no thermal noise in ngspice, and the noise bench now puts it back (``tarps.tempco.noisy``).
+     - The tc bench runs ac and stb on a copy with every body rescaled (``tarps.tempco``), and ``tests/test_tempco.py`` matches a rescaled resistor to a plain one with the kit's coefficient at 0 C and 85 C within 1 %. zt_tc, bw_tc, pm_tc, idd_tc and onset_tc hold at all 36 points (2587 ohm, 541 MHz, 51.4 degrees, 5.12 mA, and 15.8 uA to 30.5 uA). tc stops on its agc part where the AGC loop rings, so a ringing loop voids the tc figures there as well. The sizing code applies the coefficient to Rf (2907 ohm at ff_rlow, 85 C, against 2500). A second gap of the same kind was found: the body has no thermal noise in ngspice, and the noise bench now puts it back (``tarps.tempco.noisy``).
    * - R6
      - The supply current passes 6 mA at the fast corner.
      - At the initial sizes the chain drew 6.1 mA to 6.3 mA in the dark at ff_rlow and 1.65 V, about 7.2 mA once the coefficient is restored, and 6.7 mA to 7.4 mA in the 1 mA state. The slow end drew 2.7 mA, a spread of 2.2x.
@@ -57,7 +57,7 @@ The TIA now exists as a schematic sized by ``tarps.sizing``, with its AGC loop, 
      - A 40 um native follower needs 0.36 V to 0.41 V at 1.85 mA. At 1.35 V stage 3 then runs into vdd and the loop opens on every one bit, with a loop gain of -22 dB to -35 dB at ss_rlow and fs. The room above ``in`` was 222 mV to 262 mV where 300 mV is needed.
      - serious
      - A follower at least 160 um wide (about 430 mV of room) with a current-sink pull-down, and a headroom budget in the sizing code at 1.35 V on fs and ss (the TARPS architecture, Output headroom).
-     - The sizing check on the room above ``in`` at 1.35 V on fs and ss (368 mV to 451 mV), and on 1 mA times the feedback resistance that the AGC sets at 0.5 mA (254 mV to 285 mV) against it, with a 160 um native follower and a current-sink pull-down in the schematic. The pwd row waits for its bench (``tia:spec:pwd``).
+     - The sizing check on the room above ``in`` at 1.35 V on fs and ss (368 mV to 451 mV), and on 1 mA times the feedback resistance that the AGC sets at 0.5 mA (250 mV to 274 mV) against it, with a 160 um native follower and a current-sink pull-down in the schematic. The pwd row waits for its bench (``tia:spec:pwd``).
    * - R8
      - The corner table left out the slowest NMOS corner.
      - In this kit's parameter files fs raises the lvt threshold by 27 mV and the native threshold by 43 mV, more than ss does, and sf is the fastest NMOS corner. fs with high resistors had 16 dB less loop gain than ss with high resistors, and the first table had no resistor extremes at fs or sf.
@@ -99,14 +99,14 @@ A second reading of the plan raised three cases that no row of the specification
      - An AGC loop that oscillates passes every row.
      - Take 0.5 mA of average input and an error amplifier with a gain of 10. MAGC1's conductance moves two decades over about 240 mV of gate voltage, a relative slope of about 19 per volt, and ``out - in`` is 150 mV there. The AGC loop gain is then about 10 x 19 x 0.15, or 28, with the filter pole at 0.57 MHz. If the gate network and the error amplifier add two poles near 3 MHz, the phase reaches 180 degrees near 3.5 MHz with a gain of about 1.9 left, and the gain control oscillates. None of the rows would notice. The stb bench looks only at the crossover of the fast signal loop, DC and AC analyses take an unstable operating point as valid, the pwd bench starts with the AGC node preset and lasts only 408 ns, and the agc bench reports no figure from its step.
      - The agc bench steps the average input from dark to 0.5 mA and back, each step long enough for the loop to settle. It exits non-zero when ``out`` still rings at the end of a step or settles away from its DC value, so the onset row fails. The rule goes into the agc bench's description.
-     - The agc bench steps the input from the dark to 0.5 mA and back and exits non-zero if ``out`` still swings more than 3 mV over the last fifth of a step or settles away from its DC value, so the onset, onset_tc and onset_mc rows fail on a ringing loop. ``tests/test_agcbench.py`` checks the rule on a synthetic clean step, a ringing one, a sustained oscillation and steps just inside and outside the band. On the schematic every step settles, in 1.40 us to 2.54 us. The sizing code probes the AGC loop at 0.5 mA at every point: 53.6 degrees at worst with 22.7 dB of gain at 1 kHz, where the filter runs at 2 us. The 1 us filter of the plan gave 44.9 degrees once MCX was in, so we doubled it.
+     - The agc bench steps the input from the dark to 0.5 mA and back and exits non-zero if ``out`` still swings more than 3 mV over the last fifth of a step or settles away from its DC value, so the onset, onset_tc and onset_mc rows fail on a ringing loop. ``tests/test_agcbench.py`` checks the rule on a synthetic clean step, a ringing one, a sustained oscillation and steps just inside and outside the band. On the schematic every step settles, in 1.39 us to 2.38 us. The sizing code probes the AGC loop at 0.5 mA at every point: 54.5 degrees at worst with 22.9 dB of gain at 1 kHz, where the filter runs at 2 us. The 1 us filter of the plan gave 44.9 degrees once MCX was in, so we doubled it.
    * - 2
      - The planned tenfold gain cut takes the loop gain below 1.
      - The photodiode is a current source, so the input node has no DC path other than the feedback network. The DC feedback factor is 1 for any Rf or MAGC1 setting, and T0 equals the amplifier gain, which is 8 to 25 in the dark. The TARPS architecture (Loop gain and stability) has MAGC2 and MAGC3 cut that gain about ten times by 300 ohm, which leaves T0 at 0.8 to 2.5. At the weakest corner the loop gain then never reaches 0 dB, and the pm row fails.
      - Every AGC state gets a T0 window whose lower end stays clearly above 1 at the weakest corner, with the stage poles placed for 45 degrees at the strongest. The sizing code checks both ends of the window in every state. The rule goes into the description of the sizing code's loop-gain relation.
-     - The sizing check on T0 in every AGC state misses from 100 uA up (1.79, 1.10 and 0.28 at fs_rhigh), pending as ``tarps:sizing:t0_states``, but its hand model treats the AGC gates as AC ground. The probe's loop gain at 1 MHz is 1.48 in the 1000 uA state at fs_rhigh, 1.35 V, 0 C and 1.39 at ff_rlow, 1.35 V, 85 C, so the window of 2 is missed there by the probe too. Every state still crosses 0 dB, and the pm and pm_tc rows are met in every state.
+     - The sizing check on T0 in every AGC state misses from 100 uA up (1.80, 1.14 and 0.33 at fs_rhigh), pending as ``tarps:sizing:t0_states``, but its hand model treats the AGC gates as AC ground. The probe's loop gain at 1 MHz is 1.48 in the 1000 uA state at fs_rhigh, 1.35 V, 0 C and 1.39 at ff_rlow, 1.35 V, 85 C, so the window of 2 is missed there by the probe too. Every state still crosses 0 dB, and the pm and pm_tc rows are met in every state.
    * - 3
      - Phase margin is never measured at the bias that data bits set.
      - With data from 0 to 1 mA the AGC gate settles to the 0.5 mA average, while the input current is 0 or 1 mA from bit to bit. During a zero bit MAGC1 has almost no drain-source voltage and looks like about 150 ohm, which with the 1 pF on the input puts the input pole near 1 GHz. The loop can then ring in every zero bit while the pm row passes at 0.5 mA of DC input.
      - For each average current up to 0.5 mA, the stb bench holds the AGC filter nodes at their settled values for that average and repeats the probe at zero input current and at twice the average, printing pm_deg for each. The rule goes into the stb bench's description.
-     - The stb bench holds ``agc`` and ina at their settled values for each average current from 3 uA to 300 uA and probes at zero input and at twice the average. Without MCX the zero bits read -17 degrees at ss_rhigh, 1.65 V, 0 C in the 300 uA state, so the finding was real. With it the zero bits hold 54.1 degrees and the one bits 61.2 degrees over all 36 points, and ``tests/test_tiabench.py`` checks the order and the held values of these runs.
+     - The stb bench holds ``agc`` and ina at their settled values for each average current from 3 uA to 300 uA and probes at zero input and at twice the average. Without MCX the zero bits read -17 degrees at ss_rhigh, 1.65 V, 0 C in the 300 uA state, so the finding was real. With it the zero bits hold 53.9 degrees and the one bits 61.2 degrees over all 36 points, and ``tests/test_tiabench.py`` checks the order and the held values of these runs.

@@ -2,7 +2,7 @@
 TIA signal path, AGC loop and sizing
 =========================================
 
-``tarps_tia`` is a transimpedance amplifier for a photodiode of 0.6 pF at 0.9 A/W. Light pulls current out of ``in``, and ``out`` rises by that current times the feedback resistance. The amplifier is three resistor-loaded common-source stages of nfet_01v8_lvt and a native source follower, closed by Rf from ``out`` to ``in``. Three native devices (MAGC1 to MAGC3) lower the transimpedance and the stage gains as the average photocurrent rises. This note covers the signal path and the AGC loop. The block exists as an xschem schematic (``blocks/tia/tia.sch``) whose sizes all come from ``blocks/tia/params.toml``, and no layout has been drawn yet.
+``tarps_tia`` is a transimpedance amplifier for a photodiode of 0.6 pF at 0.9 A/W. Light pulls current out of ``in``, and ``out`` rises by that current times the feedback resistance. The amplifier is three resistor-loaded common-source stages of nfet_01v8_lvt and a native source follower, closed by Rf from ``out`` to ``in``. Three native devices (MAGC1 to MAGC3) lower the transimpedance and the stage gains as the average photocurrent rises. This note covers the signal path and the AGC loop. The block exists as an xschem schematic of two sheets whose sizes all come from ``blocks/tia/params.toml``, and no layout has been drawn yet.
 
 Ports
 =====
@@ -28,6 +28,26 @@ Ports
    * - vss
      - supply
      - ground and substrate
+
+Sheets
+======
+
+The schematic is split where the layout will be. ``tarps_tia_signal`` holds everything whose nodes carry a pole of the fast loop: M1 to M3 with their loads and source resistors, MF with MS, MB and RB, RF, the strap, MAGC1 to MAGC3 with RBP, RBP2, RBP3 and CBP, and MCX with CCX. ``tarps_tia_control`` holds the slow AGC loop: the averaging filters, the reference, the error amplifier with its mirrors, the transconductor and the replica. The top sheet ``blocks/tia/tia.sch`` places the two as ``xsig`` and ``xctl``. They meet only at the ports and at e, the AGC's gate drive, so the signal path can be drawn and extracted first with the control part taken from the schematic.
+
+.. list-table:: Ports of the sheets, in their order
+   :header-rows: 1
+
+   * - cell
+     - sheet
+     - ports
+   * - tarps_tia_signal
+     - ``blocks/tia/tia_signal.sch``
+     - in, out, e (input), vdd, vss
+   * - tarps_tia_control
+     - ``blocks/tia/tia_control.sch``
+     - in, out (inputs), agc, e (output), vdd, vss
+
+Every other net stays inside its sheet: n1, n2, n3, s1, s2, s3, fsrc, nb, g1, g2, g3 and xc in the signal path, and ina, sr, da, d0, ta, sgs, sgr, nr and pb in the control part. The symbols ``tia_signal.sym`` and ``tia_control.sym`` are written from the sheets' pins by ``make sym`` (``tarps.symbol``), and the build refuses a symbol that no longer matches its sheet. ``make gds`` writes the whole netlist to ``build/schematic/tarps_tia.spice`` and each sheet alone beside it, which is what LVS reads for a layout of that sheet.
 
 The signal path
 ===============
@@ -74,7 +94,7 @@ We did not set the input device's Cgs + Cgd equal to the diode capacitance, as t
 
 No fixed compensation capacitor is drawn. With T0 near 11 and the stage poles above 1.5 GHz, the dark loop holds 61 degrees or more at every point, measured by the probe. The capacitor that MCX switches onto ``in`` (see below) serves only the AGC states.
 
-The follower is native so that ``out`` costs little headroom: its gate sits 0.05 V below to 0.15 V above ``out``. With the AGC held off, ``out`` can rise 368 mV to 451 mV above ``in`` at 1.35 V on fs and ss before stage 3 falls to a fifth of its dark current. With data from 0 to 1 mA, a one bit raises ``out`` by 1 mA times the feedback resistance that the AGC sets at 0.5 mA, which is 254 mV to 285 mV at those points.
+The follower is native so that ``out`` costs little headroom: its gate sits 0.05 V below to 0.15 V above ``out``. With the AGC held off, ``out`` can rise 368 mV to 451 mV above ``in`` at 1.35 V on fs and ss before stage 3 falls to a fifth of its dark current. With data from 0 to 1 mA, a one bit raises ``out`` by 1 mA times the feedback resistance that the AGC sets at 0.5 mA, which is 250 mV to 274 mV at those points.
 
 The supply current is 1.8 mA to 3.9 mA in the dark. In the 1 mA state with the resistor coefficient restored, the sizing run finds 5.12 mA at ff_rlow, 1.65 V, 85 C, the photocurrent included.
 
@@ -120,8 +140,8 @@ Three native devices lower the transimpedance as the average photocurrent rises.
      - pair tail, replica sink, bleed
    * - MAP, MAN
      - nfet_01v8_lvt
-     - 4 um, L = 0.5 um
-     - error amplifier pair, gates on ``agc`` and ina
+     - 4 fingers of 1 um, L = 0.5 um; MAPD and MAND, 2 fingers each
+     - error amplifier pair, gates on ``agc`` and ina, drawn as a common-centroid pair; MAPD and MAND are its end dummies, on ta with their gates on ``agc`` and ina
    * - MPA, MPE, MPD, MPL
      - pfet_01v8
      - 1 um by 1 um (MPE two fingers)
@@ -171,27 +191,27 @@ Before MCX we tried, on the 8 points of ss_rhigh and sf_rhigh first and then on 
      - 60 mV to 140 mV
      - fs_rlow, 1.65 V, 0 C and sf_rhigh, 1.35 V, 85 C
    * - gate travel by 0.5 mA
-     - 269.7 mV
+     - 271.3 mV
      - 250 mV or more
      - fs_rlow, 1.35 V, 0 C
    * - onset from MAGC1's gds on the ramp
-     - 16.0 uA to 35.4 uA
+     - 14.9 uA to 33.9 uA
      - 10 uA to 50 uA
-     - ff_rhigh, 1.35 V, 85 C and ss_rlow, 1.65 V, 0 C
+     - sf_rhigh, 1.35 V, 85 C and ss_rlow, 1.65 V, 0 C
    * - 1 mA times the feedback resistance at 0.5 mA
-     - 285 mV against 393 mV of room
+     - 274 mV against 393 mV of room
      - the room above ``in``
      - ss_rhigh, 1.35 V, 0 C
    * - AGC loop at 0.5 mA
-     - 53.6 deg, 22.7 dB at 1 kHz
+     - 54.5 deg, 22.9 dB at 1 kHz
      - 45 deg or more
      - fs_rhigh, 1.65 V, 0 C
    * - settling after a step to 0.5 mA and back
-     - 1.40 us to 2.54 us
+     - 1.39 us to 2.38 us
      - settled within 3 mV by the end of 30 us
-     - fs_rhigh, 1.65 V, 85 C
+     - ff_rhigh, 1.35 V, 0 C
 
-The AGC loop is broken where RAGC meets ``agc`` and probed by double injection at 0.5 mA. At tt its gain at 1 kHz is 8.12, and a DC step of 2 mV on ``agc`` gives 8.12 as well (``tests/test_agc_spice.py``). A supply ramp from 0 V lands on the idle gate at all 33 points, so the loop has no second state at power-up. Some plain operating points with short nodesets do land on a state with e near vdd, but it is a solver artifact, and every bench now starts from every node of a slow input ramp.
+The AGC loop is broken where RAGC meets ``agc`` and probed by double injection at 0.5 mA. At tt its gain at 1 kHz is 8.07, and a DC step of 2 mV on ``agc`` gives 8.05 (``tests/test_agc_spice.py``). A supply ramp from 0 V lands on the idle gate at all 33 points, so the loop has no second state at power-up. Some plain operating points with short nodesets do land on a state with e near vdd, but it is a solver artifact, and every bench now starts from every node of a slow input ramp.
 
 The sizing code
 ===============
@@ -246,13 +266,13 @@ The AGC part takes the idle margin from a dark operating point (MAGC1's threshol
      - 70.5 deg (probe)
      -
    * - AGC onset
-     - 25.9 uA (from MAGC1's gds)
-     - 24.4 uA (agc)
+     - 24.7 uA (from MAGC1's gds)
+     - 23.3 uA (agc)
      - +6 %
    * - AGC loop gain at 1 kHz, 0.5 mA
-     - 8.12 (double injection)
-     - 8.12 (DC step of 2 mV on ``agc``)
-     - 0.1 %
+     - 8.07 (double injection)
+     - 8.05 (DC step of 2 mV on ``agc``)
+     - 0.2 %
 
 The ngspice column was run by ``tests/test_sizing_spice.py`` and ``tests/test_agc_spice.py``, which require agreement within 25 % (10 % for the AGC loop gain) and show that a factor of two would fail. The hand model gives MCX's gate no signal, as it does MAGC1's, and reads its channel as a plain resistor on ``in``, which is why the noise and bandwidth stand furthest apart.
 
@@ -275,19 +295,19 @@ The ngspice column was run by ``tests/test_sizing_spice.py`` and ``tests/test_ag
      - ff_rlow, 1.35 V, 85 C
      - missed
    * - T0 in the 3 uA to 50 uA states
-     - 2.85 (50 uA)
+     - 2.83 (50 uA)
      - 2 or more
      - fs_rhigh, 1.35 V, 0 C
      - met
    * - T0 in the 100 uA, 300 uA and 1000 uA states
-     - 1.79, 1.10, 0.28
+     - 1.80, 1.14, 0.33
      - 2 or more
      - fs_rhigh, 1.35 V, 0 C (1.65 V for 1000 uA)
      - missed by the hand model
    * - phase margin, strongest loop, 1000 uA state
-     - 111 deg (hand model)
+     - 107 deg (hand model)
      - 45 deg or more
-     - ss_rlow, 1.65 V, 85 C
+     - sf_rlow, 1.65 V, 0 C
      - met
    * - supply current, 1 mA, coefficient restored
      - 5.12 mA
@@ -310,7 +330,7 @@ The ngspice column was run by ``tests/test_sizing_spice.py`` and ``tests/test_ag
      -
      - met
 
-The hand model is not to be trusted in the high AGC states. It treats the MAGC and MCX gates as AC ground and leaves out the bootstrap. In the 1000 uA state at fs_rhigh, 1.65 V, 0 C it finds T0 of 0.28, where the probe reads a loop gain of 2.49 at 1 MHz. The probe's own low-frequency loop gain does fall under 2 in the 1000 uA state at the weak points, 1.48 at fs_rhigh, 1.35 V, 0 C and 1.39 at ff_rlow, 1.35 V, 85 C, and is 7.33 in the dark at ff_rlow, 1.35 V, 85 C. The loop still crosses 0 dB there with more than 79 degrees. The room figure is quantised by the 5 uA step of its sweep, which is about 25 mV of ``out - in``.
+The hand model is not to be trusted in the high AGC states. It treats the MAGC and MCX gates as AC ground and leaves out the bootstrap. In the 1000 uA state at fs_rhigh, 1.65 V, 0 C it finds T0 of 0.33, where the probe reads a loop gain of 2.49 at 1 MHz. The probe's own low-frequency loop gain does fall under 2 in the 1000 uA state at the weak points, 1.48 at fs_rhigh, 1.35 V, 0 C and 1.39 at ff_rlow, 1.35 V, 85 C, and is 7.33 in the dark at ff_rlow, 1.35 V, 85 C. The loop still crosses 0 dB there with more than 79 degrees. The probe's figures in this paragraph were measured before MAP and MAN were re-fingered, which moved the hand model's by up to 0.05. The room figure is quantised by the 5 uA step of its sweep, which is about 25 mV of ``out - in``.
 
 To close the dark T0 window we tried a stage 1 load of 880, 930 and 950 ohm, which gave 7.84, 8.007 and 8.07 at the weakest point. At 950 ohm the worst phase margin fell to 47.3 degrees, a tc step run went above 6 V on ``out``, and a wide-temperature noise run read 7527 nA at fs_rhigh, -40 C, so the load stays at 840 ohm and the check stays open.
 
@@ -346,12 +366,14 @@ Every bench holds the 0.6 pF photodiode and the 100 fF load, and sets ``.nodeset
 
 The agc bench first ramps the input from 0 to 1 mA over 2 ms in a transient and reads every node on a 1 uA grid. A DC sweep would be the plain choice, but under ngspice's HSPICE mode, which signoff uses, it loses its way in the AGC's high-impedance nodes and lands on solutions above vdd. The ramp is slow against the 2 us filter, and plain operating points at 0, 500 uA and 600 uA give the same input shift and slope within 0.5 mV of ``out`` (``tests/test_agc_spice.py``). vin_shift_mv is the change of ``in`` from 0 to 600 uA, and zt_600_ohm the slope of ``out`` from 500 uA to 600 uA. For the onset the bench runs an operating point and a 10 MHz AC point at 25 currents from 1 uA to 1 mA, each started from every node of the ramp, and refuses a point that lands more than 5 mV off the ramp. onset_ua is where the transimpedance has fallen 1 dB below its value at 1 uA, interpolated in log current. Last, the input steps from the dark to 0.5 mA with a 100 ns edge, holds 30 us, and steps back. settle_us is the later of the two times at which ``out`` last leaves 3 mV of its DC value. If ``out`` still swings more than 3 mV over the last fifth of a step, or settles away from its DC value, the bench exits non-zero and the run gives no onset, so an AGC loop that rings fails the onset row. With time steps of up to 20 ns the solver twice left what the devices allow on an edge. With a 10 ns edge at ss_rlow, 1.65 V, 0 C it settled with n1 at -1.05 V, a state where every branch current flows into n1. With a 100 ns edge, the coefficient restored and the stage 1 load at 950 ohm (a trial described under the sizing checks), ``out`` went above 6 V at fs_rhigh, 1.65 V, 0 C. The bench now holds the time step to 5 ns, which keeps both runs physical.
 
-stb takes the strap out of a copy of the netlist (``tarps.probe``), brings its two nets out as ports, and runs a voltage and a current injection there. The loop gain follows from Middlebrook's double injection ("Measurement of loop gain in feedback systems"). Each AGC state comes from the same ramp as agc: stb holds ``agc`` and ina at the ramp's values for that DC input and starts every node there. A state that lands more than 5 mV off the ramp stops the run. For each average current from 3 uA to 300 uA it then keeps those held values and probes again with the input at zero and at twice the average, the levels of a zero bit and a one bit. Where the loop gain of any run never falls through 0 dB inside 1 MHz to 20 GHz, the bench prints a comment in place of pm_deg and exits non-zero, so the run gives no figure and the row fails there.
+stb takes the strap out of a copy of the netlist (``tarps.probe``), brings its two nets out as ports through ``xsig`` to the top, and runs a voltage and a current injection there. The loop gain follows from Middlebrook's double injection ("Measurement of loop gain in feedback systems"). Each AGC state comes from the same ramp as agc: stb holds ``agc`` and ina at the ramp's values for that DC input and starts every node there. A state that lands more than 5 mV off the ramp stops the run. For each average current from 3 uA to 300 uA it then keeps those held values and probes again with the input at zero and at twice the average, the levels of a zero bit and a one bit. Where the loop gain of any run never falls through 0 dB inside 1 MHz to 20 GHz, the bench prints a comment in place of pm_deg and exits non-zero, so the run gives no figure and the row fails there.
+
+The benches name the inner nets by their place in the hierarchy (x1.xsig.n1, x1.xctl.ina, x1.e). ``tarps.nets`` finds each one in the netlist a bench is given: in its sheet, flattened into the top as signoff's extraction names it (x1.xsig_n1), or on the single sheet of earlier netlists (x1.n1). Signoff itself rewrites the plain decks' names for an extracted cell. Where a netlist lacks one of the nets, as it can under a planted fault, the command benches set their first guesses and nodesets on the ports alone, stb holds ``agc`` alone, and each bench prints a comment line naming the missing nets.
 
 Results on the schematic
 ========================
 
-The table is from ``signoff run signoff/tia.toml`` as ``.ci/run`` ran it on a clean clone of c7db259 with an empty HOME. Its spec group took 196 s on 8 cores, and the whole CI run 261 s. Each row is judged on the schematic until the layout exists, and every binding row is open in ``signoff/pending`` for that reason alone, because the schematic meets them all.
+The table is from ``signoff run signoff/tia.toml`` on 31c2aff, which took 224 s on 8 cores (25.5 CPU minutes). Each row is judged on the schematic until the layout exists, and every binding row is open in ``signoff/pending`` for that reason alone, because the schematic meets them all.
 
 .. list-table::
    :header-rows: 1
@@ -378,9 +400,9 @@ The table is from ``signoff run signoff/tia.toml`` as ``.ci/run`` ran it on a cl
      - 65 nA
    * - pm
      - 45 deg or more, every state and data level
-     - 54.1 deg
+     - 53.9 deg
      - ss_rhigh, 1.65 V, 0 C, zero bit of the 50 uA state
-     - 9.1 deg
+     - 8.9 deg
    * - idd
      - 6 mA or less
      - 4.68 mA
@@ -393,9 +415,9 @@ The table is from ``signoff run signoff/tia.toml`` as ``.ci/run`` ran it on a cl
      - 94 mV
    * - onset
      - 10 uA to 50 uA
-     - 14.4 uA to 33.8 uA
-     - ff_rhigh, 1.35 V, 85 C (lowest)
-     - 4.4 uA
+     - 13.4 uA to 32.4 uA
+     - sf_rhigh, 1.35 V, 85 C (lowest)
+     - 3.4 uA
    * - zt_tc
      - 2500 ohm or more
      - 2587 ohm
@@ -408,9 +430,9 @@ The table is from ``signoff run signoff/tia.toml`` as ``.ci/run`` ran it on a cl
      - 141 MHz
    * - pm_tc
      - 45 deg or more, every state and data level
-     - 51.5 deg
+     - 51.4 deg
      - ss_rhigh, 1.65 V, 0 C
-     - 6.5 deg
+     - 6.4 deg
    * - idd_tc
      - 6 mA or less
      - 5.12 mA
@@ -418,19 +440,19 @@ The table is from ``signoff run signoff/tia.toml`` as ``.ci/run`` ran it on a cl
      - 0.88 mA
    * - onset_tc
      - 10 uA to 50 uA
-     - 17.5 uA to 32.1 uA
-     - ff_rhigh, 1.35 V, 85 C (lowest)
-     - 7.5 uA
+     - 15.8 uA to 30.5 uA
+     - sf_rhigh, 1.35 V, 85 C (lowest)
+     - 5.8 uA
    * - zt_mc
      - 2500 ohm or more
-     - 3103 ohm
-     - tt, sample 19 of 30
-     - 603 ohm
+     - 3206 ohm
+     - tt, sample 9 of 30
+     - 706 ohm
    * - onset_mc
      - 10 uA to 50 uA
-     - 20.2 uA to 31.2 uA
-     - tt, sample 24 of 30 (lowest)
-     - 10.2 uA
+     - 17.5 uA to 30.1 uA
+     - tt, sample 20 of 30 (lowest)
+     - 7.5 uA
    * - vin_shift (stretch)
      - 30 mV or less
      - 48.3 mV
@@ -438,7 +460,7 @@ The table is from ``signoff run signoff/tia.toml`` as ``.ci/run`` ran it on a cl
      - missed at all 36 points
    * - zt_overload (stretch)
      - 250 ohm to 1200 ohm
-     - -45 ohm to 33 ohm
+     - -44 ohm to 26 ohm
      - fs_rhigh, 1.35 V, 0 C (lowest)
      - missed at all 36 points
    * - sensitivity (stretch)
@@ -458,12 +480,14 @@ The table is from ``signoff run signoff/tia.toml`` as ``.ci/run`` ran it on a cl
      - 1.83 dB
    * - pm_wide (stretch)
      - 45 deg or more
-     - 61.5 deg
+     - 61.3 deg
      - tt, 1.5 V, -40 C
-     - 16.5 deg
+     - 16.3 deg
 
-The worst margin of each group of stb runs, over all 36 points, is 61.4 degrees in the settled states, 54.1 degrees in the zero bits and 61.2 degrees in the one bits. The dark and low states and the zero bits of the middle states are the tightest now. From 50 uA up, the settled states and their one bits hold 80 degrees or more, because CCX makes the loop overdamped there.
+The worst margin of each group of stb runs, over all 36 points, is 61.4 degrees in the settled states, 53.9 degrees in the zero bits and 61.2 degrees in the one bits. The dark and low states and the zero bits of the middle states are the tightest now. From 50 uA up, the settled states and their one bits hold 79 degrees or more, because CCX makes the loop overdamped there.
 
-The overload rows miss in a way that shows the AGC gain is too high at the top. Between 500 uA and 600 uA ``in`` falls by more than ``out - in`` rises, so ``out`` itself falls, and ``in`` moves 31 mV to 48 mV from the dark to 600 uA. We have not yet traced which device moves ``in``. MAGC3, which carries DC current from n1 into ``in`` once it conducts, is the first suspect.
+Splitting the schematic into its two sheets left every corner figure as it was. It does draw the mismatch samples afresh, because ngspice draws them in the order in which it expands the devices, and MCX and CCX now come ahead of the control devices, so zt_mc and onset_mc moved as a new set of 30 samples would. Re-fingering MAP and MAN into four 1 um fingers lowered the onset by about 1 uA (14.4 uA to 13.4 uA at the low end, and 17.5 uA to 15.8 uA with the coefficient restored) and the worst pm and pm_tc by 0.2 degrees. Every other corner row held within 0.4 %.
+
+The overload rows miss in a way that shows the AGC gain is too high at the top. Between 500 uA and 600 uA ``in`` falls by more than ``out - in`` rises, so ``out`` itself falls, and ``in`` moves 30 mV to 48 mV from the dark to 600 uA. We have not yet traced which device moves ``in``. MAGC3, which carries DC current from n1 into ``in`` once it conducts, is the first suspect.
 
 The pwd rows and their fault have no bench yet.

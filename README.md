@@ -4,7 +4,7 @@ TARPS is a Python library that draws SKY130 devices in klayout.db, and the optic
 
 The library draws every device the TIA's schematic uses (the table below), matched pairs of its MOS devices, the guard rings and a deep n-well island. The first central cell of the amplifier, `tarps_tia_stage`, is one gain stage: a 120 um nfet_01v8_lvt in 30 fingers with a 495 ohm res_xhigh_po load to vdd, inside a p-tap ring, sized from `blocks/tia_stage/params.toml`.
 
-The TIA itself, `tarps_tia`, exists so far as a schematic (`blocks/tia/tia.sch`) sized by `tarps.sizing`, with its automatic transimpedance control: averaging filters, an error amplifier and a native replica that drives the AGC gates. Signoff holds that schematic to the specification's rows until the layout is drawn, and it meets every row but pwd, whose bench is not built yet. Its design and figures are in `doc/tia.rst`. The `agc` port is the AGC's filter node, for an optional external capacitor.
+The TIA itself, `tarps_tia`, exists so far as a schematic sized by `tarps.sizing`, with its automatic transimpedance control: averaging filters, an error amplifier and a native replica that drives the AGC gates. It is drawn on two sheets, which are the cells the layout will be built from. `tarps_tia_signal` (`blocks/tia/tia_signal.sch`) holds the three gain stages, the follower with its sink, Rf, the probe strap, the three MAGC devices, MCX and CCX, and the gate network. `tarps_tia_control` (`blocks/tia/tia_control.sch`) holds the averaging filters, the error amplifier and the replica, which drive the gate node `e`. The top sheet `blocks/tia/tia.sch` places them as `xsig` and `xctl`, with `e` as its only inner net. Signoff holds that schematic to the specification's rows until the layout is drawn, and it meets every row but pwd, whose bench is not built yet. Its design and figures are in `doc/tia.rst`. The `agc` port is the AGC's filter node, for an optional external capacitor.
 
 ## Set-up and use
 
@@ -19,7 +19,8 @@ make test                                             # the tests
 
 | target | what it does |
 |---|---|
-| `make gds` | draws every cell into `build/cells/NAME.gds` (one cell per file, contacts as array references) and assembles `build/gds/TOP.gds`; writes the schematic netlists into `build/schematic/` |
+| `make gds` | draws every cell into `build/cells/NAME.gds` (one cell per file, contacts as array references) and assembles `build/gds/TOP.gds`; writes the schematic netlists into `build/schematic/`, a block of several sheets as `tarps_NAME.spice` with every sheet and one more file for each sheet alone, which LVS reads where the layout draws that sheet |
+| `make sym` | rewrites the xschem symbol of each sheet that a block's top sheet places, from the sheet's pins (the build stops while one is out of date) |
 | `make lef` | LEF abstracts by Magic into `build/lef/` |
 | `make views` | copies the rebuilt LEF into `lef/`, where they are committed |
 | `make check-files` | every cell file holds exactly one cell and is at most 50,000 bytes |
@@ -68,10 +69,11 @@ The specification's limits are locked. `signoff/primitives.limits.toml` and `sig
 
 | path | holds |
 |---|---|
-| `tarps/` | tech table, cell writer, device and ring generators, test cells, schematic netlister, own checks, kit model header, res_xhigh_po temperature rescale and noise restore, TIA sizing, loop probe, TIA bench code |
+| `tarps/` | tech table, cell writer, device and ring generators, test cells, schematic netlister and symbol writer, own checks, kit model header, res_xhigh_po temperature rescale and noise restore, TIA sizing, loop probe, TIA bench code and the finder of the TIA's inner nets (`tarps/nets.py`) |
 | `cells/cells.py` | the list of primitive test cells; their layouts and schematics are both made from it, with the guard ring that each generator's entry in `tarps/testcells.py` names (`tarps_test_nfet_island` is an nfet_01v8_lvt in a deep n-well island, its body on VNB and the n-well on VDD) |
 | `blocks/tia_stage/` | parameter file, xschem schematic and layout script of the gain stage |
-| `blocks/tia/` | xschem schematic of `tarps_tia` and its parameter file, written by `tarps.sizing` |
+| `blocks/tia/` | xschem top sheet of `tarps_tia`, its two sheets `tia_signal.sch` and `tia_control.sch` with their symbols (written by `tarps.symbol`), and the parameter file, written by `tarps.sizing` |
+| `xschemrc` | the kit's xschem set-up with `blocks/` added to the symbol path; the netlister uses it, and xschem started in the repository's root reads it |
 | `benches/primitives/` | the `devices` deck (each drawn device, extracted, against the kit's model at its drawn size) and the `stage` deck (the gain stage into 100 fF) |
 | `benches/tia/` | the TIA's ac, noise and psrr decks, and the command-form stb, tc and noise benches (their code is `tarps/tiabench.py`) |
 | `signoff/` | configurations, locked limits, open items |
