@@ -1,6 +1,6 @@
 import pytest
 
-from tarps import netlist
+from tarps import netlist, nets
 
 RAW = """** sch_path: tia_stage.sch
 **.subckt tia_stage in out vdd vss
@@ -122,6 +122,7 @@ def test_tia_netlist_from_xschem(tmp_path):
                      ".subckt tarps_tia in out agc vdd vss"]
     assert "xsig in out e vdd vss tarps_tia_signal" in text and "xctl in out agc e vdd vss tarps_tia_control" in text
     assert "%" not in text
+    assert nets.resolve(text) == {name: nets.hierarchical(name) for name in nets.HOMES}
     for cell in ("tarps_tia_signal", "tarps_tia_control"):
         alone = (tmp_path / f"{cell}.spice").read_text()
         assert alone.count(".subckt") == 1 and alone.endswith(netlist.subcircuit(text, cell))
