@@ -1,11 +1,12 @@
 PYTHON ?= python3
 BUILD := build
 
-# the cell that check-resistors, wiring and floorplan read, and its signoff configuration; the TIA's signal path
-# takes CONFIG=tia CELL=tarps_tia_signal NETS="in n1 n2 n3 fsrc out"
-CONFIG ?= primitives
-CELL ?= tarps_tia_stage
-NETS ?= in out
+# the cell that extract, wiring and floorplan read, its signoff configuration and the nets the wiring report names
+CONFIG ?= tia
+CELL ?= tarps_tia_signal
+NETS ?= in n1 n2 n3 fsrc out
+# every drawn cell that holds a block's resistors, as configuration:cell
+RESISTOR_CELLS := primitives:tarps_tia_stage tia:tarps_tia_signal
 
 .PHONY: all gds sym lef views check-rings check-files check-centroids extract check-resistors wiring floorplan \
 	sizing signoff test clean
@@ -51,14 +52,23 @@ check-centroids:
 extract:
 	signoff extract signoff/$(CONFIG).toml $(CELL)
 
-check-resistors: extract
-	$(PYTHON) -m tarps.check_resistors --cell $(CELL) $(BUILD)/schematic/$(CELL).spice $(BUILD)/extracted/$(CELL).spice
+check-resistors:
+	for entry in $(RESISTOR_CELLS); do \
+	  config=$${entry%%:*}; cell=$${entry#*:}; \
+	  signoff extract signoff/$$config.toml $$cell || exit 1; \
+	  $(PYTHON) -m tarps.check_resistors --cell $$cell $(BUILD)/schematic/$$cell.spice $(BUILD)/extracted/$$cell.spice \
+	    || exit 1; \
+	done
 
 wiring: extract
 	$(PYTHON) -m tarps.wiring --cell $(CELL) $(BUILD)/extracted/$(CELL).spice $(NETS)
 
 floorplan:
 	$(PYTHON) scripts/floorplan.py $(BUILD)/gds/$(CELL).gds $(CELL) $(BUILD)/floorplan/$(CELL).png
+
+# the design note's picture of the signal path, its regions named by the layout script
+doc/tia_signal.png: $(BUILD)/gds/tarps_tia_signal.gds blocks/tia/layout.py scripts/floorplan.py
+	eval $(PYTHON) scripts/floorplan.py $< tarps_tia_signal $@ $$(PYTHONPATH=. $(PYTHON) blocks/tia/layout.py)
 
 # rewrites blocks/tia/params.toml and prints each sizing check; exits 1 while one fails
 sizing:

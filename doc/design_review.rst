@@ -110,3 +110,43 @@ A second reading of the plan raised three cases that no row of the specification
      - With data from 0 to 1 mA the AGC gate settles to the 0.5 mA average, while the input current is 0 or 1 mA from bit to bit. During a zero bit MAGC1 has almost no drain-source voltage and looks like about 150 ohm, which with the 1 pF on the input puts the input pole near 1 GHz. The loop can then ring in every zero bit while the pm row passes at 0.5 mA of DC input.
      - For each average current up to 0.5 mA, the stb bench holds the AGC filter nodes at their settled values for that average and repeats the probe at zero input current and at twice the average, printing pm_deg for each. The rule goes into the stb bench's description.
      - The stb bench holds ``agc`` and ina at their settled values for each average current from 3 uA to 300 uA and probes at zero input and at twice the average. Without MCX the zero bits read -17 degrees at ss_rhigh, 1.65 V, 0 C in the 300 uA state, so the finding was real. With it the zero bits hold 53.9 degrees and the one bits 61.2 degrees over all 36 points, and ``tests/test_tiabench.py`` checks the order and the held values of these runs.
+
+Cases from a third review
+=========================
+
+A third reading covered the layout plan, the distortion bench and the views, by hand numbers and one ngspice run on how a nodeset on a missing node is treated. The signal path is now drawn and extracted, so the first of these cases has measured figures. The rest are covered as far as the parts built so far reach.
+
+.. list-table:: Cases
+   :header-rows: 1
+   :widths: 5 15 35 25 20
+
+   * - case
+     - finding
+     - failing case
+     - rule and the part that carries it
+     - covered by
+   * - L1
+     - The wiring budgets did not fit the phase margin.
+     - At ss_rhigh, 1.65 V, 0 C in the zero bit of the 50 uA state pm was 54.1 degrees and pm_tc 51.5 degrees on the schematic. The stages and follower give at least 36 degrees of lag at crossover, so 15 fF more on each of n1 to n3 costs about 7 degrees.
+     - Budgets on the stage nodes of 10 % of each node's capacitance, with the pm rows as the real budget. The signal path is drawn and extracted first and stb is run on it at the weakest points before the AGC control is drawn.
+     - The early study in the TIA design note (Layout of the signal path): at the four weakest pm points and the weakest bw point, the extracted signal path costs 2.3 to 4.1 degrees of pm and pm_tc and 23 MHz of bw, and the worst figures are 51.2 degrees, 48.7 degrees and 483 MHz, so every row still holds. The wiring budgets themselves are missed on every fast node (n3 has 33 fF against 6 fF), mostly from coupling inside the devices, and taking one net's wiring out at a time shows n1 and n2 costing about 1.4 degrees each and n3 only 0.3 degrees. Pending as ``tarps:wiring:tia_signal``. The pm rows after extraction of the whole block come with the AGC control's layout.
+   * - L2
+     - The pair generators could not draw the AGC's pairs as the schematic held them.
+     - MGR and MGS have separate sources, and the pair generators join the sources on one plate. The interdigitated generator needs an even finger count and the common-centroid one a multiple of 4, where MAP and MAN had one finger each, and the pairs' dummies were not in the schematic.
+     - MAP and MAN re-fingered through the sizing code for the common-centroid pair, with its dummies in the schematic. MGR and MGS drawn as two devices side by side.
+     - MAP and MAN are 4 fingers of 1 um in ``params.toml``, written by ``make sizing``, and the control sheet lists the generator's two dummies on each gate (MAPD and MAND). The re-fingering moved the onset's low end from 14.4 uA to 13.4 uA (sf_rhigh, 1.35 V, 85 C), inside its row. LVS and the centroid check of the pair come with the AGC control's layout.
+   * - L3
+     - Under a planted layout fault the benches can lose the inner nets they read.
+     - Signoff keeps only the nets labelled in the top cell under a layout fault. The stb and agc code stopped on a missing inner net, which signoff would count as a crash, and plain decks drop a nodeset on a missing node without a word.
+     - Benches that need inner nets fall back on the ports when the nets are missing, and say so.
+     - ``tarps.nets`` finds each inner net in the sheets, in signoff's flat extraction or on a single sheet. The command benches fall back on the ports and print a comment line naming the missing nets, which ``tests/test_nets.py`` and ``tests/test_tiabench.py`` check on a netlist whose inner nets carry other names. The plain decks (ac, psrr) still cannot say so, since signoff runs them itself. The faults that exercise this come with the layout of the whole block.
+   * - L4
+     - CI time was budgeted at the schematic's speed.
+     - Magic extracts one device per finger, and a transient with the fingers split took twice the CPU time.
+     - The TIA sign-off is held within 90 CPU minutes, measured on the extracted netlist; bench lengths are cut first, then parallel fingers merged.
+     - Measured so far: the sign-off on the schematic took 23.3 CPU minutes before the split and 27.3 with the two sheets and the signal path's checks, and stb on the extracted signal path takes about twice the CPU of the schematic's (8.9 s to 10.5 s against 4.8 s to 5.1 s). The projection in the design note comes to about 100 CPU minutes once the pwd bench runs, so the bench lengths are cut when pwd is built.
+   * - L5
+     - The distortion bench's preset used the method the design had found unreliable.
+     - Plain operating points have landed with the AGC gate near vdd, and the 204 ns settling period cannot correct a wrong preset behind a 2 us filter.
+     - Every node preset from the slow ramp at the 0.5 mA average, and the drift of ``agc`` printed and failing beyond 5 mV.
+     - Not built yet: the pwd bench comes with the transient work (``tia:spec:pwd``).

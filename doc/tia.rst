@@ -2,7 +2,7 @@
 TIA signal path, AGC loop and sizing
 =========================================
 
-``tarps_tia`` is a transimpedance amplifier for a photodiode of 0.6 pF at 0.9 A/W. Light pulls current out of ``in``, and ``out`` rises by that current times the feedback resistance. The amplifier is three resistor-loaded common-source stages of nfet_01v8_lvt and a native source follower, closed by Rf from ``out`` to ``in``. Three native devices (MAGC1 to MAGC3) lower the transimpedance and the stage gains as the average photocurrent rises. This note covers the signal path and the AGC loop. The block exists as an xschem schematic of two sheets whose sizes all come from ``blocks/tia/params.toml``, and no layout has been drawn yet.
+``tarps_tia`` is a transimpedance amplifier for a photodiode of 0.6 pF at 0.9 A/W. Light pulls current out of ``in``, and ``out`` rises by that current times the feedback resistance. The amplifier is three resistor-loaded common-source stages of nfet_01v8_lvt and a native source follower, closed by Rf from ``out`` to ``in``. Three native devices (MAGC1 to MAGC3) lower the transimpedance and the stage gains as the average photocurrent rises. This note covers the signal path and the AGC loop. The block exists as an xschem schematic of two sheets whose sizes all come from ``blocks/tia/params.toml``. The signal path's sheet is drawn, and the AGC control is drawn next.
 
 Ports
 =====
@@ -369,6 +369,156 @@ The agc bench first ramps the input from 0 to 1 mA over 2 ms in a transient and 
 stb takes the strap out of a copy of the netlist (``tarps.probe``), brings its two nets out as ports through ``xsig`` to the top, and runs a voltage and a current injection there. The loop gain follows from Middlebrook's double injection ("Measurement of loop gain in feedback systems"). Each AGC state comes from the same ramp as agc: stb holds ``agc`` and ina at the ramp's values for that DC input and starts every node there. A state that lands more than 5 mV off the ramp stops the run. For each average current from 3 uA to 300 uA it then keeps those held values and probes again with the input at zero and at twice the average, the levels of a zero bit and a one bit. Where the loop gain of any run never falls through 0 dB inside 1 MHz to 20 GHz, the bench prints a comment in place of pm_deg and exits non-zero, so the run gives no figure and the row fails there.
 
 The benches name the inner nets by their place in the hierarchy (x1.xsig.n1, x1.xctl.ina, x1.e). ``tarps.nets`` finds each one in the netlist a bench is given: in its sheet, flattened into the top as signoff's extraction names it (x1.xsig_n1), or on the single sheet of earlier netlists (x1.n1). Signoff itself rewrites the plain decks' names for an extracted cell. Where a netlist lacks one of the nets, as it can under a planted fault, the command benches set their first guesses and nodesets on the ports alone, stb holds ``agc`` alone, and each bench prints a comment line naming the missing nets.
+
+Layout of the signal path
+=========================
+
+``tarps_tia_signal`` is drawn by ``blocks/tia/layout.py`` from the same ``params.toml`` as the schematic, with the library's generators and ``tarps.route`` for the wiring. It is clean in both DRC decks and matches its sheet in LVS, sizes included, and its LEF is committed under ``lef/``. ``make doc/tia_signal.png`` draws the picture below from the built GDS, with the regions that the layout script names.
+
+.. image:: tia_signal.png
+   :width: 60%
+
+The three gain stages and the follower stand in one row in signal order, ``in`` on the left and ``out`` on the right. Each stage has its load above its drain bus and its source resistors below its gate strap, so every transistor is drawn with its gate bar at the bottom. A stage output runs from its drain bus down the 2.2 um gap to the next gate strap, and nothing else runs in that gap. The follower's drain bus climbs to the vdd rail on 1.5 um links, because one wide plate would turn the bus into wide metal next to the source columns (m1.3ab). MS and the strap sit under the follower's source bus, and MB with its resistor stands to its right.
+
+``out`` leaves the strap on met3 and runs along a channel under the vss rail, far from n1, to MAGC1 and Rf on the left. MAGC1 has ``in`` on its drain bus and ``out`` on its source plate, so that the larger met2 plate hangs on the low-impedance node, and MCX is drawn the same way with xc on its plate. ``in`` runs down the left edge on met3 from MAGC3 to MCX. MAGC3 sits on stage 1's drain bus and MAGC2 over the gap where n1 runs, both with their gate bars at the top. g2 and g3 reach them on met4 over the top of the block from the gate resistors at the bottom right. CCX and CBP take the lower half, their bottom plates on met3 with nothing of the signal path under them.
+
+Three p-tap strips (under the vss rail, above the vdd rail and between MCX and CCX) keep every n-diffusion within 15 um of a tap, which Magic's LU.2 asks for and the ring alone did not give. The strips are not rings, so the ring check does not read them. The cell is 6781 um2 (69 um by 98 um), of which CCX alone takes 1600 um2.
+
+Magic's resistance extraction stops on signal 11 on this cell, as it does on the primitive strap cells, so the cell is extracted with wiring capacitance only (parasitics "c").
+
+Wiring per net
+--------------
+
+``make wiring`` reads Magic's extraction and adds up every parasitic capacitor on a net, coupling ones included. Its total, 406.1 fF, is the same as signoff's ``tarps_tia_signal.wiring_fF`` (406.105 fF, signoff run of the tree below).
+
+.. list-table:: Wiring capacitance on the fast nodes, against the plan's budgets
+   :header-rows: 1
+
+   * - net
+     - extracted
+     - budget
+     - largest parts
+   * - in
+     - 66.2 fF
+     - 60 fF
+     - g1 20.6 fF and xc 20.0 fF (MCX's gate poly and source columns beside its drain columns), vss 14.9 fF
+   * - n1
+     - 18.4 fF
+     - 10 fF
+     - s1 9.1 fF (stage 1's own drain and source columns), vss 3.2 fF, s2 2.3 fF
+   * - n2
+     - 10.9 fF
+     - 8 fF
+     - s2 4.7 fF, vss 2.7 fF, s3 1.5 fF
+   * - n3
+     - 33.0 fF
+     - 6 fF
+     - fsrc 14.1 fF (the follower's gate beside its source columns), vss 9.3 fF, vdd 5.8 fF
+   * - fsrc
+     - 30.4 fF
+     - 10 fF
+     - n3 14.1 fF, vdd 10.9 fF, vss 4.0 fF
+   * - out
+     - 16.6 fF
+     - none
+     - vss 9.4 fF
+
+Every budget is missed. Most of each figure is the coupling between a device's own poly, li columns and source plate, which Magic counts as wiring and the schematic does not hold, so it comes with the generators rather than with the routing. The budgets were set as a proxy for the phase margin, and the study below measures the margin itself.
+
+The early study
+---------------
+
+``python3 -m tarps.study`` runs the TIA's schematic with ``tarps_tia_signal`` replaced by Magic's extraction of it, the AGC control staying on the schematic, through the ac deck, stb and stb on the tc bench's rescaled copy. It runs the plain schematic beside it with the same code. The points are the four with the least phase margin in the signoff run of fb27b61 and the one with the least bandwidth. On the schematic the study gives the same figures as signoff at those points (53.92 deg and 506.3 MHz), which checks its plumbing against signoff's own runs.
+
+.. list-table:: Schematic against extracted signal path (study run on the tree of this note, ``make gds extract``)
+   :header-rows: 1
+
+   * - point
+     - figure
+     - schematic
+     - extracted
+     - change
+   * - ss_rhigh, 1.65 V, 0 C
+     - pm, zero bit of 50 uA
+     - 53.92 deg
+     - 51.22 deg
+     - -2.70 deg
+   * - ss_rhigh, 1.65 V, 0 C
+     - pm_tc, zero bit of 50 uA
+     - 51.37 deg
+     - 48.73 deg
+     - -2.64 deg
+   * - ss_rlow, 1.65 V, 0 C
+     - pm, zero bit of 300 uA
+     - 59.08 deg
+     - 55.06 deg
+     - -4.02 deg
+   * - ss_rlow, 1.65 V, 0 C
+     - pm_tc, zero bit of 300 uA
+     - 56.65 deg
+     - 52.53 deg
+     - -4.12 deg
+   * - sf_rhigh, 1.65 V, 0 C
+     - pm, zero bit of 50 uA
+     - 59.92 deg
+     - 57.62 deg
+     - -2.30 deg
+   * - sf_rhigh, 1.65 V, 0 C
+     - pm_tc, zero bit of 50 uA
+     - 57.49 deg
+     - 55.22 deg
+     - -2.27 deg
+   * - fs_rhigh, 1.65 V, 0 C
+     - pm, zero bit of 50 uA
+     - 60.06 deg
+     - 57.23 deg
+     - -2.83 deg
+   * - fs_rhigh, 1.65 V, 0 C
+     - pm_tc, zero bit of 50 uA
+     - 57.57 deg
+     - 54.81 deg
+     - -2.76 deg
+   * - ff_rhigh, 1.35 V, 85 C
+     - bw
+     - 506.3 MHz
+     - 483.1 MHz
+     - -23.2 MHz
+   * - ff_rhigh, 1.35 V, 85 C
+     - pm, one bit of 3 uA
+     - 76.96 deg
+     - 75.67 deg
+     - -1.29 deg
+
+Every figure still holds its row, with 3.7 degrees left on pm_tc at ss_rhigh, 1.65 V, 0 C, and 83 MHz on bw. Because none fell under its limit, the layout and the sizing were left as they are. To see which node costs the margin, the study was run at ss_rhigh, 1.65 V, 0 C with the wiring of one net taken out at a time (``--without``).
+
+.. list-table:: pm at ss_rhigh, 1.65 V, 0 C with one net's wiring taken out (extracted 51.22 deg, pm_tc 48.73 deg)
+   :header-rows: 1
+
+   * - net taken out
+     - pm
+     - pm_tc
+   * - in
+     - 50.16 deg
+     - 47.81 deg
+   * - n1
+     - 52.65 deg
+     - 50.18 deg
+   * - n2
+     - 52.65 deg
+     - 50.15 deg
+   * - n3
+     - 51.50 deg
+     - 48.74 deg
+   * - fsrc
+     - 51.96 deg
+     - 49.47 deg
+   * - out
+     - 50.21 deg
+     - 47.78 deg
+
+n1 and n2 each cost about 1.4 degrees. n3, the furthest over its budget, costs only 0.3 degrees, since its largest part couples it to fsrc, which follows it. The wiring on ``in`` and ``out`` helps the margin, because it lowers the dominant input pole. The AGC control, drawn next, adds nothing on n1 to n3, but any capacitance it hangs on ``out`` or ``in`` moves the same way.
+
+A stb run on the extracted signal path takes 8.9 s to 10.5 s of CPU against 4.8 s to 5.1 s on the schematic, and an ac run 0.31 s to 0.34 s against 0.18 s to 0.20 s (the study's figures). The whole TIA sign-off, still on the schematic, took 1641 s of CPU (user 1541 s, system 99 s) with the hierarchy and the signal path's layout checks, against 1399 s before the block was split (both on 8 cores here). With the fingers written out as Magic extracts them, the simulated part should come to about twice that, near 50 CPU minutes, before the pwd bench. Its 37 runs at twice the schematic's 40 s would add another 49 minutes, which passes the plan's 90, so the pwd bench will need shorter runs or signoff's merged-finger netlist.
 
 Results on the schematic
 ========================

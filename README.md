@@ -4,7 +4,7 @@ TARPS is a Python library that draws SKY130 devices in klayout.db, and the optic
 
 The library draws every device the TIA's schematic uses (the table below), matched pairs of its MOS devices, the guard rings and a deep n-well island. The first central cell of the amplifier, `tarps_tia_stage`, is one gain stage: a 120 um nfet_01v8_lvt in 30 fingers with a 495 ohm res_xhigh_po load to vdd, inside a p-tap ring, sized from `blocks/tia_stage/params.toml`.
 
-The TIA itself, `tarps_tia`, exists so far as a schematic sized by `tarps.sizing`, with its automatic transimpedance control: averaging filters, an error amplifier and a native replica that drives the AGC gates. It is drawn on two sheets, which are the cells the layout will be built from. `tarps_tia_signal` (`blocks/tia/tia_signal.sch`) holds the three gain stages, the follower with its sink, Rf, the probe strap, the three MAGC devices, MCX and CCX, and the gate network. `tarps_tia_control` (`blocks/tia/tia_control.sch`) holds the averaging filters, the error amplifier and the replica, which drive the gate node `e`. The top sheet `blocks/tia/tia.sch` places them as `xsig` and `xctl`, with `e` as its only inner net. Signoff holds that schematic to the specification's rows until the layout is drawn, and it meets every row but pwd, whose bench is not built yet. Its design and figures are in `doc/tia.rst`. The `agc` port is the AGC's filter node, for an optional external capacitor.
+The TIA itself, `tarps_tia`, exists so far as a schematic sized by `tarps.sizing`, with its automatic transimpedance control: averaging filters, an error amplifier and a native replica that drives the AGC gates. It is drawn on two sheets, which are the cells the layout will be built from. `tarps_tia_signal` (`blocks/tia/tia_signal.sch`) holds the three gain stages, the follower with its sink, Rf, the probe strap, the three MAGC devices, MCX and CCX, and the gate network. `tarps_tia_control` (`blocks/tia/tia_control.sch`) holds the averaging filters, the error amplifier and the replica, which drive the gate node `e`. The top sheet `blocks/tia/tia.sch` places them as `xsig` and `xctl`, with `e` as its only inner net. The signal path is drawn (`blocks/tia/layout.py`) and passes DRC, LVS, extraction and its LEF check; the AGC control and the top are drawn next. Until then signoff holds the schematic of `tarps_tia` to the specification's rows, and it meets every row but pwd, whose bench is not built yet. Its design and figures are in `doc/tia.rst`. The `agc` port is the AGC's filter node, for an optional external capacitor.
 
 ## Set-up and use
 
@@ -26,14 +26,16 @@ make test                                             # the tests
 | `make check-files` | every cell file holds exactly one cell and is at most 50,000 bytes |
 | `make check-rings` | every guard ring is a closed loop of tap, contacted along its length, wholly under its implant (and an n-well ring's tap wholly in n-well), and tied to a labelled supply pin |
 | `make check-centroids` | in every pair listed in `build/pairs.list` (the common-centroid test cells), the gate-area centroids of the A devices (a source or drain on a net labelled DA) and the B devices (DB) lie less than 5 nm apart in x and in y, dummies left out |
-| `make check-resistors` | `signoff extract` of `CELL`, then every res_xhigh_po and res_generic_m1 of the extracted netlist against the schematic's: the same end nets, and width, length and segment count within 1 % |
+| `make check-resistors` | `signoff extract` of every cell in `RESISTOR_CELLS` (the gain stage and the TIA's signal path), then every res_xhigh_po and res_generic_m1 of each extracted netlist against the schematic's: the same end nets, and width, length and segment count within 1 % |
 | `make wiring` | `signoff extract` of `CELL`, then the parasitic capacitance on each of `NETS` and on the whole cell, as `wiring_fF NET = value` |
 | `make floorplan` | a PNG of `CELL`'s main layers, 800 pixels wide, in `build/floorplan/CELL.png` |
+| `make doc/tia_signal.png` | the design note's picture of the signal path, with the regions that its layout script names |
+| `python3 -m tarps.study POINT ...` | the TIA's schematic with the signal path swapped for its extraction, against the plain schematic: ac, stb and the tc bench's stb at each point (`"ss_rhigh temp=0 vdd=1.65"`), with `--without NET` to take a net's wiring out; outside CI |
 | `make sizing` | reruns `tarps.sizing`, rewrites `blocks/tia/params.toml` and prints each sizing check (exits 1 while one fails) |
 | `make signoff` | `signoff run` on `signoff/primitives.toml` and `signoff/tia.toml` |
 | `make test` | pytest |
 
-The resistor check, the wiring report and the floorplan read one cell, `CELL` (by default `tarps_tia_stage`), extracted with the signoff configuration `CONFIG` (`primitives`), and the wiring report lists the nets in `NETS` (`in out`). The TIA's signal path takes `make check-resistors wiring CONFIG=tia CELL=tarps_tia_signal NETS="in n1 n2 n3 fsrc out"`.
+The wiring report and the floorplan read one cell, `CELL` (by default `tarps_tia_signal`), extracted with the signoff configuration `CONFIG` (`tia`), and the wiring report lists the nets in `NETS` (`in n1 n2 n3 fsrc out`). The gain stage takes `make wiring CONFIG=primitives CELL=tarps_tia_stage NETS="in out"`.
 
 Signoff's LVS does not compare resistor bodies, so the resistor check does. Magic writes one body for each segment, with its ends in either order, so on both sides bodies of one kind and width in series, joined through a net that no port and no other device touches, count as one resistor. Resistors are then paired by kind and end nets, and resistors on the same two nets by their figures, whatever their order in the netlists. A schematic resistor must therefore be written as one line for each segment, as `tarps_test_res_4k` is. The wiring report counts Magic's plain capacitors, a coupling one on both its nets, and folds the pieces of a net (`in__label0xt3`) into the net. A name also finds a net inside an instance (`n1` finds `x1_n1`), and a name that could mean two nets is refused. Its total equals signoff's figure `CELL.wiring_fF` (29.85 fF for the stage).
 
@@ -63,8 +65,11 @@ Each ring is a closed loop of tap around an inner box, contacted all round and s
 | `rings.ptap_ring(lib, inner, width=0.29)` | p-tap under psdm | a vss-named pin (VSS, GND, VGND, VNB) |
 | `rings.nwell_ring(lib, inner, width=0.29, margin=None)` | n-tap under nsdm, in one n-well box that covers the ring and the whole inner box, so a pfet drawn inside uses it. `margin` is the n-well past the tap, at least and by default 0.18 um (difftap.10) | a vdd-named pin (VDD, VPWR, VPB) |
 | `rings.dnwell_island(lib, inner, width=0.29, ntap_width=0.29)` | a p-tap ring for the isolated p-well around inner, and outside it an n-well ring with an n-tap ring on the deep n-well's edge; the n-well reaches 0.4 um past the deep n-well (nwell.5), which reaches 1.03 um into the ring (nwell.6) | p-tap ring to a vss-named pin, n-tap ring to a vdd-named pin |
+| `rings.ptap_strip(lib, length, width=0.29)` | a straight p-tap strip under psdm, contacted on li and met1, for a block wider than 15 um across, where Magic's LU.2 wants a tap nearer to each n-diffusion than the ring is | the caller's vss wiring |
 
-The inner box must be at least 0.63 um across, because the implant reaches 0.125 um into it from each side and the hole it leaves must be 0.38 um wide (nsd.2). A ring narrower than 0.29 um, or any size off the 5 nm grid, is refused. The ring check finds rings by their cell names (`tarps_ring_ptap_`, `tarps_ring_nwell_`).
+The inner box must be at least 0.63 um across, because the implant reaches 0.125 um into it from each side and the hole it leaves must be 0.38 um wide (nsd.2). A ring narrower than 0.29 um, or any size off the 5 nm grid, is refused. The ring check finds rings by their cell names (`tarps_ring_ptap_`, `tarps_ring_nwell_`), so it does not read the strips (`tarps_strip_ptap_`).
+
+A block's own wiring uses `tarps.route`: `stack(lib, cell, box, low, high)` puts the same box on every metal from `low` to `high` (met1 to met4) with as many cuts as fit inside the larger enclosure of each pair, and `wire(lib, cell, layer, points, width)` draws a Manhattan path whose segments run half a width past their ends, so corners are filled. Both refuse a box or wire under the layer's width or area, and anything off the grid.
 
 ## Sign-off
 
@@ -79,7 +84,7 @@ The specification's limits are locked. `signoff/primitives.limits.toml` and `sig
 | `tarps/` | tech table, cell writer, device and ring generators, test cells, schematic netlister and symbol writer, own checks, kit model header, res_xhigh_po temperature rescale and noise restore, TIA sizing, loop probe, TIA bench code and the finder of the TIA's inner nets (`tarps/nets.py`) |
 | `cells/cells.py` | the list of primitive test cells; their layouts and schematics are both made from it, with the guard ring that each generator's entry in `tarps/testcells.py` names (`tarps_test_nfet_island` is an nfet_01v8_lvt in a deep n-well island, its body on VNB and the n-well on VDD) |
 | `blocks/tia_stage/` | parameter file, xschem schematic and layout script of the gain stage |
-| `blocks/tia/` | xschem top sheet of `tarps_tia`, its two sheets `tia_signal.sch` and `tia_control.sch` with their symbols (written by `tarps.symbol`), and the parameter file, written by `tarps.sizing` |
+| `blocks/tia/` | xschem top sheet of `tarps_tia`, its two sheets `tia_signal.sch` and `tia_control.sch` with their symbols (written by `tarps.symbol`), the parameter file, written by `tarps.sizing`, and the layout script of the signal path (`layout.py`, run as a script it prints the floorplan's regions) |
 | `xschemrc` | the kit's xschem set-up with `blocks/` added to the symbol path; the netlister uses it, and xschem started in the repository's root reads it |
 | `benches/primitives/` | the `devices` deck (each drawn device, extracted, against the kit's model at its drawn size) and the `stage` deck (the gain stage into 100 fF) |
 | `benches/tia/` | the TIA's ac, noise and psrr decks, and the command-form stb, tc and noise benches (their code is `tarps/tiabench.py`) |
