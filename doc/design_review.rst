@@ -129,7 +129,7 @@ A third reading covered the layout plan, the distortion bench and the views, by 
      - The wiring budgets did not fit the phase margin.
      - At ss_rhigh, 1.65 V, 0 C in the zero bit of the 50 uA state pm was 54.1 degrees and pm_tc 51.5 degrees on the schematic. The stages and follower give at least 36 degrees of lag at crossover, so 15 fF more on each of n1 to n3 costs about 7 degrees.
      - Budgets on the stage nodes of 10 % of each node's capacitance, with the pm rows as the real budget. The signal path is drawn and extracted first and stb is run on it at the weakest points before the AGC control is drawn.
-     - The early study in the TIA design note (Layout of the signal path): at the four weakest pm points and the weakest bw point, the extracted signal path costs 2.3 to 4.1 degrees of pm and pm_tc and 23 MHz of bw, and the worst figures are 51.2 degrees, 48.7 degrees and 483 MHz, so every row still holds. The wiring budgets themselves are missed on every fast node (n3 has 33 fF against 6 fF), mostly from coupling inside the devices, and taking one net's wiring out at a time shows n1 and n2 costing about 1.4 degrees each and n3 only 0.3 degrees. Pending as ``tarps:wiring:tia_signal``. The pm rows after extraction of the whole block come with the AGC control's layout.
+     - The early study in the TIA design note (Layout of the signal path): at the four weakest pm points and the weakest bw point, the extracted signal path costs 2.3 to 4.1 degrees of pm and pm_tc and 23 MHz of bw, and the worst figures are 51.2 degrees, 48.7 degrees and 483 MHz, so every row still holds. The wiring budgets themselves are missed on every fast node (n3 has 33 fF against 6 fF), mostly from coupling inside the devices, and taking one net's wiring out at a time shows n1 and n2 costing about 1.4 degrees each and n3 only 0.3 degrees. The budgets are the plan's and no row of the specification or of the locked pending list holds them, so the miss stands in the design note rather than in ``signoff/pending``. The pm rows after extraction of the whole block come with the AGC control's layout.
    * - L2
      - The pair generators could not draw the AGC's pairs as the schematic held them.
      - MGR and MGS have separate sources, and the pair generators join the sources on one plate. The interdigitated generator needs an even finger count and the common-centroid one a multiple of 4, where MAP and MAN had one finger each, and the pairs' dummies were not in the schematic.
