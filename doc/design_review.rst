@@ -144,7 +144,7 @@ A third reading covered the layout plan, the distortion bench and the views, by 
      - CI time was budgeted at the schematic's speed.
      - Magic extracts one device per finger, and a transient with the fingers split took twice the CPU time.
      - The TIA sign-off is held within 90 CPU minutes, measured on the extracted netlist; bench lengths are cut first, then parallel fingers merged.
-     - Measured so far: the sign-off on the schematic took 23.3 CPU minutes before the split and 27.3 with the two sheets and the signal path's checks, and stb on the extracted signal path takes about twice the CPU of the schematic's (8.9 s to 10.5 s against 4.8 s to 5.1 s). The projection in the design note comes to about 100 CPU minutes once the pwd bench runs, so the bench lengths are cut when pwd is built.
+     - Measured so far: the sign-off on the schematic took 23.3 CPU minutes before the split and 23.1 with the two sheets and the signal path's checks (2de6616), and stb on the extracted signal path takes 1.8 times the CPU of the schematic's (8.4 s against 4.6 s). The projection in the design note reaches the 90 CPU minutes once the pwd bench runs, so the bench lengths are cut when pwd is built.
    * - L5
      - The distortion bench's preset used the method the design had found unreliable.
      - Plain operating points have landed with the AGC gate near vdd, and the 204 ns settling period cannot correct a wrong preset behind a 2 us filter.

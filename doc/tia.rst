@@ -389,7 +389,7 @@ Magic's resistance extraction stops on signal 11 on this cell, as it does on the
 Wiring per net
 --------------
 
-``make wiring`` reads Magic's extraction and adds up every parasitic capacitor on a net, coupling ones included. Its total, 406.1 fF, is the same as signoff's ``tarps_tia_signal.wiring_fF`` (406.105 fF, signoff run of the tree below).
+``make wiring`` reads Magic's extraction and adds up every parasitic capacitor on a net, coupling ones included. Its total, 406.1 fF, is the same as signoff's ``tarps_tia_signal.wiring_fF`` (406.105 fF in the signoff run of 2de6616).
 
 .. list-table:: Wiring capacitance on the fast nodes, against the plan's budgets
    :header-rows: 1
@@ -430,7 +430,7 @@ The early study
 
 ``python3 -m tarps.study`` runs the TIA's schematic with ``tarps_tia_signal`` replaced by Magic's extraction of it, the AGC control staying on the schematic, through the ac deck, stb and stb on the tc bench's rescaled copy. It runs the plain schematic beside it with the same code. The points are the four with the least phase margin in the signoff run of fb27b61 and the one with the least bandwidth. On the schematic the study gives the same figures as signoff at those points (53.92 deg and 506.3 MHz), which checks its plumbing against signoff's own runs.
 
-.. list-table:: Schematic against extracted signal path (study run on the tree of this note, ``make gds extract``)
+.. list-table:: Schematic against extracted signal path (study run of 2de6616, after ``make gds extract``)
    :header-rows: 1
 
    * - point
@@ -518,12 +518,12 @@ Every figure still holds its row, with 3.7 degrees left on pm_tc at ss_rhigh, 1.
 
 n1 and n2 each cost about 1.4 degrees. n3, the furthest over its budget, costs only 0.3 degrees, since its largest part couples it to fsrc, which follows it. The wiring on ``in`` and ``out`` helps the margin, because it lowers the dominant input pole. The AGC control, drawn next, adds nothing on n1 to n3, but any capacitance it hangs on ``out`` or ``in`` moves the same way.
 
-A stb run on the extracted signal path takes 8.9 s to 10.5 s of CPU against 4.8 s to 5.1 s on the schematic, and an ac run 0.31 s to 0.34 s against 0.18 s to 0.20 s (the study's figures). The whole TIA sign-off, still on the schematic, took 1641 s of CPU (user 1541 s, system 99 s) with the hierarchy and the signal path's layout checks, against 1399 s before the block was split (both on 8 cores here). With the fingers written out as Magic extracts them, the simulated part should come to about twice that, near 50 CPU minutes, before the pwd bench. Its 37 runs at twice the schematic's 40 s would add another 49 minutes, which passes the plan's 90, so the pwd bench will need shorter runs or signoff's merged-finger netlist.
+A stb run on the extracted signal path takes 8.4 s of CPU against 4.6 s to 4.7 s on the schematic, and an ac run 0.30 s against 0.17 s (the study run of 2de6616 on an otherwise idle machine). The whole TIA sign-off, still on the schematic, took 23.1 CPU minutes (user 1305 s, system 84 s, 3 minutes on 8 cores) on the same tree with the two sheets and the signal path's layout checks, against 23.3 before the block was split. If every bench costs 1.8 times as much once the whole block is extracted, the sign-off comes to about 42 CPU minutes before the pwd bench. Its 37 runs at twice the schematic's 40 s would add about 49 minutes, which reaches the plan's 90, so the pwd bench needs shorter runs or signoff's merged-finger netlist.
 
 Results on the schematic
 ========================
 
-The table is from ``signoff run signoff/tia.toml`` on 31c2aff, which took 224 s on 8 cores (25.5 CPU minutes). Each row is judged on the schematic until the layout exists, and every binding row is open in ``signoff/pending`` for that reason alone, because the schematic meets them all.
+The table is from ``signoff run signoff/tia.toml`` on 31c2aff, which took 224 s on 8 cores (25.5 CPU minutes). The run of 2de6616, with the signal path's layout checks added, gave every figure the same and took 180 s (23.1 CPU minutes on a machine with nothing else running). Each row is judged on the schematic until the layout exists, and every binding row is open in ``signoff/pending`` for that reason alone, because the schematic meets them all.
 
 .. list-table::
    :header-rows: 1
