@@ -428,7 +428,7 @@ Every budget is missed. Most of each figure is the coupling between a device's o
 The early study
 ---------------
 
-``python3 -m tarps.study`` runs the TIA's schematic with ``tarps_tia_signal`` replaced by Magic's extraction of it, the AGC control staying on the schematic, through the ac deck, stb and stb on the tc bench's rescaled copy. It runs the plain schematic beside it with the same code. The points are the four with the least phase margin in the signoff run of fb27b61 and the one with the least bandwidth. On the schematic the study gives the same figures as signoff at those points (53.92 deg and 506.3 MHz), which checks its plumbing against signoff's own runs.
+``python3 -m tarps.study`` runs the TIA's schematic with ``tarps_tia_signal`` replaced by Magic's extraction of it, the AGC control staying on the schematic, through the ac deck, stb and stb on the tc bench's rescaled copy. It runs the plain schematic beside it with the same code. The points are the four with the least phase margin in the signoff run of fb27b61 and the one with the least bandwidth, and the noise and zt rows were run at their own worst points with ``--benches noise ac``. On the schematic the study gives the same figures as signoff at those points (53.92 deg, 506.3 MHz, 135.2 nA and 2980 ohm), which checks its plumbing against signoff's own runs.
 
 .. list-table:: Schematic against extracted signal path (study run of 2de6616, after ``make gds extract``)
    :header-rows: 1
@@ -488,8 +488,18 @@ The early study
      - 76.96 deg
      - 75.67 deg
      - -1.29 deg
+   * - fs_rhigh, 1.35 V, 85 C
+     - noise, resistor body noise restored
+     - 135.2 nA
+     - 138.0 nA
+     - +2.8 nA
+   * - ff_rlow, 1.35 V, 85 C
+     - zt
+     - 2980 ohm
+     - 2971 ohm
+     - -9 ohm
 
-Every figure still holds its row, with 3.7 degrees left on pm_tc at ss_rhigh, 1.65 V, 0 C, and 83 MHz on bw. Because none fell under its limit, the layout and the sizing were left as they are. To see which node costs the margin, the study was run at ss_rhigh, 1.65 V, 0 C with the wiring of one net taken out at a time (``--without``).
+Every figure still holds its row, with 3.7 degrees left on pm_tc at ss_rhigh, 1.65 V, 0 C, and 83 MHz on bw. The extra capacitance on ``in`` raises the noise by 2 %. Because none fell under its limit, the layout and the sizing were left as they are. To see which node costs the margin, the study was run at ss_rhigh, 1.65 V, 0 C with the wiring of one net taken out at a time (``--without``).
 
 .. list-table:: pm at ss_rhigh, 1.65 V, 0 C with one net's wiring taken out (extracted 51.22 deg, pm_tc 48.73 deg)
    :header-rows: 1

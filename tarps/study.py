@@ -18,7 +18,8 @@ from . import kit, tempco, tiabench
 
 ROOT = Path(__file__).resolve().parent.parent
 POINT = re.compile(r"^(\w+) temp=(-?[\d.]+) vdd=([\d.]+)$")
-BENCHES = ("ac", "stb", "tc_stb")
+BENCHES = ("ac", "stb", "tc_stb", "noise")
+DEFAULT_BENCHES = ("ac", "stb", "tc_stb")
 
 
 def _subcircuit(text, cell, what):
@@ -118,6 +119,11 @@ def run(task):
     if bench == "ac":
         figures = tiabench.ac(netlist, header, where["vdd"], folder)
         found = {"bw_mhz": figures["bw_mhz"], "zt_ohm": figures["zt_ohm"]}
+    elif bench == "noise":
+        text, count = tempco.noisy(netlist, where["res"])
+        if not count:
+            raise ValueError("no res_xhigh_po in the netlist to give noise")
+        found = {"noise_na": tiabench.deck("noise", ("noise_na",), text, header, where["vdd"], folder)["noise_na"]}
     else:
         text = netlist
         if bench == "tc_stb":
@@ -137,7 +143,7 @@ def main(argv=None):
     parser.add_argument("--work", default=str(ROOT / "build/study"))
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--without", nargs="*", default=[], help="nets whose parasitic capacitors are taken out")
-    parser.add_argument("--benches", nargs="*", default=list(BENCHES), choices=BENCHES)
+    parser.add_argument("--benches", nargs="*", default=list(DEFAULT_BENCHES), choices=BENCHES)
     parser.add_argument("--drawn-only", action="store_true", help="run the extracted netlist alone")
     parser.add_argument("points", nargs="+", help="points as signoff names them, 'ss_rhigh temp=0 vdd=1.65'")
     args = parser.parse_args(argv)
@@ -173,12 +179,17 @@ def main(argv=None):
     order = {(where["label"], variant, bench): index for index, (_, variant, bench, where, _) in enumerate(tasks)}
     rows.sort(key=lambda row: order[(row["point"], row["variant"], row["bench"])])
     with open(work / "study.csv", "w", newline="") as handle:
-        writer = csv.DictWriter(handle, ["point", "variant", "bench", "bw_mhz", "zt_ohm", "pm_deg", "state", "cpu_s"])
+        writer = csv.DictWriter(handle, ["point", "variant", "bench", "bw_mhz", "zt_ohm", "pm_deg", "state", "noise_na",
+                                         "cpu_s"])
         writer.writeheader()
         writer.writerows(rows)
     for row in rows:
-        figure = f"bw {row['bw_mhz']:.1f} MHz, zt {row['zt_ohm']:.0f} ohm" if row["bench"] == "ac" else \
-            f"pm {row['pm_deg']:.2f} deg at {row['state']}"
+        if row["bench"] == "ac":
+            figure = f"bw {row['bw_mhz']:.1f} MHz, zt {row['zt_ohm']:.0f} ohm"
+        elif row["bench"] == "noise":
+            figure = f"noise {row['noise_na']:.1f} nA"
+        else:
+            figure = f"pm {row['pm_deg']:.2f} deg at {row['state']}"
         print(f"{row['point']:28s} {row['variant']:9s} {row['bench']:6s} {figure}  ({row['cpu_s']:.1f} s CPU)")
     print(f"{len(rows)} runs in {time.time() - started:.0f} s")
     for line in failed:

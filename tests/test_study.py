@@ -84,3 +84,15 @@ def test_without_takes_out_every_capacitor_on_the_net():
 def test_without_refuses_a_net_with_no_capacitor():
     with pytest.raises(ValueError, match="no parasitic capacitor touches n9"):
         study.without(cases.EXTRACTED, ["n3", "n9"])
+
+
+def test_noise_needs_a_resistor_body_to_restore(tmp_path):
+    where = study.point("fs_rhigh temp=85 vdd=1.35", study.corners())
+    with pytest.raises(ValueError, match="no res_xhigh_po"):
+        study.run((cases.SCHEMATIC, "schematic", "noise", where, tmp_path))
+
+
+def test_tc_needs_a_resistor_body_to_rescale(tmp_path):
+    where = study.point("ss_rhigh temp=0 vdd=1.65", study.corners())
+    with pytest.raises(ValueError, match="no res_xhigh_po"):
+        study.run((cases.SCHEMATIC, "schematic", "tc_stb", where, tmp_path))

@@ -30,7 +30,7 @@ make test                                             # the tests
 | `make wiring` | `signoff extract` of `CELL`, then the parasitic capacitance on each of `NETS` and on the whole cell, as `wiring_fF NET = value` |
 | `make floorplan` | a PNG of `CELL`'s main layers, 800 pixels wide, in `build/floorplan/CELL.png` |
 | `make doc/tia_signal.png` | the design note's picture of the signal path, with the regions that its layout script names |
-| `python3 -m tarps.study POINT ...` | the TIA's schematic with the signal path swapped for its extraction, against the plain schematic: ac, stb and the tc bench's stb at each point (`"ss_rhigh temp=0 vdd=1.65"`), with `--without NET` to take a net's wiring out; outside CI |
+| `python3 -m tarps.study POINT ...` | the TIA's schematic with the signal path swapped for its extraction, against the plain schematic: ac, stb and the tc bench's stb at each point (`"ss_rhigh temp=0 vdd=1.65"`), the noise bench with `--benches noise`, and `--without NET` to take a net's wiring out; outside CI |
 | `make sizing` | reruns `tarps.sizing`, rewrites `blocks/tia/params.toml` and prints each sizing check (exits 1 while one fails) |
 | `make signoff` | `signoff run` on `signoff/primitives.toml` and `signoff/tia.toml` |
 | `make test` | pytest |
