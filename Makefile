@@ -3,10 +3,10 @@ BUILD := build
 
 # the cell that extract, wiring and floorplan read, its signoff configuration and the nets the wiring report names
 CONFIG ?= tia
-CELL ?= tarps_tia_signal
+CELL ?= tarps_tia
 NETS ?= in n1 n2 n3 fsrc out
 # every drawn cell that holds a block's resistors, as configuration:cell
-RESISTOR_CELLS := primitives:tarps_tia_stage tia:tarps_tia_signal
+RESISTOR_CELLS := primitives:tarps_tia_stage tia:tarps_tia
 
 .PHONY: all gds sym lef views check-rings check-files check-centroids extract check-resistors wiring floorplan \
 	sizing signoff test clean
@@ -66,9 +66,9 @@ wiring: extract
 floorplan:
 	$(PYTHON) scripts/floorplan.py $(BUILD)/gds/$(CELL).gds $(CELL) $(BUILD)/floorplan/$(CELL).png
 
-# the design note's picture of the signal path, its regions named by the layout script
-doc/tia_signal.png: $(BUILD)/gds/tarps_tia_signal.gds blocks/tia/layout.py scripts/floorplan.py
-	eval $(PYTHON) scripts/floorplan.py $< tarps_tia_signal $@ $$(PYTHONPATH=. $(PYTHON) blocks/tia/layout.py)
+# the design note's picture of the TIA, its regions named by the layout scripts
+doc/tia_layout.png: $(BUILD)/gds/tarps_tia.gds blocks/tia/layout.py blocks/tia/control.py scripts/floorplan.py
+	eval $(PYTHON) scripts/floorplan.py $< tarps_tia $@ $$(PYTHONPATH=. $(PYTHON) blocks/tia/layout.py)
 
 # rewrites blocks/tia/params.toml and prints each sizing check; exits 1 while one fails
 sizing:

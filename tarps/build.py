@@ -1,6 +1,8 @@
 """make gds: draws every cell, writes build/cells/ and assembles build/gds/CELL.gds for each top cell.
 
-Also lists the top cells in build/tops.list and the common-centroid pairs among them in build/pairs.list.
+Also lists the top cells in build/tops.list, and in build/pairs.list the common-centroid pairs: the test cells and
+each pair that a block's layout draws alone for the centroid check (its module's PAIRS; SHEETS names the sheets it
+draws as cells of their own).
 """
 
 import argparse
@@ -32,7 +34,7 @@ def main(argv=None):
     build = Path(args.build)
 
     lib = layout.Library()
-    tops, pairs = [], []
+    tops, pairs, extra = [], [], []
     for name, kind, params in testcells.load():
         testcells.draw(lib, name, kind, params)
         tops.append(name)
@@ -47,15 +49,18 @@ def main(argv=None):
         if module is None:
             continue
         top = module.draw(lib).name
-        if top not in cells:
-            raise ValueError(f"blocks/{name}/layout.py draws {top}, which is none of the sheets {', '.join(cells)}")
-        tops.append(top)
+        drawn = [top] + list(getattr(module, "SHEETS", ()))
+        for cell in drawn:
+            if cell not in cells:
+                raise ValueError(f"blocks/{name}/layout.py draws {cell}, which is none of the sheets {', '.join(cells)}")
+        tops.extend(drawn)
+        extra += list(getattr(module, "PAIRS", ()))
 
     written = lib.write_cells(build / "cells")
     (build / "cells.list").write_text("".join(f"{path.stem}\n" for path in written))
     (build / "tops.list").write_text("".join(f"{top}\n" for top in tops))
-    (build / "pairs.list").write_text("".join(f"{pair}\n" for pair in pairs))
-    for top in tops:
+    (build / "pairs.list").write_text("".join(f"{pair}\n" for pair in pairs + extra))
+    for top in tops + extra:
         layout.assemble(build / "cells", top, build / "gds" / f"{top}.gds")
         print(f"built {top}")
 

@@ -1,7 +1,7 @@
 """Wires and via stacks between met1 and met4, for the blocks' own routing."""
 
 from . import tech
-from .contacts import contacts
+from .contacts import contacts, snap
 from .tech import rule
 
 METALS = ("met1", "met2", "met3", "met4")
@@ -77,3 +77,56 @@ def wire(lib, cell, layer, points, width):
         lib.box(cell, layer, *box)
         boxes.append(box)
     return boxes
+
+
+class Block:
+    """The top cell, and the ports of everything placed in it, in the cell's own nm."""
+
+    def __init__(self, lib, name):
+        self.lib = lib
+        self.cell, new = lib.cell(name)
+        if not new:
+            raise ValueError(f"{name} is drawn twice")
+        self.regions = {}
+
+    def put(self, made, x, y, region=None, mirror=False):
+        """Place a generator's cell, flipped top to bottom where mirror is set; region names the part of the
+        floorplan it belongs to."""
+        device, ports = made
+        self.lib.place(self.cell, device, x, y, mirror=mirror)
+        turn = flip if mirror else (lambda box: box)
+        if region:
+            box = shift(turn(self.lib.bbox(device)), x, y)
+            if region in self.regions:
+                old = self.regions[region]
+                box = (min(old[0], box[0]), min(old[1], box[1]), max(old[2], box[2]), max(old[3], box[3]))
+            self.regions[region] = box
+        return {key: shift(turn(value), x, y) for key, value in ports.items()
+                if isinstance(value, tuple) and len(value) == 4}
+
+    def box(self, layer, *box):
+        self.lib.box(self.cell, layer, *box)
+
+    def wire(self, layer, points, width):
+        return wire(self.lib, self.cell, layer, points, width)
+
+    def stack(self, box, low, high):
+        return stack(self.lib, self.cell, box, low, high)
+
+
+def flip(box):
+    return (box[0], -box[3], box[2], -box[1])
+
+
+def shift(box, x, y):
+    return (box[0] + x, box[1] + y, box[2] + x, box[3] + y)
+
+
+def pad(x, y, size=600):
+    """A square pad centred on (x, y)."""
+    half = size // 2
+    return (snap(x) - half, snap(y) - half, snap(x) + half, snap(y) + half)
+
+
+def middle(box):
+    return snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2)

@@ -1,10 +1,11 @@
-# tarps_tia_signal: the TIA's signal path in one p-tap ring, sized from params.toml like the schematic
+# tarps_tia: the signal path and the AGC control, each in its own p-tap ring, sized from params.toml like the schematic
+import importlib.util
 import tomllib
 from pathlib import Path
 
 from tarps import capacitors, mos, resistors, rings, tech
 from tarps.contacts import snap
-from tarps.route import stack, wire
+from tarps.route import Block, middle, pad, shift
 
 HERE = Path(__file__).resolve().parent
 
@@ -22,63 +23,30 @@ RAIL = 2000  # supply rail height
 PAD = 600  # via stack pad
 
 
-class Block:
-    """The top cell, and the ports of everything placed in it, in the cell's own nm."""
-
-    def __init__(self, lib, name):
-        self.lib = lib
-        self.cell, new = lib.cell(name)
-        if not new:
-            raise ValueError(f"{name} is drawn twice")
-        self.regions = {}
-
-    def put(self, made, x, y, region=None):
-        """Place a generator's cell; region names the part of the floorplan it belongs to."""
-        device, ports = made
-        self.lib.place(self.cell, device, x, y)
-        if region:
-            box = shift(self.lib.bbox(device), x, y)
-            if region in self.regions:
-                old = self.regions[region]
-                box = (min(old[0], box[0]), min(old[1], box[1]), max(old[2], box[2]), max(old[3], box[3]))
-            self.regions[region] = box
-        return {key: shift(value, x, y) for key, value in ports.items() if isinstance(value, tuple) and len(value) == 4}
-
-    def box(self, layer, *box):
-        self.lib.box(self.cell, layer, *box)
-
-    def wire(self, layer, points, width):
-        return wire(self.lib, self.cell, layer, points, width)
-
-    def stack(self, box, low, high):
-        return stack(self.lib, self.cell, box, low, high)
-
-
-def shift(box, x, y):
-    return (box[0] + x, box[1] + y, box[2] + x, box[3] + y)
-
-
-def pad(x, y, size=PAD):
-    """A square pad centred on (x, y)."""
-    half = size // 2
-    return (snap(x) - half, snap(y) - half, snap(x) + half, snap(y) + half)
-
-
-def middle(box):
-    return snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2)
-
-
 def load_values(params):
     return tomllib.loads(Path(params).read_text())
+
+
+def sibling(name):
+    spec = importlib.util.spec_from_file_location(f"tia_{name}", HERE / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+control = sibling("control")
+
+# the sheets drawn as cells of their own, and the pair that the centroid check reads
+SHEETS = ("tarps_tia_signal", "tarps_tia_control")
+PAIRS = (control.PAIR_CELL,)
 
 
 def draw(lib, params=HERE / "params.toml"):
     return drawn(lib, params).cell
 
 
-def drawn(lib, params=HERE / "params.toml"):
-    """The block, with its floorplan regions."""
-    values = load_values(params)
+def signal_path(lib, values):
+    """The signal path's cell and its places."""
     block = Block(lib, "tarps_tia_signal")
     stages = [values[f"stage{index}"] for index in (1, 2, 3)]
 
@@ -157,7 +125,7 @@ def drawn(lib, params=HERE / "params.toml"):
     gate_parts(block, values, places)
     in_column(block, places)
     enclose(block, places)
-    return block
+    return block, places
 
 
 def source_to_rail(block, bus, x, vss_y):
@@ -411,6 +379,84 @@ def enclose(block, places):
     lib.pin(block.cell, "met1", "e", places["e"])
     lib.pin(block.cell, "met1", "vdd", (extent[0], rail_y, extent[0] + 2000, rail_y + RAIL))
     lib.pin(block.cell, "met1", "vss", ring["bottom"])
+    places.update(ring=ring, extent=extent)
+
+
+RING_GAP = 2000  # between the two p-tap rings
+STRAP = 2000  # supply straps, for 6 mA on met1 and met3
+
+
+def drawn(lib, params=HERE / "params.toml"):
+    """tarps_tia: the control left of the signal path, MRF beside MAGC1, and the block's pins at its edges."""
+    values = load_values(params)
+    signal, inside = signal_path(lib, values)
+    ctl, outside = control.drawn(lib, values)
+    control.pair_view(lib, values)
+    block = Block(lib, "tarps_tia")
+    ring, ctl_ring = inside["ring"], outside["ring"]
+    dx = ring["outer"][0] - RING_GAP - ctl_ring["outer"][2]
+    dy = ring["outer"][1] - ctl_ring["outer"][1]
+    lib.place(block.cell, signal.cell)
+    lib.place(block.cell, ctl.cell, dx, dy)
+    block.regions = {**signal.regions, **{name: shift(box, dx, dy) for name, box in ctl.regions.items()}}
+    port = {name: shift(box, dx, dy) for name, box in outside["ports"].items()}
+    gap_x = ring["outer"][0] - RING_GAP // 2
+
+    # in: from the top of the signal's in column up to the block's top edge on met4, and across to the control
+    top = shift(ctl_ring["outer"], dx, dy)[3]
+    column_top = middle(inside["shunt3"]["s"])[1]
+    block.stack(pad(IN_X, column_top), "met3", "met4")
+    block.wire("met4", [(IN_X, column_top), (IN_X, top - PAD // 2)], PAD)
+    level = middle(port["in"])[1]
+    block.wire("met4", [(IN_X, level), (middle(port["in"])[0], level)], PAD)
+
+    # out: from the left end of the out channel on met4 over the in column, down the gap, into the control on met3
+    out_y = inside["out_y"]
+    block.stack(pad(inside["drop_x"], out_y), "met3", "met4")
+    level = middle(port["out"])[1]
+    block.wire("met4", [(inside["drop_x"], out_y), (gap_x, out_y), (gap_x, level)], PAD)
+    block.stack(pad(gap_x, level), "met3", "met4")
+    block.wire("met3", [(gap_x, level), (middle(port["out"])[0], level)], PAD)
+
+    # e: from the control's foot on met2 under CCX, and up to the gate resistors' heads
+    e_pin = inside["e"]
+    level = middle(port["e"])[1]
+    rise_x = middle(e_pin)[0]
+    block.wire("met2", [(middle(port["e"])[0], level), (rise_x, level), (rise_x, e_pin[1] + 250)], PAD)
+    block.stack(pad(rise_x, e_pin[1] + 250), "met1", "met2")
+
+    # vss: the signal ring's sides widened outwards from its rail down, and a strap along the foot of both rings
+    vss_y = inside["vss_y"]
+    low = ring["outer"][1] - STRAP
+    block.box("met1", ring["left"][0] - STRAP, low, ring["left"][0], vss_y)
+    block.box("met1", ring["right"][2], low, ring["right"][2] + STRAP, vss_y)
+    extent = lib.bbox(block.cell)
+    foot = (extent[0], low, extent[2], ring["bottom"][3])
+    block.box("met1", *foot)
+
+    # out runs on to the block's right edge
+    out_y = inside["out_y"]
+    block.wire("met3", [(ring["inner"][2] - 500, out_y), (extent[2] - OUT_W // 2, out_y)], OUT_W)
+
+    # vdd: a met3 strap over the signal's rail, up the gap and along the top of the control's n-well ring
+    rail_y = inside["rail_y"]
+    rail = (inside["extent"][0], rail_y, inside["right"], rail_y + RAIL)
+    for x in range(rail[0] + 1500, rail[2] - 1500, 6000):
+        block.stack((x, rail[1], x + 1500, rail[3]), "met1", "met3")
+    well = port["vdd"]
+    block.box("met3", gap_x - STRAP // 2, rail[1], rail[2], rail[3])
+    block.box("met3", well[0], well[1], gap_x + STRAP // 2, well[1] + STRAP)
+    for x in range(well[0] + 1000, well[2] - 2500, 5000):
+        block.stack((x, well[1], x + 1500, well[3] + 600), "met1", "met3")
+    tab = (gap_x - STRAP // 2, rail[1], gap_x + STRAP // 2, top)
+    block.box("met3", *tab)
+
+    lib.pin(block.cell, "met4", "in", (IN_X - PAD // 2, top - PAD, IN_X + PAD // 2, top))
+    lib.pin(block.cell, "met3", "out", (extent[2] - 1000, out_y - OUT_W // 2, extent[2], out_y + OUT_W // 2))
+    lib.pin(block.cell, "met4", "agc", port["agc"])
+    lib.pin(block.cell, "met3", "vdd", (tab[0], top - STRAP, tab[2], top))
+    lib.pin(block.cell, "met1", "vss", (foot[0], foot[1], foot[2], foot[1] + STRAP // 2))
+    return block
 
 
 if __name__ == "__main__":
