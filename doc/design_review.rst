@@ -104,7 +104,7 @@ A second reading of the plan raised three cases that no row of the specification
      - The planned tenfold gain cut takes the loop gain below 1.
      - The photodiode is a current source, so the input node has no DC path other than the feedback network. The DC feedback factor is 1 for any Rf or MAGC1 setting, and T0 equals the amplifier gain, which is 8 to 25 in the dark. The TARPS architecture (Loop gain and stability) has MAGC2 and MAGC3 cut that gain about ten times by 300 ohm, which leaves T0 at 0.8 to 2.5. At the weakest corner the loop gain then never reaches 0 dB, and the pm row fails.
      - Every AGC state gets a T0 window whose lower end stays clearly above 1 at the weakest corner, with the stage poles placed for 45 degrees at the strongest. The sizing code checks both ends of the window in every state. The rule goes into the description of the sizing code's loop-gain relation.
-     - The sizing check on T0 in every AGC state misses from 100 uA up (1.80, 1.14 and 0.33 at fs_rhigh), pending as ``tarps:sizing:t0_states``, but its hand model treats the AGC gates as AC ground. The probe's loop gain at 1 MHz is 1.48 in the 1000 uA state at fs_rhigh, 1.35 V, 0 C and 1.39 at ff_rlow, 1.35 V, 85 C, so the window of 2 is missed there by the probe too. Every state still crosses 0 dB, and the pm and pm_tc rows are met in every state.
+     - The sizing check on T0 in every AGC state misses from 100 uA up (1.80 and 1.14 at fs_rhigh, and in the 1000 uA state an operating point that lands off the ramp), pending as ``tarps:sizing:t0_states``, but its hand model treats the AGC gates as AC ground. The probe's loop gain at 1 MHz is 1.48 in the 1000 uA state at fs_rhigh, 1.35 V, 0 C and 1.39 at ff_rlow, 1.35 V, 85 C, so the window of 2 is missed there by the probe too. Every state still crosses 0 dB, and the pm and pm_tc rows are met in every state.
    * - 3
      - Phase margin is never measured at the bias that data bits set.
      - With data from 0 to 1 mA the AGC gate settles to the 0.5 mA average, while the input current is 0 or 1 mA from bit to bit. During a zero bit MAGC1 has almost no drain-source voltage and looks like about 150 ohm, which with the 1 pF on the input puts the input pole near 1 GHz. The loop can then ring in every zero bit while the pm row passes at 0.5 mA of DC input.

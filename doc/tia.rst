@@ -124,15 +124,15 @@ Three native devices lower the transimpedance as the average photocurrent rises.
      - across stage 1 (``in`` to n1)
    * - RAGC, ROFF, CAGC
      - res_xhigh_po 0.35 um, cap_mim_m3_1
-     - 588 kohm, 3.33 Mohm, 44.7 um square (4.0 pF)
+     - 588 kohm in 3 segments, 3.33 Mohm in 14 segments, 44.7 um square (4.0 pF)
      - average ``out`` onto ``agc`` through a divider of 0.85, time constant 2.0 us
    * - RAGI, CAGI
      - res_xhigh_po 0.35 um, cap_mim_m3_1
-     - 500 kohm, 4.0 pF
+     - 500 kohm in 2 segments, 4.0 pF
      - average ``in`` onto ina with the same time constant
    * - RREF, MR
      - res_xhigh_po 0.35 um, nfet_01v8_lvt
-     - 450 kohm, 1 um by 2 um
+     - 450 kohm in 2 segments, 1 um by 2 um
      - resistor reference, about 2 uA
    * - MTA, MSR, MRL
      - nfet_01v8_lvt
@@ -166,6 +166,8 @@ Three native devices lower the transimpedance as the average photocurrent rises.
      - nfet_03v3_nvt, cap_mim_m3_1
      - 56 fingers of 5 um, L = 0.5 um; 40 um square (3.2 pF)
      - input capacitor switched in with MAGC1's gate
+
+The layout of the control sheet will draw RAGC, ROFF, RAGI and RREF as segments in series, so that they fit under the 44.7 um capacitors. Each segment has its own two heads, so ``tarps.sizing`` sizes one segment for the resistor's ohms divided by the count, and writes its body length and the count (``ragc_l`` and ``ragc_segments``, for example). The sheet already lists every segment as a device of its own, because the resistor check compares the segment counts of the two. The segments are numbered from the node the resistor feeds, so RAGC1 and ROFF1 sit on ``agc``, RAGI1 on ina and RREF1 on nr, and the nets between them are ragc_1, roff_1 and so on.
 
 The averaging filter of ``out`` is a divider, so at DC ``agc`` sits at 0.85 of ``out`` while ina sits at ``in``. The pair therefore sees 0.85 (``out - in``) minus 0.15 ``in``, about 115 mV short of balance in the dark. That offset is the set point. It is a ratio of two resistors of one kind, so it holds over the resistor corners and temperature, and it moves only with the input level. Its filter node is the ``agc`` port, where a user may add an external capacitor to slow the loop further.
 
@@ -300,7 +302,7 @@ The ngspice column was run by ``tests/test_sizing_spice.py`` and ``tests/test_ag
      - fs_rhigh, 1.35 V, 0 C
      - met
    * - T0 in the 100 uA, 300 uA and 1000 uA states
-     - 1.80, 1.14, 0.33
+     - 1.80, 1.14, 0.0002 (an operating point off the ramp)
      - 2 or more
      - fs_rhigh, 1.35 V, 0 C (1.65 V for 1000 uA)
      - missed by the hand model
@@ -330,7 +332,7 @@ The ngspice column was run by ``tests/test_sizing_spice.py`` and ``tests/test_ag
      -
      - met
 
-The hand model is not to be trusted in the high AGC states. It treats the MAGC and MCX gates as AC ground and leaves out the bootstrap. In the 1000 uA state at fs_rhigh, 1.65 V, 0 C it finds T0 of 0.33, where the probe reads a loop gain of 2.49 at 1 MHz. The probe's own low-frequency loop gain does fall under 2 in the 1000 uA state at the weak points, 1.48 at fs_rhigh, 1.35 V, 0 C and 1.39 at ff_rlow, 1.35 V, 85 C, and is 7.33 in the dark at ff_rlow, 1.35 V, 85 C. The loop still crosses 0 dB there with more than 79 degrees. The probe's figures in this paragraph were measured before MAP and MAN were re-fingered, which moved the hand model's by up to 0.05. The room figure is quantised by the 5 uA step of its sweep, which is about 25 mV of ``out - in``.
+The hand model is not to be trusted in the high AGC states. It treats the MAGC and MCX gates as AC ground and leaves out the bootstrap. In the 1000 uA state at fs_rhigh, 1.65 V, 0 C the probe reads a loop gain of 2.49 at 1 MHz. The hand model's plain operating point does not land on the ramp there, nor at ss_rhigh, 1.65 V, 0 C. It finds a solution with ``out`` at 5.6 V (``in`` at 9.7 V at ss_rhigh), so its T0 of 0.0002 says nothing about the circuit. With one body for each filter resistor the same operating point landed 60 mV under the ramp in ``in`` and 165 mV in ``out``, and gave 0.33. The probe's own low-frequency loop gain does fall under 2 in the 1000 uA state at the weak points, 1.48 at fs_rhigh, 1.35 V, 0 C and 1.39 at ff_rlow, 1.35 V, 85 C, and is 7.33 in the dark at ff_rlow, 1.35 V, 85 C. The loop still crosses 0 dB there with more than 79 degrees. The probe's figures in this paragraph were measured before MAP and MAN were re-fingered, which moved the hand model's by up to 0.05. The room figure is quantised by the 5 uA step of its sweep, which is about 25 mV of ``out - in``.
 
 To close the dark T0 window we tried a stage 1 load of 880, 930 and 950 ohm, which gave 7.84, 8.007 and 8.07 at the weakest point. At 950 ohm the worst phase margin fell to 47.3 degrees, a tc step run went above 6 V on ``out``, and a wide-temperature noise run read 7527 nA at fs_rhigh, -40 C, so the load stays at 840 ohm and the check stays open.
 

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -51,8 +52,10 @@ DESIGN = {
     "gate": {"rbp_ohm": 100e3, "cbp_w": 10.0, "cbp_l": 10.0},
     "strap": {"w": 2.0, "l": 2.0},
     # AGC: averaging with the set-point divider, resistor reference, error amplifier, native replica
-    "filter": {"ragc_ohm": 588e3, "roff_ohm": 3333e3, "ragi_ohm": 500e3, "cap_w": 44.7, "cap_l": 44.7},
-    "reference": {"w_finger": 1.0, "fingers": 1, "l": 2.0, "load_ohm": 450e3},
+    # the long resistors are drawn as segments in series, short enough to lie under the 44.7 um capacitors
+    "filter": {"ragc_ohm": 588e3, "ragc_segments": 3, "roff_ohm": 3333e3, "roff_segments": 14,
+               "ragi_ohm": 500e3, "ragi_segments": 2, "cap_w": 44.7, "cap_l": 44.7},
+    "reference": {"w_finger": 1.0, "fingers": 1, "l": 2.0, "load_ohm": 450e3, "load_segments": 2},
     "tail": {"w_finger": 1.0, "fingers": 2, "l": 2.0},
     "bleed": {"w_finger": 1.0, "fingers": 1, "l": 8.0},
     # common-centroid pair, with its generator's dummies on each gate
@@ -117,6 +120,15 @@ def length(ohms, width):
     return round(round(value / 0.005) * 0.005, 3)
 
 
+def segmented(choice, name, width=GATE_WIDTH):
+    """Body length of one segment and the count, for a resistor drawn as segments in series.
+
+    Every segment has its own two heads, so each is sized for the ohms divided by the count.
+    """
+    segments = choice[f"{name}_segments"]
+    return {f"{name}_l": length(choice[f"{name}_ohm"] / segments, width), f"{name}_segments": segments}
+
+
 def rf_needed(zt_min, weakest_t0=T0_WEAKEST_MIN):
     """Typical Rf for zt_min at low resistors and 85 C with the kit's coefficient, at the weakest loop."""
     low = tempco.read("low")
@@ -145,11 +157,14 @@ def design(zt_min):
     params["strap"] = dict(DESIGN["strap"])
     for name in ("tail", "bleed", "pair", "mirror", "mirror_out", "replica", "compensation"):
         params[name] = dict(DESIGN[name])
-    for name, load in (("reference", "load"), ("transconductor", "source")):
+    for name in ("reference", "transconductor"):
         params[name] = {key: DESIGN[name][key] for key in ("w_finger", "fingers", "l")}
-        params[name][f"{load}_l"] = length(DESIGN[name][f"{load}_ohm"], GATE_WIDTH)
+    params["reference"].update(segmented(DESIGN["reference"], "load"))
+    params["transconductor"]["source_l"] = length(DESIGN["transconductor"]["source_ohm"], GATE_WIDTH)
     choice = DESIGN["filter"]
-    params["filter"] = {f"{name}_l": length(choice[f"{name}_ohm"], GATE_WIDTH) for name in ("ragc", "roff", "ragi")}
+    params["filter"] = {}
+    for name in ("ragc", "roff", "ragi"):
+        params["filter"].update(segmented(choice, name))
     params["filter"].update(cap_w=choice["cap_w"], cap_l=choice["cap_l"])
     return params
 
@@ -466,15 +481,19 @@ def onset_by_hand(currents, gds, rf):
     return float(agcbench.onset(currents, 1 / (1 / rf + gds)))
 
 
+RAGC_SEGMENT = re.compile(r"xragc\d*")
+
+
 def broken_at_agc(cell_text):
-    """The netlist with RAGC's end on agc moved to a new net agc_loop, which comes out as a port of tarps_tia after
-    its own ports."""
+    """The netlist with the end of RAGC on agc moved to a new net agc_loop, which comes out as a port of tarps_tia
+    after its own ports. RAGC may be one body (XRAGC) or segments in series (XRAGC1, XRAGC2, ...)."""
     netlist = nets.Netlist(cell_text)
     top = netlist.cell("tarps_tia")
     holders = [top] + [child for _, _, child in netlist.placed(top)]
-    found = [(cell, index) for cell in holders for index in cell.members if netlist.words[index][:1] == ["xragc"]]
+    found = [(cell, index) for cell in holders for index in cell.members
+             if RAGC_SEGMENT.fullmatch("".join(netlist.words[index][:1])) and "agc" in netlist.words[index][1:3]]
     if len(found) != 1 or netlist.words[found[0][1]][1:3].count("agc") != 1:
-        raise ValueError("the netlist has no single RAGC with one end on agc")
+        raise ValueError("the netlist has no single RAGC segment with one end on agc")
     holder, index = found[0]
     words = netlist.tokens[index]
     words[words.index("agc", 1)] = "agc_loop"

@@ -117,3 +117,4 @@ def test_instances_and_their_nets():
     assert netlist.inner(top) == {"e"}
     assert netlist.uses("tarps_tia_signal") == 1 and netlist.uses("tarps_tia") == 0
     assert netlist.inner(netlist.cell("tarps_tia_signal")) == set(cases.SIGNAL_INNER)
+    assert netlist.inner(netlist.cell("tarps_tia_control")) == set(cases.CONTROL_INNER)

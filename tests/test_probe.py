@@ -89,7 +89,7 @@ def test_names_taken_in_the_top():
 @pytest.mark.parametrize("text, message", [
     (sheets.HIERARCHICAL.replace("RSTRAP out fsrc sky130_fd_pr__res_generic_m1", "RSTRAP out fsrc 1"),
      "0 sky130_fd_pr__res_generic_m1 straps"),
-    (sheets.HIERARCHICAL.replace("XRAGC", "R2 agc ta sky130_fd_pr__res_generic_m1 W=2 L=2\nXRAGC"), "holds 2 "),
+    (sheets.HIERARCHICAL.replace("XRAGC1", "R2 agc ta sky130_fd_pr__res_generic_m1 W=2 L=2\nXRAGC1"), "holds 2 "),
     (sheets.HIERARCHICAL.replace("xctl in out", "xsig2 in out e vdd vss tarps_tia_signal\nxctl in out"),
      "holds 2 "),
     (sheets.HIERARCHICAL.replace("RSTRAP out fsrc", "RSTRAP n1 fsrc"), "0 of its nets are on out"),

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -316,15 +317,25 @@ def test_broken_at_agc():
     assert ".subckt tarps_tia in out agc vdd vss agc_loop" in lines
     assert ".subckt tarps_tia_control in out agc e vdd vss agc_loop" in lines
     assert "xctl in out agc e vdd vss agc_loop tarps_tia_control" in lines
-    assert [line.split()[1:3] for line in lines if line.startswith("XRAGC")] == [["agc_loop", "out"]]
+    assert [line.split()[:3] for line in lines if line.startswith("XRAGC")] == [
+        ["XRAGC1", "agc_loop", "ragc_1"], ["XRAGC2", "ragc_1", "ragc_2"], ["XRAGC3", "ragc_2", "out"]]
     on_agc = [line.split()[0] for line in lines if line[:1] == "X" and " agc " in line]
-    assert on_agc == ["XROFF", "XCAGC", "XMAP", "XMAPD"]
+    assert on_agc == ["XROFF1", "XCAGC", "XMAP", "XMAPD"]
 
 
-@pytest.mark.parametrize("edit", [lambda text: text.replace("XRAGC agc out", "XRAGC n9 out"),
-                                  lambda text: text.replace("XRAGC agc out", "XRAGC agc agc"),
+def test_broken_at_agc_on_one_body():
+    text = sizing.schematic(sizing.design(2500))
+    lines = [line for line in text.splitlines() if not line.startswith(("XRAGC2", "XRAGC3"))]
+    text = "\n".join(lines).replace("XRAGC1 agc ragc_1", "XRAGC agc out")
+    broken = sizing.broken_at_agc(text).splitlines()
+    assert [line.split()[:3] for line in broken if line.startswith("XRAGC")] == [["XRAGC", "agc_loop", "out"]]
+
+
+@pytest.mark.parametrize("edit", [lambda text: text.replace("XRAGC1 agc ragc_1", "XRAGC1 n9 ragc_1"),
+                                  lambda text: text.replace("XRAGC1 agc ragc_1", "XRAGC1 agc agc"),
+                                  lambda text: text.replace("XRAGC3 ragc_2 out", "XRAGC3 ragc_2 agc"),
                                   lambda text: "\n".join(line for line in text.splitlines() if "XRAGC" not in line)],
-                         ids=["not on agc", "both ends on agc", "no RAGC"])
+                         ids=["not on agc", "both ends on agc", "two segments on agc", "no RAGC"])
 def test_broken_at_agc_refused(edit):
     with pytest.raises(ValueError):
         sizing.broken_at_agc(edit(sizing.schematic(sizing.design(2500))))
@@ -439,6 +450,49 @@ def test_body_under_minimum():
         sizing.length(sizing.resistance(5.73, 0.49), 5.73)
     with pytest.raises(ValueError, match="under the 0.5 um minimum"):
         sizing.length(100, 5.73)
+
+
+SEGMENTED = {"ragc": ("filter", 588e3, 3), "roff": ("filter", 3333e3, 14), "ragi": ("filter", 500e3, 2),
+             "load": ("reference", 450e3, 2)}
+
+
+@pytest.mark.parametrize("name", SEGMENTED)
+def test_segment_lengths(name):
+    section, ohms, segments = SEGMENTED[name]
+    params = sizing.design(2500)[section]
+    assert params[f"{name}_segments"] == segments
+    assert params[f"{name}_l"] == sizing.length(ohms / segments, 0.35)
+    # each segment has its own heads, and is off by at most half a grid step
+    half_step = 2000 * 0.0025 / (0.35 - 0.056)
+    assert abs(segments * sizing.resistance(0.35, params[f"{name}_l"]) - ohms) <= segments * half_step + 1e-9
+
+
+def test_transconductor_source_is_one_body():
+    params = sizing.design(2500)["transconductor"]
+    assert params["source_l"] == sizing.length(100e3, 0.35) and "source_segments" not in params
+
+
+# the segments' chains in the control sheet, from the end on its filter or reference node to the far end
+CHAINS = {"ragc": ("filter", ["agc", "out"]), "roff": ("filter", ["agc", "vss"]), "ragi": ("filter", ["ina", "in"]),
+          "rref": ("reference", ["nr", "vdd"])}
+
+
+def test_schematic_draws_the_segments():
+    params = sizing.design(2500)
+    text = sizing.schematic(params).split(".subckt tarps_tia_control ")[1].split(".ends")[0]
+    resistors = {line.split()[0]: line.split() for line in text.splitlines()
+                 if line.startswith("XR") and "res_xhigh_po_0p35" in line}
+    for name, (section, (first, last)) in CHAINS.items():
+        key = "load" if name == "rref" else name
+        segments = params[section][f"{key}_segments"]
+        chain = [resistors.pop(f"X{name.upper()}{index}") for index in range(1, segments + 1)]
+        assert all(words[3] == "vss" and f"L={params[section][f'{key}_l']:g}" in words for words in chain)
+        ends = [set(words[1:3]) for words in chain]
+        middle = [f"{name}_{index}" for index in range(1, segments)]
+        assert ends == [{a, b} for a, b in zip([first] + middle, middle + [last])]
+        for net in middle:
+            assert len(re.findall(rf"\s{net}(?=\s)", text)) == 2
+    assert sorted(resistors) == ["XRGR", "XRGS"]
 
 
 def test_rf_needed_by_hand():

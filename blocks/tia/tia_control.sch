@@ -10,24 +10,109 @@ C {iopin.sym} -200 -380 0 0 {name=p3 lab=agc}
 C {opin.sym} -200 -420 0 0 {name=p4 lab=e}
 C {iopin.sym} -200 -460 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -200 -500 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 0 0 0 {name=RAGC
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 1200 0 0 {name=RAGC1
 L=%filter.ragc_l%
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 0 0 0 {name=ROFF
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 1200 0 0 {name=RAGC2
+L=%filter.ragc_l%
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 1200 0 0 {name=RAGC3
+L=%filter.ragc_l%
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 1500 0 0 {name=ROFF1
+L=%filter.roff_l%
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 1500 0 0 {name=ROFF2
+L=%filter.roff_l%
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 1500 0 0 {name=ROFF3
+L=%filter.roff_l%
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 1500 0 0 {name=ROFF4
+L=%filter.roff_l%
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 1500 0 0 {name=ROFF5
+L=%filter.roff_l%
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 1500 0 0 {name=ROFF6
+L=%filter.roff_l%
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 1500 0 0 {name=ROFF7
+L=%filter.roff_l%
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 1800 0 0 {name=ROFF8
+L=%filter.roff_l%
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 1800 0 0 {name=ROFF9
+L=%filter.roff_l%
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 1800 0 0 {name=ROFF10
+L=%filter.roff_l%
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 1800 0 0 {name=ROFF11
+L=%filter.roff_l%
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 1800 0 0 {name=ROFF12
+L=%filter.roff_l%
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 1800 0 0 {name=ROFF13
+L=%filter.roff_l%
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 1800 0 0 {name=ROFF14
 L=%filter.roff_l%
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CAGC model=cap_mim_m3_1 W=%filter.cap_w% L=%filter.cap_l% MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 0 0 0 {name=RAGI
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 1200 0 0 {name=RAGI1
+L=%filter.ragi_l%
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 1200 0 0 {name=RAGI2
 L=%filter.ragi_l%
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CAGI model=cap_mim_m3_1 W=%filter.cap_w% L=%filter.cap_l% MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 300 0 0 {name=RREF
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 1200 0 0 {name=RREF1
+L=%reference.load_l%
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 1200 0 0 {name=RREF2
 L=%reference.load_l%
 model=res_xhigh_po_0p35
 spiceprefix=X
@@ -297,22 +382,10 @@ sd=0
 model=nfet_03v3_nvt
 spiceprefix=X
 }
-C {lab_pin.sym} 0 30 0 0 {name=l1000 lab=agc}
-C {lab_pin.sym} 0 -30 0 0 {name=l1001 lab=out}
-C {lab_pin.sym} -20 0 0 0 {name=l1002 lab=vss}
-C {lab_pin.sym} 200 30 0 0 {name=l1003 lab=vss}
-C {lab_pin.sym} 200 -30 0 0 {name=l1004 lab=agc}
-C {lab_pin.sym} 180 0 0 0 {name=l1005 lab=vss}
 C {lab_pin.sym} 400 -30 0 0 {name=l1006 lab=agc}
 C {lab_pin.sym} 400 30 0 0 {name=l1007 lab=vss}
-C {lab_pin.sym} 600 30 0 0 {name=l1008 lab=ina}
-C {lab_pin.sym} 600 -30 0 0 {name=l1009 lab=in}
-C {lab_pin.sym} 580 0 0 0 {name=l1010 lab=vss}
 C {lab_pin.sym} 800 -30 0 0 {name=l1011 lab=ina}
 C {lab_pin.sym} 800 30 0 0 {name=l1012 lab=vss}
-C {lab_pin.sym} 0 330 0 0 {name=l1013 lab=nr}
-C {lab_pin.sym} 0 270 0 0 {name=l1014 lab=vdd}
-C {lab_pin.sym} -20 300 0 0 {name=l1015 lab=vss}
 C {lab_pin.sym} 220 270 0 0 {name=l1016 lab=nr}
 C {lab_pin.sym} 180 300 0 0 {name=l1017 lab=nr}
 C {lab_pin.sym} 220 330 0 0 {name=l1018 lab=vss}
@@ -421,3 +494,66 @@ C {lab_pin.sym} 1020 570 0 0 {name=l1304 lab=ta}
 C {lab_pin.sym} 980 600 0 0 {name=l1305 lab=ina}
 C {lab_pin.sym} 1020 630 0 0 {name=l1306 lab=ta}
 C {lab_pin.sym} 1020 600 0 0 {name=l1307 lab=vss}
+C {lab_pin.sym} 0 1170 0 0 {name=l1400 lab=ragc_1}
+C {lab_pin.sym} 0 1230 0 0 {name=l1401 lab=agc}
+C {lab_pin.sym} -20 1200 0 0 {name=l1402 lab=vss}
+C {lab_pin.sym} 200 1170 0 0 {name=l1403 lab=ragc_2}
+C {lab_pin.sym} 200 1230 0 0 {name=l1404 lab=ragc_1}
+C {lab_pin.sym} 180 1200 0 0 {name=l1405 lab=vss}
+C {lab_pin.sym} 400 1170 0 0 {name=l1406 lab=out}
+C {lab_pin.sym} 400 1230 0 0 {name=l1407 lab=ragc_2}
+C {lab_pin.sym} 380 1200 0 0 {name=l1408 lab=vss}
+C {lab_pin.sym} 0 1470 0 0 {name=l1409 lab=agc}
+C {lab_pin.sym} 0 1530 0 0 {name=l1410 lab=roff_1}
+C {lab_pin.sym} -20 1500 0 0 {name=l1411 lab=vss}
+C {lab_pin.sym} 200 1470 0 0 {name=l1412 lab=roff_1}
+C {lab_pin.sym} 200 1530 0 0 {name=l1413 lab=roff_2}
+C {lab_pin.sym} 180 1500 0 0 {name=l1414 lab=vss}
+C {lab_pin.sym} 400 1470 0 0 {name=l1415 lab=roff_2}
+C {lab_pin.sym} 400 1530 0 0 {name=l1416 lab=roff_3}
+C {lab_pin.sym} 380 1500 0 0 {name=l1417 lab=vss}
+C {lab_pin.sym} 600 1470 0 0 {name=l1418 lab=roff_3}
+C {lab_pin.sym} 600 1530 0 0 {name=l1419 lab=roff_4}
+C {lab_pin.sym} 580 1500 0 0 {name=l1420 lab=vss}
+C {lab_pin.sym} 800 1470 0 0 {name=l1421 lab=roff_4}
+C {lab_pin.sym} 800 1530 0 0 {name=l1422 lab=roff_5}
+C {lab_pin.sym} 780 1500 0 0 {name=l1423 lab=vss}
+C {lab_pin.sym} 1000 1470 0 0 {name=l1424 lab=roff_5}
+C {lab_pin.sym} 1000 1530 0 0 {name=l1425 lab=roff_6}
+C {lab_pin.sym} 980 1500 0 0 {name=l1426 lab=vss}
+C {lab_pin.sym} 1200 1470 0 0 {name=l1427 lab=roff_6}
+C {lab_pin.sym} 1200 1530 0 0 {name=l1428 lab=roff_7}
+C {lab_pin.sym} 1180 1500 0 0 {name=l1429 lab=vss}
+C {lab_pin.sym} 0 1770 0 0 {name=l1430 lab=roff_7}
+C {lab_pin.sym} 0 1830 0 0 {name=l1431 lab=roff_8}
+C {lab_pin.sym} -20 1800 0 0 {name=l1432 lab=vss}
+C {lab_pin.sym} 200 1770 0 0 {name=l1433 lab=roff_8}
+C {lab_pin.sym} 200 1830 0 0 {name=l1434 lab=roff_9}
+C {lab_pin.sym} 180 1800 0 0 {name=l1435 lab=vss}
+C {lab_pin.sym} 400 1770 0 0 {name=l1436 lab=roff_9}
+C {lab_pin.sym} 400 1830 0 0 {name=l1437 lab=roff_10}
+C {lab_pin.sym} 380 1800 0 0 {name=l1438 lab=vss}
+C {lab_pin.sym} 600 1770 0 0 {name=l1439 lab=roff_10}
+C {lab_pin.sym} 600 1830 0 0 {name=l1440 lab=roff_11}
+C {lab_pin.sym} 580 1800 0 0 {name=l1441 lab=vss}
+C {lab_pin.sym} 800 1770 0 0 {name=l1442 lab=roff_11}
+C {lab_pin.sym} 800 1830 0 0 {name=l1443 lab=roff_12}
+C {lab_pin.sym} 780 1800 0 0 {name=l1444 lab=vss}
+C {lab_pin.sym} 1000 1770 0 0 {name=l1445 lab=roff_12}
+C {lab_pin.sym} 1000 1830 0 0 {name=l1446 lab=roff_13}
+C {lab_pin.sym} 980 1800 0 0 {name=l1447 lab=vss}
+C {lab_pin.sym} 1200 1770 0 0 {name=l1448 lab=roff_13}
+C {lab_pin.sym} 1200 1830 0 0 {name=l1449 lab=vss}
+C {lab_pin.sym} 1180 1800 0 0 {name=l1450 lab=vss}
+C {lab_pin.sym} 600 1170 0 0 {name=l1451 lab=ragi_1}
+C {lab_pin.sym} 600 1230 0 0 {name=l1452 lab=ina}
+C {lab_pin.sym} 580 1200 0 0 {name=l1453 lab=vss}
+C {lab_pin.sym} 800 1170 0 0 {name=l1454 lab=in}
+C {lab_pin.sym} 800 1230 0 0 {name=l1455 lab=ragi_1}
+C {lab_pin.sym} 780 1200 0 0 {name=l1456 lab=vss}
+C {lab_pin.sym} 1000 1170 0 0 {name=l1457 lab=rref_1}
+C {lab_pin.sym} 1000 1230 0 0 {name=l1458 lab=nr}
+C {lab_pin.sym} 980 1200 0 0 {name=l1459 lab=vss}
+C {lab_pin.sym} 1200 1170 0 0 {name=l1460 lab=vdd}
+C {lab_pin.sym} 1200 1230 0 0 {name=l1461 lab=rref_1}
+C {lab_pin.sym} 1180 1200 0 0 {name=l1462 lab=vss}

@@ -23,9 +23,13 @@ SIGNAL = [
 SIGNAL_INNER = ["n1", "n2", "n3", "s1", "fsrc", "g1", "g2", "g3"]
 
 CONTROL = [
-    "XRAGC agc out vss sky130_fd_pr__res_xhigh_po_0p35 L=86.465 mult=1 m=1",
-    "XRAGI ina in vss sky130_fd_pr__res_xhigh_po_0p35 L=73.525 mult=1 m=1",
-    "XRREF nr vdd vss sky130_fd_pr__res_xhigh_po_0p35 L=66.175 mult=1 m=1",
+    "XRAGC1 agc ragc_1 vss sky130_fd_pr__res_xhigh_po_0p35 L=28.84 mult=1 m=1",
+    "XRAGC2 ragc_1 ragc_2 vss sky130_fd_pr__res_xhigh_po_0p35 L=28.84 mult=1 m=1",
+    "XRAGC3 ragc_2 out vss sky130_fd_pr__res_xhigh_po_0p35 L=28.84 mult=1 m=1",
+    "XRAGI1 ina ragi_1 vss sky130_fd_pr__res_xhigh_po_0p35 L=36.775 mult=1 m=1",
+    "XRAGI2 ragi_1 in vss sky130_fd_pr__res_xhigh_po_0p35 L=36.775 mult=1 m=1",
+    "XRREF1 nr rref_1 vss sky130_fd_pr__res_xhigh_po_0p35 L=33.1 mult=1 m=1",
+    "XRREF2 rref_1 vdd vss sky130_fd_pr__res_xhigh_po_0p35 L=33.1 mult=1 m=1",
     "XMTA ta nr vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 mult=2 m=2",
     "XMAP da agc ta vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 mult=4 m=4",
     "XMAN vdd ina ta vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 mult=4 m=4",
@@ -36,7 +40,7 @@ CONTROL = [
     "XRGS sgs vss vss sky130_fd_pr__res_xhigh_po_0p35 L=14.725 mult=1 m=1",
     "XMRF vdd e sr vss sky130_fd_pr__nfet_03v3_nvt L=0.5 W=5 nf=1 mult=4 m=4",
 ]
-CONTROL_INNER = ["ina", "nr", "ta", "da", "d0", "sgr", "sr", "sgs"]
+CONTROL_INNER = ["ina", "nr", "ta", "da", "d0", "sgr", "sr", "sgs", "ragc_1", "ragc_2", "ragi_1", "rref_1"]
 
 TOP = ["xsig in out e vdd vss tarps_tia_signal", "xctl in out agc e vdd vss tarps_tia_control"]
 
