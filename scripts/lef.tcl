@@ -35,10 +35,15 @@ proc block_resistors {x1 y1 x2 y2} {
     }
 }
 
+# a block holds its resistors in the cells it places, so every cell read is blocked in its own paint
 tech unlock obsm1
 snap internal
-select top cell
-block_resistors {*}[box values]
+foreach cell [cellname list allcells] {
+    load $cell
+    select top cell
+    block_resistors {*}[box values]
+}
+load $env(CELL)
 select top cell
 lef write $env(LEF)
 quit -noprompt

@@ -220,7 +220,7 @@ STEP_START_S = 10e-9
 # ss_rlow, 1.65 V, 0 C with a 10 ns edge, and out above 6 V at fs_rhigh, 1.65 V, 0 C with the
 # coefficient restored and a 100 ns edge. Steps of 5 ns keep both runs physical.
 STEP_EDGE_S = 100e-9
-STEP_HOLD_S = 30e-6
+STEP_HOLD_S = 15e-6
 STEP_MAX_S = 5e-9
 BAND_V = 3e-3
 JUMP_V = 5e-3
@@ -381,10 +381,11 @@ def steps(cell_text, header, vdd, folder, sweep_result, high=STEP_A, hold=STEP_H
     return rising, falling
 
 
-def measure(cell_text, header, vdd, folder):
-    """The agc bench's figures on one netlist at one corner."""
+def measure(cell_text, header, vdd, folder, result=None):
+    """The agc bench's figures on one netlist at one corner; result is the ramp where one has been run already."""
     folder = Path(folder)
-    result = sweep(cell_text, header, vdd, folder / "sweep")
+    if result is None:
+        result = sweep(cell_text, header, vdd, folder / "sweep")
     currents, nodes = result
     figures = {"onset_ua": onset(*small_signal(cell_text, header, vdd, folder / "zt", result)),
                "vin_shift_mv": shift(currents, nodes["in"]),

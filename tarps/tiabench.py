@@ -74,13 +74,15 @@ def _below(node, instance="x1"):
     return node[len(instance) + 1:]
 
 
-def stability(cell_text, header, vdd, folder, currents=sizing.STATES_A):
+def stability(cell_text, header, vdd, folder, currents=sizing.STATES_A, result=None):
     """pm_deg, lg10_db and idd_ma in each AGC state and data level; pm_deg is None where |T| never
-    falls through 0 dB. Without one of the inner nets the runs start from the ports alone and hold agc alone."""
+    falls through 0 dB. Without one of the inner nets the runs start from the ports alone and hold agc alone.
+    result is the ramp where one has been run already on the same netlist."""
     folder = Path(folder)
     found = nets.resolve(cell_text)
     alone = bool(nets.missing(found))
-    result = agcbench.sweep(cell_text, header, vdd, folder / "sweep")
+    if result is None:
+        result = agcbench.sweep(cell_text, header, vdd, folder / "sweep")
     probed = probe.insert(cell_text)
     if not alone:
         probed = expose(probed, "tarps_tia_probed", [_below(found["ina"])])
@@ -233,9 +235,11 @@ def tc_command():
     figures = ac(text, run["header"], run["vdd"], run["folder"] / "ac")
     for name in ("zt_ohm", "bw_mhz"):
         print(f"{name} = {figures[name]:.4f}")
-    onset = agcbench.measure(text, run["header"], run["vdd"], run["folder"] / "agc")["onset_ua"]
+    # one ramp serves the agc figures and the stability states
+    ramp = agcbench.sweep(text, run["header"], run["vdd"], run["folder"] / "sweep")
+    onset = agcbench.measure(text, run["header"], run["vdd"], run["folder"] / "agc", ramp)["onset_ua"]
     print(f"onset_ua = {onset:.4f}")
-    return report(stability(text, run["header"], run["vdd"], run["folder"] / "stb"))
+    return report(stability(text, run["header"], run["vdd"], run["folder"] / "stb", result=ramp))
 
 
 def main(argv=None):

@@ -521,7 +521,7 @@ def test_steps_ringing(monkeypatch, tmp_path, window):
 
 
 def test_steps_off_target(monkeypatch, tmp_path):
-    stepped(monkeypatch, response() + 4e-3)
+    stepped(monkeypatch, response(rise_tau=1e-6) + 4e-3)
     with pytest.raises(agcbench.SettleError, match="misses its DC value by 4.0"):
         agcbench.steps("", "", 1.5, tmp_path, RESULT)
 

@@ -403,3 +403,30 @@ def test_ac_deck_on_unnamed_nets(monkeypatch, tmp_path):
 def test_note(capsys, netlist, line):
     tiabench.note(netlist)
     assert capsys.readouterr().out == (f"{line}\n" if line else "")
+
+
+# tc: one ramp for the agc figures and the stability states
+
+def test_tc_one_ramp(monkeypatch, tmp_path, capsys):
+    run = {"netlist": "text", "header": "header", "folder": tmp_path, "vdd": 1.5, "temp": 27.0, "res": "typ"}
+    ramp = ("currents", "nodes")
+    calls = []
+    monkeypatch.setattr(tiabench, "environment", lambda: run)
+    monkeypatch.setattr(tiabench, "note", lambda *args, **kwargs: None)
+    monkeypatch.setattr(tiabench.tempco, "rescale", lambda text, temp, res: ("restored", 3))
+    monkeypatch.setattr(tiabench, "ac", lambda *args: {"zt_ohm": 3000.0, "bw_mhz": 500.0})
+    monkeypatch.setattr(agcbench, "sweep", lambda *args: calls.append("sweep") or ramp)
+
+    def measure(text, header, vdd, folder, result=None):
+        calls.append(("measure", result))
+        return {"onset_ua": 20.0}
+
+    def stability(text, header, vdd, folder, result=None):
+        calls.append(("stability", result))
+        return [state(0, 0.31, 62.5)]
+
+    monkeypatch.setattr(agcbench, "measure", measure)
+    monkeypatch.setattr(tiabench, "stability", stability)
+    assert tiabench.tc_command() == 0
+    assert calls == ["sweep", ("measure", ramp), ("stability", ramp)]
+    assert "onset_ua = 20.0000" in capsys.readouterr().out
