@@ -167,7 +167,7 @@ Three native devices lower the transimpedance as the average photocurrent rises.
      - 56 fingers of 5 um, L = 0.5 um; 40 um square (3.2 pF)
      - input capacitor switched in with MAGC1's gate
 
-The layout of the control sheet will draw RAGC, ROFF, RAGI and RREF as segments in series, so that they fit under the 44.7 um capacitors. Each segment has its own two heads, so ``tarps.sizing`` sizes one segment for the resistor's ohms divided by the count, and writes its body length and the count (``ragc_l`` and ``ragc_segments``, for example). The sheet already lists every segment as a device of its own, because the resistor check compares the segment counts of the two. The segments are numbered from the node the resistor feeds, so RAGC1 and ROFF1 sit on ``agc``, RAGI1 on ina and RREF1 on nr, and the nets between them are ragc_1, roff_1 and so on.
+The layout of the control sheet draws RAGC, ROFF, RAGI and RREF as segments in series, so that they fit under the 44.7 um capacitors. Each segment has its own two heads, so ``tarps.sizing`` sizes one segment for the resistor's ohms divided by the count, and writes its body length and the count (``ragc_l`` and ``ragc_segments``, for example). The sheet lists every segment as a device of its own, because the resistor check compares the segment counts of the two. The segments are numbered from the node the resistor feeds, so RAGC1 and ROFF1 sit on ``agc``, RAGI1 on ina and RREF1 on nr, and the nets between them are ragc_1, roff_1 and so on.
 
 The averaging filter of ``out`` is a divider, so at DC ``agc`` sits at 0.85 of ``out`` while ina sits at ``in``. The pair therefore sees 0.85 (``out - in``) minus 0.15 ``in``, about 115 mV short of balance in the dark. That offset is the set point. It is a ratio of two resistors of one kind, so it holds over the resistor corners and temperature, and it moves only with the input level. Its filter node is the ``agc`` port, where a user may add an external capacitor to slow the loop further.
 
@@ -366,19 +366,44 @@ Every bench holds the 0.6 pF photodiode and the 100 fF load, and sets ``.nodeset
      - command
      - zt_ohm and bw_mhz from the ac deck, onset_ua from agc, then pm_deg, lg10_db and idd_ma from stb, on a copy with every res_xhigh_po body set for the run's temperature
 
-The agc bench first ramps the input from 0 to 1 mA over 2 ms in a transient and reads every node on a 1 uA grid. A DC sweep would be the plain choice, but under ngspice's HSPICE mode, which signoff uses, it loses its way in the AGC's high-impedance nodes and lands on solutions above vdd. The ramp is slow against the 2 us filter, and plain operating points at 0, 500 uA and 600 uA give the same input shift and slope within 0.5 mV of ``out`` (``tests/test_agc_spice.py``). vin_shift_mv is the change of ``in`` from 0 to 600 uA, and zt_600_ohm the slope of ``out`` from 500 uA to 600 uA. For the onset the bench runs an operating point and a 10 MHz AC point at 25 currents from 1 uA to 1 mA, each started from every node of the ramp, and refuses a point that lands more than 5 mV off the ramp. onset_ua is where the transimpedance has fallen 1 dB below its value at 1 uA, interpolated in log current. Last, the input steps from the dark to 0.5 mA with a 100 ns edge, holds 15 us, and steps back. settle_us is the later of the two times at which ``out`` last leaves 3 mV of its DC value. If ``out`` still swings more than 3 mV over the last fifth of a step, or settles away from its DC value, the bench exits non-zero and the run gives no onset, so an AGC loop that rings fails the onset row. With time steps of up to 20 ns the solver twice left what the devices allow on an edge. With a 10 ns edge at ss_rlow, 1.65 V, 0 C it settled with n1 at -1.05 V, a state where every branch current flows into n1. With a 100 ns edge, the coefficient restored and the stage 1 load at 950 ohm (a trial described under the sizing checks), ``out`` went above 6 V at fs_rhigh, 1.65 V, 0 C. The bench now holds the time step to 5 ns, which keeps both runs physical.
+The agc bench first ramps the input from 0 to 1 mA over 2 ms in a transient and reads every node on a 1 uA grid. A DC sweep would be the plain choice, but under ngspice's HSPICE mode, which signoff uses, it loses its way in the AGC's high-impedance nodes and lands on solutions above vdd. The ramp is slow against the 2 us filter, and plain operating points at 0, 500 uA and 600 uA give the same input shift and slope within 0.5 mV of ``out`` (``tests/test_agc_spice.py``). vin_shift_mv is the change of ``in`` from 0 to 600 uA, and zt_600_ohm the slope of ``out`` from 500 uA to 600 uA. For the onset the bench runs an operating point and a 10 MHz AC point at 19 currents from 1 uA to 178 uA, eight a decade, each started from every node of the ramp, and refuses a point that lands more than 5 mV off the ramp. onset_ua is where the transimpedance has fallen 1 dB below its value at 1 uA, interpolated in log current. Last, the input steps from the dark to 0.5 mA with a 100 ns edge, holds 15 us, and steps back. settle_us is the later of the two times at which ``out`` last leaves 3 mV of its DC value. If ``out`` still swings more than 3 mV over the last fifth of a step, or settles away from its DC value, the bench exits non-zero and the run gives no onset, so an AGC loop that rings fails the onset row. With time steps of up to 20 ns the solver twice left what the devices allow on an edge. With a 10 ns edge at ss_rlow, 1.65 V, 0 C it settled with n1 at -1.05 V, a state where every branch current flows into n1. With a 100 ns edge, the coefficient restored and the stage 1 load at 950 ohm (a trial described under the sizing checks), ``out`` went above 6 V at fs_rhigh, 1.65 V, 0 C. The bench now holds the time step to 5 ns, which keeps both runs physical.
 
 stb takes the strap out of a copy of the netlist (``tarps.probe``), brings its two nets out as ports through ``xsig`` to the top, and runs a voltage and a current injection there. The loop gain follows from Middlebrook's double injection ("Measurement of loop gain in feedback systems"). Each AGC state comes from the same ramp as agc: stb holds ``agc`` and ina at the ramp's values for that DC input and starts every node there. A state that lands more than 5 mV off the ramp stops the run. For each average current from 3 uA to 300 uA it then keeps those held values and probes again with the input at zero and at twice the average, the levels of a zero bit and a one bit. Where the loop gain of any run never falls through 0 dB inside 1 MHz to 20 GHz, the bench prints a comment in place of pm_deg and exits non-zero, so the run gives no figure and the row fails there.
 
 The benches name the inner nets by their place in the hierarchy (x1.xsig.n1, x1.xctl.ina, x1.e). ``tarps.nets`` finds each one in the netlist a bench is given: in its sheet, flattened into the top as signoff's extraction names it (x1.xsig_n1), or on the single sheet of earlier netlists (x1.n1). Signoff itself rewrites the plain decks' names for an extracted cell. Where a netlist lacks one of the nets, as it can under a planted fault, the command benches set their first guesses and nodesets on the ports alone, stb holds ``agc`` alone, and each bench prints a comment line naming the missing nets.
 
-Layout of the signal path
-=========================
+Layout
+======
 
-``tarps_tia_signal`` is drawn by ``blocks/tia/layout.py`` from the same ``params.toml`` as the schematic, with the library's generators and ``tarps.route`` for the wiring. It is clean in both DRC decks and matches its sheet in LVS, sizes included, and its LEF is committed under ``lef/``. ``make doc/tia_signal.png`` draws the picture below from the built GDS, with the regions that the layout script names.
+``tarps_tia`` places two cells side by side, each in its own p-tap ring: the signal path on the right and the AGC control on the left, 2 um apart. ``blocks/tia/layout.py`` draws the signal path and the top, and ``blocks/tia/control.py`` the control, both from the same ``params.toml`` as the schematic and with the library's generators only. The three cells are clean in both DRC decks, match their sheets in LVS with sizes included, and have their LEF committed under ``lef/``. ``make doc/tia_layout.png`` draws the picture below from the built GDS, with the regions that the layout scripts name.
 
-.. image:: tia_signal.png
-   :width: 60%
+.. image:: tia_layout.png
+   :width: 90%
+
+.. list-table:: Pins of tarps_tia
+   :header-rows: 1
+
+   * - pin
+     - metal
+     - where
+   * - in
+     - met4
+     - top edge, above the signal path's in column on M1's side
+   * - out
+     - met3
+     - right edge, at the end of the out channel
+   * - agc
+     - met4
+     - left edge, from CAGC's top plate
+   * - vdd
+     - met3
+     - top edge, in the gap between the two cells
+   * - vss
+     - met1
+     - the strap along the bottom edge
+
+The signal path cell
+--------------------
 
 The three gain stages and the follower stand in one row in signal order, ``in`` on the left and ``out`` on the right. Each stage has its load above its drain bus and its source resistors below its gate strap, so every transistor is drawn with its gate bar at the bottom. A stage output runs from its drain bus down the 2.2 um gap to the next gate strap, and nothing else runs in that gap. The follower's drain bus climbs to the vdd rail on 1.5 um links, because one wide plate would turn the bus into wide metal next to the source columns (m1.3ab). MS and the strap sit under the follower's source bus, and MB with its resistor stands to its right.
 
@@ -387,6 +412,48 @@ The three gain stages and the follower stand in one row in signal order, ``in`` 
 Three p-tap strips (under the vss rail, above the vdd rail and between MCX and CCX) keep every n-diffusion within 15 um of a tap, which Magic's LU.2 asks for and the ring alone did not give. The strips are not rings, so the ring check does not read them. The cell is 6781 um2 (69 um by 98 um), of which CCX alone takes 1600 um2.
 
 Magic's resistance extraction stops on signal 11 on this cell, as it does on the primitive strap cells, so the cell is extracted with wiring capacitance only (parasitics "c").
+
+The AGC control cell
+--------------------
+
+The control cell is two columns. The left one holds the capacitors, CAGI above CAGC, each over the long resistors it filters: RAGI under CAGI, and RAGC and ROFF under CAGC. Their bottom plates are vss and are tied to the ring's left side on met3. The resistors use li and met1 only, so nothing but the grounded bottom plate lies between them and the capacitor. RAGI's heads stand above CAGI, where ``in`` reaches one of them on met4 from above, and RAGC's top head stands in the 3.4 um gap between the capacitors, where ``out`` arrives on met3. The gap keeps 1.2 um between that wire and each bottom plate (capm.2b).
+
+The right column holds the devices in rows, from the top: the six pfets in three rows inside one n-well ring (MPL and MPD, MPA and MPE, MP0 and MPB, each pair on a shared gate), the common-centroid pair MAP and MAN, MR with MTA, MRL, MSR, and MGR beside MGS. MRF stands at the right edge of the cell, the edge next to MAGC1, with MAGC1's finger width, length and orientation (gate bar at the bottom). RGR and RGS hang under the sources of MGR and MGS, and RREF stands beside them. Two p-tap strips, one under MSR and one under the pair, keep every n-diffusion within 15 um of a tap (LU.2).
+
+Every net that joins two rows runs on a met4 spine of its own beside the devices: da, d0, nr, agc and ina on the left, sr, pb, vdd and e on the right. A port leaves its device along its own band (drain bus, gate strap or source plate) to the spine and climbs there, so no wire runs across another device of its row. The rows are ordered so that each device's ports lie on the side of their spines. The sources of the nfet rows run out to the ring's right side on met2, and the pfets' sources up a met2 column to the n-well ring's top side. MTA's drain climbs straight into the pair's met3 plate (ta).
+
+The pair is the generator's common-centroid cell, and the same cell is written alone as ``tarps_tia_error_pair``, labelled for the centroid check, which ``build/pairs.list`` names. Its A devices (MAP) and B devices (MAN) have their gate-area centroids within 5 nm.
+
+The cell is 8199 um2, 82 um by 100 um. Its lower right is empty below the resistors, because the two capacitors stacked set its height.
+
+Top assembly and supplies
+-------------------------
+
+The control's outer ring edge lies 2 um left of the signal path's, and both rings' bottom sides lie on one met1 strap, 2 um wide, along the block's bottom edge. That strap is the only ground and carries the vss pin. The signal path's vss rail meets its ring's sides, so the top widens both sides by 2 um of met1 from the rail down to the strap, which carries 6 mA at 2.8 mA/um (the kit's met1 limit at 90 C). vdd runs on a 2 um met3 strap over the signal path's vdd rail, with a via stack every 6 um, up the gap between the cells to the top edge, and along the top of the control's n-well ring.
+
+``in`` climbs from the top of the signal path's in column on met4 to the top edge, and a branch at the control's height reaches RAGI. ``out`` leaves the left end of its channel on met4, crosses the in column at right angles, runs down the gap and enters the control on met3 to RAGC. ``e`` leaves the foot of its spine on met2, runs under CCX's grounded bottom plate and climbs to the gate resistors' heads. MRF ends up 5 um lower than MAGC1 because both rings stand on the same strap.
+
+The LEF of a cell with a metal resistor body blocks that body as met1, since rm1 is no LEF layer. ``scripts/lef.tcl`` now does this in every cell it reads, because the strap lies inside ``tarps_tia_signal`` and only a cell's own paint can be edited. The committed LEF of the signal path and of every test cell is unchanged by this.
+
+The resistor check reads Magic's extraction of the whole block (``make check-resistors`` takes the gain stage and ``tarps_tia``), and finds every resistor of both sheets with its segment count. The ring check reads the three cells, and the centroid check the error pair.
+
+Faults
+------
+
+Two faults are planted in copies of the project by signoff (``[[fault]]`` in ``signoff/tia.toml``), each a patch in ``tests/faults/`` whose first lines say that it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - must fail
+   * - Rf halved
+     - ``rf_halved.patch`` halves Rf's body length in ``params.toml`` (1.385 um to 0.69 um), which the schematic and the layout both read
+     - spec:zt
+   * - Rf opened
+     - ``rf_opened.patch`` stops the met1 from Rf's lower head 1 um short of MCX's drain bus, which carries ``in``
+     - lvs of tarps_tia
 
 Wiring per net
 --------------

@@ -212,7 +212,8 @@ RAMP_START_S = 10e-6
 RAMP_S = 2e-3
 RAMP_PRINT_S = 1e-6
 RAMP_MAX_S = 2e-6
-ONSET_CURRENTS_A = tuple(float(f"{value:.4g}") for value in np.logspace(-6, -3, 25))
+# eight points a decade from 1 uA, up to 178 uA, which is past the row's 50 uA by more than three grid steps
+ONSET_CURRENTS_A = tuple(float(f"{value:.4g}") for value in np.logspace(-6, -3, 25)[:19])
 ZT_HZ = 10e6
 STEP_A = 0.5e-3
 STEP_START_S = 10e-9

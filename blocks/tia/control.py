@@ -57,7 +57,7 @@ def boxes(ports):
 
 
 def drawn(lib, values):
-    """The control cell; its ports are in the block's places under in, out, agc, e, vdd and vss."""
+    """The control cell and its places; places["ports"] holds the boxes of in, out, agc, e, vdd and vss."""
     block = Block(lib, "tarps_tia_control")
     places = {}
 
@@ -71,11 +71,13 @@ def drawn(lib, values):
             x += box[2]
         return placed
 
-    def above(rows, made, gap=ROW_GAP):
-        top = max(box[3] for ports in rows for box in boxes(ports))
-        return top + gap - min(box[1] for box in boxes(made[1]))
+    def top(rows):
+        return max(box[3] for ports in rows for box in boxes(ports))
 
-    # devices from the bottom up: MRF, MGR and MGS, MSR, MRL, MR and MTA, the pair, three rows of pfets
+    def above(rows, made, gap=ROW_GAP):
+        return top(rows) + gap - min(box[1] for box in boxes(made[1]))
+
+    # rows from the bottom up: MGR and MGS, MSR, MRL, MR and MTA, the pair, three rows of pfets
     replica = device(lib, values["replica"], "nvt", "bottom")
     transconductor = device(lib, values["transconductor"], "lvt", "bottom")
     reference = device(lib, values["reference"], "lvt", "bottom")
@@ -87,13 +89,14 @@ def drawn(lib, values):
     pair_made = pairs.common_centroid(lib, "nfet_01v8_lvt", pair["w_finger"], pair["l"], pair["fingers"])
 
     mgr, mgs = row([transconductor, transconductor], 0, "MGR MGS")
-    strip_low = above([mgr, mgs], reference, STRIP_GAP)
-    (msr,) = row([reference], strip_low, "MSR")
+    # p-tap strips in the wider gaps under MSR and under the pair
+    strips = [top([mgr, mgs]) + STRIP_GAP // 2]
+    (msr,) = row([reference], above([mgr, mgs], reference, STRIP_GAP), "MSR")
     (mrl,) = row([bleed], above([msr], bleed), "MRL")
     mr, mta = row([reference, tail], above([mrl], reference), "MR MTA")
-    strip_high = above([mr, mta], pair_made, STRIP_GAP)
+    strips.append(top([mr, mta]) + STRIP_GAP // 2)
     pair_x = mta["d"][0] - 2000 - pair_made[1]["s"][0]
-    device_pair = block.put(pair_made, pair_x, strip_high, "MAP MAN")
+    device_pair = block.put(pair_made, pair_x, above([mr, mta], pair_made, STRIP_GAP), "MAP MAN")
     well_low = above([device_pair], mirror, 2 * WELL_MARGIN + 1500)
     mpl, mpd = row([mirror, mirror], well_low, "pfets")
     mpa, mpe = row([mirror, mirror_out], above([mpl, mpd], mirror), "pfets")
@@ -146,9 +149,7 @@ def drawn(lib, values):
     jog(block, mr, "left")
     spines["sr"].reach(msr["d"], "met1")
     spines["pb"].reach(mrl["d"], "met1")
-    sources = []
-    for ports in ((msr,), (mrl,), (mr, mta)):
-        sources.append((ports[0]["s"][1] + 250, ports[0]["s"][0] + 250))
+    sources = [(ports[0]["s"][1] + 250, ports[0]["s"][0] + 250) for ports in ((msr,), (mrl,), (mr, mta))]
 
     # ta: MTA's drain up to the pair's plate on met3
     drain = mta["d"]
@@ -168,7 +169,7 @@ def drawn(lib, values):
     spines["ina"].reach(gate_hop, "met3")
     spines["vdd"].reach(device_pair["db"], "met2")
 
-    # MGR and MGS, and MRF under MGS
+    # MGR and MGS, and MRF
     spines["d0"].reach(mgr["d"], "met1")
     spines["ina"].reach(mgr["g"], "met1")
     spines["e"].reach(mgs["d"], "met1")
@@ -188,19 +189,17 @@ def drawn(lib, values):
         block.box("met2", source[0], head[3] - PAD, source[2], source[3])
         block.stack((head[0], head[3] - PAD, head[2], head[3]), "met1", "met2")
     load = values["reference"]
-    made = resistors.res_xhigh_po(lib, GATE_W, load["load_l"], load.get("load_segments", 1))
+    if load["load_segments"] % 2:
+        raise ValueError("RREF needs an even number of segments, so that both heads lie at its foot")
+    made = resistors.res_xhigh_po(lib, GATE_W, load["load_l"], load["load_segments"])
     rref = block.put(made, ends["RGR"]["a"][0] - 2500 - made[1]["size"][2], below - made[1]["size"][3], "RREF")
     spines["nr"].reach(rref["a"], "met1")
-    if load.get("load_segments", 1) % 2:
-        raise ValueError("RREF needs an even number of segments, so that both heads lie at its foot")
     vdd_head = rref["b"]
     foot = (vdd_head[0], vdd_head[1], vdd_head[2], vdd_head[1] + PAD)
     block.stack(foot, "met1", "met2")
     spines["vdd"].reach(foot, "met2", middle(foot)[1])
 
-    places.update(mgr=mgr, mgs=mgs, mrf=mrf, msr=msr, mrl=mrl, mr=mr, mta=mta, pair=device_pair, mpl=mpl, mpd=mpd,
-                  mpa=mpa, mpe=mpe, mp0=mp0, mpb=mpb, spines=spines, well=well, sources=sources, ends=ends, rref=rref,
-                  strips=(strip_low, strip_high), below=below)
+    places.update(spines=spines, well=well, sources=sources, ends=ends, strips=strips)
     filters(block, values, places)
     enclose(block, places)
     return block, places
@@ -222,20 +221,20 @@ def filters(block, values, places):
     cagc = block.put(cap, x, cagi["bottom"][1] - CAP_GAP - size[3], "CAGC")
 
     # RAGI under CAGI, flipped so that its heads stand above the cap: in on a, ina on b
-    made = resistors.res_xhigh_po(lib, GATE_W, section["ragi_l"], section.get("ragi_segments", 1))
+    made = resistors.res_xhigh_po(lib, GATE_W, section["ragi_l"], section["ragi_segments"])
     span = made[1]["size"]
     ragi = block.put(made, cagi["bottom"][2] - 2000 - span[2], cagi["bottom"][3] + 2600, "RAGI", mirror=True)
     spines["ina"].reach(ragi["b"], "met1")
 
     # RAGC under CAGC with out on its top head in the gap and agc on its foot; ROFF beside it and lower, both
     # heads at its foot
-    made = resistors.res_xhigh_po(lib, GATE_W, section["ragc_l"], section.get("ragc_segments", 1))
+    made = resistors.res_xhigh_po(lib, GATE_W, section["ragc_l"], section["ragc_segments"])
     span = made[1]["size"]
     gap_y = cagi["bottom"][1] - CAP_GAP // 2
     ragc = block.put(made, cagc["bottom"][2] - 2000 - span[2], gap_y + 330 - span[3], "RAGC")
     if ragc["b"][3] < ragc["a"][3]:
         raise ValueError("RAGC needs an odd number of segments, so that its heads lie at both ends")
-    made = resistors.res_xhigh_po(lib, GATE_W, section["roff_l"], section.get("roff_segments", 1))
+    made = resistors.res_xhigh_po(lib, GATE_W, section["roff_l"], section["roff_segments"])
     span = made[1]["size"]
     roff = block.put(made, ragc["a"][0] - 2500 - span[2], cagc["bottom"][1] + 1000, "ROFF")
     # agc leaves RAGC's foot downwards, clear of the link between its other two segments
@@ -275,8 +274,7 @@ def enclose(block, places):
         block.stack(pad(ring["right"][0] + 145, level), "met1", "met2")
 
     # p-tap strips below MSR and below the pair, met1 on to the ring's right side (LU.2)
-    for low in places["strips"]:
-        level = low - STRIP_GAP // 2 - 700
+    for level in places["strips"]:
         x1 = spines["nr"].x + PITCH // 2
         strip_cell, strip = rings.ptap_strip(lib, (ring["right"][0] - 1000 - x1) / 1000)
         lib.place(block.cell, strip_cell, x1, level - strip["tap"][3] // 2)

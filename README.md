@@ -4,7 +4,7 @@ TARPS is a Python library that draws SKY130 devices in klayout.db, and the optic
 
 The library draws every device the TIA's schematic uses (the table below), matched pairs of its MOS devices, the guard rings and a deep n-well island. The first central cell of the amplifier, `tarps_tia_stage`, is one gain stage: a 120 um nfet_01v8_lvt in 30 fingers with a 495 ohm res_xhigh_po load to vdd, inside a p-tap ring, sized from `blocks/tia_stage/params.toml`.
 
-The TIA itself, `tarps_tia`, exists so far as a schematic sized by `tarps.sizing`, with its automatic transimpedance control: averaging filters, an error amplifier and a native replica that drives the AGC gates. It is drawn on two sheets, which are the cells the layout will be built from. `tarps_tia_signal` (`blocks/tia/tia_signal.sch`) holds the three gain stages, the follower with its sink, Rf, the probe strap, the three MAGC devices, MCX and CCX, and the gate network. `tarps_tia_control` (`blocks/tia/tia_control.sch`) holds the averaging filters, the error amplifier and the replica, which drive the gate node `e`. The top sheet `blocks/tia/tia.sch` places them as `xsig` and `xctl`, with `e` as its only inner net. The signal path is drawn (`blocks/tia/layout.py`) and passes DRC, LVS, extraction and its LEF check; the AGC control and the top are drawn next. Until then signoff holds the schematic of `tarps_tia` to the specification's rows, and it meets every row but pwd, whose bench is not built yet. Its design and figures are in `doc/tia.rst`. The `agc` port is the AGC's filter node, for an optional external capacitor.
+The TIA itself, `tarps_tia`, is sized by `tarps.sizing` and has automatic transimpedance control: averaging filters, an error amplifier and a native replica that drives the AGC gates. Its schematic is drawn on two sheets, and each sheet is a cell of the layout. `tarps_tia_signal` (`blocks/tia/tia_signal.sch`) holds the three gain stages, the follower with its sink, Rf, the probe strap, the three MAGC devices, MCX and CCX, and the gate network. `tarps_tia_control` (`blocks/tia/tia_control.sch`) holds the averaging filters, the error amplifier and the replica, which drive the gate node `e`. The top sheet `blocks/tia/tia.sch` places them as `xsig` and `xctl`, with `e` as its only inner net. `blocks/tia/layout.py` draws the signal path and the top, and `blocks/tia/control.py` the AGC control. The three cells pass DRC, LVS, extraction and their LEF checks, and signoff judges every row of the specification on Magic's extraction of `tarps_tia`. It meets every row but pwd, whose bench is not built yet. The design and the figures are in `doc/tia.rst`. The `agc` port is the AGC's filter node, for an optional external capacitor.
 
 ## Set-up and use
 
@@ -25,17 +25,17 @@ make test                                             # the tests
 | `make views` | copies the rebuilt LEF into `lef/`, where they are committed |
 | `make check-files` | every cell file holds exactly one cell and is at most 50,000 bytes |
 | `make check-rings` | every guard ring is a closed loop of tap, contacted along its length, wholly under its implant (and an n-well ring's tap wholly in n-well), and tied to a labelled supply pin |
-| `make check-centroids` | in every pair listed in `build/pairs.list` (the common-centroid test cells), the gate-area centroids of the A devices (a source or drain on a net labelled DA) and the B devices (DB) lie less than 5 nm apart in x and in y, dummies left out |
-| `make check-resistors` | `signoff extract` of every cell in `RESISTOR_CELLS` (the gain stage and the TIA's signal path), then every res_xhigh_po and res_generic_m1 of each extracted netlist against the schematic's: the same end nets, and width, length and segment count within 1 % |
+| `make check-centroids` | in every pair listed in `build/pairs.list` (the common-centroid test cell, and the TIA's error pair drawn alone as `tarps_tia_error_pair`, the same cell as the one in the block), the gate-area centroids of the A devices (a source or drain on a net labelled DA) and the B devices (DB) lie less than 5 nm apart in x and in y, dummies left out |
+| `make check-resistors` | `signoff extract` of every cell in `RESISTOR_CELLS` (the gain stage and the TIA), then every res_xhigh_po and res_generic_m1 of each extracted netlist against the schematic's: the same end nets, and width, length and segment count within 1 % |
 | `make wiring` | `signoff extract` of `CELL`, then the parasitic capacitance on each of `NETS` and on the whole cell, as `wiring_fF NET = value` |
 | `make floorplan` | a PNG of `CELL`'s main layers, 800 pixels wide, in `build/floorplan/CELL.png` |
-| `make doc/tia_signal.png` | the design note's picture of the signal path, with the regions that its layout script names |
-| `python3 -m tarps.study POINT ...` | the TIA's schematic with the signal path swapped for its extraction, against the plain schematic: ac, stb and the tc bench's stb at each point (`"ss_rhigh temp=0 vdd=1.65"`), the noise bench with `--benches noise`, and `--without NET` to take a net's wiring out; outside CI |
+| `make doc/tia_layout.png` | the design note's picture of the TIA, with the regions that its layout scripts name |
+| `python3 -m tarps.study POINT ...` | the TIA's schematic with the signal path swapped for its extraction (`make extract CELL=tarps_tia_signal` first), against the plain schematic: ac, stb and the tc bench's stb at each point (`"ss_rhigh temp=0 vdd=1.65"`), the noise bench with `--benches noise`, and `--without NET` to take a net's wiring out; outside CI |
 | `make sizing` | reruns `tarps.sizing`, rewrites `blocks/tia/params.toml` and prints each sizing check (exits 1 while one fails) |
 | `make signoff` | `signoff run` on `signoff/primitives.toml` and `signoff/tia.toml` |
 | `make test` | pytest |
 
-The wiring report and the floorplan read one cell, `CELL` (by default `tarps_tia_signal`), extracted with the signoff configuration `CONFIG` (`tia`), and the wiring report lists the nets in `NETS` (`in n1 n2 n3 fsrc out`). The gain stage takes `make wiring CONFIG=primitives CELL=tarps_tia_stage NETS="in out"`.
+The wiring report and the floorplan read one cell, `CELL` (by default `tarps_tia`), extracted with the signoff configuration `CONFIG` (`tia`), and the wiring report lists the nets in `NETS` (`in n1 n2 n3 fsrc out`). The gain stage takes `make wiring CONFIG=primitives CELL=tarps_tia_stage NETS="in out"`.
 
 Signoff's LVS does not compare resistor bodies, so the resistor check does. Magic writes one body for each segment, with its ends in either order, so on both sides bodies of one kind and width in series, joined through a net that no port and no other device touches, count as one resistor. Resistors are then paired by kind and end nets, and resistors on the same two nets by their figures, whatever their order in the netlists. A schematic resistor must therefore be written as one line for each segment, as `tarps_test_res_4k` is. The wiring report counts Magic's plain capacitors, a coupling one on both its nets, and folds the pieces of a net (`in__label0xt3`) into the net. A name also finds a net inside an instance (`n1` finds `x1_n1`), and a name that could mean two nets is refused. Its total equals signoff's figure `CELL.wiring_fF` (29.85 fF for the stage).
 
