@@ -4,7 +4,7 @@ TIA design review
 
 The first plan of the TIA was read three times, each reading looking for one kind of failure: ordinary operation, limits and mode changes, and budgets. The readings worked from the requirements and the plan alone, with hand calculations and small ngspice runs of the schematic on the kit's models at the plan's initial sizes. No layout was extracted, so every number below is pre-layout. Every finding changed the plan, and the fix given is the one that the TARPS architecture now carries.
 
-The TIA now exists as a schematic sized by ``tarps.sizing``, with its AGC loop, and signoff holds it to every row but pwd at all 36 points with the ac, noise, psrr, agc, stb and tc benches, and to zt_mc and onset_mc over 30 mismatch samples. No layout is drawn, so every binding row is open in ``signoff/pending`` until then, with the schematic's figure. The last column names the row, bench or test that covers each finding and what it found.
+The TIA is sized by ``tarps.sizing``, with its AGC loop, and drawn as ``tarps_tia``. Signoff holds Magic's extraction of it to every row but pwd at all 36 points with the ac, noise, psrr, agc, stb and tc benches, and to zt_mc and onset_mc over 30 mismatch samples, and every one of those rows is met. Figures below that name the schematic are from the schematic runs that came before the layout, and the TIA design note (Results after extraction) gives both. The last column names the row, bench or test that covers each finding and what it found.
 
 .. list-table:: Findings
    :header-rows: 1
@@ -33,7 +33,7 @@ The TIA now exists as a schematic sized by ``tarps.sizing``, with its AGC loop, 
      - The follower, Rf, MAGC1, the AGC filter and the load all meet on ``out`` in the flat extracted cell. A plain deck then has no branch in which to place the series source of double injection, and the pm row would get no figure at any of the 36 points.
      - serious
      - A res_generic_m1 strap of a few squares of metal 1 between the follower source and ``out`` is the only break point, and the command-form stb bench replaces it with the probe (the TARPS architecture, Signal path).
-     - The stb bench, run on the schematic netlist until the layout exists, and ``tests/test_probe.py``, where the probe insertion finds exactly one strap in schematic and extracted forms and fails on none or two, and the double injection matches an ideal loop of known gain. Open as ``tia:spec:pm`` until the layout. The res_generic_m1 generator for the strap is drawn, and its test cells (``tarps_test_rm1_strap``, 1 um by 2 um, and ``tarps_test_rm1_min``) pass DRC and LVS in the primitives sign-off.
+     - The stb bench, run on the extracted netlist of ``tarps_tia``, where the probe replaces the one strap and gives pm 51.1 degrees at worst, and ``tests/test_probe.py``, where the probe insertion finds exactly one strap in schematic and extracted forms and fails on none or two, and the double injection matches an ideal loop of known gain. The res_generic_m1 generator for the strap is drawn, and its test cells (``tarps_test_rm1_strap``, 1 um by 2 um, and ``tarps_test_rm1_min``) pass DRC and LVS in the primitives sign-off.
    * - R4
      - A loop that never reaches 0 dB would pass the pm row.
      - In the 1 mA state at ss_rlow, 1.35 V and 85 C the loop gain peaked at -28 dB, and the first plan printed pm = 180 for a state like that, which reads as a pass.
@@ -114,7 +114,7 @@ A second reading of the plan raised three cases that no row of the specification
 Cases from a third review
 =========================
 
-A third reading covered the layout plan, the distortion bench and the views, by hand numbers and one ngspice run on how a nodeset on a missing node is treated. The signal path is now drawn and extracted, so the first of these cases has measured figures. The rest are covered as far as the parts built so far reach.
+A third reading covered the layout plan, the distortion bench and the views, by hand numbers and one ngspice run on how a nodeset on a missing node is treated. The whole block is now drawn and signoff judges it on Magic's extraction, so L1 to L4 have measured figures. L5 waits for the distortion bench.
 
 .. list-table:: Cases
    :header-rows: 1
@@ -129,22 +129,22 @@ A third reading covered the layout plan, the distortion bench and the views, by 
      - The wiring budgets did not fit the phase margin.
      - At ss_rhigh, 1.65 V, 0 C in the zero bit of the 50 uA state pm was 54.1 degrees and pm_tc 51.5 degrees on the schematic. The stages and follower give at least 36 degrees of lag at crossover, so 15 fF more on each of n1 to n3 costs about 7 degrees.
      - Budgets on the stage nodes of 10 % of each node's capacitance, with the pm rows as the real budget. The signal path is drawn and extracted first and stb is run on it at the weakest points before the AGC control is drawn.
-     - The early study in the TIA design note (Layout of the signal path): at the four weakest pm points and the weakest bw point, the extracted signal path costs 2.3 to 4.1 degrees of pm and pm_tc and 23 MHz of bw, and the worst figures are 51.2 degrees, 48.7 degrees and 483 MHz, so every row still holds. The wiring budgets themselves are missed on every fast node (n3 has 33 fF against 6 fF), mostly from coupling inside the devices, and taking one net's wiring out at a time shows n1 and n2 costing about 1.4 degrees each and n3 only 0.3 degrees. The budgets are the plan's and no row of the specification or of the locked pending list holds them, so the miss stands in the design note rather than in ``signoff/pending``. The pm rows after extraction of the whole block come with the AGC control's layout.
+     - The pm rows on the extracted block (signoff run of d7b2658, see the TIA design note, Results after extraction): pm 51.1 degrees and pm_tc 48.6 degrees at ss_rhigh, 1.65 V, 0 C, against 53.9 and 51.4 on the schematic, so both rows hold. The early study of the signal path alone had already given 51.2 and 48.7 degrees there. The wiring budgets are missed on every fast node of the signal path (n3 has 33 fF against 6 fF), mostly from coupling inside the devices. The budgets are the plan's and no row of the specification or of the locked pending list holds them, so the miss stands in the design note rather than in ``signoff/pending``.
    * - L2
      - The pair generators could not draw the AGC's pairs as the schematic held them.
      - MGR and MGS have separate sources, and the pair generators join the sources on one plate. The interdigitated generator needs an even finger count and the common-centroid one a multiple of 4, where MAP and MAN had one finger each, and the pairs' dummies were not in the schematic.
      - MAP and MAN re-fingered through the sizing code for the common-centroid pair, with its dummies in the schematic. MGR and MGS drawn as two devices side by side.
-     - MAP and MAN are 4 fingers of 1 um in ``params.toml``, written by ``make sizing``, and the control sheet lists the generator's two dummies on each gate (MAPD and MAND). The re-fingering moved the onset's low end from 14.4 uA to 13.4 uA (sf_rhigh, 1.35 V, 85 C), inside its row. LVS and the centroid check of the pair come with the AGC control's layout.
+     - MAP and MAN are 4 fingers of 1 um, written by ``make sizing``, and drawn by the common-centroid generator in ``tarps_tia_control`` with the generator's two dummies on each gate listed in the control sheet (MAPD and MAND). MGR and MGS are two single devices side by side, each with its own source and RGR or RGS under it. LVS of ``tarps_tia`` and of ``tarps_tia_control`` passes with sizes, and ``make check-centroids`` reads the same pair cell written alone as ``tarps_tia_error_pair`` (``build/pairs.list``), with A and B centroids within 5 nm.
    * - L3
      - Under a planted layout fault the benches can lose the inner nets they read.
      - Signoff keeps only the nets labelled in the top cell under a layout fault. The stb and agc code stopped on a missing inner net, which signoff would count as a crash, and plain decks drop a nodeset on a missing node without a word.
      - Benches that need inner nets fall back on the ports when the nets are missing, and say so.
-     - ``tarps.nets`` finds each inner net in the sheets, in signoff's flat extraction or on a single sheet. The command benches fall back on the ports and print a comment line naming the missing nets, which ``tests/test_nets.py`` and ``tests/test_tiabench.py`` check on a netlist whose inner nets carry other names. The plain decks (ac, psrr) still cannot say so, since signoff runs them itself. The faults that exercise this come with the layout of the whole block.
+     - ``tarps.nets`` finds each inner net in the sheets, in signoff's flat extraction or on a single sheet, and the command benches fall back on the ports with a comment line where a net is missing, which ``tests/test_nets.py`` and ``tests/test_tiabench.py`` check on a netlist whose inner nets carry other names. Both layout faults now run in every sign-off. Rf halved is caught by spec:zt (1539 ohm to 2240 ohm at the 36 points), and Rf opened by lvs of ``tarps_tia``. The zt row runs the plain ac deck, which cannot say that a nodeset fell away. The AGC-off fault, which runs the command benches on a faulted netlist, comes with the distortion bench.
    * - L4
      - CI time was budgeted at the schematic's speed.
      - Magic extracts one device per finger, and a transient with the fingers split took twice the CPU time.
      - The TIA sign-off is held within 90 CPU minutes, measured on the extracted netlist; bench lengths are cut first, then parallel fingers merged.
-     - Measured so far: the sign-off on the schematic took 23.3 CPU minutes before the split and 23.1 with the two sheets and the signal path's checks (2de6616), and stb on the extracted signal path takes 1.8 times the CPU of the schematic's (8.4 s against 4.6 s). The projection in the design note reaches the 90 CPU minutes once the pwd bench runs, so the bench lengths are cut when pwd is built.
+     - The first full sign-off on the extracted block took 88.4 CPU minutes (4988 s user, 317 s system, 11.6 minutes on 8 cores), against 23.1 on the schematic. The agc bench dominated: its 0.5 mA step and back held for 30 us at 5 ns steps, and its onset read 25 currents from 1 uA to 1 mA. The step now holds 15 us, which gave the same settle_us at every point tried (at most 2.98 us), the onset reads the same grid up to 178 uA, and tc runs one ramp for its agc figures and its stability states. The sign-off then took 68.7 CPU minutes (3862 s user, 258 s system, 9.0 minutes on 8 cores, run of d7b2658). Nothing has been merged, and the distortion bench is still to come, so that bench will need shorter runs or the merged-finger netlist.
    * - L5
      - The distortion bench's preset used the method the design had found unreliable.
      - Plain operating points have landed with the AGC gate near vdd, and the 204 ns settling period cannot correct a wrong preset behind a 2 us filter.

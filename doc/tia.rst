@@ -1,8 +1,8 @@
-=========================================
-TIA signal path, AGC loop and sizing
-=========================================
+============================================
+TIA signal path, AGC loop, sizing and layout
+============================================
 
-``tarps_tia`` is a transimpedance amplifier for a photodiode of 0.6 pF at 0.9 A/W. Light pulls current out of ``in``, and ``out`` rises by that current times the feedback resistance. The amplifier is three resistor-loaded common-source stages of nfet_01v8_lvt and a native source follower, closed by Rf from ``out`` to ``in``. Three native devices (MAGC1 to MAGC3) lower the transimpedance and the stage gains as the average photocurrent rises. This note covers the signal path and the AGC loop. The block exists as an xschem schematic of two sheets whose sizes all come from ``blocks/tia/params.toml``. The signal path's sheet is drawn, and the AGC control is drawn next.
+``tarps_tia`` is a transimpedance amplifier for a photodiode of 0.6 pF at 0.9 A/W. Light pulls current out of ``in``, and ``out`` rises by that current times the feedback resistance. The amplifier is three resistor-loaded common-source stages of nfet_01v8_lvt and a native source follower, closed by Rf from ``out`` to ``in``. Three native devices (MAGC1 to MAGC3) lower the transimpedance and the stage gains as the average photocurrent rises. This note covers the signal path and the AGC loop. The block exists as an xschem schematic of two sheets whose sizes all come from ``blocks/tia/params.toml``, and as a layout of the two sheets' cells, which signoff judges after extraction.
 
 Ports
 =====
@@ -32,7 +32,7 @@ Ports
 Sheets
 ======
 
-The schematic is split where the layout will be. ``tarps_tia_signal`` holds everything whose nodes carry a pole of the fast loop: M1 to M3 with their loads and source resistors, MF with MS, MB and RB, RF, the strap, MAGC1 to MAGC3 with RBP, RBP2, RBP3 and CBP, and MCX with CCX. ``tarps_tia_control`` holds the slow AGC loop: the averaging filters, the reference, the error amplifier with its mirrors, the transconductor and the replica. The top sheet ``blocks/tia/tia.sch`` places the two as ``xsig`` and ``xctl``. They meet only at the ports and at e, the AGC's gate drive, so the signal path can be drawn and extracted first with the control part taken from the schematic.
+The schematic is split where the layout is. ``tarps_tia_signal`` holds everything whose nodes carry a pole of the fast loop: M1 to M3 with their loads and source resistors, MF with MS, MB and RB, RF, the strap, MAGC1 to MAGC3 with RBP, RBP2, RBP3 and CBP, and MCX with CCX. ``tarps_tia_control`` holds the slow AGC loop: the averaging filters, the reference, the error amplifier with its mirrors, the transconductor and the replica. The top sheet ``blocks/tia/tia.sch`` places the two as ``xsig`` and ``xctl``. They meet only at the ports and at e, the AGC's gate drive, so the signal path was drawn and extracted first with the control part taken from the schematic.
 
 .. list-table:: Ports of the sheets, in their order
    :header-rows: 1
@@ -597,12 +597,38 @@ Every figure still holds its row, with 3.7 degrees left on pm_tc at ss_rhigh, 1.
 
 n1 and n2 each cost about 1.4 degrees. n3, the furthest over its budget, costs only 0.3 degrees, since its largest part couples it to fsrc, which follows it. The wiring on ``in`` and ``out`` helps the margin, because it lowers the dominant input pole. The AGC control, drawn next, adds nothing on n1 to n3, but any capacitance it hangs on ``out`` or ``in`` moves the same way.
 
-A stb run on the extracted signal path takes 8.4 s of CPU against 4.6 s to 4.7 s on the schematic, and an ac run 0.30 s against 0.17 s (the study run of 2de6616 on an otherwise idle machine). The whole TIA sign-off, still on the schematic, took 23.1 CPU minutes (user 1305 s, system 84 s, 3 minutes on 8 cores) on the same tree with the two sheets and the signal path's layout checks, against 23.3 before the block was split. If every bench costs 1.8 times as much once the whole block is extracted, the sign-off comes to about 42 CPU minutes before the pwd bench. Its 37 runs at twice the schematic's 40 s would add about 49 minutes, which reaches the plan's 90, so the pwd bench needs shorter runs or signoff's merged-finger netlist.
+CPU time
+--------
 
-Results on the schematic
+The sign-off must stay within 90 CPU minutes (user and system time of ``signoff run signoff/tia.toml`` and everything it starts), so that CI ends within an hour on 2 cores.
+
+.. list-table:: CPU time of the TIA sign-off, on 8 cores
+   :header-rows: 1
+
+   * - run
+     - netlist
+     - CPU
+     - wall
+   * - 2de6616
+     - schematic, signal path drawn
+     - 23.1 min
+     - 3.0 min
+   * - ec8661d
+     - extracted, agc step held 30 us, onset on 25 currents
+     - 88.4 min
+     - 11.6 min
+   * - d7b2658
+     - extracted, agc step held 15 us, onset on 19 currents up to 178 uA, one ramp in tc
+     - 68.7 min
+     - 9.0 min
+
+Each agc run did most of the work. Its step from the dark to 0.5 mA and back is simulated at 5 ns steps, and on the extracted block that took about 40 s of CPU with a 30 us hold, while ``out`` settles within 3 us at every point. A 15 us hold gave the same settle_us at every point of four corners (at most 2.98 us at fs_rhigh, 1.65 V, 85 C), and the last fifth of the hold, from 12 us, still lies six filter time constants past the step. The onset needs the 10 MHz points only up to where the transimpedance has dropped 1 dB, and 178 uA lies more than three grid steps past the row's 50 uA, so a high onset still shows. Every onset figure tried was the same to the last digit. tc now runs one ramp for its agc figures and its stability states, as the plan asks. An agc run now takes about 30 s of CPU and a stb run about 35 s, against 1 s for ac and noise. The mismatch rows run the agc bench 30 more times, and tc runs agc and stb again at every point. The corners, states and rows are all still there, and no finger is merged yet.
+
+
+Results after extraction
 ========================
 
-The table is from ``signoff run signoff/tia.toml`` on 31c2aff, which took 224 s on 8 cores (25.5 CPU minutes). The run of 2de6616, with the signal path's layout checks added, gave every figure the same and took 180 s (23.1 CPU minutes on a machine with nothing else running). Each row is judged on the schematic until the layout exists, and every binding row is open in ``signoff/pending`` for that reason alone, because the schematic meets them all.
+Signoff judges every row on Magic's extraction of ``tarps_tia`` (parasitics "c"). The extracted column is from ``signoff run signoff/tia.toml`` on d7b2658, which took 9.0 minutes on 8 cores and 68.7 CPU minutes (3862 s user, 258 s system), and whose figures the CI run of the closing commit repeats. The schematic column is from ``signoff sim signoff/tia.toml BENCH --schematic`` on the same tree, for each bench. The worst point and margin are the extracted netlist's. Every binding row that has a bench is met, so no row is open for want of a layout, and the pwd rows wait for their bench.
 
 .. list-table::
    :header-rows: 1
@@ -610,110 +636,171 @@ The table is from ``signoff run signoff/tia.toml`` on 31c2aff, which took 224 s 
    * - row
      - limit
      - worst on the schematic
+     - worst extracted
      - where
      - margin
    * - zt
      - 2500 ohm or more
      - 2980 ohm
+     - 2971 ohm
      - ff_rlow, 1.35 V, 85 C
-     - 480 ohm
+     - 471 ohm
    * - bw
      - 400 MHz or more
      - 506 MHz
+     - 479 MHz
      - ff_rhigh, 1.35 V, 85 C
-     - 106 MHz
+     - 79 MHz
    * - noise
      - 200 nA or less
      - 135 nA
+     - 139 nA
      - fs_rhigh, 1.35 V, 85 C
-     - 65 nA
+     - 61 nA
    * - pm
      - 45 deg or more, every state and data level
-     - 53.9 deg
+     - 54.0 deg
+     - 51.1 deg
      - ss_rhigh, 1.65 V, 0 C, zero bit of the 50 uA state
-     - 8.9 deg
+     - 6.1 deg
    * - idd
      - 6 mA or less
      - 4.68 mA
+     - 4.67 mA
      - ff_rlow, 1.65 V, 85 C
-     - 1.32 mA
+     - 1.33 mA
    * - vin
      - 0.3 V to 0.95 V
      - 0.856 V
+     - 0.857 V
      - fs_rlow, 1.65 V, 0 C
      - 94 mV
    * - onset
      - 10 uA to 50 uA
      - 13.4 uA to 32.4 uA
-     - sf_rhigh, 1.35 V, 85 C (lowest)
-     - 3.4 uA
+     - 13.1 uA to 32.0 uA
+     - ff_rhigh, 1.35 V, 85 C (lowest)
+     - 3.1 uA
    * - zt_tc
      - 2500 ohm or more
      - 2587 ohm
+     - 2578 ohm
      - ff_rlow, 1.35 V, 85 C
-     - 87 ohm
+     - 78 ohm
    * - bw_tc
      - 400 MHz or more
      - 541 MHz
+     - 514 MHz
      - ff_rhigh, 1.35 V, 85 C
-     - 141 MHz
+     - 114 MHz
    * - pm_tc
      - 45 deg or more, every state and data level
      - 51.4 deg
+     - 48.6 deg
      - ss_rhigh, 1.65 V, 0 C
-     - 6.4 deg
+     - 3.6 deg
    * - idd_tc
      - 6 mA or less
      - 5.12 mA
+     - 5.11 mA
      - ff_rlow, 1.65 V, 85 C
-     - 0.88 mA
+     - 0.89 mA
    * - onset_tc
      - 10 uA to 50 uA
      - 15.8 uA to 30.5 uA
+     - 15.6 uA to 30.0 uA
      - sf_rhigh, 1.35 V, 85 C (lowest)
-     - 5.8 uA
+     - 5.6 uA
    * - zt_mc
      - 2500 ohm or more
-     - 3206 ohm
-     - tt, sample 9 of 30
-     - 706 ohm
+     - 3371 ohm
+     - 2988 ohm
+     - tt, sample 16 of 30
+     - 488 ohm
    * - onset_mc
      - 10 uA to 50 uA
-     - 17.5 uA to 30.1 uA
-     - tt, sample 20 of 30 (lowest)
-     - 7.5 uA
+     - 17.0 uA to 26.7 uA
+     - 15.4 uA to 28.9 uA
+     - tt, sample 7 of 30 (lowest)
+     - 5.4 uA
+   * - pwd, pwd_nominal
+     - 20 % or less
+     - not built
+     - not built
+     -
+     - open in ``signoff/pending``
    * - vin_shift (stretch)
      - 30 mV or less
      - 48.3 mV
+     - 48.6 mV
      - fs_rhigh, 1.35 V, 0 C
      - missed at all 36 points
    * - zt_overload (stretch)
      - 250 ohm to 1200 ohm
      - -44 ohm to 26 ohm
+     - -44 ohm to 27 ohm
      - fs_rhigh, 1.35 V, 0 C (lowest)
      - missed at all 36 points
    * - sensitivity (stretch)
      - -33 dBm or less
      - -30.1 dBm
+     - -30.0 dBm
      - fs_rhigh, 1.35 V, 85 C
      - missed
    * - psrr (stretch)
      - 20 dB or more
+     - 11.7 dB
      - 11.7 dB
      - ss_rhigh, 1.35 V, 85 C
      - missed
    * - peaking (stretch)
      - 2 dB or less
      - 0.17 dB
+     - 0.27 dB
      - ss_rhigh, 1.65 V, 0 C
-     - 1.83 dB
+     - 1.73 dB
+   * - area (stretch)
+     - 10,000 um2 or less
+     -
+     - 15,804 um2
+     - bounding box of tarps_tia
+     - missed
+   * - zt_wide (stretch)
+     - 2500 ohm or more
+     - 2858 ohm
+     - 2844 ohm
+     - sf_rlow, 1.5 V, 125 C
+     - 344 ohm
+   * - bw_wide (stretch)
+     - 400 MHz or more
+     - 616 MHz
+     - 587 MHz
+     - fs_rhigh, 1.5 V, 125 C
+     - 187 MHz
+   * - noise_wide (stretch)
+     - 200 nA or less
+     - 137 nA
+     - 141 nA
+     - fs_rhigh, 1.5 V, 125 C
+     - 59 nA
    * - pm_wide (stretch)
      - 45 deg or more
      - 61.3 deg
+     - 56.4 deg
      - tt, 1.5 V, -40 C
-     - 16.3 deg
+     - 11.4 deg
+   * - idd_wide (stretch)
+     - 6 mA or less
+     - 4.20 mA
+     - 4.19 mA
+     - sf_rlow, 1.5 V, 125 C
+     - 1.81 mA
 
-The worst margin of each group of stb runs, over all 36 points, is 61.4 degrees in the settled states, 53.9 degrees in the zero bits and 61.2 degrees in the one bits. The dark and low states and the zero bits of the middle states are the tightest now. From 50 uA up, the settled states and their one bits hold 79 degrees or more, because CCX makes the loop overdamped there.
+The extraction costs 2.8 degrees of pm and pm_tc, 27 MHz of bandwidth and 4 nA of noise at the weakest points, about what the early study of the signal path alone had shown (2.7 degrees and 23 MHz), so the control cell and the routes to it add little. The wiring on ``in`` went from 66.2 fF to 73.2 fF and on ``out`` from 16.6 fF to 24.4 fF with the branches to RAGI and RAGC (``make wiring``, whose total of 948.9 fF equals signoff's ``tarps_tia.wiring_fF``). zt_mc and onset_mc moved by more than their corner rows, because ngspice draws the mismatch samples in device order and the extracted netlist has its own order, so they are a new set of 30 samples. The schematic's mismatch samples moved the same way when the control sheet's resistors became segments.
+
+The area row misses by 58 %. The signal path takes 6781 um2, of which CCX alone is 1600 um2, and the control 8199 um2, most of it the two 44.7 um capacitors stacked one above the other. Nothing is drawn under CCX, and the lower right of the control holds only RGR, RGS and RREF.
+
+On the extracted netlist the worst margin of each group of stb runs, over all 36 points, is 59.7 degrees in the settled states, 51.1 degrees in the zero bits and 60.1 degrees in the one bits, all at ss_rhigh, 1.65 V, 0 C (61.4, 53.9 and 61.2 degrees on the schematic). The dark and low states and the zero bits of the middle states are the tightest. From 50 uA up the settled states hold 78 degrees or more, because CCX makes the loop overdamped there.
 
 Splitting the schematic into its two sheets left every corner figure as it was. It does draw the mismatch samples afresh, because ngspice draws them in the order in which it expands the devices, and MCX and CCX now come ahead of the control devices, so zt_mc and onset_mc moved as a new set of 30 samples would. Re-fingering MAP and MAN into four 1 um fingers lowered the onset by about 1 uA (14.4 uA to 13.4 uA at the low end, and 17.5 uA to 15.8 uA with the coefficient restored) and the worst pm and pm_tc by 0.2 degrees. Every other corner row held within 0.4 %.
 

@@ -86,17 +86,40 @@ def read(path, cell=None):
     if cell.lower() not in subcircuits:
         raise Unreadable(f"{path}: no .subckt {cell}")
     name, ports, body = subcircuits[cell.lower()]
+    return Circuit(name, ports, _flat(path, subcircuits, body, [name.lower()]), path)
 
-    elements = [_element(path, number, statement) for number, statement in body]
-    for element in elements:
+
+def _flat(path, subcircuits, body, within):
+    """The elements of a body, each instance of a subcircuit of the file replaced by its own elements: their names
+    get the instance's name and a dot in front, and their inner nets the instance's name and an underscore, as
+    Magic names the nets of a flattened cell."""
+    elements = []
+    for number, statement in body:
+        element = _element(path, number, statement)
         if element.letter != "X":
+            elements.append(element)
             continue
         where = f"{path}: line {element.line}: {element.name} is an instance of {element.model}"
-        if element.model.lower() in subcircuits:
-            raise Unreadable(f"{where}, which the file defines; only a flat subcircuit is read")
-        if not element.model.lower().startswith(KIT):
-            raise Unreadable(f"{where}, which is not a kit device")
-    return Circuit(name, ports, elements, path)
+        inner = subcircuits.get(element.model.lower())
+        if inner is None:
+            if not element.model.lower().startswith(KIT):
+                raise Unreadable(f"{where}, which is not a kit device")
+            elements.append(element)
+            continue
+        if element.model.lower() in within:
+            raise Unreadable(f"{where}, which holds itself")
+        if element.params:
+            raise Unreadable(f"{where}, with parameters, which are not read")
+        _, ports, inner_body = inner
+        if len(ports) != len(element.nodes):
+            raise Unreadable(f"{where}, with {len(element.nodes)} nodes for its {len(ports)} ports")
+        nodes = {port.lower(): node for port, node in zip(ports, element.nodes)}
+        for child in _flat(path, subcircuits, inner_body, within + [element.model.lower()]):
+            child.name = f"{element.name}.{child.name}"
+            child.nodes = tuple(nodes.get(node.lower(), node if node == "0" else f"{element.name}_{node}")
+                                for node in child.nodes)
+            elements.append(child)
+    return elements
 
 
 def _statements(path, text):

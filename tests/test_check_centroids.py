@@ -128,14 +128,14 @@ def test_make_target_reads_the_build(tmp_path):
 
 
 def test_build_lists_the_common_centroid_pairs(real_build):
-    assert (real_build / "pairs.list").read_text() == "tarps_test_pair_centroid\n"
+    assert (real_build / "pairs.list").read_text() == "tarps_test_pair_centroid\ntarps_tia_error_pair\n"
 
 
 def test_real_build(real_build):
     result = make(real_build)
     assert result.returncode == 0, result.stderr
     # a make run inside make test adds its own directory lines
-    assert "centroid check: 1 pair has A and B centroids within 5 nm in x and y" in result.stdout.splitlines()
+    assert "centroid check: 2 pairs have A and B centroids within 5 nm in x and y" in result.stdout.splitlines()
 
 
 def test_planted_fault(real_build, tmp_path):

@@ -170,12 +170,34 @@ def test_no_resistors(tmp_path, capsys):
     assert "neither netlist holds a res_xhigh_po or res_generic_m1" in output
 
 
-def test_hierarchy_refused(tmp_path, capsys):
-    schematic = cases.SCHEMATIC + ".subckt inner p q\nXR1 p q q sky130_fd_pr__res_xhigh_po_0p69 L=2\n.ends\n"
+INNER = ".subckt inner p q\nXR1 p m q sky130_fd_pr__res_xhigh_po_0p69 L=2\nXR2 m q q sky130_fd_pr__res_xhigh_po_0p69 L=3\n.ends\n"
+
+
+def test_hierarchy_flattened(tmp_path, capsys):
+    schematic = (cases.SCHEMATIC + INNER).replace("XM1 b c", "XI1 b c inner\nXM1 b c")
+    status, output = run(capsys, cases.write(tmp_path, schematic=schematic))
+    assert status == 1
+    assert "XI1.XR1+XI1.XR2 (b, c): the schematic's res_xhigh_po, w 0.69 um, l 5 um, 2 segments, has no body" in output
+
+
+@pytest.mark.parametrize("instance, says", [
+    ("XI1 b c inner W=2", "XI1 is an instance of inner, with parameters, which are not read"),
+    ("XI1 b inner", "XI1 is an instance of inner, with 1 nodes for its 2 ports"),
+    ("XI1 b c d inner", "XI1 is an instance of inner, with 3 nodes for its 2 ports"),
+])
+def test_hierarchy_refused(tmp_path, capsys, instance, says):
+    schematic = (cases.SCHEMATIC + INNER).replace("XM1 b c", f"{instance}\nXM1 b c")
+    status, output = run(capsys, cases.write(tmp_path, schematic=schematic))
+    assert status == 1
+    assert says in output
+
+
+def test_hierarchy_that_holds_itself_refused(tmp_path, capsys):
+    schematic = (cases.SCHEMATIC + INNER.replace("XR2 m q q", "XI2 m q inner\nXR2 m q q"))
     schematic = schematic.replace("XM1 b c", "XI1 b c inner\nXM1 b c")
     status, output = run(capsys, cases.write(tmp_path, schematic=schematic))
     assert status == 1
-    assert "XI1 is an instance of inner, which the file defines" in output
+    assert "XI2 is an instance of inner, which holds itself" in output
 
 
 @pytest.mark.parametrize("cell", ["tarps_tia_stage", "tarps_test_res_4k", "tarps_test_rm1_strap"])

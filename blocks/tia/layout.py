@@ -403,7 +403,8 @@ def drawn(lib, params=HERE / "params.toml"):
     gap_x = ring["outer"][0] - RING_GAP // 2
 
     # in: from the top of the signal's in column up to the block's top edge on met4, and across to the control
-    top = shift(ctl_ring["outer"], dx, dy)[3]
+    edge = lib.bbox(block.cell)
+    top = edge[3]
     column_top = middle(inside["shunt3"]["s"])[1]
     block.stack(pad(IN_X, column_top), "met3", "met4")
     block.wire("met4", [(IN_X, column_top), (IN_X, top - PAD // 2)], PAD)
@@ -453,7 +454,9 @@ def drawn(lib, params=HERE / "params.toml"):
 
     lib.pin(block.cell, "met4", "in", (IN_X - PAD // 2, top - PAD, IN_X + PAD // 2, top))
     lib.pin(block.cell, "met3", "out", (extent[2] - 1000, out_y - OUT_W // 2, extent[2], out_y + OUT_W // 2))
-    lib.pin(block.cell, "met4", "agc", port["agc"])
+    agc = port["agc"]
+    block.box("met4", edge[0], agc[1], agc[2], agc[3])
+    lib.pin(block.cell, "met4", "agc", (edge[0], agc[1], edge[0] + PAD, agc[3]))
     lib.pin(block.cell, "met3", "vdd", (tab[0], top - STRAP, tab[2], top))
     lib.pin(block.cell, "met1", "vss", (foot[0], foot[1], foot[2], foot[1] + STRAP // 2))
     return block

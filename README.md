@@ -37,7 +37,7 @@ make test                                             # the tests
 
 The wiring report and the floorplan read one cell, `CELL` (by default `tarps_tia`), extracted with the signoff configuration `CONFIG` (`tia`), and the wiring report lists the nets in `NETS` (`in n1 n2 n3 fsrc out`). The gain stage takes `make wiring CONFIG=primitives CELL=tarps_tia_stage NETS="in out"`.
 
-Signoff's LVS does not compare resistor bodies, so the resistor check does. Magic writes one body for each segment, with its ends in either order, so on both sides bodies of one kind and width in series, joined through a net that no port and no other device touches, count as one resistor. Resistors are then paired by kind and end nets, and resistors on the same two nets by their figures, whatever their order in the netlists. A schematic resistor must therefore be written as one line for each segment, as `tarps_test_res_4k` is. The wiring report counts Magic's plain capacitors, a coupling one on both its nets, and folds the pieces of a net (`in__label0xt3`) into the net. A name also finds a net inside an instance (`n1` finds `x1_n1`), and a name that could mean two nets is refused. Its total equals signoff's figure `CELL.wiring_fF` (29.85 fF for the stage).
+Signoff's LVS does not compare resistor bodies, so the resistor check does. Magic writes one body for each segment, with its ends in either order, so on both sides bodies of one kind and width in series, joined through a net that no port and no other device touches, count as one resistor. Resistors are then paired by kind and end nets, and resistors on the same two nets by their figures, whatever their order in the netlists. A schematic resistor must therefore be written as one line for each segment, as `tarps_test_res_4k` is. An instance of a subcircuit that the same file defines is read flat, its elements named `xsig.XRF` and its inner nets `xsig_n1`, as Magic names the nets of a flattened cell, so the check reads the TIA's hierarchical schematic against the extraction of the whole block. The wiring report counts Magic's plain capacitors, a coupling one on both its nets, and folds the pieces of a net (`in__label0xt3`) into the net. A name also finds a net inside an instance (`n1` finds `x1_n1`), and a name that could mean two nets is refused. Its total equals signoff's figure `CELL.wiring_fF` (29.85 fF for the stage).
 
 ## Devices
 
