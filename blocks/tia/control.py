@@ -215,7 +215,7 @@ def filters(block, values, places):
     right = spines["ina"].x - PITCH - 400
     x = right - size[2]
 
-    # CAGI with its top just under the pfets' ring top, CAGC a gap below it
+    # CAGI's top level with the n-well ring's top, CAGC a gap below it
     top = places["well"]["top"][3]
     cagi = block.put(cap, x, top - size[3], "CAGI")
     cagc = block.put(cap, x, cagi["bottom"][1] - CAP_GAP - size[3], "CAGC")
@@ -252,7 +252,7 @@ def filters(block, values, places):
         block.wire("met4", [(plate[2] - 1000, level), (spine.x, level)], PAD)
         spine.land(level, "met4")
 
-    places.update(cagi=cagi, cagc=cagc, ragi=ragi, ragc=ragc, roff=roff, gap_y=gap_y)
+    places.update(cagi=cagi, cagc=cagc, ragi=ragi, ragc=ragc, roff=roff)
 
 
 def enclose(block, places):
@@ -323,7 +323,7 @@ def enclose(block, places):
 def jog(block, ports, side):
     """Drain to gate round one side of a device: a diode."""
     drain, strap = ports["d"], ports["g"]
-    every = [box for box in (ports["d"], ports["s"], ports["g"])]
+    every = (ports["d"], ports["s"], ports["g"])
     x = min(box[0] for box in every) - 400 if side == "left" else max(box[2] for box in every) + 400
     gate_y, drain_y = middle(strap)[1], middle(drain)[1]
     block.wire("met1", [(middle(drain)[0], drain_y), (x, drain_y), (x, gate_y), (middle(strap)[0], gate_y)], 230)

@@ -436,7 +436,6 @@ def drawn(lib, params=HERE / "params.toml"):
     block.box("met1", *foot)
 
     # out runs on to the block's right edge
-    out_y = inside["out_y"]
     block.wire("met3", [(ring["inner"][2] - 500, out_y), (extent[2] - OUT_W // 2, out_y)], OUT_W)
 
     # vdd: a met3 strap over the signal's rail, up the gap and along the top of the control's n-well ring
