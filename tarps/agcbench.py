@@ -299,8 +299,9 @@ def sweep(cell_text, header, vdd, folder, stop=SWEEP_STOP_A, step=SWEEP_STEP_A):
 
     The input is ramped slowly in a transient rather than swept in DC. A DC sweep loses its way in
     the AGC's high-impedance nodes under ngspice's HSPICE mode, and lands on solutions above vdd.
+    Another stop keeps the rate of the ramp to SWEEP_STOP_A.
     """
-    start, length = RAMP_START_S, RAMP_S
+    start, length = RAMP_START_S, RAMP_S * stop / SWEEP_STOP_A
     source = f"Iin in 0 pwl(0 0 {start:g} 0 {start + length:g} {stop:g})"
     deck = [header, circuit(cell_text, vdd, source=source), ".control", "set num_threads=1", "set filetype=ascii",
             f"tran {RAMP_PRINT_S:g} {start + length:g} 0 {RAMP_MAX_S:g}", "linearize", "write sweep.raw",

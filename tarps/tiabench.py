@@ -1,12 +1,13 @@
 """The TIA's command-form benches: loop gain in every AGC state (stb), noise with the res_xhigh_po
-body noise restored (noise), and ac and stb with its temperature coefficient restored (tc)."""
+body noise restored (noise), ac and stb with its temperature coefficient restored (tc), the AGC's
+figures (agc) and pulse-width distortion (pwd)."""
 
 import os
 import re
 import sys
 from pathlib import Path
 
-from . import agcbench, kit, nets, probe, sizing, tempco
+from . import agcbench, kit, nets, probe, pwdbench, sizing, tempco
 from .probe import expose
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -242,11 +243,17 @@ def tc_command():
     return report(stability(text, run["header"], run["vdd"], run["folder"] / "stb", result=ramp))
 
 
+def pwd_command():
+    run = environment()
+    note(run["netlist"])
+    return pwdbench.report(pwdbench.bench(run["netlist"], run["header"], run["vdd"], run["folder"]))
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    commands = {"stb": stb_command, "tc": tc_command, "noise": noise_command, "agc": agc_command}
+    commands = {"stb": stb_command, "tc": tc_command, "noise": noise_command, "agc": agc_command, "pwd": pwd_command}
     if len(argv) != 1 or argv[0] not in commands:
-        print("usage: python3 -m tarps.tiabench stb|tc|noise|agc", file=sys.stderr)
+        print("usage: python3 -m tarps.tiabench stb|tc|noise|agc|pwd", file=sys.stderr)
         return 2
     return commands[argv[0]]()
 
