@@ -126,17 +126,22 @@ def slicer(time, out, threshold, bits, start, ui):
     read = np.interp(centres[None, :] + phases[:, None], time, out) > threshold
     errors = np.count_nonzero(read != bits.astype(bool)[None, :], axis=1)
     fewest = int(errors.min())
-    best = errors == fewest
-    # the widest run of phases with the fewest errors
+    begin, width = widest(errors == fewest)
+    return fewest, float(phases[begin] + (width - 1) / 2 * ui / PHASES)
+
+
+def widest(flags):
+    """First index and length of the longest run of true flags, the earlier one where two are as long."""
     spans, begin = [], None
-    for index, flag in enumerate(list(best) + [False]):
+    for index, flag in enumerate(list(flags) + [False]):
         if flag and begin is None:
             begin = index
         elif not flag and begin is not None:
-            spans.append((index - begin, begin))
+            spans.append((begin, index - begin))
             begin = None
-    width, begin = max(spans, key=lambda span: (span[0], -span[1]))
-    return fewest, float(phases[begin] + (width - 1) / 2 * ui / PHASES)
+    if not spans:
+        raise ValueError("no flag is set")
+    return max(spans, key=lambda span: (span[1], -span[0]))
 
 
 def measure(time, out, agc, bits, start, ui=UI_S, edge=EDGE_S):
@@ -174,7 +179,7 @@ def measure(time, out, agc, bits, start, ui=UI_S, edge=EDGE_S):
     if swing <= 0:
         return closed(f"the one level is {-swing * 1e3:.3f} mV under the zero level", lost)
     if lost:
-        return closed(f"the slicer reads {lost} bits wrong at its best phase", lost)
+        return closed(f"the slicer reads {lost} of {count} bits wrong at its best phase", lost)
 
     # the measured period in output time: the slicer samples at the middle of each output bit
     begin = start + phase
