@@ -362,6 +362,9 @@ Every bench holds the 0.6 pF photodiode and the 100 fF load, and sets ``.nodeset
    * - stb
      - command
      - pm_deg, lg10_db (at 10 MHz) and idd_ma in each of the nine AGC states and at the data levels of each state up to 0.5 mA
+   * - pwd
+     - command
+     - pwd_pct, ddj_pct, swing_mv, lost_bits and agc_drift_mv of 622.08 Mb/s PRBS7 from 0 to 1 mA
    * - tc
      - command
      - zt_ohm and bw_mhz from the ac deck, onset_ua from agc, then pm_deg, lg10_db and idd_ma from stb, on a copy with every res_xhigh_po body set for the run's temperature
@@ -369,6 +372,18 @@ Every bench holds the 0.6 pF photodiode and the 100 fF load, and sets ``.nodeset
 The agc bench first ramps the input from 0 to 1 mA over 2 ms in a transient and reads every node on a 1 uA grid. A DC sweep would be the plain choice, but under ngspice's HSPICE mode, which signoff uses, it loses its way in the AGC's high-impedance nodes and lands on solutions above vdd. The ramp is slow against the 2 us filter, and plain operating points at 0, 500 uA and 600 uA give the same input shift and slope within 0.5 mV of ``out`` (``tests/test_agc_spice.py``). vin_shift_mv is the change of ``in`` from 0 to 600 uA, and zt_600_ohm the slope of ``out`` from 500 uA to 600 uA. For the onset the bench runs an operating point and a 10 MHz AC point at 19 currents from 1 uA to 178 uA, eight a decade, each started from every node of the ramp, and refuses a point that lands more than 5 mV off the ramp. onset_ua is where the transimpedance has fallen 1 dB below its value at 1 uA, interpolated in log current. Last, the input steps from the dark to 0.5 mA with a 100 ns edge, holds 15 us, and steps back. settle_us is the later of the two times at which ``out`` last leaves 3 mV of its DC value. If ``out`` still swings more than 3 mV over the last fifth of a step, or settles away from its DC value, the bench exits non-zero and the run gives no onset, so an AGC loop that rings fails the onset row. With time steps of up to 20 ns the solver twice left what the devices allow on an edge. With a 10 ns edge at ss_rlow, 1.65 V, 0 C it settled with n1 at -1.05 V, a state where every branch current flows into n1. With a 100 ns edge, the coefficient restored and the stage 1 load at 950 ohm (a trial described under the sizing checks), ``out`` went above 6 V at fs_rhigh, 1.65 V, 0 C. The bench now holds the time step to 5 ns, which keeps both runs physical.
 
 stb takes the strap out of a copy of the netlist (``tarps.probe``), brings its two nets out as ports through ``xsig`` to the top, and runs a voltage and a current injection there. The loop gain follows from Middlebrook's double injection ("Measurement of loop gain in feedback systems"). Each AGC state comes from the same ramp as agc: stb holds ``agc`` and ina at the ramp's values for that DC input and starts every node there. A state that lands more than 5 mV off the ramp stops the run. For each average current from 3 uA to 300 uA it then keeps those held values and probes again with the input at zero and at twice the average, the levels of a zero bit and a one bit. Where the loop gain of any run never falls through 0 dB inside 1 MHz to 20 GHz, the bench prints a comment in place of pm_deg and exits non-zero, so the run gives no figure and the row fails there.
+
+The pwd bench sends 622.08 Mb/s PRBS7 (x^7 + x^6 + 1) as NRZ from 0 to 1 mA, with linear edges of 100 ps. It first runs the agc bench's ramp and starts every node of the transient from the ramp at the pattern's mean, 504 uA (64 ones in 127 bits), with the input held at that mean at t = 0. A plain operating point can land with the AGC gate near vdd, and the 204 ns settling period is a tenth of the 2 us filter, so it could never pull a wrong state back. The run stops when ``in``, ``out`` or ``agc`` starts more than 5 mV off the ramp. One period settles, one is measured, and three bits more give the slicer room to look late. The pattern is turned so that its run of seven ones straddles the period's start, so no edge comes near either end of the measured period. The time step is held to UI/40 (40 ps), which brings a run on the extracted block down to about 18 s of CPU. On the extraction of d65f00c at tt, 1.5 V, 27 C, steps of UI/40, UI/80 and UI/320 gave pwd_pct of 6.95 %, 7.02 % and 6.90 % and ddj_pct of 10.26 %, 10.20 % and 10.04 %.
+
+The figures are read from ``out`` in the measured period (``tarps.pwdbench``):
+
+* The one and zero levels are the means of ``out`` over the last quarter UI of the longest runs of ones and zeros, before the input's next edge, and the threshold lies midway.
+* A slicer samples every bit at the threshold at 128 phases over two UI and keeps the fewest wrong bits. That count is lost_bits, and the middle of the widest span of phases with that count is the eye's centre.
+* Every crossing of the threshold is found by linear interpolation over one period, starting half a UI before the first sample. Each run of n equal bits gives a width w between its crossings, and pwd_pct is 100 x |mean(w1 - n UI) - mean(w0 - n UI)| / (2 UI), which is half the difference of a 1010 pattern's pulse widths.
+* ddj_pct is the peak-to-peak spread of the crossing times, each taken from its input edge's middle, in percent of a UI. It includes the pulse-width part.
+* swing_mv is the one level less the zero level, and agc_drift_mv is ``agc`` at the end of the measured period less ``agc`` at its start. Both moments are at the same place in the pattern, so the ripple drops out.
+
+A closed eye still gives figures. Where the slicer reads a bit wrong, where the crossings do not number the pattern's 64 edges, or where the one level is not above the zero level, the bench prints a comment with the reason, pwd_pct = 100 and ddj_pct = 100, and exits 0, so the row fails on the figure. Only a missing or unreadable waveform stops the run. When ``agc`` drifts more than 5 mV over the measured period with the eye open, the bench exits non-zero, because the eye would then be read in a state that the data do not hold. A closed eye with the same drift exits 0, since the row fails anyway.
 
 The benches name the inner nets by their place in the hierarchy (x1.xsig.n1, x1.xctl.ina, x1.e). ``tarps.nets`` finds each one in the netlist a bench is given: in its sheet, flattened into the top as signoff's extraction names it (x1.xsig_n1), or on the single sheet of earlier netlists (x1.n1). Signoff itself rewrites the plain decks' names for an extracted cell. Where a netlist lacks one of the nets, as it can under a planted fault, the command benches set their first guesses and nodesets on the ports alone, stb holds ``agc`` alone, and each bench prints a comment line naming the missing nets.
 

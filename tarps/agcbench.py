@@ -14,6 +14,7 @@ MIN_ROWS = 3
 TAIL = 0.2
 MIN_TAIL_SAMPLES = 10
 MATCH_A = 1e-12
+ONSET_DROP_DB = 1.0
 
 
 class SettleError(ValueError):
@@ -85,7 +86,7 @@ def read(path, columns):
     return data
 
 
-def onset(currents, zt, drop_db=1.0):
+def onset(currents, zt, drop_db=ONSET_DROP_DB):
     """Input current in uA where zt first falls drop_db under its value at the smallest current."""
     currents = series(currents, "currents")
     zt = series(zt, "zt", len(currents))
@@ -221,7 +222,7 @@ STEP_START_S = 10e-9
 # ss_rlow, 1.65 V, 0 C with a 10 ns edge, and out above 6 V at fs_rhigh, 1.65 V, 0 C with the
 # coefficient restored and a 100 ns edge. Steps of 5 ns keep both runs physical.
 STEP_EDGE_S = 100e-9
-STEP_HOLD_S = 15e-6
+STEP_HOLD_S = 10e-6
 STEP_MAX_S = 5e-9
 BAND_V = 3e-3
 JUMP_V = 5e-3
@@ -346,10 +347,13 @@ def guess(sweep_result, current):
     return {name: float(np.interp(current, currents, values)) for name, values in nodes.items()}
 
 
-def small_signal(cell_text, header, vdd, folder, sweep_result, currents=ONSET_CURRENTS_A):
-    """|v(out)| at 10 MHz for a 1 A input at each DC current, on the sweep's operating point."""
+def small_signal(cell_text, header, vdd, folder, sweep_result, currents=ONSET_CURRENTS_A, drop_db=None):
+    """|v(out)| at 10 MHz for a 1 A input at each DC current, on the sweep's operating point; with drop_db, up to the
+    first current where it has fallen that far below the first one's, since the onset reads no further."""
     found = []
     for index, current in enumerate(currents):
+        if drop_db is not None and len(found) >= MIN_ROWS and 0 < found[-1] <= found[0] * 10 ** (-drop_db / 20):
+            break
         start = guess(sweep_result, current)
         nodeset = {name: value for name, value in start.items() if "#" not in name}
         deck = [header, circuit(cell_text, vdd, current, nodeset=nodeset), ".control", "set num_threads=1",
@@ -361,7 +365,7 @@ def small_signal(cell_text, header, vdd, folder, sweep_result, currents=ONSET_CU
                 raise ValueError(f"{current * 1e6:g} uA: v({name}) {values[f'v({name})']:.4f} V is off the sweep's "
                                  f"{start[name]:.4f} V, another operating point")
         found.append(values["mag(v(out))"])
-    return np.array(currents), np.array(found)
+    return np.array(currents[:len(found)]), np.array(found)
 
 
 def steps(cell_text, header, vdd, folder, sweep_result, high=STEP_A, hold=STEP_HOLD_S):
@@ -389,7 +393,7 @@ def measure(cell_text, header, vdd, folder, result=None):
     if result is None:
         result = sweep(cell_text, header, vdd, folder / "sweep")
     currents, nodes = result
-    figures = {"onset_ua": onset(*small_signal(cell_text, header, vdd, folder / "zt", result)),
+    figures = {"onset_ua": onset(*small_signal(cell_text, header, vdd, folder / "zt", result, drop_db=ONSET_DROP_DB)),
                "vin_shift_mv": shift(currents, nodes["in"]),
                "zt_600_ohm": incremental(currents, nodes["out"])}
     figures["settle_us"] = max(steps(cell_text, header, vdd, folder / "step", result))

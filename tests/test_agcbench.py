@@ -521,7 +521,7 @@ def test_steps_ringing(monkeypatch, tmp_path, window):
 
 
 def test_steps_off_target(monkeypatch, tmp_path):
-    stepped(monkeypatch, response(rise_tau=1e-6) + 4e-3)
+    stepped(monkeypatch, response(rise_tau=0.5e-6) + 4e-3)
     with pytest.raises(agcbench.SettleError, match="misses its DC value by 4.0"):
         agcbench.steps("", "", 1.5, tmp_path, RESULT)
 
@@ -543,7 +543,7 @@ def test_measure_slower_step(monkeypatch, tmp_path, settling):
     nodes = {"in": 0.75 + 20 * currents, "out": 0.9 + np.minimum(500 * currents, 0.25)}
     zt = np.where(np.array(ONSET) < 20e-6, 4000.0, 3000.0)
     monkeypatch.setattr(agcbench, "sweep", lambda *arguments: (currents, nodes))
-    monkeypatch.setattr(agcbench, "small_signal", lambda *arguments: (np.array(ONSET), zt))
+    monkeypatch.setattr(agcbench, "small_signal", lambda *arguments, **options: (np.array(ONSET), zt))
     monkeypatch.setattr(agcbench, "steps", lambda *arguments: settling)
     figures = agcbench.measure("", "", 1.5, tmp_path)
     assert figures["settle_us"] == 4.0
@@ -573,3 +573,48 @@ def test_start(netlist, inner):
 def test_start_on_a_garbled_netlist():
     with pytest.raises(ValueError, match="defines no tarps_tia"):
         agcbench.circuit(sheets.HIERARCHICAL.replace("tarps_tia in", "tarps_amp in"), 1.5)
+
+
+# the onset's points end where zt has fallen 1 dB
+
+def test_small_signal_stops_past_the_drop(monkeypatch, tmp_path):
+    outputs = [cases.printout(0.752 + 20e-4 * step, 0.95 + 0.05 * step, zt)
+               for step, zt in enumerate((4000, 3900, 3600, 3500, 3400))]
+    folders = printed(monkeypatch, outputs)
+    currents, zt = agcbench.small_signal("", "", 1.5, tmp_path, RESULT, currents=(1e-4, 2e-4, 3e-4, 4e-4, 5e-4),
+                                         drop_db=1.0)
+    # 3600 is 0.915 dB down and 3500 1.160 dB
+    assert list(zt) == [4000, 3900, 3600, 3500] and folders == ["point0", "point1", "point2", "point3"]
+    assert agcbench.onset(currents, zt) == pytest.approx(agcbench.onset([1e-4, 2e-4, 3e-4, 4e-4, 5e-4],
+                                                                        [4000, 3900, 3600, 3500, 3400]))
+
+
+def test_small_signal_runs_on_short_of_the_drop(monkeypatch, tmp_path):
+    outputs = [cases.printout(0.752 + 20e-4 * step, 0.95 + 0.05 * step, zt)
+               for step, zt in enumerate((4000, 3900, 3570, 3400))]
+    folders = printed(monkeypatch, outputs)
+    # 3570 is 0.988 dB down, so the next point runs
+    agcbench.small_signal("", "", 1.5, tmp_path, RESULT, currents=(1e-4, 2e-4, 3e-4, 4e-4), drop_db=1.0)
+    assert len(folders) == 4
+
+
+def test_small_signal_keeps_three_points(monkeypatch, tmp_path):
+    outputs = [cases.printout(0.752 + 20e-4 * step, 0.95 + 0.05 * step, zt)
+               for step, zt in enumerate((4000, 3000, 2900, 2800))]
+    folders = printed(monkeypatch, outputs)
+    currents, zt = agcbench.small_signal("", "", 1.5, tmp_path, RESULT, currents=(1e-4, 2e-4, 3e-4, 4e-4),
+                                         drop_db=1.0)
+    assert len(folders) == 3 and len(currents) == 3
+
+
+def test_measure_asks_for_the_drop(monkeypatch, tmp_path):
+    asked = {}
+    currents = np.linspace(0, 1e-3, 1001)
+    nodes = {"in": 0.75 + 20 * currents, "out": 0.9 + np.minimum(500 * currents, 0.25)}
+    zt = np.where(np.array(ONSET) < 20e-6, 4000.0, 3000.0)
+    monkeypatch.setattr(agcbench, "sweep", lambda *arguments: (currents, nodes))
+    monkeypatch.setattr(agcbench, "small_signal", lambda *arguments, **options: asked.update(options) or
+                        (np.array(ONSET), zt))
+    monkeypatch.setattr(agcbench, "steps", lambda *arguments: (1.0, 1.0))
+    agcbench.measure("", "", 1.5, tmp_path)
+    assert asked == {"drop_db": 1.0}
