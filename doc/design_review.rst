@@ -4,7 +4,7 @@ TIA design review
 
 The first plan of the TIA was read three times, each reading looking for one kind of failure: ordinary operation, limits and mode changes, and budgets. The readings worked from the requirements and the plan alone, with hand calculations and small ngspice runs of the schematic on the kit's models at the plan's initial sizes. No layout was extracted, so every number below is pre-layout. Every finding changed the plan, and the fix given is the one that the TARPS architecture now carries.
 
-The TIA is sized by ``tarps.sizing``, with its AGC loop, and drawn as ``tarps_tia``. Signoff holds Magic's extraction of it to every row but pwd at all 36 points with the ac, noise, psrr, agc, stb and tc benches, and to zt_mc and onset_mc over 30 mismatch samples, and every one of those rows is met. Figures below that name the schematic are from the schematic runs that came before the layout, and the TIA design note (Results after extraction) gives both. The last column names the row, bench or test that covers each finding and what it found.
+The TIA is sized by ``tarps.sizing``, with its AGC loop, and drawn as ``tarps_tia``. Signoff holds Magic's extraction of it to every row at all 36 points with the ac, noise, psrr, agc, stb, tc and pwd benches, and to zt_mc and onset_mc over 30 mismatch samples, and every one of those rows is met. Figures below that name the schematic are from the schematic runs that came before the layout, and the TIA design note (Results after extraction) gives both. The last column names the row, bench or test that covers each finding and what it found.
 
 .. list-table:: Findings
    :header-rows: 1
@@ -57,7 +57,7 @@ The TIA is sized by ``tarps.sizing``, with its AGC loop, and drawn as ``tarps_ti
      - A 40 um native follower needs 0.36 V to 0.41 V at 1.85 mA. At 1.35 V stage 3 then runs into vdd and the loop opens on every one bit, with a loop gain of -22 dB to -35 dB at ss_rlow and fs. The room above ``in`` was 222 mV to 262 mV where 300 mV is needed.
      - serious
      - A follower at least 160 um wide (about 430 mV of room) with a current-sink pull-down, and a headroom budget in the sizing code at 1.35 V on fs and ss (the TARPS architecture, Output headroom).
-     - The sizing check on the room above ``in`` at 1.35 V on fs and ss (368 mV to 451 mV), and on 1 mA times the feedback resistance that the AGC sets at 0.5 mA (250 mV to 274 mV) against it, with a 160 um native follower and a current-sink pull-down in the schematic. The pwd row waits for its bench (``tia:spec:pwd``).
+     - The sizing check on the room above ``in`` at 1.35 V on fs and ss (368 mV to 451 mV), and on 1 mA times the feedback resistance that the AGC sets at 0.5 mA (250 mV to 274 mV) against it, with a 160 um native follower and a current-sink pull-down in the schematic. The pwd row on the extracted block at every point (signoff run of 20120c2): pwd_pct is 2.5 % to 9.4 % at fs and ss with 1.35 V, 12.4 % at worst (ff_rhigh, 1.35 V, 85 C), every eye open with no lost bit.
    * - R8
      - The corner table left out the slowest NMOS corner.
      - In this kit's parameter files fs raises the lvt threshold by 27 mV and the native threshold by 43 mV, more than ss does, and sf is the fastest NMOS corner. fs with high resistors had 16 dB less loop gain than ss with high resistors, and the first table had no resistor extremes at fs or sf.
@@ -69,7 +69,7 @@ The TIA is sized by ``tarps.sizing``, with its AGC loop, and drawn as ``tarps_ti
      - With the MAGC gates tied to vss, an isolated zero after ones stayed at the clip level, and the waveform had 128 threshold crossings for the 64 transitions of the pattern. A post-processor that rejects garbled input would exit with an error, and signoff would see a failed bench instead of a failing row.
      - serious
      - A readable closed eye prints pwd_pct = 100 and the number of lost bits in lost_bits, and only an unreadable or missing waveform exits non-zero (the TARPS architecture, Benches).
-     - The AGC-off ``[[fault]]`` entry, which must fail the pwd_nominal row, and a test that takes the AGC-off waveform as a case. Not built yet, pending as ``tia:spec:pwd_nominal``.
+     - The pwd bench prints pwd_pct = 100, ddj_pct = 100 and lost_bits with a comment naming the reason, and exits 0, when the slicer reads a bit wrong, the crossings do not number the pattern's edges, or the one level is not above the zero level. The AGC-off ``[[fault]]`` entry (``tests/faults/agc_off.patch``, the three MAGC gates on vss in the schematic and the layout) runs in every sign-off and is caught by the pwd_nominal row. Its eye is closed with the one level 39.8 mV under the zero level and 64 bits lost. ``tests/test_pwdbench.py`` takes a clipped waveform, in which a lone zero after ones stays above the mid level, as a case, with a flat and an upside-down output, a lost bit and an extra crossing, and a missing or garbled file, which alone stops the bench.
    * - R10
      - ngspice finds a false operating point at some hot corners.
      - From the default operating point at ff with typical resistors, 1.65 V and 70 C to 125 C, ngspice settled with ``in`` at 1.2 V to 1.45 V and 0.22 A drawn from vdd. The cause is the resistor voltage coefficient.
@@ -109,12 +109,12 @@ A second reading of the plan raised three cases that no row of the specification
      - Phase margin is never measured at the bias that data bits set.
      - With data from 0 to 1 mA the AGC gate settles to the 0.5 mA average, while the input current is 0 or 1 mA from bit to bit. During a zero bit MAGC1 has almost no drain-source voltage and looks like about 150 ohm, which with the 1 pF on the input puts the input pole near 1 GHz. The loop can then ring in every zero bit while the pm row passes at 0.5 mA of DC input.
      - For each average current up to 0.5 mA, the stb bench holds the AGC filter nodes at their settled values for that average and repeats the probe at zero input current and at twice the average, printing pm_deg for each. The rule goes into the stb bench's description.
-     - The stb bench holds ``agc`` and ina at their settled values for each average current from 3 uA to 300 uA and probes at zero input and at twice the average. Without MCX the zero bits read -17 degrees at ss_rhigh, 1.65 V, 0 C in the 300 uA state, so the finding was real. With it the zero bits hold 53.9 degrees and the one bits 61.2 degrees over all 36 points, and ``tests/test_tiabench.py`` checks the order and the held values of these runs.
+     - The stb bench holds ``agc`` and ina at their settled values for each average current from 3 uA to 300 uA and probes at zero input and at twice the average. Without MCX the zero bits read -17 degrees at ss_rhigh, 1.65 V, 0 C in the 300 uA state, so the finding was real. With it the zero bits hold 53.9 degrees and the one bits 61.2 degrees over all 36 points, and ``tests/test_tiabench.py`` checks the order and the held values of these runs. The pwd bench runs the data bias itself, with the AGC set by the 504 uA mean and the input at 0 or 1 mA from bit to bit. On the extracted block no bit was lost at any of its 43 points and the crossings spread by at most 15.7 % of a UI (ddj_pct at ff_rhigh, 1.35 V, 85 C, signoff run of 20120c2), so no zero bit rings through the mid level.
 
 Cases from a third review
 =========================
 
-A third reading covered the layout plan, the distortion bench and the views, by hand numbers and one ngspice run on how a nodeset on a missing node is treated. The whole block is now drawn and signoff judges it on Magic's extraction, so L1 to L4 have measured figures. L5 waits for the distortion bench.
+A third reading covered the layout plan, the distortion bench and the views, by hand numbers and one ngspice run on how a nodeset on a missing node is treated. The whole block is now drawn and signoff judges it on Magic's extraction, so L1 to L5 have measured figures.
 
 .. list-table:: Cases
    :header-rows: 1
@@ -139,14 +139,14 @@ A third reading covered the layout plan, the distortion bench and the views, by 
      - Under a planted layout fault the benches can lose the inner nets they read.
      - Signoff keeps only the nets labelled in the top cell under a layout fault. The stb and agc code stopped on a missing inner net, which signoff would count as a crash, and plain decks drop a nodeset on a missing node without a word.
      - Benches that need inner nets fall back on the ports when the nets are missing, and say so.
-     - ``tarps.nets`` finds each inner net in the sheets, in signoff's flat extraction or on a single sheet, and the command benches fall back on the ports with a comment line where a net is missing, which ``tests/test_nets.py`` and ``tests/test_tiabench.py`` check on a netlist whose inner nets carry other names. Both layout faults now run in every sign-off. Rf halved is caught by spec:zt (1539 ohm to 2240 ohm at the 36 points), and Rf opened by lvs of ``tarps_tia``. The zt row runs the plain ac deck, which cannot say that a nodeset fell away. The AGC-off fault, which runs the command benches on a faulted netlist, comes with the distortion bench.
+     - ``tarps.nets`` finds each inner net in the sheets, in signoff's flat extraction or on a single sheet, and the command benches fall back on the ports with a comment line where a net is missing, which ``tests/test_nets.py`` and ``tests/test_tiabench.py`` check on a netlist whose inner nets carry other names. The three faults run in every sign-off. Rf halved is caught by spec:zt (1539 ohm to 2240 ohm at the 36 points), and Rf opened by lvs of ``tarps_tia``. The zt row runs the plain ac deck, which cannot say that a nodeset fell away. The AGC-off fault runs the pwd command on a faulted netlist that has lost g2 and g3, so the ramp's first guess falls back on the ports and the bench says so, and pwd_nominal catches it with pwd_pct = 100. ``tests/test_pwdbench.py`` runs the pwd command on a netlist whose inner nets carry other names.
    * - L4
      - CI time was budgeted at the schematic's speed.
      - Magic extracts one device per finger, and a transient with the fingers split took twice the CPU time.
      - The TIA sign-off is held within 90 CPU minutes, measured on the extracted netlist; bench lengths are cut first, then parallel fingers merged.
-     - The first full sign-off on the extracted block took 88.4 CPU minutes (4988 s user, 317 s system, 11.6 minutes on 8 cores), against 23.1 on the schematic. The agc bench dominated: its 0.5 mA step and back held for 30 us at 5 ns steps, and its onset read 25 currents from 1 uA to 1 mA. The step now holds 15 us, which gave the same settle_us at every point tried (at most 2.98 us), the onset reads the same grid up to 178 uA, and tc runs one ramp for its agc figures and its stability states. The sign-off then took 68.7 CPU minutes (3862 s user, 258 s system, 9.0 minutes on 8 cores, run of d7b2658). Nothing has been merged, and the distortion bench is still to come, so that bench will need shorter runs or the merged-finger netlist.
+     - The first full sign-off on the extracted block took 88.4 CPU minutes (4988 s user, 317 s system, 11.6 minutes on 8 cores), against 23.1 on the schematic. The agc bench dominated: its 0.5 mA step and back held for 30 us at 5 ns steps, and its onset read 25 currents from 1 uA to 1 mA. The step now holds 15 us, which gave the same settle_us at every point tried (at most 2.98 us), the onset reads the same grid up to 178 uA, and tc runs one ramp for its agc figures and its stability states. The sign-off then took 68.7 CPU minutes (3862 s user, 258 s system, 9.0 minutes on 8 cores, run of d7b2658). The distortion bench holds its time step to UI/40, which made a run about 18 s of CPU, and with its 43 runs the sign-off of d65f00c came to 96.0 CPU minutes, measured while a study shared the machine. The agc step now holds 10 us and the onset's points end past the 1 dB drop, which left every figure as it was, and the sign-off of 20120c2 came to 81.0 CPU minutes (4608 s user, 253 s system) under the same load. Nothing has been merged.
    * - L5
      - The distortion bench's preset used the method the design had found unreliable.
      - Plain operating points have landed with the AGC gate near vdd, and the 204 ns settling period cannot correct a wrong preset behind a 2 us filter.
      - Every node preset from the slow ramp at the 0.5 mA average, and the drift of ``agc`` printed and failing beyond 5 mV.
-     - Not built yet: the pwd bench comes with the transient work (``tia:spec:pwd``).
+     - The pwd bench runs the agc bench's ramp first and starts every node of the transient from it at the pattern's mean (504 uA), with the input held at that mean at t = 0. It stops when ``in``, ``out`` or ``agc`` starts more than 5 mV off the ramp, and exits non-zero when ``agc`` drifts more than 5 mV over the measured period with the eye open. On the extracted block the drift was at most 1.36 mV over the 43 points of pwd, pwd_nominal and pwd_wide (signoff run of 20120c2). ``tests/test_pwdbench.py`` checks drifts of 4.9 mV and 5.1 mV in both senses, and starts 4.9 mV and 5.1 mV off the ramp.

@@ -455,7 +455,7 @@ The resistor check reads Magic's extraction of the whole block (``make check-res
 Faults
 ------
 
-Two faults are planted in copies of the project by signoff (``[[fault]]`` in ``signoff/tia.toml``), each a patch in ``tests/faults/`` whose first lines say that it is a deliberate test bug.
+Three faults are planted in copies of the project by signoff (``[[fault]]`` in ``signoff/tia.toml``), each a patch in ``tests/faults/`` whose first lines say that it is a deliberate test bug.
 
 .. list-table::
    :header-rows: 1
@@ -469,6 +469,9 @@ Two faults are planted in copies of the project by signoff (``[[fault]]`` in ``s
    * - Rf opened
      - ``rf_opened.patch`` stops the met1 from Rf's lower head 1 um short of MCX's drain bus, which carries ``in``
      - lvs of tarps_tia
+   * - AGC gates tied off
+     - ``agc_off.patch`` moves the gates of MAGC1, MAGC2 and MAGC3 to vss in the signal sheet and in the layout, where MAGC1's gate runs to the ring and the MAGC2 and MAGC3 risers land on the p-tap strip. g1 keeps RBP, CBP and MCX's gate, and g2 and g3 end at their resistors
+     - spec:pwd_nominal
 
 Wiring per net
 --------------
@@ -636,14 +639,24 @@ The sign-off must stay within 90 CPU minutes (user and system time of ``signoff 
      - extracted, agc step held 15 us, onset on 19 currents up to 178 uA, one ramp in tc
      - 68.7 min
      - 9.0 min
+   * - d65f00c
+     - extracted, pwd added
+     - 96.0 min
+     - 19.6 min
+   * - 20120c2
+     - extracted, agc step held 10 us, onset points end past the 1 dB drop
+     - 81.0 min
+     - 15.9 min
 
 Each agc run did most of the work. Its step from the dark to 0.5 mA and back is simulated at 5 ns steps, and on the extracted block that took about 40 s of CPU with a 30 us hold, while ``out`` settles within 3 us at every point. A 15 us hold gave the same settle_us at every point of four corners (at most 2.98 us at fs_rhigh, 1.65 V, 85 C), and the last fifth of the hold, from 12 us, still lies six filter time constants past the step. The onset needs the 10 MHz points only up to where the transimpedance has dropped 1 dB, and 178 uA lies more than three grid steps past the row's 50 uA, so a high onset still shows. Every onset figure tried was the same to the last digit. tc now runs one ramp for its agc figures and its stability states, as the plan asks. An agc run now takes about 30 s of CPU and a stb run about 35 s, against 1 s for ac and noise. The mismatch rows run the agc bench 30 more times, and tc runs agc and stb again at every point. The corners, states and rows are all still there, and no finger is merged yet.
+
+The pwd bench added 43 runs of about 18 s each, and the two runs of d65f00c and 20120c2 in the table were made while a study shared the machine (a load of about 10 on 8 cores), which made each ngspice run slower. With pwd the sign-off came to 96.0 CPU minutes, so two more cuts went into the agc bench, which tc also runs. The step now holds 10 us each way. settle_us was at most 2.98 us at every point of the run of 20120c2, as before, and the last fifth of the hold, from 8 us, lies four filter time constants past the step. The onset's points also end at the first current where the transimpedance is 1 dB down, after at least three points. The onset is read at the first fall through 1 dB, so the points past it never counted, and every onset, onset_tc and onset_mc figure of that run is the same to the printed digit. A run now takes 10 to 14 of the 19 points. The sign-off then came to 81.0 CPU minutes (4608 s user, 253 s system) under the same load.
 
 
 Results after extraction
 ========================
 
-Signoff judges every row on Magic's extraction of ``tarps_tia`` (parasitics "c"). The extracted column is from ``signoff run signoff/tia.toml`` on d7b2658, which took 9.0 minutes on 8 cores and 68.7 CPU minutes (3862 s user, 258 s system), and whose figures the CI run of the closing commit repeats. The schematic column is from ``signoff sim signoff/tia.toml BENCH --schematic`` on the same tree, for each bench. The worst point and margin are the extracted netlist's. Every binding row that has a bench is met, so no row is open for want of a layout, and the pwd rows wait for their bench.
+Signoff judges every row on Magic's extraction of ``tarps_tia`` (parasitics "c"). The extracted column is from ``signoff run signoff/tia.toml`` on 20120c2, whose verdict was SIGNOFF PASS. Its other rows gave the figures of the run of d7b2658 within 0.01 %, and the onsets to the printed digit, though the agc bench's step is now shorter and its onset points end past the 1 dB drop (see CPU time). The schematic column is from ``signoff sim signoff/tia.toml BENCH --schematic``, for each bench, on d7b2658 and for pwd on 20120c2. The worst point and margin are the extracted netlist's. Every binding row is met, and the three faults are caught.
 
 .. list-table::
    :header-rows: 1
@@ -738,12 +751,18 @@ Signoff judges every row on Magic's extraction of ``tarps_tia`` (parasitics "c")
      - 15.4 uA to 28.9 uA
      - tt, sample 7 of 30 (lowest)
      - 5.4 uA
-   * - pwd, pwd_nominal
+   * - pwd
      - 20 % or less
-     - not built
-     - not built
-     -
-     - open in ``signoff/pending``
+     - 15.95 %
+     - 12.45 %
+     - ff_rhigh, 1.35 V, 85 C
+     - 7.55 %
+   * - pwd_nominal
+     - 20 % or less
+     - 8.25 %
+     - 6.95 %
+     - tt, 1.5 V, 27 C
+     - 13.05 %
    * - vin_shift (stretch)
      - 30 mV or less
      - 48.3 mV
@@ -810,6 +829,12 @@ Signoff judges every row on Magic's extraction of ``tarps_tia`` (parasitics "c")
      - 4.19 mA
      - sf_rlow, 1.5 V, 125 C
      - 1.81 mA
+   * - pwd_wide (stretch)
+     - 20 % or less
+     - 10.64 %
+     - 9.00 %
+     - fs_rhigh, 1.5 V, 125 C
+     - 11.00 %
 
 The extraction costs 2.8 degrees of pm and pm_tc, 27 MHz of bandwidth and 4 nA of noise at the weakest points, about what the early study of the signal path alone had shown (2.7 degrees and 23 MHz), so the control cell and the routes to it add little. The wiring on ``in`` went from 66.2 fF to 73.2 fF and on ``out`` from 16.6 fF to 24.4 fF with the branches to RAGI and RAGC (``make wiring``, whose total of 948.9 fF equals signoff's ``tarps_tia.wiring_fF``). zt_mc and onset_mc moved by more than their corner rows, because ngspice draws the mismatch samples in device order and the extracted netlist has its own order, so they are a new set of 30 samples. The schematic's mismatch samples moved the same way when the control sheet's resistors became segments.
 
@@ -821,4 +846,4 @@ Splitting the schematic into its two sheets left every corner figure as it was. 
 
 The overload rows miss in a way that shows the AGC gain is too high at the top. Between 500 uA and 600 uA ``in`` falls by more than ``out - in`` rises, so ``out`` itself falls, and ``in`` moves 30 mV to 48 mV from the dark to 600 uA. We have not yet traced which device moves ``in``. MAGC3, which carries DC current from n1 into ``in`` once it conducts, is the first suspect.
 
-The pwd rows and their fault have no bench yet.
+Every eye of the pwd bench is open on the extracted block. Over its 43 points (the 36 of pwd, the nominal one and the six wide-temperature ones) no bit is lost, the crossings spread by 15.7 % of a UI at most (ff_rhigh, 1.35 V, 85 C), the swing is 209 mV to 362 mV, and ``agc`` drifts by 1.36 mV at most over the measured period. The hot, low-supply points are the worst, with ff_rhigh and sf_rhigh at 85 C and 1.35 V giving 12.4 % and 11.5 %. The extraction lowers pwd at the worst point from 15.95 % to 12.45 %. The AGC-off fault reads a closed eye at tt, with the one level 39.8 mV under the zero level and 64 bits read wrong, and pwd_nominal catches it with pwd_pct = 100.
