@@ -1,7 +1,10 @@
-"""Extracted signal path against the schematic: ac, stb and the tc bench's stb at chosen points.
+"""The TIA's benches at chosen points, outside signoff: ac, stb, noise and pwd, and stb and pwd with the resistor
+temperature coefficient restored.
 
-The netlist under study is the block's schematic with one subcircuit swapped for Magic's extraction of its layout,
-so a drawn part of the block can be judged before the rest of it is drawn.
+By default the netlist under study is the block's schematic with one subcircuit swapped for Magic's extraction of
+its layout, so a drawn part of the block can be judged before the rest of it is drawn. With --netlist it is one
+netlist as it stands, such as the extraction of the whole block, and a point may pair any process with any res and
+cap corner, which signoff's corner list does not.
 """
 
 import argparse
@@ -14,12 +17,19 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import kit, tempco, tiabench
+from . import kit, pwdbench, tempco, tiabench
 
 ROOT = Path(__file__).resolve().parent.parent
-POINT = re.compile(r"^(\w+) temp=(-?[\d.]+) vdd=([\d.]+)$")
-BENCHES = ("ac", "stb", "tc_stb", "noise")
+LIMITS = ROOT / "signoff/tia.limits.toml"
+POINT = re.compile(r"^([\w,]+)(?: res=([\w,]+) cap=([\w,]+))? temp=(-?[\d.]+(?:,-?[\d.]+)*) "
+                   r"vdd=([\d.]+(?:,[\d.]+)*)$")
+BENCHES = ("ac", "stb", "tc_stb", "noise", "pwd", "tc_pwd")
 DEFAULT_BENCHES = ("ac", "stb", "tc_stb")
+# the specification row that judges each figure; pwd has no row with the coefficient restored, so tc_pwd takes pwd's
+ROWS = {("ac", "zt_ohm"): "zt", ("ac", "bw_mhz"): "bw", ("stb", "pm_deg"): "pm", ("tc_stb", "pm_deg"): "pm_tc",
+        ("noise", "noise_na"): "noise", ("pwd", "pwd_pct"): "pwd", ("tc_pwd", "pwd_pct"): "pwd"}
+COLUMNS = ("point", "variant", "bench", "bw_mhz", "zt_ohm", "pm_deg", "state", "noise_na", "pwd_pct", "ddj_pct",
+           "swing_mv", "lost_bits", "agc_drift_mv", "cpu_s")
 
 
 def _subcircuit(text, cell, what):
@@ -72,26 +82,105 @@ def without(extracted, nets):
     return "".join(kept)
 
 
-def corners(limits=ROOT / "signoff/tia.limits.toml"):
+def corners(limits=LIMITS):
     """The specification's corners by name: process, res and cap."""
+    return {corner["name"]: corner for corner in _table(limits).get("corner", [])}
+
+
+def _table(limits):
     try:
-        table = tomllib.loads(Path(limits).read_text())
+        return tomllib.loads(Path(limits).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ValueError(f"{limits}: {error}") from error
-    return {corner["name"]: corner for corner in table.get("corner", [])}
+
+
+def _number(text, name, label):
+    try:
+        return float(text)
+    except ValueError:
+        raise ValueError(f"{label!r}: {name} {text!r} is not a number") from None
+
+
+def points(text, table):
+    """Every point that a line names, as header arguments.
+
+    A line is a corner as signoff writes it ('ss_rhigh temp=0 vdd=1.65'), or a process with its res and cap corners
+    chosen apart ('ss res=high cap=low temp=0 vdd=1.35'). Commas list several values of a field, and the line
+    stands for every combination, in the order written with the supply varying fastest."""
+    label = text.strip()
+    match = POINT.match(label)
+    if not match:
+        raise ValueError(f"unreadable point {text!r}")
+    names, res, cap, temps, vdds = (None if group is None else group.split(",") for group in match.groups())
+    for field, values in (("name", names), ("res", res), ("cap", cap), ("temp", temps), ("vdd", vdds)):
+        if values is not None and (not all(values) or len(set(values)) != len(values)):
+            raise ValueError(f"{label!r}: the {field} list is empty somewhere or names a value twice")
+    found = []
+    for name in names:
+        if res is None:
+            if name not in table:
+                raise ValueError(f"{label!r}: no corner {name} in the specification")
+            corner = table[name]
+            pairs, process = [(corner["res"], corner["cap"])], corner["process"]
+        else:
+            if name not in kit.PROCESSES:
+                raise ValueError(f"{label!r}: {name} is not a process ({', '.join(kit.PROCESSES)})")
+            for field, values in (("res", res), ("cap", cap)):
+                wrong = [value for value in values if value not in kit.EXTREMES]
+                if wrong:
+                    raise ValueError(f"{label!r}: {field} {wrong[0]} is not one of {', '.join(kit.EXTREMES)}")
+            pairs, process = [(one, other) for one in res for other in cap], name
+        for resistor, capacitor in pairs:
+            for temp in temps:
+                for vdd in vdds:
+                    where = name if res is None else f"{name} res={resistor} cap={capacitor}"
+                    found.append({"label": f"{where} temp={temp} vdd={vdd}", "process": process, "res": resistor,
+                                  "cap": capacitor, "vdd": _number(vdd, "vdd", label),
+                                  "temp": _number(temp, "temp", label)})
+    return found
 
 
 def point(text, table):
-    """A point written as signoff writes it, 'ss_rhigh temp=0 vdd=1.65', as header arguments."""
-    match = POINT.match(text.strip())
-    if not match:
-        raise ValueError(f"unreadable point {text!r}")
-    name, temp, vdd = match.groups()
-    if name not in table:
-        raise ValueError(f"{text!r}: no corner {name} in the specification")
-    corner = table[name]
-    return {"label": text.strip(), "process": corner["process"], "res": corner["res"], "cap": corner["cap"],
-            "vdd": float(vdd), "temp": float(temp)}
+    """A point that the line names alone, as header arguments."""
+    found = points(text, table)
+    if len(found) != 1:
+        raise ValueError(f"{text.strip()!r} names {len(found)} points, not one")
+    return found[0]
+
+
+def limits(path=LIMITS):
+    """The bound of each row in ROWS, as (min, max) with None where the row has no such bound."""
+    rows = {row.get("name"): row for row in _table(path).get("spec", [])}
+    found = {}
+    for name in sorted(set(ROWS.values())):
+        if name not in rows:
+            raise ValueError(f"{path}: no row {name}")
+        low, high = rows[name].get("min"), rows[name].get("max")
+        if low is None and high is None:
+            raise ValueError(f"{path}: row {name} has no bound")
+        found[name] = (low, high)
+    return found
+
+
+def judge(row, bounds):
+    """Each judged figure of a study row, as (row name, value, bound text, met); a figure the row lacks fails."""
+    found = []
+    for (bench, figure), name in ROWS.items():
+        if bench != row["bench"]:
+            continue
+        low, high = bounds[name]
+        value = row.get(figure)
+        text = " and ".join(part for part in (low is not None and f">= {low:g}", high is not None and f"<= {high:g}")
+                            if part)
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or value != value:
+            raise ValueError(f"{row['bench']} at {row['point']} has no {figure}")
+        met = (low is None or value >= low) and (high is None or value <= high)
+        if figure == "pwd_pct" and met and abs(row["agc_drift_mv"]) > pwdbench.DRIFT_MAX_MV:
+            # an open eye on a preset that agc leaves is no pass, as in the bench
+            met = False
+            text += f", agc drift <= {pwdbench.DRIFT_MAX_MV:g} mV"
+        found.append((name, value, text, met))
+    return found
 
 
 def least_margin(results):
@@ -116,23 +205,56 @@ def run(task):
     netlist, variant, bench, where, folder = task
     header = kit.header(where["process"], where["res"], where["cap"], where["vdd"], where["temp"])
     before = _cpu()
+    text = netlist
+    if bench.startswith("tc_"):
+        text, count = tempco.rescale(netlist, where["temp"], where["res"])
+        if not count:
+            raise ValueError("no res_xhigh_po in the netlist to rescale")
     if bench == "ac":
-        figures = tiabench.ac(netlist, header, where["vdd"], folder)
+        figures = tiabench.ac(text, header, where["vdd"], folder)
         found = {"bw_mhz": figures["bw_mhz"], "zt_ohm": figures["zt_ohm"]}
     elif bench == "noise":
         text, count = tempco.noisy(netlist, where["res"])
         if not count:
             raise ValueError("no res_xhigh_po in the netlist to give noise")
         found = {"noise_na": tiabench.deck("noise", ("noise_na",), text, header, where["vdd"], folder)["noise_na"]}
+    elif bench in ("pwd", "tc_pwd"):
+        found = pwdbench.bench(text, header, where["vdd"], folder).figures()
     else:
-        text = netlist
-        if bench == "tc_stb":
-            text, count = tempco.rescale(netlist, where["temp"], where["res"])
-            if not count:
-                raise ValueError("no res_xhigh_po in the netlist to rescale")
         worst = least_margin(tiabench.stability(text, header, where["vdd"], folder))
         found = {"pm_deg": worst["pm_deg"], "state": f"{worst['current'] * 1e6:g} uA of {worst['average'] * 1e6:g} uA"}
     return {"variant": variant, "bench": bench, "point": where["label"], **found, "cpu_s": _cpu() - before}
+
+
+def execute(function, tasks, jobs, label):
+    """function on every task, jobs at a time in worker processes; the results in the order of tasks, and a line
+    for each task that raised, named by label(task)."""
+    results, failed = [None] * len(tasks), []
+    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(function, task): index for index, task in enumerate(tasks)}
+        for future in concurrent.futures.as_completed(futures):
+            index = futures[future]
+            try:
+                results[index] = future.result()
+            except Exception as error:  # noqa: BLE001 - each failure is printed and fails the study
+                failed.append((index, f"{label(tasks[index])}: {error}"))
+    return [result for result in results if result is not None], [line for _, line in sorted(failed)]
+
+
+def line(row, bounds):
+    """A row as the study prints it, with each judged figure's bound and verdict."""
+    if row["bench"] == "ac":
+        figure = f"bw {row['bw_mhz']:.1f} MHz, zt {row['zt_ohm']:.0f} ohm"
+    elif row["bench"] == "noise":
+        figure = f"noise {row['noise_na']:.1f} nA"
+    elif row["bench"] in ("pwd", "tc_pwd"):
+        figure = (f"pwd {row['pwd_pct']:.2f} %, ddj {row['ddj_pct']:.2f} %, swing {row['swing_mv']:.1f} mV, "
+                  f"agc drift {row['agc_drift_mv']:.2f} mV")
+    else:
+        figure = f"pm {row['pm_deg']:.2f} deg at {row['state']}"
+    verdicts = ", ".join(f"{name} {'met' if met else 'MISSED'}" for name, _, _, met in judge(row, bounds))
+    return (f"{row['point']:36s} {row['variant']:9s} {row['bench']:6s} {figure}  ({row['cpu_s']:.1f} s CPU)"
+            + (f"  [{verdicts}]" if verdicts else ""))
 
 
 def main(argv=None):
@@ -140,60 +262,63 @@ def main(argv=None):
     parser.add_argument("--schematic", default=str(ROOT / "build/schematic/tarps_tia.spice"))
     parser.add_argument("--extracted", default=str(ROOT / "build/extracted/tarps_tia_signal.spice"))
     parser.add_argument("--cell", default="tarps_tia_signal")
+    parser.add_argument("--netlist", help="run this netlist as it stands (build/extracted/tarps_tia.spice), "
+                                          "in place of the schematic and the splice")
     parser.add_argument("--work", default=str(ROOT / "build/study"))
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--without", nargs="*", default=[], help="nets whose parasitic capacitors are taken out")
     parser.add_argument("--benches", nargs="*", default=list(DEFAULT_BENCHES), choices=BENCHES)
     parser.add_argument("--drawn-only", action="store_true", help="run the extracted netlist alone")
-    parser.add_argument("points", nargs="+", help="points as signoff names them, 'ss_rhigh temp=0 vdd=1.65'")
+    parser.add_argument("points", nargs="+", help="points as signoff names them, 'ss_rhigh temp=0 vdd=1.65', or "
+                                                  "with res and cap apart, 'ss res=high cap=low temp=0 vdd=1.35'; "
+                                                  "commas list values, 'ss,ff res=high cap=low temp=0,85 vdd=1.35'")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be 1 or more")
 
     table = corners()
-    points = [point(text, table) for text in args.points]
-    schematic = Path(args.schematic).read_text()
-    extracted = Path(args.extracted).read_text()
-    if args.without:
-        extracted = without(extracted, args.without)
-    netlists = {"schematic": schematic, "extracted": splice(schematic, extracted, args.cell)}
-    if args.drawn_only:
-        del netlists["schematic"]
+    bounds = limits()
+    where_all = [where for text in args.points for where in points(text, table)]
+    labels = [where["label"] for where in where_all]
+    repeated = sorted({label for label in labels if labels.count(label) > 1})
+    if repeated:
+        parser.error(f"a point is named twice: {', '.join(repeated)}")
     work = Path(args.work)
     work.mkdir(parents=True, exist_ok=True)
+    if args.netlist:
+        netlist = Path(args.netlist).read_text()
+        if args.without:
+            netlist = without(netlist, args.without)
+        netlists = {"extracted": netlist}
+    else:
+        schematic = Path(args.schematic).read_text()
+        extracted = Path(args.extracted).read_text()
+        if args.without:
+            extracted = without(extracted, args.without)
+        netlists = {"schematic": schematic, "extracted": splice(schematic, extracted, args.cell)}
+        if args.drawn_only:
+            del netlists["schematic"]
     (work / "extracted.spice").write_text(netlists["extracted"])
     tasks = []
-    for index, where in enumerate(points):
+    for index, where in enumerate(where_all):
         for variant, text in netlists.items():
             for bench in args.benches:
                 tasks.append((text, variant, bench, where, work / variant / f"point{index}" / bench))
 
     started = time.time()
-    rows, failed = [], []
-    with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {pool.submit(run, task): task for task in tasks}
-        for future in concurrent.futures.as_completed(futures):
-            _, variant, bench, where, _ = futures[future]
-            try:
-                rows.append(future.result())
-            except Exception as error:  # noqa: BLE001 - each failure is printed and fails the study
-                failed.append(f"{variant} {bench} at {where['label']}: {error}")
-    order = {(where["label"], variant, bench): index for index, (_, variant, bench, where, _) in enumerate(tasks)}
-    rows.sort(key=lambda row: order[(row["point"], row["variant"], row["bench"])])
+    rows, failed = execute(run, tasks, args.jobs, lambda task: f"{task[1]} {task[2]} at {task[3]['label']}")
     with open(work / "study.csv", "w", newline="") as handle:
-        writer = csv.DictWriter(handle, ["point", "variant", "bench", "bw_mhz", "zt_ohm", "pm_deg", "state", "noise_na",
-                                         "cpu_s"])
+        writer = csv.DictWriter(handle, COLUMNS)
         writer.writeheader()
         writer.writerows(rows)
+    missed = 0
     for row in rows:
-        if row["bench"] == "ac":
-            figure = f"bw {row['bw_mhz']:.1f} MHz, zt {row['zt_ohm']:.0f} ohm"
-        elif row["bench"] == "noise":
-            figure = f"noise {row['noise_na']:.1f} nA"
-        else:
-            figure = f"pm {row['pm_deg']:.2f} deg at {row['state']}"
-        print(f"{row['point']:28s} {row['variant']:9s} {row['bench']:6s} {figure}  ({row['cpu_s']:.1f} s CPU)")
-    print(f"{len(rows)} runs in {time.time() - started:.0f} s")
-    for line in failed:
-        print(f"failed: {line}")
+        print(line(row, bounds))
+        missed += sum(not met for _, _, _, met in judge(row, bounds))
+    cpu = sum(row["cpu_s"] for row in rows)
+    print(f"{len(rows)} runs in {time.time() - started:.0f} s, {cpu:.0f} s of ngspice CPU, {missed} figures missed")
+    for text in failed:
+        print(f"failed: {text}")
     return 1 if failed or not rows else 0
 
 
