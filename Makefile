@@ -9,7 +9,7 @@ NETS ?= in n1 n2 n3 fsrc out
 RESISTOR_CELLS := primitives:tarps_tia_stage tia:tarps_tia
 
 .PHONY: all gds sym lef views check-rings check-files check-centroids extract check-resistors wiring floorplan \
-	sizing signoff test clean
+	sizing signoff eye crossing test clean
 
 all: gds lef check-files check-rings check-centroids check-resistors wiring signoff
 
@@ -73,6 +73,36 @@ doc/tia_layout.png: $(BUILD)/gds/tarps_tia.gds blocks/tia/layout.py blocks/tia/c
 # rewrites blocks/tia/params.toml and prints each sizing check; exits 1 while one fails
 sizing:
 	$(PYTHON) -m tarps.sizing --work $(BUILD)/sizing
+
+# studies on the extracted block, outside CI (make gds extract first); JOBS ngspice runs at a time
+JOBS ?= 4
+BLOCK := $(BUILD)/extracted/tarps_tia.spice
+
+eye:
+	$(PYTHON) -m tarps.eye --netlist $(BLOCK) --work $(BUILD)/eye --jobs $(JOBS)
+
+# the folded eyes of the 1 mA runs that make eye leaves, at tt and at the pwd row's worst point
+doc/tia_eye_tt.png: $(BUILD)/eye/point0/eye1000ua/tran/pwd.txt scripts/eyeplot.py
+	$(PYTHON) scripts/eyeplot.py $< $@ --title "tt, 1.5 V, 27 C, 1 mA"
+
+doc/tia_eye_ff_rhigh.png: $(BUILD)/eye/point1/eye1000ua/tran/pwd.txt scripts/eyeplot.py
+	$(PYTHON) scripts/eyeplot.py $< $@ --title "ff_rhigh, 1.35 V, 85 C, 1 mA"
+
+# the points that the locked grid leaves out: pwd with the coefficient restored at the four worst pwd points,
+# resistor and MIM corners crossed at every process and end, and the slow corners cold, the fast ones hot
+STUDY := $(PYTHON) -m tarps.study --netlist $(BLOCK) --jobs $(JOBS)
+
+crossing:
+	status=0; \
+	$(STUDY) --work $(BUILD)/crossing/tc --rst $(BUILD)/crossing/tc.rst --benches tc_pwd -- \
+	  "ff_rhigh,sf_rhigh,fs_rhigh,ss_rhigh temp=85 vdd=1.35" || status=1; \
+	$(STUDY) --work $(BUILD)/crossing/passives --rst $(BUILD)/crossing/passives.rst --benches ac stb pwd -- \
+	  "ss,ff,sf,fs res=high cap=low temp=0,85 vdd=1.35,1.65" "ss,ff,sf,fs res=low cap=high temp=0,85 vdd=1.35,1.65" \
+	  || status=1; \
+	$(STUDY) --work $(BUILD)/crossing/wide --rst $(BUILD)/crossing/wide.rst --benches stb pwd -- \
+	  "ss_rhigh,ss_rlow,fs_rhigh,fs_rlow temp=-40 vdd=1.35,1.65" "ff_rhigh,ff_rlow,sf_rhigh,sf_rlow temp=125 vdd=1.35" \
+	  || status=1; \
+	exit $$status
 
 signoff: gds
 	signoff run signoff/primitives.toml

@@ -292,8 +292,8 @@ def main(argv=None):
     # the long attack runs go first, so that the short ones fill the other workers
     tasks.sort(key=lambda task: task[0] != "attack")
 
-    rows, failed = study.execute(run, tasks, args.jobs,
-                                 lambda task: f"{task[0]} at {task[2]['label']}, {task[3] * 1e6:g} uA")
+    results, failed = study.execute(run, tasks, args.jobs)
+    rows = [result for result in results if result is not None]
     eyes = [row for row in rows if "pwd_pct" in row]
     attacks = [row for row in rows if "bits" in row]
     eyes.sort(key=lambda row: ([where["label"] for where in where_all].index(row["point"]), row["amplitude_ua"]))
@@ -309,8 +309,9 @@ def main(argv=None):
               f"{row['agc_drift_mv']:.2f} mV, agc {row['agc_preset_mv']:+.1f} mV from the preset "
               f"({row['cpu_s']:.1f} s CPU)")
     print(f"{len(rows)} runs, {sum(row['cpu_s'] for row in rows):.0f} s of ngspice CPU")
-    for text in failed:
-        print(f"failed: {text}")
+    for index, reason in failed:
+        kind, _, where, amplitude, _ = tasks[index]
+        print(f"failed: {kind} at {where['label']}, {amplitude * 1e6:g} uA: {reason}")
     return 1 if failed or not rows else 0
 
 

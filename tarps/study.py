@@ -28,6 +28,8 @@ DEFAULT_BENCHES = ("ac", "stb", "tc_stb")
 # the specification row that judges each figure; pwd has no row with the coefficient restored, so tc_pwd takes pwd's
 ROWS = {("ac", "zt_ohm"): "zt", ("ac", "bw_mhz"): "bw", ("stb", "pm_deg"): "pm", ("tc_stb", "pm_deg"): "pm_tc",
         ("noise", "noise_na"): "noise", ("pwd", "pwd_pct"): "pwd", ("tc_pwd", "pwd_pct"): "pwd"}
+UNITS = {"zt_ohm": "ohm", "bw_mhz": "MHz", "pm_deg": "deg", "noise_na": "nA", "pwd_pct": "%"}
+FORMATS = {"zt_ohm": ".0f", "bw_mhz": ".1f", "pm_deg": ".2f", "noise_na": ".1f", "pwd_pct": ".2f"}
 COLUMNS = ("point", "variant", "bench", "bw_mhz", "zt_ohm", "pm_deg", "state", "noise_na", "pwd_pct", "ddj_pct",
            "swing_mv", "lost_bits", "agc_drift_mv", "cpu_s")
 
@@ -162,6 +164,11 @@ def limits(path=LIMITS):
     return found
 
 
+def _bound(low, high):
+    return " and ".join(part for part in (low is not None and f">= {low:g}", high is not None and f"<= {high:g}")
+                        if part)
+
+
 def judge(row, bounds):
     """Each judged figure of a study row, as (row name, value, bound text, met); a figure the row lacks fails."""
     found = []
@@ -170,8 +177,7 @@ def judge(row, bounds):
             continue
         low, high = bounds[name]
         value = row.get(figure)
-        text = " and ".join(part for part in (low is not None and f">= {low:g}", high is not None and f"<= {high:g}")
-                            if part)
+        text = _bound(low, high)
         if not isinstance(value, (int, float)) or isinstance(value, bool) or value != value:
             raise ValueError(f"{row['bench']} at {row['point']} has no {figure}")
         met = (low is None or value >= low) and (high is None or value <= high)
@@ -226,9 +232,9 @@ def run(task):
     return {"variant": variant, "bench": bench, "point": where["label"], **found, "cpu_s": _cpu() - before}
 
 
-def execute(function, tasks, jobs, label):
-    """function on every task, jobs at a time in worker processes; the results in the order of tasks, and a line
-    for each task that raised, named by label(task)."""
+def execute(function, tasks, jobs):
+    """function on every task, jobs at a time in worker processes; the results in the order of tasks, None where a
+    task raised, and (index, error) for each of those."""
     results, failed = [None] * len(tasks), []
     with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(function, task): index for index, task in enumerate(tasks)}
@@ -237,8 +243,35 @@ def execute(function, tasks, jobs, label):
             try:
                 results[index] = future.result()
             except Exception as error:  # noqa: BLE001 - each failure is printed and fails the study
-                failed.append((index, f"{label(tasks[index])}: {error}"))
-    return [result for result in results if result is not None], [line for _, line in sorted(failed)]
+                failed.append((index, str(error)))
+    return results, sorted(failed)
+
+
+def table(rows, failed, bounds):
+    """Every judged figure as a line of a reStructuredText simple table: point, bench, row, figure, limit and
+    result. failed holds (point, bench, reason) for each run that gave no figure, a miss of every row it feeds."""
+    lines = [("point", "bench", "row", "figure", "limit", "result")]
+    for row in rows:
+        for name, value, bound, met in judge(row, bounds):
+            figure = next(figure for (bench, figure), row_name in ROWS.items()
+                          if bench == row["bench"] and row_name == name)
+            text = f"{value:{FORMATS[figure]}} {UNITS[figure]}"
+            if figure == "pm_deg":
+                text += f" ({row['state']})"
+            lines.append((row["point"], row["bench"], name, text, f"{bound} {UNITS[figure]}",
+                          "met" if met else "missed"))
+    for where, bench, reason in failed:
+        judged = [(figure, name) for (kind, figure), name in ROWS.items() if kind == bench]
+        if not judged:
+            raise ValueError(f"no row judges the {bench} bench")
+        for figure, name in judged:
+            lines.append((where, bench, name, "none", f"{_bound(*bounds[name])} {UNITS[figure]}",
+                          f"missed, {' '.join(reason.split())}"))
+    widths = [max(len(line[column]) for line in lines) for column in range(5)]
+    rule = "  ".join("=" * width for width in widths) + "  " + "=" * len(lines[0][5])
+    out = [rule, "  ".join(text.ljust(width) for text, width in zip(lines[0], widths)) + "  " + lines[0][5], rule]
+    out += ["  ".join(text.ljust(width) for text, width in zip(line, widths)) + "  " + line[5] for line in lines[1:]]
+    return "\n".join(out + [rule]) + "\n"
 
 
 def line(row, bounds):
@@ -269,6 +302,7 @@ def main(argv=None):
     parser.add_argument("--without", nargs="*", default=[], help="nets whose parasitic capacitors are taken out")
     parser.add_argument("--benches", nargs="*", default=list(DEFAULT_BENCHES), choices=BENCHES)
     parser.add_argument("--drawn-only", action="store_true", help="run the extracted netlist alone")
+    parser.add_argument("--rst", help="also write every judged figure as a reStructuredText table to this file")
     parser.add_argument("points", nargs="+", help="points as signoff names them, 'ss_rhigh temp=0 vdd=1.65', or "
                                                   "with res and cap apart, 'ss res=high cap=low temp=0 vdd=1.35'; "
                                                   "commas list values, 'ss,ff res=high cap=low temp=0,85 vdd=1.35'")
@@ -306,7 +340,8 @@ def main(argv=None):
                 tasks.append((text, variant, bench, where, work / variant / f"point{index}" / bench))
 
     started = time.time()
-    rows, failed = execute(run, tasks, args.jobs, lambda task: f"{task[1]} {task[2]} at {task[3]['label']}")
+    results, failed = execute(run, tasks, args.jobs)
+    rows = [result for result in results if result is not None]
     with open(work / "study.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, COLUMNS)
         writer.writeheader()
@@ -317,8 +352,13 @@ def main(argv=None):
         missed += sum(not met for _, _, _, met in judge(row, bounds))
     cpu = sum(row["cpu_s"] for row in rows)
     print(f"{len(rows)} runs in {time.time() - started:.0f} s, {cpu:.0f} s of ngspice CPU, {missed} figures missed")
-    for text in failed:
-        print(f"failed: {text}")
+    for index, reason in failed:
+        _, variant, bench, where, _ = tasks[index]
+        print(f"failed: {variant} {bench} at {where['label']}: {reason}")
+    if args.rst:
+        Path(args.rst).write_text(table([row for row in rows if row["variant"] == "extracted"],
+                                        [(tasks[index][3]["label"], tasks[index][2], reason)
+                                         for index, reason in failed if tasks[index][1] == "extracted"], bounds))
     return 1 if failed or not rows else 0
 
 

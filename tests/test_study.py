@@ -96,3 +96,133 @@ def test_tc_needs_a_resistor_body_to_rescale(tmp_path):
     where = study.point("ss_rhigh temp=0 vdd=1.65", study.corners())
     with pytest.raises(ValueError, match="no res_xhigh_po"):
         study.run((cases.SCHEMATIC, "schematic", "tc_stb", where, tmp_path))
+
+
+def test_points_with_res_and_cap_apart():
+    where = study.point("ss res=high cap=low temp=0 vdd=1.35", study.corners())
+    assert where == {"label": "ss res=high cap=low temp=0 vdd=1.35", "process": "ss", "res": "high", "cap": "low",
+                     "vdd": 1.35, "temp": 0.0}
+    assert study.point("tt res=typ cap=typ temp=27 vdd=1.5", study.corners())["process"] == "tt"
+
+
+def test_points_expand_every_combination_in_order():
+    found = study.points("ss,ff res=high,low cap=low temp=0,85 vdd=1.35,1.65", study.corners())
+    assert len(found) == 16
+    assert [where["label"] for where in found[:3]] == ["ss res=high cap=low temp=0 vdd=1.35",
+                                                       "ss res=high cap=low temp=0 vdd=1.65",
+                                                       "ss res=high cap=low temp=85 vdd=1.35"]
+    assert found[-1]["label"] == "ff res=low cap=low temp=85 vdd=1.65"
+    corners = study.points("ss_rhigh,fs_rlow temp=-40 vdd=1.35", study.corners())
+    assert [(where["process"], where["res"], where["temp"]) for where in corners] == [("ss", "high", -40.0),
+                                                                                   ("fs", "low", -40.0)]
+
+
+@pytest.mark.parametrize("text, words", [
+    ("ss res=high temp=0 vdd=1.35", "unreadable point"),
+    ("ss cap=low res=high temp=0 vdd=1.35", "unreadable point"),
+    ("ss_rhigh res=high cap=low temp=0 vdd=1.35", "ss_rhigh is not a process"),
+    ("ss res=hot cap=low temp=0 vdd=1.35", "res hot is not one of"),
+    ("ss res=high cap=high,mid temp=0 vdd=1.35", "cap mid is not one of"),
+    ("ss_rhigh,ss_rhigh temp=0 vdd=1.35", "name list"),
+    ("ss_rhigh temp=0,,85 vdd=1.35", "unreadable point"),
+    ("ss_rhigh temp=0 vdd=1.35,", "unreadable point"),
+    ("ss_rhigh temp=0 vdd=1.3.5", "vdd '1.3.5' is not a number"),
+    ("ss_rhigh,ff_rlow temp=0 vdd=1.35", "names 2 points, not one"),
+])
+def test_points_refuse_more(text, words):
+    with pytest.raises(ValueError, match=words):
+        study.point(text, study.corners())
+
+
+def test_limits_of_the_judged_rows():
+    bounds = study.limits()
+    assert bounds["zt"] == (2500, None) and bounds["bw"] == (400, None)
+    assert bounds["pm"] == (45, None) and bounds["pm_tc"] == (45, None)
+    assert bounds["pwd"] == (None, 20)
+
+
+def test_limits_refuse(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(cases.LIMITS)
+    with pytest.raises(ValueError, match="no row bw"):
+        study.limits(path)
+    with pytest.raises(ValueError, match="none.toml"):
+        study.limits(tmp_path / "none.toml")
+
+
+def test_limits_refuse_a_row_without_bound(tmp_path):
+    text = "".join(f'[[spec]]\nname = "{name}"\nmin = 1\n' for name in ("zt", "bw", "pm_tc", "noise", "pwd"))
+    path = tmp_path / "limits.toml"
+    path.write_text(text + '[[spec]]\nname = "pm"\n')
+    with pytest.raises(ValueError, match="row pm has no bound"):
+        study.limits(path)
+
+
+def row(bench, **figures):
+    return {"point": "ss res=high cap=low temp=0 vdd=1.35", "variant": "extracted", "bench": bench, **figures}
+
+
+@pytest.mark.parametrize("bench, figures, met", [
+    ("ac", {"zt_ohm": 2500.0, "bw_mhz": 400.0}, [True, True]),
+    ("ac", {"zt_ohm": 2499.9, "bw_mhz": 400.1}, [False, True]),
+    ("ac", {"zt_ohm": 2500.1, "bw_mhz": 399.9}, [True, False]),
+    ("stb", {"pm_deg": 44.99}, [False]),
+    ("tc_stb", {"pm_deg": 45.01}, [True]),
+    ("pwd", {"pwd_pct": 20.0, "agc_drift_mv": 4.99}, [True]),
+    ("pwd", {"pwd_pct": 20.01, "agc_drift_mv": 0.0}, [False]),
+    ("tc_pwd", {"pwd_pct": 12.0, "agc_drift_mv": -5.01}, [False]),
+    ("tc_pwd", {"pwd_pct": 100.0, "agc_drift_mv": 0.0}, [False]),
+])
+def test_judge_each_figure_at_its_bound(bench, figures, met):
+    verdicts = study.judge(row(bench, **figures), study.limits())
+    assert [verdict[3] for verdict in verdicts] == met
+
+
+def test_judge_names_rows_and_bounds():
+    verdicts = study.judge(row("ac", zt_ohm=3000.0, bw_mhz=500.0), study.limits())
+    assert verdicts == [("zt", 3000.0, ">= 2500", True), ("bw", 500.0, ">= 400", True)]
+    assert study.judge(row("pwd", pwd_pct=21.0, agc_drift_mv=0.0), study.limits())[0][2] == "<= 20"
+
+
+@pytest.mark.parametrize("figures", [{"bw_mhz": 500.0}, {"zt_ohm": float("nan"), "bw_mhz": 500.0},
+                                     {"zt_ohm": "3000", "bw_mhz": 500.0}])
+def test_judge_refuses_a_missing_figure(figures):
+    with pytest.raises(ValueError, match="has no zt_ohm"):
+        study.judge(row("ac", **figures), study.limits())
+
+
+def test_execute_keeps_the_order_and_lists_failures():
+    results, failed = study.execute(cases.square, [3, -1, 2, -4, 5], 2)
+    assert results == [9, None, 4, None, 25]
+    assert failed == [(1, "-1 is negative"), (3, "-4 is negative")]
+
+
+def test_table_lists_every_figure_and_failure():
+    rows = [row("ac", zt_ohm=2499.6, bw_mhz=636.14), row("stb", pm_deg=51.123, state="0 uA of 50 uA"),
+            row("pwd", pwd_pct=12.449, agc_drift_mv=0.78)]
+    text = study.table(rows, [("fs res=low cap=high temp=85 vdd=1.35", "stb", "1000 uA on the\n1000 uA state has no "
+                                                                               "phase margin")], study.limits())
+    lines = text.splitlines()
+    assert lines[0] == lines[2] == lines[-1] and set(lines[0]) == {"=", " "}
+    body = [line.split("  ") for line in lines[3:-1]]
+    assert len(body) == 5
+    assert "2500 ohm" in lines[3] and lines[3].endswith("missed")
+    assert "636.1 MHz" in lines[4] and lines[4].endswith("met")
+    assert "51.12 deg (0 uA of 50 uA)" in lines[5] and "12.45 %" in lines[6] and "<= 20 %" in lines[6]
+    assert lines[7].startswith("fs res=low cap=high temp=85 vdd=1.35") and lines[7].endswith(
+        "missed, 1000 uA on the 1000 uA state has no phase margin")
+    # every column starts where the rule's column does
+    starts = [index for index, char in enumerate(lines[0]) if char == "=" and (index == 0 or lines[0][index - 1] == " ")]
+    for line in lines[3:-1]:
+        assert all(line[start - 2:start] in ("  ", "") or start == 0 for start in starts)
+
+
+def test_table_refuses_a_bench_no_row_judges():
+    with pytest.raises(ValueError, match="no row judges the agc bench"):
+        study.table([], [("tt temp=27 vdd=1.5", "agc", "crashed")], study.limits())
+
+
+def test_tc_pwd_needs_a_resistor_body_to_rescale(tmp_path):
+    where = study.point("ff res=high cap=low temp=85 vdd=1.35", study.corners())
+    with pytest.raises(ValueError, match="no res_xhigh_po"):
+        study.run((cases.SCHEMATIC, "extracted", "tc_pwd", where, tmp_path))

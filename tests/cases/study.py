@@ -27,3 +27,23 @@ TURNED = EXTRACTED.replace("in out e vdd vss", "out in e vdd vss")
 
 # the extraction cut off before its .ends
 CUT = EXTRACTED.replace(".ends tarps_tia_signal\n", "")
+
+
+def square(task):
+    """A task for the study's pool: its square, or a failure for a negative number."""
+    if task < 0:
+        raise ValueError(f"{task} is negative")
+    return task * task
+
+
+# a limits file with the judged rows, the pm row without a bound
+LIMITS = """
+[[spec]]
+name = "zt"
+figure = "ac.zt_ohm"
+min = 2500
+
+[[spec]]
+name = "pm"
+figure = "stb.pm_deg"
+"""
