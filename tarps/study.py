@@ -310,9 +310,9 @@ def main(argv=None):
     if args.jobs < 1:
         parser.error("--jobs must be 1 or more")
 
-    table = corners()
+    corner_table = corners()
     bounds = limits()
-    where_all = [where for text in args.points for where in points(text, table)]
+    where_all = [where for text in args.points for where in points(text, corner_table)]
     labels = [where["label"] for where in where_all]
     repeated = sorted({label for label in labels if labels.count(label) > 1})
     if repeated:

@@ -226,3 +226,16 @@ def test_tc_pwd_needs_a_resistor_body_to_rescale(tmp_path):
     where = study.point("ff res=high cap=low temp=85 vdd=1.35", study.corners())
     with pytest.raises(ValueError, match="no res_xhigh_po"):
         study.run((cases.SCHEMATIC, "extracted", "tc_pwd", where, tmp_path))
+
+
+def test_main_lists_a_failed_run_as_a_miss(tmp_path, capsys):
+    netlist = tmp_path / "block.spice"
+    netlist.write_text(cases.SCHEMATIC)
+    rst = tmp_path / "study.rst"
+    status = study.main(["--netlist", str(netlist), "--work", str(tmp_path / "work"), "--jobs", "1", "--rst", str(rst),
+                         "--benches", "tc_pwd", "--", "ff_rhigh temp=85 vdd=1.35"])
+    assert status == 1
+    assert "failed: extracted tc_pwd at ff_rhigh temp=85 vdd=1.35: no res_xhigh_po" in capsys.readouterr().out
+    lines = rst.read_text().splitlines()
+    assert len(lines) == 5 and lines[3].startswith("ff_rhigh temp=85 vdd=1.35")
+    assert lines[3].endswith("missed, no res_xhigh_po in the netlist to rescale")
