@@ -88,8 +88,13 @@ doc/tia_eye_tt.png: $(BUILD)/eye/point0/eye1000ua/tran/pwd.txt scripts/eyeplot.p
 doc/tia_eye_ff_rhigh.png: $(BUILD)/eye/point1/eye1000ua/tran/pwd.txt scripts/eyeplot.py
 	$(PYTHON) scripts/eyeplot.py $< $@ --title "ff_rhigh, 1.35 V, 85 C, 1 mA"
 
+# the last period of the attack run at tt, the state that the data settle to
+doc/tia_eye_tt_settled.png: $(BUILD)/eye/point0/attack/tran/attack.txt scripts/eyeplot.py
+	$(PYTHON) scripts/eyeplot.py $< $@ --attack 50 --title "tt, 1 mA, settled from the dark"
+
 # the points that the locked grid leaves out: pwd with the coefficient restored at the four worst pwd points,
-# resistor and MIM corners crossed at every process and end, and the slow corners cold, the fast ones hot
+# resistor and MIM corners crossed at every process and end, the slow corners cold and the fast ones hot, and those
+# last two sets again with the coefficient restored
 STUDY := $(PYTHON) -m tarps.study --netlist $(BLOCK) --jobs $(JOBS)
 
 crossing:
@@ -100,6 +105,10 @@ crossing:
 	  "ss,ff,sf,fs res=high cap=low temp=0,85 vdd=1.35,1.65" "ss,ff,sf,fs res=low cap=high temp=0,85 vdd=1.35,1.65" \
 	  || status=1; \
 	$(STUDY) --work $(BUILD)/crossing/wide --rst $(BUILD)/crossing/wide.rst --benches stb pwd -- \
+	  "ss_rhigh,ss_rlow,fs_rhigh,fs_rlow temp=-40 vdd=1.35,1.65" "ff_rhigh,ff_rlow,sf_rhigh,sf_rlow temp=125 vdd=1.35" \
+	  || status=1; \
+	$(STUDY) --work $(BUILD)/crossing/restored --rst $(BUILD)/crossing/restored.rst --benches tc_stb tc_pwd -- \
+	  "ss,ff,sf,fs res=high cap=low temp=0,85 vdd=1.35,1.65" "ss,ff,sf,fs res=low cap=high temp=0,85 vdd=1.35,1.65" \
 	  "ss_rhigh,ss_rlow,fs_rhigh,fs_rlow temp=-40 vdd=1.35,1.65" "ff_rhigh,ff_rlow,sf_rhigh,sf_rlow temp=125 vdd=1.35" \
 	  || status=1; \
 	exit $$status

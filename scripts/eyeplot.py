@@ -1,4 +1,5 @@
-"""A small PNG of the folded eye of a pwd run's measured period, two UI wide."""
+"""A small PNG of the folded eye of a pwd run's measured period, or of an attack run's settled period, two UI
+wide."""
 
 import argparse
 import sys
@@ -105,11 +106,17 @@ def main(argv=None):
                                          "study's folder")
     parser.add_argument("output", help="PNG file")
     parser.add_argument("--title", default="", help="text over the plot")
+    parser.add_argument("--attack", type=int, metavar="PERIODS",
+                        help="the waveform is an attack run's (attack/tran/attack.txt) of this many periods")
     args = parser.parse_args(argv)
     try:
         time, out, agc, _ = pwdbench.read(args.waveform)
         bits = pwdbench.pattern()
         start = (pwdbench.PERIODS - 1) * len(bits) * pwdbench.UI_S
+        if args.attack is not None:
+            if args.attack < 2:
+                raise ValueError("an attack run has at least two periods")
+            start = eye.sequence(bits, args.attack)[1] * pwdbench.UI_S
         found = pwdbench.measure(time, out, agc, bits, start)
         if found.closed:
             raise ValueError(f"the eye is closed ({found.closed}), so it has no crossings to centre on")

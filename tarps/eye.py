@@ -198,7 +198,7 @@ def run(task):
     kind, netlist, where, amplitude, folder = task
     header = kit.header(where["process"], where["res"], where["cap"], where["vdd"], where["temp"])
     before = study._cpu()
-    row = {"point": where["label"], "amplitude_ua": amplitude * 1e6}
+    row = {"point": where["label"], "amplitude_ua": round(amplitude * 1e6, 6)}
     if kind == "eye":
         bits, start, (time, out, agc, _), _ = pwdbench.simulate(netlist, header, where["vdd"], folder, amplitude)
         row.update(pwdbench.measure(time, out, agc, bits, start).figures())

@@ -218,6 +218,16 @@ def test_plot_of_a_synthetic_run(tmp_path):
     assert data[:8] == b"\x89PNG\r\n\x1a\n" and len(data) < 60_000
 
 
+def test_plot_of_a_synthetic_attack(tmp_path):
+    data, _ = eye.sequence(pwdbench.pattern(), 3)
+    output = tmp_path / "eye.png"
+    result = plot(cases.pwd_file(tmp_path / "attack.txt", data), output, "--attack", 3)
+    assert result.returncode == 0, result.stderr
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    # one period leaves no settled period after the first
+    assert plot(tmp_path / "attack.txt", tmp_path / "wrong.png", "--attack", 1).returncode == 1
+
+
 @pytest.mark.parametrize("text, words", [(None, "No such file"), ("time v(out)\n1 2\n", "header is not"),
                                          ("time v(out) v(agc) v(in)\n0 1 2 x\n", "unreadable number")])
 def test_plot_refuses(tmp_path, text, words):

@@ -35,10 +35,11 @@ def waveform(data, shifts=None, dips=(), bits=None, agc=0.7, low=0.0, high=1.0):
     return time, out, np.full(len(time), agc)
 
 
-def pwd_file(path):
-    """A pwd bench wrdata file of the real pattern over the bench's two periods and tail, every edge on time."""
+def pwd_file(path, data=None):
+    """A wrdata file as the pwd bench writes it, every edge on time; by default the real pattern over the bench's
+    two periods and tail."""
     bits = pwdbench.pattern()
-    data = (bits * 3)[:pwdbench.PERIODS * len(bits) + pwdbench.TAIL_BITS]
+    data = (bits * 3)[:pwdbench.PERIODS * len(bits) + pwdbench.TAIL_BITS] if data is None else data
     time, out, agc = waveform(data, low=0.75, high=1.0)
     rows = ["time v(out) v(agc) v(in)"] + [f"{t:.9e} {o:.6e} {a:.6e} 7.5e-01" for t, o, a in zip(time, out, agc)]
     path.write_text("\n".join(rows) + "\n")
