@@ -807,3 +807,413 @@ Splitting the schematic into its two sheets left every corner figure as it was. 
 The overload rows miss in a way that shows the AGC gain is too high at the top. Between 500 uA and 600 uA ``in`` falls by more than ``out - in`` rises, so ``out`` itself falls, and ``in`` moves 30 mV to 48 mV from the dark to 600 uA. We have not yet traced which device moves ``in``. MAGC3, which carries DC current from n1 into ``in`` once it conducts, is the first suspect.
 
 The pwd rows and their fault have no bench yet.
+
+
+Eye across the input range
+==========================
+
+``python3 -m tarps.eye`` (``make eye``) runs the pwd bench, with its preset, settling period and measurement unchanged, on the extracted block at five peak-to-peak input currents. It does so at tt (1.5 V, 27 C) and at ff_rhigh, 1.35 V, 85 C, the pwd row's worst point. Each run is preset at its own pattern's mean, and for 2 mA the ramp runs on to 1.11 mA. The figures below come from the run of 3eb458a (``python3 -m tarps.eye --jobs 4`` after ``make gds`` and ``signoff extract signoff/tia.toml tarps_tia``), which took 1367 s of ngspice CPU. At 1 mA they equal signoff's own pwd runs at d65f00c to the last digit.
+
+.. list-table:: pwd bench at other input amplitudes, extracted block
+   :header-rows: 1
+
+   * - amplitude (peak to peak)
+     - pwd, tt
+     - ddj, tt
+     - swing, tt
+     - pwd, ff_rhigh
+     - ddj, ff_rhigh
+     - swing, ff_rhigh
+   * - 20 uA
+     - 0.45 %
+     - 0.88 %
+     - 75.6 mV
+     - 1.72 %
+     - 3.99 %
+     - 72.6 mV
+   * - 60 uA
+     - 1.00 %
+     - 6.54 %
+     - 156.0 mV
+     - 3.62 %
+     - 12.41 %
+     - 135.5 mV
+   * - 200 uA
+     - 2.46 %
+     - 5.13 %
+     - 213.0 mV
+     - 8.13 %
+     - 13.18 %
+     - 188.4 mV
+   * - 1 mA
+     - 6.95 %
+     - 10.26 %
+     - 274.3 mV
+     - 12.45 %
+     - 15.72 %
+     - 221.2 mV
+   * - 2 mA
+     - 10.59 %
+     - 13.95 %
+     - 282.5 mV
+     - 16.32 %
+     - 22.43 %
+     - 188.9 mV
+
+Every eye is open with no lost bit, the drift of ``agc`` over the measured period is at most 1.02 mV, and every pwd figure is within the row's 20 %. The distortion grows with the amplitude at both points, and the worst figure is 16.32 % at 2 mA at ff_rhigh. There the swing falls below the 1 mA swing, because the AGC compresses harder than the input grows.
+
+The attack from the dark
+------------------------
+
+The attack run starts from the dark operating point, every node taken from the agc bench's ramp at 0 A, with no preset at the data's mean. From t = 0 it sends 1 mA PRBS7 data, beginning at the pattern's first zero so that the dark level is the first bit and every edge is one of the pattern's own. The run lasts 123 bits, 50 whole periods and 3 bits more (10.2 us, five times the AGC filter's time constant), at the pwd bench's time step.
+
+We call the output settled in the last whole period. The mid level of that period (read as the pwd bench reads it) is the threshold, and each edge's settled crossing time is the time at which the same edge crosses it in the last period, counted from the edge's own bit. An edge is on time when exactly one crossing of the threshold, in the edge's own sense, lies within 0.3 UI of its settled crossing time. A crossing that is no edge's is a stray and belongs to the bit it falls in. The attack is the number of bits sent, from the first data bit, up to and including the last late edge or stray. A run is refused if ``agc`` moves more than 5 mV over the last period, or if an edge is still off within one period of it, since then the run is too short to count.
+
+.. list-table:: Attack from the dark to 1 mA data (same run)
+   :header-rows: 1
+
+   * - point
+     - attack
+     - late edges
+     - strays
+     - agc drift over the last period
+   * - tt, 1.5 V, 27 C
+     - 309 bits (497 ns)
+     - 124
+     - 28
+     - -0.01 mV
+   * - ff_rhigh, 1.35 V, 85 C
+     - 367 bits (590 ns)
+     - 148
+     - 38
+     - 0.01 mV
+
+The AGC starts from its dark state with the full transimpedance, so ``out`` first sits near 1.40 V (1.30 V at ff_rhigh) and does not come back to the zero level until about bit 125. The ones stay at that top until about bit 275, when ``agc`` has risen far enough to bring them down, and the edges reach their settled times soon after. The loop then overshoots. The swing of a whole period falls to 146 mV at 1.0 us (133 mV at 1.2 us at ff_rhigh) with the eye open, and it is within 2 mV of its final value from 2.65 us on at both points. The pwd of every period is within 0.3 % of the last period's from 2.04 us on at tt and from 2.65 us on at ff_rhigh.
+
+The settled eye is not the pwd bench's eye. In the last period of the attack run at tt, pwd is 3.43 % with a swing of 216 mV, where the bench reads 6.95 % and 274 mV. At ff_rhigh the attack run settles at 8.71 % and 168 mV against the bench's 12.45 % and 221 mV. Note that ``agc`` ends 3.1 mV below the ramp's value at the pattern's mean at tt, and 0.6 mV above it at ff_rhigh, while the bench's own drift figure stays under 1 mV. The DC state at the mean current is therefore not the state that PRBS7 data hold, and one settling period cannot reach it. The bench reads the higher distortion at both points, so the pwd row is not flattered there, but its swing is 27 % (tt) and 31 % (ff_rhigh) above the settled one. The attack was run at 1 mA only, and neither it nor the amplitude runs with the coefficient restored.
+
+``make doc/tia_eye_tt.png doc/tia_eye_ff_rhigh.png doc/tia_eye_tt_settled.png`` at c1cae3a drew the folded eyes below from the same run's waveforms (``scripts/eyeplot.py``), two UI wide, with the threshold in red. The first two are the pwd bench's measured period at 1 mA, and the third is the last period of the attack run at tt. Sampled at the middle of each bit, the ones of the bench's eye at tt spread over 59 mV with the pattern, against 17 mV in the settled eye (the zeros spread over 12 mV and 11 mV).
+
+.. image:: tia_eye_tt.png
+   :width: 60%
+
+.. image:: tia_eye_ff_rhigh.png
+   :width: 60%
+
+.. image:: tia_eye_tt_settled.png
+   :width: 60%
+
+
+Crossing study
+==============
+
+The locked grid runs every process corner with its resistor and MIM corners at the same extreme, at 0 C and 85 C and at 1.35 V and 1.65 V, and in it ngspice sees every res_xhigh_po body at its 25 C value. The crossing study runs the extracted block at the points that the grid leaves out, through ``python3 -m tarps.study --netlist`` (``make crossing``). It has four parts.
+
+1. pwd with the resistor temperature coefficient restored (tc_pwd) at the grid's four worst pwd points.
+2. The resistor and MIM corners crossed, high resistors with low capacitors and low resistors with high capacitors, at ss, ff, sf and fs, through ac, stb and pwd. We ran all four supply and temperature ends, because the CPU allowed it, so no end is left out on a guess.
+3. The slow corners (ss and fs, both resistor extremes) at -40 C, at 1.35 V and 1.65 V, and the fast corners (ff and sf, both extremes) at 125 C and 1.35 V, through stb and pwd.
+4. Parts 2 and 3 again with the coefficient restored (tc_stb and tc_pwd), since the kit's resistors move further from their 25 C values at these temperatures than anywhere on the grid.
+
+Each figure is judged against the binding limit of its row (zt, bw, pm, pm_tc and pwd). As a check of the plumbing, the study gives 51.12 deg and 48.61 deg for stb and tc_stb at ss_rhigh, 1.65 V, 0 C, the grid's own figures for pm and pm_tc there. The stb figure is the least phase margin over every AGC state and data level, and the table names that state as the data level's current on the state's average current. A pwd figure passes only where ``agc`` also drifts less than 5 mV over the measured period, as in the bench, and no run exceeded 1.5 mV.
+
+Parts 1 to 3 are the run of a793135 (``make crossing JOBS=4`` after ``make gds`` and ``signoff extract signoff/tia.toml tarps_tia``), and part 4 is the run of c1cae3a of the fourth command that ``make crossing`` holds there. The 212 runs took 4055 s of ngspice CPU (157 s, 1613 s, 577 s and 1708 s for the four parts), with 4 runs at a time on a machine that another signoff run shared. That load made each run's CPU time up to twice the figure of a quiet machine (about 20 s for a pwd run).
+
+Every figure of parts 1 to 3 is met, and three figures of part 4 miss, all three pm_tc on the slow corner at 1.65 V in the zero bit of a middle AGC state. None of these points is on the locked grid, so signoff does not judge them. The study judges zt, bw, pm and pwd only. idd, noise, the AGC onset and ac with the coefficient restored were not run at these points.
+
+.. list-table:: Misses of the crossing study
+   :header-rows: 1
+
+   * - point
+     - row
+     - figure
+     - limit
+     - state
+   * - ss_rhigh, 1.65 V, -40 C, coefficient restored
+     - pm_tc
+     - 41.23 deg
+     - 45 deg or more
+     - zero bit of the 50 uA state
+   * - ss, high resistors, low capacitors, 1.65 V, 0 C, coefficient restored
+     - pm_tc
+     - 43.36 deg
+     - 45 deg or more
+     - zero bit of the 300 uA state
+   * - ss_rlow, 1.65 V, -40 C, coefficient restored
+     - pm_tc
+     - 44.07 deg
+     - 45 deg or more
+     - zero bit of the 300 uA state
+
+Low MIM capacitors cost phase margin where the grid has them high. At ss with high resistors, 1.65 V and 0 C, pm falls from the grid's 51.1 deg to 45.64 deg (0.64 deg of margin), and restoring the coefficient takes it to 43.36 deg. The cold slow corners lose more with the coefficient restored, because at -40 C the res_xhigh_po bodies are 1.16 to 1.18 times their 25 C value and the loop gain rises with them. The other figures keep their margins. The least zt is 2962 ohm (ff, low resistors, high capacitors, 1.35 V, 85 C), the least bandwidth 483.5 MHz (ff, high resistors, low capacitors, 1.35 V, 85 C), and the largest pwd 13.89 % (ff_rhigh, 1.35 V, 125 C), or 12.31 % there with the coefficient restored. At the grid's four worst pwd points, restoring the coefficient lowers pwd by 0.45 % to 0.69 %.
+
+.. table:: Part 1, pwd with the coefficient restored
+
+   =========================  ======  ===  =======  =======  ======
+   point                      bench   row  figure   limit    result
+   =========================  ======  ===  =======  =======  ======
+   ff_rhigh temp=85 vdd=1.35  tc_pwd  pwd  11.76 %  <= 20 %  met
+   sf_rhigh temp=85 vdd=1.35  tc_pwd  pwd  10.84 %  <= 20 %  met
+   fs_rhigh temp=85 vdd=1.35  tc_pwd  pwd  8.91 %   <= 20 %  met
+   ss_rhigh temp=85 vdd=1.35  tc_pwd  pwd  8.69 %   <= 20 %  met
+   =========================  ======  ===  =======  =======  ======
+
+.. table:: Part 2, resistor and MIM corners crossed
+
+   ====================================  =====  ===  ==========================  ===========  ======
+   point                                 bench  row  figure                      limit        result
+   ====================================  =====  ===  ==========================  ===========  ======
+   ss res=high cap=low temp=0 vdd=1.35   ac     zt   4381 ohm                    >= 2500 ohm  met
+   ss res=high cap=low temp=0 vdd=1.35   ac     bw   636.1 MHz                   >= 400 MHz   met
+   ss res=high cap=low temp=0 vdd=1.35   stb    pm   59.77 deg (0 uA of 300 uA)  >= 45 deg    met
+   ss res=high cap=low temp=0 vdd=1.35   pwd    pwd  3.80 %                      <= 20 %      met
+   ss res=high cap=low temp=0 vdd=1.65   ac     zt   4339 ohm                    >= 2500 ohm  met
+   ss res=high cap=low temp=0 vdd=1.65   ac     bw   760.4 MHz                   >= 400 MHz   met
+   ss res=high cap=low temp=0 vdd=1.65   stb    pm   45.64 deg (0 uA of 300 uA)  >= 45 deg    met
+   ss res=high cap=low temp=0 vdd=1.65   pwd    pwd  6.74 %                      <= 20 %      met
+   ss res=high cap=low temp=85 vdd=1.35  ac     zt   4136 ohm                    >= 2500 ohm  met
+   ss res=high cap=low temp=85 vdd=1.35  ac     bw   594.2 MHz                   >= 400 MHz   met
+   ss res=high cap=low temp=85 vdd=1.35  stb    pm   66.87 deg (3 uA of 3 uA)    >= 45 deg    met
+   ss res=high cap=low temp=85 vdd=1.35  pwd    pwd  7.56 %                      <= 20 %      met
+   ss res=high cap=low temp=85 vdd=1.65  ac     zt   4222 ohm                    >= 2500 ohm  met
+   ss res=high cap=low temp=85 vdd=1.65  ac     bw   707.9 MHz                   >= 400 MHz   met
+   ss res=high cap=low temp=85 vdd=1.65  stb    pm   56.93 deg (0 uA of 300 uA)  >= 45 deg    met
+   ss res=high cap=low temp=85 vdd=1.65  pwd    pwd  6.38 %                      <= 20 %      met
+   ff res=high cap=low temp=0 vdd=1.35   ac     zt   4259 ohm                    >= 2500 ohm  met
+   ff res=high cap=low temp=0 vdd=1.35   ac     bw   562.6 MHz                   >= 400 MHz   met
+   ff res=high cap=low temp=0 vdd=1.35   stb    pm   67.90 deg (0 uA of 300 uA)  >= 45 deg    met
+   ff res=high cap=low temp=0 vdd=1.35   pwd    pwd  7.93 %                      <= 20 %      met
+   ff res=high cap=low temp=0 vdd=1.65   ac     zt   4294 ohm                    >= 2500 ohm  met
+   ff res=high cap=low temp=0 vdd=1.65   ac     bw   635.8 MHz                   >= 400 MHz   met
+   ff res=high cap=low temp=0 vdd=1.65   stb    pm   55.29 deg (0 uA of 300 uA)  >= 45 deg    met
+   ff res=high cap=low temp=0 vdd=1.65   pwd    pwd  7.01 %                      <= 20 %      met
+   ff res=high cap=low temp=85 vdd=1.35  ac     zt   4042 ohm                    >= 2500 ohm  met
+   ff res=high cap=low temp=85 vdd=1.35  ac     bw   483.5 MHz                   >= 400 MHz   met
+   ff res=high cap=low temp=85 vdd=1.35  stb    pm   75.49 deg (6 uA of 3 uA)    >= 45 deg    met
+   ff res=high cap=low temp=85 vdd=1.35  pwd    pwd  10.06 %                     <= 20 %      met
+   ff res=high cap=low temp=85 vdd=1.65  ac     zt   4127 ohm                    >= 2500 ohm  met
+   ff res=high cap=low temp=85 vdd=1.65  ac     bw   545.6 MHz                   >= 400 MHz   met
+   ff res=high cap=low temp=85 vdd=1.65  stb    pm   72.65 deg (6 uA of 3 uA)    >= 45 deg    met
+   ff res=high cap=low temp=85 vdd=1.65  pwd    pwd  7.65 %                      <= 20 %      met
+   sf res=high cap=low temp=0 vdd=1.35   ac     zt   4419 ohm                    >= 2500 ohm  met
+   sf res=high cap=low temp=0 vdd=1.35   ac     bw   629.3 MHz                   >= 400 MHz   met
+   sf res=high cap=low temp=0 vdd=1.35   stb    pm   63.71 deg (0 uA of 300 uA)  >= 45 deg    met
+   sf res=high cap=low temp=0 vdd=1.35   pwd    pwd  4.92 %                      <= 20 %      met
+   sf res=high cap=low temp=0 vdd=1.65   ac     zt   4336 ohm                    >= 2500 ohm  met
+   sf res=high cap=low temp=0 vdd=1.65   ac     bw   724.0 MHz                   >= 400 MHz   met
+   sf res=high cap=low temp=0 vdd=1.65   stb    pm   50.12 deg (0 uA of 300 uA)  >= 45 deg    met
+   sf res=high cap=low temp=0 vdd=1.65   pwd    pwd  6.91 %                      <= 20 %      met
+   sf res=high cap=low temp=85 vdd=1.35  ac     zt   4088 ohm                    >= 2500 ohm  met
+   sf res=high cap=low temp=85 vdd=1.35  ac     bw   544.9 MHz                   >= 400 MHz   met
+   sf res=high cap=low temp=85 vdd=1.35  stb    pm   71.41 deg (6 uA of 3 uA)    >= 45 deg    met
+   sf res=high cap=low temp=85 vdd=1.35  pwd    pwd  9.36 %                      <= 20 %      met
+   sf res=high cap=low temp=85 vdd=1.65  ac     zt   4154 ohm                    >= 2500 ohm  met
+   sf res=high cap=low temp=85 vdd=1.65  ac     bw   617.5 MHz                   >= 400 MHz   met
+   sf res=high cap=low temp=85 vdd=1.65  stb    pm   68.44 deg (6 uA of 3 uA)    >= 45 deg    met
+   sf res=high cap=low temp=85 vdd=1.65  pwd    pwd  7.14 %                      <= 20 %      met
+   fs res=high cap=low temp=0 vdd=1.35   ac     zt   4249 ohm                    >= 2500 ohm  met
+   fs res=high cap=low temp=0 vdd=1.35   ac     bw   620.7 MHz                   >= 400 MHz   met
+   fs res=high cap=low temp=0 vdd=1.35   stb    pm   62.54 deg (0 uA of 300 uA)  >= 45 deg    met
+   fs res=high cap=low temp=0 vdd=1.35   pwd    pwd  4.04 %                      <= 20 %      met
+   fs res=high cap=low temp=0 vdd=1.65   ac     zt   4316 ohm                    >= 2500 ohm  met
+   fs res=high cap=low temp=0 vdd=1.65   ac     bw   703.1 MHz                   >= 400 MHz   met
+   fs res=high cap=low temp=0 vdd=1.65   stb    pm   49.02 deg (0 uA of 300 uA)  >= 45 deg    met
+   fs res=high cap=low temp=0 vdd=1.65   pwd    pwd  6.36 %                      <= 20 %      met
+   fs res=high cap=low temp=85 vdd=1.35  ac     zt   4097 ohm                    >= 2500 ohm  met
+   fs res=high cap=low temp=85 vdd=1.35  ac     bw   550.6 MHz                   >= 400 MHz   met
+   fs res=high cap=low temp=85 vdd=1.35  stb    pm   69.81 deg (3 uA of 3 uA)    >= 45 deg    met
+   fs res=high cap=low temp=85 vdd=1.35  pwd    pwd  7.62 %                      <= 20 %      met
+   fs res=high cap=low temp=85 vdd=1.65  ac     zt   4202 ohm                    >= 2500 ohm  met
+   fs res=high cap=low temp=85 vdd=1.65  ac     bw   657.5 MHz                   >= 400 MHz   met
+   fs res=high cap=low temp=85 vdd=1.65  stb    pm   59.43 deg (0 uA of 300 uA)  >= 45 deg    met
+   fs res=high cap=low temp=85 vdd=1.65  pwd    pwd  6.60 %                      <= 20 %      met
+   ss res=low cap=high temp=0 vdd=1.35   ac     zt   3246 ohm                    >= 2500 ohm  met
+   ss res=low cap=high temp=0 vdd=1.35   ac     bw   761.5 MHz                   >= 400 MHz   met
+   ss res=low cap=high temp=0 vdd=1.35   stb    pm   66.57 deg (3 uA of 3 uA)    >= 45 deg    met
+   ss res=low cap=high temp=0 vdd=1.35   pwd    pwd  2.65 %                      <= 20 %      met
+   ss res=low cap=high temp=0 vdd=1.65   ac     zt   3185 ohm                    >= 2500 ohm  met
+   ss res=low cap=high temp=0 vdd=1.65   ac     bw   925.8 MHz                   >= 400 MHz   met
+   ss res=low cap=high temp=0 vdd=1.65   stb    pm   59.82 deg (0 uA of 50 uA)   >= 45 deg    met
+   ss res=low cap=high temp=0 vdd=1.65   pwd    pwd  5.88 %                      <= 20 %      met
+   ss res=low cap=high temp=85 vdd=1.35  ac     zt   3032 ohm                    >= 2500 ohm  met
+   ss res=low cap=high temp=85 vdd=1.35  ac     bw   709.1 MHz                   >= 400 MHz   met
+   ss res=low cap=high temp=85 vdd=1.35  stb    pm   70.51 deg (3 uA of 3 uA)    >= 45 deg    met
+   ss res=low cap=high temp=85 vdd=1.35  pwd    pwd  7.68 %                      <= 20 %      met
+   ss res=low cap=high temp=85 vdd=1.65  ac     zt   3092 ohm                    >= 2500 ohm  met
+   ss res=low cap=high temp=85 vdd=1.65  ac     bw   855.1 MHz                   >= 400 MHz   met
+   ss res=low cap=high temp=85 vdd=1.65  stb    pm   65.39 deg (3 uA of 3 uA)    >= 45 deg    met
+   ss res=low cap=high temp=85 vdd=1.65  pwd    pwd  6.10 %                      <= 20 %      met
+   ff res=low cap=high temp=0 vdd=1.35   ac     zt   3139 ohm                    >= 2500 ohm  met
+   ff res=low cap=high temp=0 vdd=1.35   ac     bw   676.8 MHz                   >= 400 MHz   met
+   ff res=low cap=high temp=0 vdd=1.35   stb    pm   72.99 deg (3 uA of 3 uA)    >= 45 deg    met
+   ff res=low cap=high temp=0 vdd=1.35   pwd    pwd  7.56 %                      <= 20 %      met
+   ff res=low cap=high temp=0 vdd=1.65   ac     zt   3152 ohm                    >= 2500 ohm  met
+   ff res=low cap=high temp=0 vdd=1.65   ac     bw   772.0 MHz                   >= 400 MHz   met
+   ff res=low cap=high temp=0 vdd=1.65   stb    pm   70.56 deg (20 uA of 10 uA)  >= 45 deg    met
+   ff res=low cap=high temp=0 vdd=1.65   pwd    pwd  6.32 %                      <= 20 %      met
+   ff res=low cap=high temp=85 vdd=1.35  ac     zt   2962 ohm                    >= 2500 ohm  met
+   ff res=low cap=high temp=85 vdd=1.35  ac     bw   583.2 MHz                   >= 400 MHz   met
+   ff res=low cap=high temp=85 vdd=1.35  stb    pm   78.28 deg (6 uA of 3 uA)    >= 45 deg    met
+   ff res=low cap=high temp=85 vdd=1.35  pwd    pwd  10.41 %                     <= 20 %      met
+   ff res=low cap=high temp=85 vdd=1.65  ac     zt   3026 ohm                    >= 2500 ohm  met
+   ff res=low cap=high temp=85 vdd=1.65  ac     bw   663.1 MHz                   >= 400 MHz   met
+   ff res=low cap=high temp=85 vdd=1.65  stb    pm   74.88 deg (20 uA of 10 uA)  >= 45 deg    met
+   ff res=low cap=high temp=85 vdd=1.65  pwd    pwd  7.42 %                      <= 20 %      met
+   sf res=low cap=high temp=0 vdd=1.35   ac     zt   3273 ohm                    >= 2500 ohm  met
+   sf res=low cap=high temp=0 vdd=1.35   ac     bw   754.5 MHz                   >= 400 MHz   met
+   sf res=low cap=high temp=0 vdd=1.35   stb    pm   67.87 deg (20 uA of 10 uA)  >= 45 deg    met
+   sf res=low cap=high temp=0 vdd=1.35   pwd    pwd  2.48 %                      <= 20 %      met
+   sf res=low cap=high temp=0 vdd=1.65   ac     zt   3180 ohm                    >= 2500 ohm  met
+   sf res=low cap=high temp=0 vdd=1.65   ac     bw   879.1 MHz                   >= 400 MHz   met
+   sf res=low cap=high temp=0 vdd=1.65   stb    pm   65.35 deg (0 uA of 50 uA)   >= 45 deg    met
+   sf res=low cap=high temp=0 vdd=1.65   pwd    pwd  6.21 %                      <= 20 %      met
+   sf res=low cap=high temp=85 vdd=1.35  ac     zt   3014 ohm                    >= 2500 ohm  met
+   sf res=low cap=high temp=85 vdd=1.35  ac     bw   653.0 MHz                   >= 400 MHz   met
+   sf res=low cap=high temp=85 vdd=1.35  stb    pm   74.41 deg (6 uA of 3 uA)    >= 45 deg    met
+   sf res=low cap=high temp=85 vdd=1.35  pwd    pwd  9.50 %                      <= 20 %      met
+   sf res=low cap=high temp=85 vdd=1.65  ac     zt   3051 ohm                    >= 2500 ohm  met
+   sf res=low cap=high temp=85 vdd=1.65  ac     bw   748.9 MHz                   >= 400 MHz   met
+   sf res=low cap=high temp=85 vdd=1.65  stb    pm   70.89 deg (20 uA of 10 uA)  >= 45 deg    met
+   sf res=low cap=high temp=85 vdd=1.65  pwd    pwd  6.84 %                      <= 20 %      met
+   fs res=low cap=high temp=0 vdd=1.35   ac     zt   3130 ohm                    >= 2500 ohm  met
+   fs res=low cap=high temp=0 vdd=1.35   ac     bw   745.6 MHz                   >= 400 MHz   met
+   fs res=low cap=high temp=0 vdd=1.35   stb    pm   69.92 deg (3 uA of 3 uA)    >= 45 deg    met
+   fs res=low cap=high temp=0 vdd=1.35   pwd    pwd  4.54 %                      <= 20 %      met
+   fs res=low cap=high temp=0 vdd=1.65   ac     zt   3168 ohm                    >= 2500 ohm  met
+   fs res=low cap=high temp=0 vdd=1.65   ac     bw   857.2 MHz                   >= 400 MHz   met
+   fs res=low cap=high temp=0 vdd=1.65   stb    pm   65.47 deg (0 uA of 50 uA)   >= 45 deg    met
+   fs res=low cap=high temp=0 vdd=1.65   pwd    pwd  5.70 %                      <= 20 %      met
+   fs res=low cap=high temp=85 vdd=1.35  ac     zt   2994 ohm                    >= 2500 ohm  met
+   fs res=low cap=high temp=85 vdd=1.35  ac     bw   660.1 MHz                   >= 400 MHz   met
+   fs res=low cap=high temp=85 vdd=1.35  stb    pm   73.18 deg (3 uA of 3 uA)    >= 45 deg    met
+   fs res=low cap=high temp=85 vdd=1.35  pwd    pwd  7.99 %                      <= 20 %      met
+   fs res=low cap=high temp=85 vdd=1.65  ac     zt   3077 ohm                    >= 2500 ohm  met
+   fs res=low cap=high temp=85 vdd=1.65  ac     bw   796.3 MHz                   >= 400 MHz   met
+   fs res=low cap=high temp=85 vdd=1.65  stb    pm   68.12 deg (3 uA of 3 uA)    >= 45 deg    met
+   fs res=low cap=high temp=85 vdd=1.65  pwd    pwd  6.34 %                      <= 20 %      met
+   ====================================  =====  ===  ==========================  ===========  ======
+
+.. table:: Part 3, slow corners at -40 C and fast corners at 125 C
+
+   ==========================  =====  ===  ==========================  =========  ======
+   point                       bench  row  figure                      limit      result
+   ==========================  =====  ===  ==========================  =========  ======
+   ss_rhigh temp=-40 vdd=1.35  stb    pm   60.60 deg (0 uA of 50 uA)   >= 45 deg  met
+   ss_rhigh temp=-40 vdd=1.35  pwd    pwd  2.76 %                      <= 20 %    met
+   ss_rhigh temp=-40 vdd=1.65  stb    pm   47.46 deg (0 uA of 50 uA)   >= 45 deg  met
+   ss_rhigh temp=-40 vdd=1.65  pwd    pwd  6.22 %                      <= 20 %    met
+   ss_rlow temp=-40 vdd=1.35   stb    pm   64.26 deg (3 uA of 3 uA)    >= 45 deg  met
+   ss_rlow temp=-40 vdd=1.35   pwd    pwd  7.31 %                      <= 20 %    met
+   ss_rlow temp=-40 vdd=1.65   stb    pm   50.14 deg (0 uA of 300 uA)  >= 45 deg  met
+   ss_rlow temp=-40 vdd=1.65   pwd    pwd  4.69 %                      <= 20 %    met
+   fs_rhigh temp=-40 vdd=1.35  stb    pm   65.84 deg (3 uA of 3 uA)    >= 45 deg  met
+   fs_rhigh temp=-40 vdd=1.35  pwd    pwd  1.44 %                      <= 20 %    met
+   fs_rhigh temp=-40 vdd=1.65  stb    pm   53.29 deg (0 uA of 300 uA)  >= 45 deg  met
+   fs_rhigh temp=-40 vdd=1.65  pwd    pwd  5.71 %                      <= 20 %    met
+   fs_rlow temp=-40 vdd=1.35   stb    pm   67.82 deg (3 uA of 3 uA)    >= 45 deg  met
+   fs_rlow temp=-40 vdd=1.35   pwd    pwd  1.96 %                      <= 20 %    met
+   fs_rlow temp=-40 vdd=1.65   stb    pm   54.17 deg (0 uA of 300 uA)  >= 45 deg  met
+   fs_rlow temp=-40 vdd=1.65   pwd    pwd  4.33 %                      <= 20 %    met
+   ff_rhigh temp=125 vdd=1.35  stb    pm   82.17 deg (6 uA of 3 uA)    >= 45 deg  met
+   ff_rhigh temp=125 vdd=1.35  pwd    pwd  13.89 %                     <= 20 %    met
+   ff_rlow temp=125 vdd=1.35   stb    pm   83.36 deg (6 uA of 3 uA)    >= 45 deg  met
+   ff_rlow temp=125 vdd=1.35   pwd    pwd  9.07 %                      <= 20 %    met
+   sf_rhigh temp=125 vdd=1.35  stb    pm   79.61 deg (6 uA of 3 uA)    >= 45 deg  met
+   sf_rhigh temp=125 vdd=1.35  pwd    pwd  12.65 %                     <= 20 %    met
+   sf_rlow temp=125 vdd=1.35   stb    pm   80.68 deg (6 uA of 3 uA)    >= 45 deg  met
+   sf_rlow temp=125 vdd=1.35   pwd    pwd  8.30 %                      <= 20 %    met
+   ==========================  =====  ===  ==========================  =========  ======
+
+.. table:: Part 4, parts 2 and 3 with the coefficient restored
+
+   ====================================  ======  =====  ==========================  =========  ======
+   point                                 bench   row    figure                      limit      result
+   ====================================  ======  =====  ==========================  =========  ======
+   ss res=high cap=low temp=0 vdd=1.35   tc_stb  pm_tc  57.53 deg (0 uA of 300 uA)  >= 45 deg  met
+   ss res=high cap=low temp=0 vdd=1.35   tc_pwd  pwd    3.93 %                      <= 20 %    met
+   ss res=high cap=low temp=0 vdd=1.65   tc_stb  pm_tc  43.36 deg (0 uA of 300 uA)  >= 45 deg  missed
+   ss res=high cap=low temp=0 vdd=1.65   tc_pwd  pwd    7.02 %                      <= 20 %    met
+   ss res=high cap=low temp=85 vdd=1.35  tc_stb  pm_tc  69.64 deg (3 uA of 3 uA)    >= 45 deg  met
+   ss res=high cap=low temp=85 vdd=1.35  tc_pwd  pwd    7.14 %                      <= 20 %    met
+   ss res=high cap=low temp=85 vdd=1.65  tc_stb  pm_tc  62.99 deg (0 uA of 300 uA)  >= 45 deg  met
+   ss res=high cap=low temp=85 vdd=1.65  tc_pwd  pwd    6.04 %                      <= 20 %    met
+   ff res=high cap=low temp=0 vdd=1.35   tc_stb  pm_tc  65.92 deg (0 uA of 300 uA)  >= 45 deg  met
+   ff res=high cap=low temp=0 vdd=1.35   tc_pwd  pwd    8.05 %                      <= 20 %    met
+   ff res=high cap=low temp=0 vdd=1.65   tc_stb  pm_tc  53.07 deg (0 uA of 300 uA)  >= 45 deg  met
+   ff res=high cap=low temp=0 vdd=1.65   tc_pwd  pwd    7.20 %                      <= 20 %    met
+   ff res=high cap=low temp=85 vdd=1.35  tc_stb  pm_tc  77.73 deg (6 uA of 3 uA)    >= 45 deg  met
+   ff res=high cap=low temp=85 vdd=1.35  tc_pwd  pwd    9.63 %                      <= 20 %    met
+   ff res=high cap=low temp=85 vdd=1.65  tc_stb  pm_tc  74.92 deg (6 uA of 3 uA)    >= 45 deg  met
+   ff res=high cap=low temp=85 vdd=1.65  tc_pwd  pwd    7.14 %                      <= 20 %    met
+   sf res=high cap=low temp=0 vdd=1.35   tc_stb  pm_tc  61.54 deg (0 uA of 300 uA)  >= 45 deg  met
+   sf res=high cap=low temp=0 vdd=1.35   tc_pwd  pwd    5.39 %                      <= 20 %    met
+   sf res=high cap=low temp=0 vdd=1.65   tc_stb  pm_tc  47.90 deg (0 uA of 300 uA)  >= 45 deg  met
+   sf res=high cap=low temp=0 vdd=1.65   tc_pwd  pwd    7.24 %                      <= 20 %    met
+   sf res=high cap=low temp=85 vdd=1.35  tc_stb  pm_tc  73.82 deg (6 uA of 3 uA)    >= 45 deg  met
+   sf res=high cap=low temp=85 vdd=1.35  tc_pwd  pwd    9.03 %                      <= 20 %    met
+   sf res=high cap=low temp=85 vdd=1.65  tc_stb  pm_tc  70.98 deg (6 uA of 3 uA)    >= 45 deg  met
+   sf res=high cap=low temp=85 vdd=1.65  tc_pwd  pwd    6.67 %                      <= 20 %    met
+   fs res=high cap=low temp=0 vdd=1.35   tc_stb  pm_tc  60.32 deg (0 uA of 300 uA)  >= 45 deg  met
+   fs res=high cap=low temp=0 vdd=1.35   tc_pwd  pwd    3.91 %                      <= 20 %    met
+   fs res=high cap=low temp=0 vdd=1.65   tc_stb  pm_tc  46.72 deg (0 uA of 300 uA)  >= 45 deg  met
+   fs res=high cap=low temp=0 vdd=1.65   tc_pwd  pwd    6.54 %                      <= 20 %    met
+   fs res=high cap=low temp=85 vdd=1.35  tc_stb  pm_tc  72.39 deg (3 uA of 3 uA)    >= 45 deg  met
+   fs res=high cap=low temp=85 vdd=1.35  tc_pwd  pwd    7.30 %                      <= 20 %    met
+   fs res=high cap=low temp=85 vdd=1.65  tc_stb  pm_tc  65.42 deg (0 uA of 300 uA)  >= 45 deg  met
+   fs res=high cap=low temp=85 vdd=1.65  tc_pwd  pwd    6.19 %                      <= 20 %    met
+   ss res=low cap=high temp=0 vdd=1.35   tc_stb  pm_tc  65.59 deg (3 uA of 3 uA)    >= 45 deg  met
+   ss res=low cap=high temp=0 vdd=1.35   tc_pwd  pwd    3.03 %                      <= 20 %    met
+   ss res=low cap=high temp=0 vdd=1.65   tc_stb  pm_tc  57.15 deg (0 uA of 50 uA)   >= 45 deg  met
+   ss res=low cap=high temp=0 vdd=1.65   tc_pwd  pwd    6.07 %                      <= 20 %    met
+   ss res=low cap=high temp=85 vdd=1.35  tc_stb  pm_tc  73.22 deg (3 uA of 3 uA)    >= 45 deg  met
+   ss res=low cap=high temp=85 vdd=1.35  tc_pwd  pwd    7.56 %                      <= 20 %    met
+   ss res=low cap=high temp=85 vdd=1.65  tc_stb  pm_tc  68.25 deg (3 uA of 3 uA)    >= 45 deg  met
+   ss res=low cap=high temp=85 vdd=1.65  tc_pwd  pwd    5.86 %                      <= 20 %    met
+   ff res=low cap=high temp=0 vdd=1.35   tc_stb  pm_tc  72.17 deg (3 uA of 3 uA)    >= 45 deg  met
+   ff res=low cap=high temp=0 vdd=1.35   tc_pwd  pwd    7.81 %                      <= 20 %    met
+   ff res=low cap=high temp=0 vdd=1.65   tc_stb  pm_tc  69.62 deg (20 uA of 10 uA)  >= 45 deg  met
+   ff res=low cap=high temp=0 vdd=1.65   tc_pwd  pwd    6.54 %                      <= 20 %    met
+   ff res=low cap=high temp=85 vdd=1.35  tc_stb  pm_tc  80.50 deg (3 uA of 3 uA)    >= 45 deg  met
+   ff res=low cap=high temp=85 vdd=1.35  tc_pwd  pwd    10.17 %                     <= 20 %    met
+   ff res=low cap=high temp=85 vdd=1.65  tc_stb  pm_tc  77.04 deg (20 uA of 10 uA)  >= 45 deg  met
+   ff res=low cap=high temp=85 vdd=1.65  tc_pwd  pwd    7.08 %                      <= 20 %    met
+   sf res=low cap=high temp=0 vdd=1.35   tc_stb  pm_tc  66.96 deg (20 uA of 10 uA)  >= 45 deg  met
+   sf res=low cap=high temp=0 vdd=1.35   tc_pwd  pwd    3.00 %                      <= 20 %    met
+   sf res=low cap=high temp=0 vdd=1.65   tc_stb  pm_tc  62.76 deg (0 uA of 50 uA)   >= 45 deg  met
+   sf res=low cap=high temp=0 vdd=1.65   tc_pwd  pwd    6.47 %                      <= 20 %    met
+   sf res=low cap=high temp=85 vdd=1.35  tc_stb  pm_tc  76.77 deg (6 uA of 3 uA)    >= 45 deg  met
+   sf res=low cap=high temp=85 vdd=1.35  tc_pwd  pwd    9.09 %                      <= 20 %    met
+   sf res=low cap=high temp=85 vdd=1.65  tc_stb  pm_tc  73.29 deg (20 uA of 10 uA)  >= 45 deg  met
+   sf res=low cap=high temp=85 vdd=1.65  tc_pwd  pwd    6.56 %                      <= 20 %    met
+   fs res=low cap=high temp=0 vdd=1.35   tc_stb  pm_tc  68.98 deg (3 uA of 3 uA)    >= 45 deg  met
+   fs res=low cap=high temp=0 vdd=1.35   tc_pwd  pwd    4.52 %                      <= 20 %    met
+   fs res=low cap=high temp=0 vdd=1.65   tc_stb  pm_tc  62.97 deg (0 uA of 50 uA)   >= 45 deg  met
+   fs res=low cap=high temp=0 vdd=1.65   tc_pwd  pwd    5.83 %                      <= 20 %    met
+   fs res=low cap=high temp=85 vdd=1.35  tc_stb  pm_tc  75.75 deg (3 uA of 3 uA)    >= 45 deg  met
+   fs res=low cap=high temp=85 vdd=1.35  tc_pwd  pwd    7.84 %                      <= 20 %    met
+   fs res=low cap=high temp=85 vdd=1.65  tc_stb  pm_tc  70.73 deg (3 uA of 3 uA)    >= 45 deg  met
+   fs res=low cap=high temp=85 vdd=1.65  tc_pwd  pwd    6.06 %                      <= 20 %    met
+   ss_rhigh temp=-40 vdd=1.35            tc_stb  pm_tc  54.31 deg (0 uA of 50 uA)   >= 45 deg  met
+   ss_rhigh temp=-40 vdd=1.35            tc_pwd  pwd    1.25 %                      <= 20 %    met
+   ss_rhigh temp=-40 vdd=1.65            tc_stb  pm_tc  41.23 deg (0 uA of 50 uA)   >= 45 deg  missed
+   ss_rhigh temp=-40 vdd=1.65            tc_pwd  pwd    6.93 %                      <= 20 %    met
+   ss_rlow temp=-40 vdd=1.35             tc_stb  pm_tc  59.48 deg (0 uA of 300 uA)  >= 45 deg  met
+   ss_rlow temp=-40 vdd=1.35             tc_pwd  pwd    4.01 %                      <= 20 %    met
+   ss_rlow temp=-40 vdd=1.65             tc_stb  pm_tc  44.07 deg (0 uA of 300 uA)  >= 45 deg  missed
+   ss_rlow temp=-40 vdd=1.65             tc_pwd  pwd    5.09 %                      <= 20 %    met
+   fs_rhigh temp=-40 vdd=1.35            tc_stb  pm_tc  60.74 deg (0 uA of 300 uA)  >= 45 deg  met
+   fs_rhigh temp=-40 vdd=1.35            tc_pwd  pwd    0.63 %                      <= 20 %    met
+   fs_rhigh temp=-40 vdd=1.65            tc_stb  pm_tc  47.38 deg (0 uA of 50 uA)   >= 45 deg  met
+   fs_rhigh temp=-40 vdd=1.65            tc_pwd  pwd    6.40 %                      <= 20 %    met
+   fs_rlow temp=-40 vdd=1.35             tc_stb  pm_tc  61.52 deg (0 uA of 300 uA)  >= 45 deg  met
+   fs_rlow temp=-40 vdd=1.35             tc_pwd  pwd    2.13 %                      <= 20 %    met
+   fs_rlow temp=-40 vdd=1.65             tc_stb  pm_tc  48.10 deg (0 uA of 300 uA)  >= 45 deg  met
+   fs_rlow temp=-40 vdd=1.65             tc_pwd  pwd    4.83 %                      <= 20 %    met
+   ff_rhigh temp=125 vdd=1.35            tc_stb  pm_tc  85.23 deg (6 uA of 3 uA)    >= 45 deg  met
+   ff_rhigh temp=125 vdd=1.35            tc_pwd  pwd    12.31 %                     <= 20 %    met
+   ff_rlow temp=125 vdd=1.35             tc_stb  pm_tc  86.74 deg (6 uA of 3 uA)    >= 45 deg  met
+   ff_rlow temp=125 vdd=1.35             tc_pwd  pwd    8.46 %                      <= 20 %    met
+   sf_rhigh temp=125 vdd=1.35            tc_stb  pm_tc  82.67 deg (6 uA of 3 uA)    >= 45 deg  met
+   sf_rhigh temp=125 vdd=1.35            tc_pwd  pwd    11.16 %                     <= 20 %    met
+   sf_rlow temp=125 vdd=1.35             tc_stb  pm_tc  84.08 deg (6 uA of 3 uA)    >= 45 deg  met
+   sf_rlow temp=125 vdd=1.35             tc_pwd  pwd    7.71 %                      <= 20 %    met
+   ====================================  ======  =====  ==========================  =========  ======
