@@ -1,9 +1,4 @@
-"""The TIA's eye over the input range, and its attack from the dark to 1 mA data, outside signoff.
-
-The amplitude runs are the pwd bench as signoff runs it, at other peak-to-peak currents. The attack run starts from
-the dark operating point and sends PRBS7 until the AGC has settled; it counts the bits until every edge crosses the
-settled mid level within ATTACK_LIMIT_UI of the time it crosses in the last period.
-"""
+"""The TIA's eye over the input range and its attack from the dark, outside signoff."""
 
 import argparse
 import csv
@@ -22,7 +17,7 @@ ATTACK_A = 1e-3
 ATTACK_LIMIT_UI = 0.3
 # 50 periods are 10.2 us, five times the AGC filter's time constant
 ATTACK_PERIODS = 50
-ATTACK_COLUMNS = ("time", "v(out)", "v(agc)", "v(in)")
+WAVEFORM = ("time", "v(out)", "v(agc)", "v(in)")
 EYE_COLUMNS = ("point", "amplitude_ua", "pwd_pct", "ddj_pct", "swing_mv", "lost_bits", "agc_drift_mv", "cpu_s")
 ATTACK_TABLE = ("point", "amplitude_ua", "bits", "attack_ns", "late_edges", "stray_crossings", "settled_pwd_pct",
                 "agc_drift_mv", "agc_preset_mv", "cpu_s")
@@ -68,9 +63,7 @@ def source(data, amplitude, ui=pwdbench.UI_S, edge=pwdbench.EDGE_S):
     for index, bit in enumerate(data):
         value = amplitude * bit
         if value != level:
-            if index:
-                points.append((index * ui, level))
-            points.append((index * ui + edge, value))
+            points += [(index * ui, level), (index * ui + edge, value)]
             level = value
     points.append((len(data) * ui, level))
     return "Iin in 0 pwl(" + " ".join(f"{time:.6e} {value:.6e}" for time, value in points) + ")"
@@ -180,9 +173,9 @@ def simulate(cell_text, header, vdd, folder, amplitude=ATTACK_A, periods=ATTACK_
     stop = len(data) * pwdbench.UI_S
     deck = [header, agcbench.circuit(cell_text, vdd, source=source(data, amplitude), nodeset=nodeset),
             ".control", "set num_threads=1", f"tran {step:.6e} {stop:.6e} 0 {step:.6e}", "set wr_singlescale",
-            "set wr_vecnames", "wrdata attack.txt " + " ".join(ATTACK_COLUMNS[1:]), ".endc", ".end"]
+            "set wr_vecnames", "wrdata attack.txt " + " ".join(WAVEFORM[1:]), ".endc", ".end"]
     kit.ngspice("\n".join(deck) + "\n", folder / "tran")
-    waveform = agcbench.read(folder / "tran" / "attack.txt", ATTACK_COLUMNS)
+    waveform = agcbench.read(folder / "tran" / "attack.txt", WAVEFORM)
     time = waveform[:, 0]
     if time[0] != 0:
         raise ValueError(f"the transient starts at {time[0]:g} s")

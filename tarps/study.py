@@ -1,10 +1,9 @@
-"""The TIA's benches at chosen points, outside signoff: ac, stb, noise and pwd, and stb and pwd with the resistor
+"""The TIA's benches at chosen points outside signoff: ac, stb, noise and pwd, and stb and pwd with the resistor
 temperature coefficient restored.
 
-By default the netlist under study is the block's schematic with one subcircuit swapped for Magic's extraction of
-its layout, so a drawn part of the block can be judged before the rest of it is drawn. With --netlist it is one
-netlist as it stands, such as the extraction of the whole block, and a point may pair any process with any res and
-cap corner, which signoff's corner list does not.
+The netlist under study is the block's schematic with one subcircuit swapped for Magic's extraction of its layout,
+so a drawn part of the block can be judged before the rest of it is drawn, or with --netlist one netlist as it
+stands, such as the extraction of the whole block.
 """
 
 import argparse

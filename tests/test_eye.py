@@ -59,7 +59,7 @@ def test_every_edge_on_time():
 
 
 @pytest.mark.parametrize("shift, bits", [(0.29, 0), (-0.29, 0), (0.31, None), (-0.31, None)])
-def test_limit_of_a_third_of_a_ui(shift, bits):
+def test_edge_just_inside_and_just_past_the_limit(shift, bits):
     index = next(edge for edge in EDGES if edge > FIRST + 2)
     found = count(shifts={index: shift})
     assert found.bits == (index + 1 if bits is None else bits)
