@@ -149,4 +149,4 @@ A third reading covered the layout plan, the distortion bench and the views, by 
      - The distortion bench's preset used the method the design had found unreliable.
      - Plain operating points have landed with the AGC gate near vdd, and the 204 ns settling period cannot correct a wrong preset behind a 2 us filter.
      - Every node preset from the slow ramp at the 0.5 mA average, and the drift of ``agc`` printed and failing beyond 5 mV.
-     - The pwd bench runs the agc bench's ramp first and starts every node of the transient from it at the pattern's mean (504 uA), with the input held at that mean at t = 0. It stops when ``in``, ``out`` or ``agc`` starts more than 5 mV off the ramp, and exits non-zero when ``agc`` drifts more than 5 mV over the measured period with the eye open. On the extracted block the drift was at most 1.36 mV over the 43 points of pwd, pwd_nominal and pwd_wide (signoff run of 20120c2). ``tests/test_pwdbench.py`` checks drifts of 4.9 mV and 5.1 mV in both senses, and starts 4.9 mV and 5.1 mV off the ramp.
+     - The pwd bench runs the agc bench's ramp first and starts every node of the transient from it at the pattern's mean (504 uA), with the input held at that mean at t = 0. It stops when ``in``, ``out`` or ``agc`` starts more than 5 mV off the ramp, and exits non-zero when ``agc`` drifts more than 5 mV over the measured period with the eye open. On the extracted block the drift was at most 1.36 mV over the 43 points of pwd, pwd_nominal and pwd_wide (signoff run of 20120c2). ``tests/test_pwdbench.py`` checks drifts of 4.9 mV and 5.1 mV in both senses, and starts 4.9 mV and 5.1 mV off the ramp. The eye study shows that this preset is still not the state the data settle to. Started from the dark, the same 1 mA data settle with ``agc`` 3.1 mV below the ramp's value at tt, where one period moves it by well under 1 mV, so the 5 mV bound cannot see it. The settled eye reads pwd 3.43 % and 216 mV of swing at tt against the bench's 6.95 % and 274 mV, and 8.71 % and 168 mV at ff_rhigh, 1.35 V, 85 C against 12.45 % and 221 mV (TIA design note, The attack from the dark). At both points the bench overstates pwd, so the rows are not flattered there, but it overstates the swing by 27 % to 31 %, and no other point was compared.

@@ -76,7 +76,9 @@ def source(bits, amplitude=HIGH_A, periods=PERIODS, tail=TAIL_BITS, ui=UI_S, edg
     for index, bit in enumerate(sequence):
         value = amplitude * bit
         if value != level:
-            points += [(index * ui, level), (index * ui + edge, value)]
+            # the first edge leaves the mean at t = 0, which is already a point
+            points += [(index * ui, level)] if index else []
+            points.append((index * ui + edge, value))
             level = value
     points.append((len(sequence) * ui, level))
     return "Iin in 0 pwl(" + " ".join(f"{time:.6e} {value:.6e}" for time, value in points) + ")"

@@ -74,11 +74,11 @@ def test_source():
     text = pwdbench.source([1, 0, 0, 1], amplitude=2e-3, periods=2, tail=1)
     values = [float(token) for token in re.search(r"pwl\((.*)\)", text).group(1).split()]
     points = list(zip(values[::2], values[1::2]))
-    assert points[0] == (0.0, pytest.approx(1e-3))
-    assert points[1:3] == [(0.0, pytest.approx(1e-3)), (pytest.approx(100e-12), pytest.approx(2e-3))]
-    assert points[3:5] == [(pytest.approx(UI), pytest.approx(2e-3)), (pytest.approx(UI + 100e-12), 0.0)]
+    assert points[:2] == [(0.0, pytest.approx(1e-3)), (pytest.approx(100e-12), pytest.approx(2e-3))]
+    assert points[2:4] == [(pytest.approx(UI), pytest.approx(2e-3)), (pytest.approx(UI + 100e-12), 0.0)]
     # edges at bits 0, 1, 3, 5 and 7 of the nine sent; the last point holds the level to the end
-    assert len(points) == 2 + 2 * 5 and points[-1] == (pytest.approx(9 * UI), pytest.approx(2e-3))
+    assert len(points) == 2 + 2 * 4 + 1 and points[-1] == (pytest.approx(9 * UI), pytest.approx(2e-3))
+    assert all(later[0] > earlier[0] for earlier, later in zip(points, points[1:]))
 
 
 # the eye of known waveforms
