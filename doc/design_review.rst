@@ -144,7 +144,7 @@ A third reading covered the layout plan, the distortion bench and the views, by 
      - CI time was budgeted at the schematic's speed.
      - Magic extracts one device per finger, and a transient with the fingers split took twice the CPU time.
      - The TIA sign-off is held within 90 CPU minutes, measured on the extracted netlist; bench lengths are cut first, then parallel fingers merged.
-     - The first full sign-off on the extracted block took 88.4 CPU minutes (4988 s user, 317 s system, 11.6 minutes on 8 cores), against 23.1 on the schematic. The agc bench dominated: its 0.5 mA step and back held for 30 us at 5 ns steps, and its onset read 25 currents from 1 uA to 1 mA. The step now holds 15 us, which gave the same settle_us at every point tried (at most 2.98 us), the onset reads the same grid up to 178 uA, and tc runs one ramp for its agc figures and its stability states. The sign-off then took 68.7 CPU minutes (3862 s user, 258 s system, 9.0 minutes on 8 cores, run of d7b2658). The distortion bench holds its time step to UI/40, which made a run about 18 s of CPU, and with its 43 runs the sign-off of d65f00c came to 96.0 CPU minutes, measured while a study shared the machine. The agc step now holds 10 us and the onset's points end past the 1 dB drop, which left every figure as it was, and the sign-off of 20120c2 came to 81.0 CPU minutes (4608 s user, 253 s system) under the same load. Nothing has been merged.
+     - The first full sign-off on the extracted block took 88.4 CPU minutes (4988 s user, 317 s system, 11.6 minutes on 8 cores), against 23.1 on the schematic. The agc bench dominated: its 0.5 mA step and back held for 30 us at 5 ns steps, and its onset read 25 currents from 1 uA to 1 mA. The step now holds 15 us, which gave the same settle_us at every point tried (at most 2.98 us), the onset reads the same grid up to 178 uA, and tc runs one ramp for its agc figures and its stability states. The sign-off then took 68.7 CPU minutes (3862 s user, 258 s system, 9.0 minutes on 8 cores, run of d7b2658). The distortion bench holds its time step to UI/40, which made a run about 18 s of CPU, and with its 43 runs the sign-off of d65f00c came to 96.0 CPU minutes, measured while a study shared the machine. The agc step now holds 10 us and the onset's points end past the 1 dB drop, which left every figure as it was, and the sign-off of 20120c2 came to 81.0 CPU minutes (4608 s user, 253 s system) under the same load. Two clean-clone CI runs of the same benches took 73.3 and 98.4 CPU minutes in all, as the machine's speed varied, and in the slower one the TIA sign-off comes to about 90 minutes, so the budget holds with no margin (TIA design note, CPU time). Nothing has been merged.
    * - L5
      - The distortion bench's preset used the method the design had found unreliable.
      - Plain operating points have landed with the AGC gate near vdd, and the 204 ns settling period cannot correct a wrong preset behind a 2 us filter.

@@ -651,10 +651,14 @@ The sign-off must stay within 90 CPU minutes (user and system time of ``signoff 
      - the whole ``.ci/run`` on a clean clone (tests, both builds, both sign-offs), idle machine
      - 73.3 min
      - 11.5 min
+   * - 03eb65f
+     - the same, after a change to this note alone, with no other job running
+     - 98.4 min
+     - 15.9 min
 
 Each agc run did most of the work. Its step from the dark to 0.5 mA and back is simulated at 5 ns steps, and on the extracted block that took about 40 s of CPU with a 30 us hold, while ``out`` settles within 3 us at every point. A 15 us hold gave the same settle_us at every point of four corners (at most 2.98 us at fs_rhigh, 1.65 V, 85 C), and the last fifth of the hold, from 12 us, still lies six filter time constants past the step. The onset needs the 10 MHz points only up to where the transimpedance has dropped 1 dB, and 178 uA lies more than three grid steps past the row's 50 uA, so a high onset still shows. Every onset figure tried was the same to the last digit. tc now runs one ramp for its agc figures and its stability states, as the plan asks. An agc run now takes about 30 s of CPU and a stb run about 35 s, against 1 s for ac and noise. The mismatch rows run the agc bench 30 more times, and tc runs agc and stb again at every point. The corners, states and rows are all still there, and no finger is merged yet.
 
-The pwd bench added 43 runs of about 18 s each, and the two runs of d65f00c and 20120c2 in the table were made while a study shared the machine (a load of about 10 on 8 cores), which made each ngspice run slower. With pwd the sign-off came to 96.0 CPU minutes, so two more cuts went into the agc bench, which tc also runs. The step now holds 10 us each way. settle_us was at most 2.98 us at every point of the run of 20120c2, as before, and the last fifth of the hold, from 8 us, lies four filter time constants past the step. The onset's points also end at the first current where the transimpedance is 1 dB down, after at least three points. The onset is read at the first fall through 1 dB, so the points past it never counted, and every onset, onset_tc and onset_mc figure of that run is the same to the printed digit. A run now takes 10 to 14 of the 19 points. The sign-off then came to 81.0 CPU minutes (4608 s user, 253 s system) under the same load. On an idle machine the whole CI run of 01d8810, the TIA sign-off included, took 73.3 CPU minutes (4170 s user, 230 s system).
+The pwd bench added 43 runs of about 18 s each, and the two runs of d65f00c and 20120c2 in the table were made while a study shared the machine (a load of about 10 on 8 cores), which made each ngspice run slower. With pwd the sign-off came to 96.0 CPU minutes, so two more cuts went into the agc bench, which tc also runs. The step now holds 10 us each way. settle_us was at most 2.98 us at every point of the run of 20120c2, as before, and the last fifth of the hold, from 8 us, lies four filter time constants past the step. The onset's points also end at the first current where the transimpedance is 1 dB down, after at least three points. The onset is read at the first fall through 1 dB, so the points past it never counted, and every onset, onset_tc and onset_mc figure of that run is the same to the printed digit. A run now takes 10 to 14 of the 19 points. The sign-off then came to 81.0 CPU minutes (4608 s user, 253 s system) under the same load. On an idle machine the whole CI run of 01d8810, the TIA sign-off included, took 73.3 CPU minutes (4170 s user, 230 s system). The next clean-clone run, of 03eb65f with the same benches, took 98.4 CPU minutes (5618 s user, 286 s system), and its tests alone 104 s against 67 s, so the machine itself ran about a third slower. Less the tests, the builds, the checks and the primitives sign-off, the TIA sign-off comes to about 90 CPU minutes in that run, which leaves no margin. It was not timed alone on an idle machine. The next cut is the plan's merged-finger netlist. Each stb state and each onset point starts ngspice afresh and loads the kit's models (about 0.25 s of a 0.74 s state run), which is where most of their CPU goes.
 
 
 Results after extraction
