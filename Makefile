@@ -16,11 +16,10 @@ all: gds lef check-files check-rings check-centroids check-resistors wiring sign
 gds:
 	$(PYTHON) -m tarps.build --build $(BUILD)
 
-# symbols of the sheets that a block's top sheet places (every sheet but blocks/NAME/NAME.sch)
-SHEETS := $(filter-out $(foreach block,$(wildcard blocks/*),$(block)/$(notdir $(block)).sch),$(wildcard blocks/*/*.sch))
-
+# symbols of every sheet: those that a block's top sheet places, and each block's own (blocks/NAME/NAME.sym), which
+# names tarps_NAME and is netlisted without descending, for users' benches
 sym:
-	$(PYTHON) -m tarps.symbol $(SHEETS)
+	$(PYTHON) -m tarps.symbol $(wildcard blocks/*/*.sch)
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

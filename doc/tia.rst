@@ -47,7 +47,7 @@ The schematic is split where the layout is. ``tarps_tia_signal`` holds everythin
      - ``blocks/tia/tia_control.sch``
      - in, out (inputs), agc, e (output), vdd, vss
 
-Every other net stays inside its sheet: n1, n2, n3, s1, s2, s3, fsrc, nb, g1, g2, g3 and xc in the signal path, and ina, sr, da, d0, ta, sgs, sgr, nr and pb in the control part. The symbols ``tia_signal.sym`` and ``tia_control.sym`` are written from the sheets' pins by ``make sym`` (``tarps.symbol``), and the build refuses a symbol that no longer matches its sheet. ``make gds`` writes the whole netlist to ``build/schematic/tarps_tia.spice`` and each sheet alone beside it, which is what LVS reads for a layout of that sheet.
+Every other net stays inside its sheet: n1, n2, n3, s1, s2, s3, fsrc, nb, g1, g2, g3 and xc in the signal path, and ina, sr, da, d0, ta, sgs, sgr, nr and pb in the control part. The symbols ``tia_signal.sym`` and ``tia_control.sym`` are written from the sheets' pins by ``make sym`` (``tarps.symbol``), and the build refuses a symbol that no longer matches its sheet. ``make gds`` writes the whole netlist to ``build/schematic/tarps_tia.spice`` and each sheet alone beside it, which is what LVS reads for a layout of that sheet. The block's own symbol ``tia.sym`` comes from the top sheet's pins in the same way, for designers who place the TIA in their schematics: it names the subcircuit ``tarps_tia`` and carries ``spice_primitive=true``, so xschem writes one instance line (``x1 in out agc vdd vss tarps_tia``) and the bench includes the schematic or extracted netlist of the block.
 
 The signal path
 ===============

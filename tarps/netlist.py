@@ -129,7 +129,8 @@ def schematic(name, values):
     # a stale symbol would connect the sheet's ports in the wrong order
     for sheet in sorted(folder.glob("*.sch")):
         drawn = sheet.with_suffix(".sym")
-        if sheet.stem != name and drawn.exists() and drawn.read_text() != symbol.draw(sheet.read_text(), sheet.name):
+        expected = symbol.draw(sheet.read_text(), sheet.name, symbol.block_cell(sheet))
+        if drawn.exists() and drawn.read_text() != expected:
             raise ValueError(f"{drawn.relative_to(ROOT)} does not match the pins of {sheet.name}; "
                              f"rerun python3 -m tarps.symbol {sheet.relative_to(ROOT)}")
     with tempfile.TemporaryDirectory() as work:

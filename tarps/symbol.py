@@ -40,18 +40,22 @@ def places(ports):
     return out, max(rows.values())
 
 
-def draw(sheet_text, sheet_name):
-    """The symbol's text for a sheet."""
+def draw(sheet_text, sheet_name, cell=None):
+    """The symbol's text for a sheet; with cell, a block's symbol for users, which names the subcircuit cell and
+    which xschem does not descend into, so a bench includes the block's netlist (schematic or extracted) itself."""
     placed, rows = places(pins(sheet_text, sheet_name))
     top, bottom = -PITCH, rows * PITCH
     lines = ["v {xschem version=3.4.5 file_version=1.2",
              f"* written by python3 -m tarps.symbol from {sheet_name}; rerun it after changing the sheet's pins",
              "}",
              "G {}",
-             "K {type=subcircuit",
-             'format="@name @pinlist @symname"',
-             'template="name=x1"',
-             "}",
+             "K {type=subcircuit"]
+    if cell:
+        lines += [f'format="@name @pinlist {cell}"', "spice_primitive=true"]
+    else:
+        lines.append('format="@name @pinlist @symname"')
+    lines += ['template="name=x1"',
+              "}",
              "V {}", "S {}", "E {}"]
 
     # body
@@ -74,6 +78,12 @@ def draw(sheet_text, sheet_name):
     return "\n".join(lines) + "\n"
 
 
+def block_cell(sheet):
+    """tarps_NAME for a block's top sheet blocks/NAME/NAME.sch, None for any other sheet."""
+    sheet = Path(sheet)
+    return f"tarps_{sheet.stem}" if sheet.stem == sheet.parent.name else None
+
+
 def write(sheet):
     sheet = Path(sheet)
     try:
@@ -81,7 +91,7 @@ def write(sheet):
     except (OSError, UnicodeDecodeError) as error:
         raise ValueError(f"{sheet}: {error}") from error
     symbol = sheet.with_suffix(".sym")
-    symbol.write_text(draw(text, sheet.name))
+    symbol.write_text(draw(text, sheet.name, block_cell(sheet)))
     return symbol
 
 

@@ -20,7 +20,7 @@ make test                                             # the tests
 | target | what it does |
 |---|---|
 | `make gds` | draws every cell into `build/cells/NAME.gds` (one cell per file, contacts as array references) and assembles `build/gds/TOP.gds`; writes the schematic netlists into `build/schematic/`, a block of several sheets as `tarps_NAME.spice` with every sheet and one more file for each sheet alone, which LVS reads where the layout draws that sheet |
-| `make sym` | rewrites the xschem symbol of each sheet that a block's top sheet places, from the sheet's pins (the build stops while one is out of date) |
+| `make sym` | rewrites the xschem symbol of every sheet from its pins (the build stops while one is out of date); a block's own symbol, `blocks/NAME/NAME.sym`, names the cell `tarps_NAME` and is netlisted as that one line, so a user's bench includes the block's schematic or extracted netlist beside it |
 | `make lef` | LEF abstracts by Magic into `build/lef/` |
 | `make views` | copies the rebuilt LEF into `lef/`, where they are committed |
 | `make check-files` | every cell file holds exactly one cell and is at most 50,000 bytes |
