@@ -61,3 +61,25 @@ def test_stale_symbol(project):
     sheet.write_text(sheet.read_text().replace("{name=p1 lab=a}", "{name=p1 lab=c}"))
     with pytest.raises(ValueError, match="amp_core.sym does not match the pins of amp_core.sch"):
         build.main(["--build", str(project / "build")])
+
+
+def test_fresh_block_symbol(project):
+    symbol.write(project / "blocks" / "amp" / "amp.sch")
+    build.main(["--build", str(project / "build")])
+    assert 'format="@name @pinlist tarps_amp"' in (project / "blocks" / "amp" / "amp.sym").read_text()
+
+
+def test_stale_block_symbol(project):
+    sheet = project / "blocks" / "amp" / "amp.sch"
+    symbol.write(sheet)
+    sheet.write_text(sheet.read_text().replace("lab=a}", "lab=c}", 1))
+    with pytest.raises(ValueError, match="amp.sym does not match the pins of amp.sch"):
+        build.main(["--build", str(project / "build")])
+
+
+def test_block_symbol_drawn_as_a_sheet(project):
+    """A block's symbol that descends into the sheets, as a sheet's symbol does, is refused."""
+    sheet = project / "blocks" / "amp" / "amp.sch"
+    (project / "blocks" / "amp" / "amp.sym").write_text(symbol.draw(sheet.read_text(), sheet.name))
+    with pytest.raises(ValueError, match="amp.sym does not match the pins of amp.sch"):
+        build.main(["--build", str(project / "build")])
