@@ -9,7 +9,7 @@ NETS ?= in n1 n2 n3 fsrc out
 RESISTOR_CELLS := primitives:tarps_tia_stage tia:tarps_tia
 
 .PHONY: all gds sym lef views check-rings check-files check-centroids extract check-resistors wiring floorplan \
-	sizing signoff eye crossing test clean
+	sizing signoff eye crossing va model compare datasheet test clean
 
 all: gds lef check-files check-rings check-centroids check-resistors wiring signoff
 
@@ -115,6 +115,46 @@ crossing:
 signoff: gds
 	signoff run signoff/primitives.toml
 	signoff run signoff/tia.toml
+
+# the TIA's Verilog-A model, compiled for ngspice
+va: $(BUILD)/va/tia.osdi
+
+$(BUILD)/va/tia.osdi: blocks/tia/tia.va blocks/tia/tia_model.vams
+	mkdir -p $(@D)
+	openvaf blocks/tia/tia.va -o $@
+
+# the curves of the extracted block and of the model at tt, 1.5 V, 27 C (the block's also at each corner)
+CURVES := $(BUILD)/characterise
+
+$(BLOCK):
+	signoff extract signoff/tia.toml tarps_tia
+
+$(CURVES)/tia/figures.json: $(BLOCK) blocks/tia/characterise.py
+	$(PYTHON) -m blocks.tia.characterise $(BLOCK) --work $(CURVES)/tia --jobs $(JOBS)
+
+$(CURVES)/model/figures.json: $(BUILD)/va/tia.osdi blocks/tia/tia_model.spice blocks/tia/characterise.py
+	$(PYTHON) -m blocks.tia.characterise blocks/tia/tia_model.spice --model $(BUILD)/va/tia.osdi \
+	  --work $(CURVES)/model --jobs $(JOBS)
+
+# the model beside the extracted block; exits 1 while a figure is out of its tolerance
+compare: $(CURVES)/tia/figures.json $(CURVES)/model/figures.json
+	$(PYTHON) -m blocks.tia.compare $(CURVES)/tia $(CURVES)/model --rst $(CURVES)/compare.rst
+
+# rewrites blocks/tia/tia_model.vams from the last sign-off run and the block's curves
+model: $(CURVES)/tia/figures.json
+	$(PYTHON) -m blocks.tia.model --signoff $(BUILD)/signoff/tia --work $(CURVES)/tia
+
+$(BUILD)/signoff/tia/report.json:
+	signoff run signoff/tia.toml
+
+# doc/datasheet/tarps_tia.rst and its plots, from the last sign-off run and the curves
+datasheet: compare $(BUILD)/signoff/tia/report.json
+	$(PYTHON) scripts/eyeplot.py $(CURVES)/tia/agc/eye/tran/pwd.txt doc/datasheet/tarps_tia_eye.png \
+	  --title "tt, 1.5 V, 27 C, 1 mA"
+	eval $(PYTHON) scripts/floorplan.py $(BUILD)/gds/tarps_tia.gds tarps_tia doc/datasheet/tarps_tia_layout.png \
+	  $$(PYTHONPATH=. $(PYTHON) blocks/tia/layout.py)
+	$(PYTHON) -m blocks.tia.datasheet --signoff $(BUILD)/signoff/tia --curves $(CURVES) \
+	  --output doc/datasheet/tarps_tia.rst
 
 test:
 	$(PYTHON) -m pytest -q tests
