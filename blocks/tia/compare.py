@@ -1,4 +1,4 @@
-"""The Verilog-A model against the extracted block at tt, 1.5 V, 27 C, from the figures that characterise wrote for each."""
+"""The Verilog-A model against the extracted block at tt, 1.5 V, 27 C, from the figures that characterise wrote."""
 
 import argparse
 import json
@@ -51,7 +51,8 @@ def table(rows):
              "     - met"]
     for _, about, unit, reference, value, difference, tolerance, met in rows:
         lines += [f"   * - {about}", f"     - {reference:.4g} {unit}", f"     - {value:.4g} {unit}",
-                  f"     - {difference * 100:+.1f} %", f"     - {tolerance * 100:.0f} %", f"     - {'yes' if met else 'no'}"]
+                  f"     - {difference * 100:+.1f} %", f"     - {tolerance * 100:.0f} %",
+                  f"     - {'yes' if met else 'no'}"]
     return "\n".join(lines) + "\n"
 
 

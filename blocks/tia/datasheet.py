@@ -163,11 +163,12 @@ Datasheet: tarps_tia
 ``tarps_tia`` is a transimpedance amplifier for a 0.6 pF photodiode at 0.9 A/W in SKY130, for a 1.35 V to 1.65 V
 supply. Three resistor-loaded common-source stages and a native source follower are closed by a {feedback:.0f} ohm
 feedback resistor. An AGC loop lowers the transimpedance once the average photocurrent passes its onset
-({tt['onset_ua']:.1f} uA at tt), so that data up to 1 mA pass with little pulse-width distortion. The design is described in the TIA's design note.
+({tt['onset_ua']:.1f} uA at tt), so that data up to 1 mA pass with little pulse-width distortion. The design is
+described in the TIA's design note.
 
-This sheet was written by ``make datasheet`` (``python3 -m blocks.tia.datasheet``) from commit {made_from}, from the
-sign-off run of that build (signoff {found['version']}, verdict {found['verdict']}) and from ``make compare``'s
-curves of the same extraction. Every figure below comes from those runs.
+This sheet was written by ``make datasheet`` (``python3 -m blocks.tia.datasheet``) from commit {made_from},
+from the sign-off run of that build (signoff {found['version']}, verdict {found['verdict']}) and from
+``make compare``'s curves of the same extraction. Every figure below comes from those runs.
 
 Ports
 -----
@@ -272,8 +273,8 @@ interpolation of the sign-off figures, not its reach to other corners. The model
 * The ``agc`` port carries the block's filter (RAGC and ROFF onto CAGC, 2 us), and an external capacitor slows it as
   it does the block, but its voltage is the averaged current times 500 ohm above the dark level, not the block's.
 * The AGC acts on the small-signal transimpedance around the average, so large swings see no slewing and no
-  nonlinearity. The model's 1 mA eye shows {measured['model']['pwd_pct']:.2f} % pulse-width distortion where the block shows
-  {tt['pwd_pct']:.2f} %.
+  nonlinearity. The model's 1 mA eye shows {measured['model']['pwd_pct']:.2f} % pulse-width distortion where the
+  block shows {tt['pwd_pct']:.2f} %.
 """
     return text
 
