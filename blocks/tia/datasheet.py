@@ -266,7 +266,7 @@ interpolation of the sign-off figures, not its reach to other corners. The model
   restored. ngspice drops it, so the plain rows read high when hot (the zt row's worst is {worst_of['zt']} against
   {worst_of['zt_tc']} restored). The peaking follows the plain rows, which have no restored twin.
 * The noise follows the noise rows, which give the res_xhigh_po bodies the thermal noise that the kit's model leaves
-  out, but keep the bodies at their 27 C values.
+  out, but leave their resistance without the coefficient.
 * The response is fitted for the 0.6 pF photodiode and 100 fF load. The input is held through 1 ohm and the output
   driven through 10 ohm, so another photodiode capacitance or a heavier load does not move the poles as it would in
   the block.
