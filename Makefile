@@ -9,7 +9,7 @@ NETS ?= in n1 n2 n3 fsrc out
 RESISTOR_CELLS := primitives:tarps_tia_stage tia:tarps_tia
 
 .PHONY: all gds sym lef views check-rings check-files check-centroids extract check-resistors wiring floorplan \
-	sizing signoff eye crossing va model compare datasheet test clean
+	sizing signoff eye crossing va model compare datasheet bench-sheet test clean
 
 all: gds lef check-files check-rings check-centroids check-resistors wiring signoff
 
@@ -115,6 +115,10 @@ crossing:
 signoff: gds
 	signoff run signoff/primitives.toml
 	signoff run signoff/tia.toml
+
+# the TIA's ac bench drawn in xschem around its symbol, against the plain ac deck, on the extracted block
+bench-sheet: extract
+	$(PYTHON) -m tarps.benchsheet --netlist $(BLOCK) --work $(BUILD)/bench-sheet
 
 # the TIA's Verilog-A model, compiled for ngspice
 va: $(BUILD)/va/tia.osdi

@@ -100,19 +100,35 @@ def subcircuit(text, cell):
     return found[0][0].rstrip("\n") + "\n"
 
 
+# xschem -x writes its ERC report to the -l log alone; "Error:" lines are what make it exit 10
+REPORTED = re.compile(r"^(?:Error:.*|.*Symbol not found.*)$", re.M)
+
+
 def xschem(schematic, folder):
-    """xschem's SPICE netlist of schematic, with the kit's symbol library and our blocks' symbols."""
+    """xschem's SPICE netlist of schematic, with the kit's symbol library and our blocks' symbols.
+
+    Refused when xschem exits non-zero (an ERC error such as an undriven net gives 10) or leaves out a symbol it
+    cannot find, which it reports but exits 0 for."""
     if shutil.which("xschem") is None:
         raise RuntimeError("xschem is not on PATH")
     _pdk()
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
     rcfile = ROOT / "xschemrc"
+    log = folder / f"{Path(schematic).stem}.xschem.log"
+    netlist = folder / f"{Path(schematic).stem}.spice"
+    for stale in (log, netlist):
+        stale.unlink(missing_ok=True)
     command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl", "set undo_type memory",
-               "-o", str(folder), str(schematic)]
+               "-o", str(folder), "-l", str(log), str(schematic)]
     result = subprocess.run(command, capture_output=True, text=True, timeout=120)
-    netlist = Path(folder) / f"{Path(schematic).stem}.spice"
-    if result.returncode != 0 or not netlist.is_file():
-        raise RuntimeError(f"xschem did not netlist {schematic}: {result.stderr.strip()}")
-    return netlist.read_text()
+    reported = REPORTED.findall(log.read_text()) if log.is_file() else []
+    text = netlist.read_text() if netlist.is_file() else None
+    missing = [line.lstrip("* ") for line in re.findall(r"^\*.*IS MISSING.*$", text or "", re.M)]
+    if result.returncode != 0 or text is None or missing:
+        found = list(dict.fromkeys(reported + missing)) or [result.stderr.strip() or "no report"]
+        raise RuntimeError(f"xschem did not netlist {schematic} (exit {result.returncode}): {'; '.join(found)}")
+    return text
 
 
 def _pdk():

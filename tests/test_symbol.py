@@ -42,23 +42,45 @@ def test_sheet_is_no_block():
     assert symbol.block_cell(TIA / "tia_signal.sch") is None
 
 
-@pytest.mark.xfail(raises=RuntimeError, strict=True,
-                   reason="xschem writes the right netlist for this bench but exits 10, which tarps.netlist.xschem "
-                          "refuses; the cause is not found yet")
+def bench(path, driven=True):
+    """A bench sheet with the TIA's symbol and a label on each pin; driven adds a current source into in."""
+    placed, _ = symbol.places(symbol.pins((TIA / "tia.sch").read_text()))
+    nets = {"vss": "GND"}
+    text = ("v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+            "C {tia/tia.sym} 0 0 0 0 {name=x1}\n"
+            + "".join(f"C {{lab_pin.sym}} {x} {y} 0 {1 if x > 0 else 0} {{name=l{row} lab={nets.get(label, label)}}}\n"
+                      for row, (label, _, x, y) in enumerate(placed)))
+    if driven:
+        text += ("C {isource.sym} -300 30 0 0 {name=Iin value=\"dc 0 ac 1\"}\n"
+                 "C {lab_pin.sym} -300 0 0 0 {name=a lab=in}\nC {gnd.sym} -300 60 0 0 {name=b lab=GND}\n")
+    path.write_text(text)
+    return path
+
+
 def test_bench_places_the_block(tmp_path):
     """xschem netlists the TIA's symbol as one line naming tarps_tia, its nets in the block's port order."""
     from tarps import netlist
-    bench = tmp_path / "bench.sch"
-    placed, _ = symbol.places(symbol.pins((TIA / "tia.sch").read_text()))
-    nets = {"vss": "GND"}
-    bench.write_text("v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
-                     "C {tia/tia.sym} 0 0 0 0 {name=x1}\n"
-                     + "".join(f"C {{lab_pin.sym}} {x} {y} 0 {1 if x > 0 else 0} "
-                               f"{{name=l{row} lab={nets.get(label, label)}}}\n"
-                               for row, (label, _, x, y) in enumerate(placed)))
-    text = netlist.xschem(bench, tmp_path)
+    text = netlist.xschem(bench(tmp_path / "bench.sch"), tmp_path)
     assert re.search(r"^x1 in out agc vdd GND tarps_tia$", text, re.M)
     assert ".subckt tarps_tia" not in text and "sky130_fd_pr" not in text
+
+
+# an input pin's net with nothing to drive it is an ERC error, so xschem exits 10 though it writes the netlist
+def test_bench_with_undriven_input_refused(tmp_path):
+    from tarps import netlist
+    with pytest.raises(RuntimeError, match=r"exit 10\): Error: undriven node: in"):
+        netlist.xschem(bench(tmp_path / "bench.sch", driven=False), tmp_path)
+    assert re.search(r"^x1 in out agc vdd GND tarps_tia$", (tmp_path / "bench.spice").read_text(), re.M)
+
+
+# xschem exits 0 for a symbol it cannot find and leaves a comment where the instance would be
+def test_bench_with_missing_symbol_refused(tmp_path):
+    from tarps import netlist
+    sheet = tmp_path / "bench.sch"
+    sheet.write_text("v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+                     "C {tia/absent.sym} 0 0 0 0 {name=x1}\n")
+    with pytest.raises(RuntimeError, match=r"exit 0\): .*Symbol not found: tia/absent.sym; x1 - +absent +IS MISSING"):
+        netlist.xschem(sheet, tmp_path)
 
 
 def test_outputs_on_the_right():

@@ -139,6 +139,7 @@ def plots(curves, folder):
 def document(found, table, measured, comparison, pictures, made_from):
     spec_names = names(table)
     worst_of = {name: f"{row[2]} {row[3]}" for name, row in zip(spec_names, table)}
+    gds_hash = str(found.get("inputs", {}).get("build/gds/tarps_tia.gds", "(not in the report)"))[:12]
     feedback = tomllib.loads((ROOT / "blocks/tia/params.toml").read_text())["feedback"]["ohm"]
     limits = []
     for name, row in zip(spec_names, table):
@@ -167,8 +168,8 @@ feedback resistor. An AGC loop lowers the transimpedance once the average photoc
 described in the TIA's design note.
 
 This sheet was written by ``make datasheet`` (``python3 -m blocks.tia.datasheet``) from commit {made_from},
-from the sign-off run of that build (signoff {found['version']}, verdict {found['verdict']}) and from
-``make compare``'s curves of the same extraction. Every figure below comes from those runs.
+from the sign-off run of its build (signoff {found['version']}, verdict {found['verdict']}, on the
+``tarps_tia.gds`` whose SHA-256 begins {gds_hash}) and from ``make compare``'s curves of the same extraction. Every figure below comes from those runs.
 
 Ports
 -----
