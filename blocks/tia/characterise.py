@@ -61,15 +61,20 @@ def read_columns(path, names):
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
+def written(header, circuit, analysis, vector, folder):
+    """The vector that analysis leaves, against its frequency, from ngspice's wrdata file."""
+    deck = [header, circuit, ".control", "set num_threads=1", *analysis, "set wr_singlescale", "set wr_vecnames",
+            f"wrdata curve.txt {vector}", ".endc", ".end"]
+    kit.ngspice("\n".join(deck) + "\n", folder)
+    data = agcbench.read(Path(folder) / "curve.txt", ["frequency", vector])
+    return data[:, 0], data[:, 1]
+
+
 def curve(cell_text, corner, folder):
     """|v(out)| in ohm for a 1 A input from CURVE_START_HZ to CURVE_STOP_HZ, no light."""
     header = kit.header(corner["process"], corner["res"], corner["cap"], corner["vdd"], corner["temp"])
-    deck = [header, agcbench.circuit(cell_text, corner["vdd"]), ".control", "set num_threads=1",
-            f"ac dec {CURVE_POINTS} {CURVE_START_HZ:g} {CURVE_STOP_HZ:g}", "let zt = mag(v(out))",
-            "set wr_singlescale", "set wr_vecnames", "wrdata curve.txt zt", ".endc", ".end"]
-    kit.ngspice("\n".join(deck) + "\n", folder)
-    data = agcbench.read(Path(folder) / "curve.txt", ["frequency", "zt"])
-    return data[:, 0], data[:, 1]
+    analysis = [f"ac dec {CURVE_POINTS} {CURVE_START_HZ:g} {CURVE_STOP_HZ:g}", "let zt = mag(v(out))"]
+    return written(header, agcbench.circuit(cell_text, corner["vdd"]), analysis, "zt", folder)
 
 
 def bodies_noisy(cell_text, model):
@@ -85,14 +90,9 @@ def bodies_noisy(cell_text, model):
 
 def noise_density(cell_text, folder, model=False):
     """Input-referred current noise density in A/sqrt(Hz) at tt."""
-    text = bodies_noisy(cell_text, model)
-    header = kit.header(**NOMINAL)
-    deck = [header, agcbench.circuit(text, NOMINAL["vdd"]), ".control", "set num_threads=1",
-            f"noise v(out) Iin dec {NOISE_POINTS} {NOISE_START_HZ:g} {NOISE_STOP_HZ:g}", "setplot noise1",
-            "set wr_singlescale", "set wr_vecnames", "wrdata density.txt inoise_spectrum", ".endc", ".end"]
-    kit.ngspice("\n".join(deck) + "\n", folder)
-    data = agcbench.read(Path(folder) / "density.txt", ["frequency", "inoise_spectrum"])
-    return data[:, 0], data[:, 1]
+    circuit = agcbench.circuit(bodies_noisy(cell_text, model), NOMINAL["vdd"])
+    analysis = [f"noise v(out) Iin dec {NOISE_POINTS} {NOISE_START_HZ:g} {NOISE_STOP_HZ:g}", "setplot noise1"]
+    return written(kit.header(**NOMINAL), circuit, analysis, "inoise_spectrum", folder)
 
 
 def figures(cell_text, folder, model=False):
