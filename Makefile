@@ -9,7 +9,7 @@ NETS ?= in n1 n2 n3 fsrc out
 RESISTOR_CELLS := primitives:tarps_tia_stage tia:tarps_tia
 
 .PHONY: all gds sym lef views check-rings check-files check-centroids extract check-resistors wiring floorplan \
-	sizing signoff eye crossing va model compare datasheet bench-sheet test clean
+	sizing signoff eye crossing va model compare datasheet bench-sheet crossing-check test clean
 
 all: gds lef check-files check-rings check-centroids check-resistors wiring signoff
 
@@ -111,6 +111,15 @@ crossing:
 	  "ss_rhigh,ss_rlow,fs_rhigh,fs_rlow temp=-40 vdd=1.35,1.65" "ff_rhigh,ff_rlow,sf_rhigh,sf_rlow temp=125 vdd=1.35" \
 	  || status=1; \
 	exit $$status
+
+# the weakest points of the crossing study of a793135 and c1cae3a, in CI: the slow corners at 1.65 V with high resistors
+# and low capacitors at 0 C, where a figure under 45 deg fails, and the stretch points at -40 C, which are printed
+CROSSING_BINDING := "ss,sf,fs res=high cap=low temp=0 vdd=1.65"
+CROSSING_COLD := "ss_rhigh,ss_rlow,fs_rhigh temp=-40 vdd=1.65"
+
+crossing-check: extract
+	$(STUDY) --work $(BUILD)/crossing-check/binding --strict --benches stb tc_stb -- $(CROSSING_BINDING)
+	$(STUDY) --work $(BUILD)/crossing-check/cold --benches stb tc_stb -- $(CROSSING_COLD)
 
 signoff: gds
 	signoff run signoff/primitives.toml

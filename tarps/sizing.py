@@ -65,7 +65,7 @@ DESIGN = {
     "transconductor": {"w_finger": 1.0, "fingers": 1, "l": 4.0, "source_ohm": 100e3},
     "replica": {"w_finger": 5.0, "fingers": 4, "l": 0.5},
     # input capacitor switched in with MAGC1's gate, so the input pole stays dominant as Rf is shunted
-    "compensation": {"w_finger": 5.0, "fingers": 56, "l": 0.5, "cap_w": 40.0, "cap_l": 40.0},
+    "compensation": {"w_finger": 6.0, "fingers": 56, "l": 0.5, "cap_w": 45.0, "cap_l": 45.0},
 }
 
 LOAD_WIDTH = 5.73
@@ -606,14 +606,28 @@ def weakest(results, state=0):
     return results[values.index(min(values))]
 
 
+# the headroom input rises from 0 to ROOM_STOP_A in ROOM_RAMP_S, slow against every pole with the AGC held
+ROOM_STOP_A = 1.2e-3
+ROOM_RAMP_S = 100e-6
+ROOM_STEP_S = 0.2e-6
+
+
 def headroom(cell_text, point, folder):
-    """Room above in with stage 3 still conducting: the largest out - in over a DC input sweep to 1.2 mA
-    with the AGC held off, up to where stage 3 falls to a fifth of its dark current."""
+    """Room above in with stage 3 still conducting: the largest out - in over a slow input ramp to 1.2 mA
+    with the AGC held off, up to where stage 3 falls to a fifth of its dark current.
+
+    A DC sweep in steps of 5 uA, and one of 2.5 uA, each stopped at a slow point on an overflow in a res_xhigh_po
+    body under gmin stepping, so the input is ramped in a transient instead."""
     name, process, res, vdd, temp = point
     current = f"@m.x1.{DEVICES['m3']}.msky130_fd_pr__nfet_01v8_lvt[id]"
-    deck = [kit.header(process, res, res, vdd, temp), bench(cell_text, vdd), ".control", "set num_threads=1",
-            "set wr_singlescale", f"save all {current}", "dc Iin 0 1.2m 5u", f"wrdata room.txt v(out) v(in) {current}",
-            ".endc", ".end"]
+    ramp = f"Iin in 0 pwl(0 0 {ROOM_STEP_S:g} 0 {ROOM_STEP_S + ROOM_RAMP_S:g} {ROOM_STOP_A:g})"
+    circuit = bench(cell_text, vdd).replace("Iin in 0 dc 0.0\n", ramp + "\n")
+    if ramp not in circuit:
+        raise RuntimeError("the bench has no DC input to ramp")
+    deck = [kit.header(process, res, res, vdd, temp), circuit, ".control", "set num_threads=1",
+            "set wr_singlescale", f"save all {current}",
+            f"tran {ROOM_STEP_S:g} {ROOM_STEP_S + ROOM_RAMP_S:g} 0 {ROOM_STEP_S:g}",
+            f"wrdata room.txt v(out) v(in) {current}", ".endc", ".end"]
     kit.ngspice("\n".join(deck) + "\n", folder)
     data = _sweep(Path(folder) / "room.txt", 3)
     return room(data[:, 1] - data[:, 2], data[:, 3])

@@ -302,6 +302,7 @@ def main(argv=None):
     parser.add_argument("--benches", nargs="*", default=list(DEFAULT_BENCHES), choices=BENCHES)
     parser.add_argument("--drawn-only", action="store_true", help="run the extracted netlist alone")
     parser.add_argument("--rst", help="also write every judged figure as a reStructuredText table to this file")
+    parser.add_argument("--strict", action="store_true", help="exit 1 when a figure misses its row's limit too")
     parser.add_argument("points", nargs="+", help="points as signoff names them, 'ss_rhigh temp=0 vdd=1.65', or "
                                                   "with res and cap apart, 'ss res=high cap=low temp=0 vdd=1.35'; "
                                                   "commas list values, 'ss,ff res=high cap=low temp=0,85 vdd=1.35'")
@@ -358,7 +359,7 @@ def main(argv=None):
         Path(args.rst).write_text(table([row for row in rows if row["variant"] == "extracted"],
                                         [(tasks[index][3]["label"], tasks[index][2], reason)
                                          for index, reason in failed if tasks[index][1] == "extracted"], bounds))
-    return 1 if failed or not rows else 0
+    return 1 if failed or not rows or (args.strict and missed) else 0
 
 
 if __name__ == "__main__":

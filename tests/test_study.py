@@ -239,3 +239,25 @@ def test_main_lists_a_failed_run_as_a_miss(tmp_path, capsys):
     lines = rst.read_text().splitlines()
     assert len(lines) == 5 and lines[3].startswith("ff_rhigh temp=85 vdd=1.35")
     assert lines[3].endswith("missed, no res_xhigh_po in the netlist to rescale")
+
+
+def fake_runs(monkeypatch, margins):
+    """study.main with every stb run replaced by a made-up phase margin, in the order of its points."""
+    figures = iter(margins)
+
+    def execute(function, tasks, jobs):
+        return [{"variant": task[1], "bench": task[2], "point": task[3]["label"], "pm_deg": next(figures),
+                 "state": "0 uA of 300 uA", "cpu_s": 0.0} for task in tasks], []
+    monkeypatch.setattr(study, "execute", execute)
+
+
+@pytest.mark.parametrize("margins, strict, status", [
+    ((45.01, 60.0), True, 0), ((44.99, 60.0), True, 1), ((60.0, 44.99), True, 1), ((44.99, 60.0), False, 0)])
+def test_strict_fails_on_a_figure_just_under_its_limit(tmp_path, monkeypatch, capsys, margins, strict, status):
+    netlist = tmp_path / "block.spice"
+    netlist.write_text(cases.SCHEMATIC)
+    fake_runs(monkeypatch, margins)
+    argv = ["--netlist", str(netlist), "--work", str(tmp_path / "work"), "--benches", "stb", "--",
+            "ss res=high cap=low temp=0 vdd=1.65", "ss_rhigh temp=0 vdd=1.65"]
+    assert study.main((["--strict"] if strict else []) + argv) == status
+    assert f"{sum(value < 45 for value in margins)} figures missed" in capsys.readouterr().out

@@ -262,7 +262,11 @@ def feedback_parts(block, values, places):
     cap = capacitors.cap_mim_m3_1(lib, gate["cbp_w"], gate["cbp_l"])
     cbp_x = ccx["bottom"][2] + 3000 - cap[1]["bottom"][0]
     cbp = block.put(cap, cbp_x, ccx["bottom"][3] - cap[1]["bottom"][3], "CBP")
-    feed = pad(middle(cbp["top"])[0], middle(mcx["d"])[1])
+    # the feed drops from the end of MCX's drain bus where CBP stands past it
+    feed_x = min(middle(cbp["top"])[0], mcx["d"][2] - PAD)
+    if feed_x < cbp["top"][0] + PAD:
+        raise ValueError("CBP's top plate lies past the end of MCX's drain bus")
+    feed = pad(feed_x, middle(mcx["d"])[1])
     block.stack(feed, "met1", "met4")
     block.wire("met4", [middle(feed), (middle(feed)[0], cbp["top"][3] - 1000)], PAD)
     tab_y = cbp["bottom"][3] - 1000

@@ -33,6 +33,7 @@ make test                                             # the tests
 | `python3 -m tarps.study POINT ...` | the TIA's schematic with the signal path swapped for its extraction (`make extract CELL=tarps_tia_signal` first), against the plain schematic: ac, stb and the tc bench's stb at each point (`"ss_rhigh temp=0 vdd=1.65"`), the noise bench with `--benches noise`, pwd and tc_pwd (pwd with the coefficient restored) likewise, and `--without NET` to take a net's wiring out. `--netlist FILE` runs one netlist as it stands, such as the whole extracted block. A point may pair a process with res and cap corners of its own (`"ss res=high cap=low temp=0 vdd=1.35"`), and commas list values (`"ss,ff res=high cap=low temp=0,85 vdd=1.35,1.65"`). Each figure is judged against its row's limit, and `--rst FILE` writes them as a table; outside CI |
 | `make eye` | the pwd bench on the extracted block at 20 uA to 2 mA, at tt and at ff_rhigh, 1.35 V, 85 C, and the attack from the dark to 1 mA data at both (`python3 -m tarps.eye`), into `build/eye/`; `make doc/tia_eye_tt.png doc/tia_eye_ff_rhigh.png` then draws the 1 mA eyes; outside CI |
 | `make crossing` | the crossing study of `doc/tia.rst` on the extracted block, into `build/crossing/`; outside CI (its 212 runs took 4055 s of ngspice CPU on a shared machine) |
+| `make crossing-check` | stb and tc_stb on the extracted block at the crossing study's weakest points (`CROSSING_BINDING`, the slow corners with high resistors and low capacitors at 1.65 V and 0 C, where a phase margin under 45 deg fails it, and `CROSSING_COLD`, three slow points at 1.65 V and -40 C, which are printed); in CI |
 | `make sizing` | reruns `tarps.sizing`, rewrites `blocks/tia/params.toml` and prints each sizing check (exits 1 while one fails) |
 | `make signoff` | `signoff run` on `signoff/primitives.toml` and `signoff/tia.toml` |
 | `make bench-sheet` | the TIA's ac bench drawn in xschem around its symbol (`benches/tia/tia_ac.sch`), netlisted and run on the extracted block, against the plain ac deck; exits 1 unless zt and bw agree within 1 % |
