@@ -150,3 +150,24 @@ A third reading covered the layout plan, the distortion bench and the views, by 
      - Plain operating points have landed with the AGC gate near vdd, and the 204 ns settling period cannot correct a wrong preset behind a 2 us filter.
      - Every node preset from the slow ramp at the 0.5 mA average, and the drift of ``agc`` printed and failing beyond 5 mV.
      - The pwd bench runs the agc bench's ramp first and starts every node of the transient from it at the pattern's mean (504 uA), with the input held at that mean at t = 0. It stops when ``in``, ``out`` or ``agc`` starts more than 5 mV off the ramp, and exits non-zero when ``agc`` drifts more than 5 mV over the measured period with the eye open. On the extracted block the drift was at most 1.36 mV over the 43 points of pwd, pwd_nominal and pwd_wide (signoff run of 20120c2). ``tests/test_pwdbench.py`` checks drifts of 4.9 mV and 5.1 mV in both senses, and starts 4.9 mV and 5.1 mV off the ramp. The eye study shows that this preset is still not the state the data settle to. Started from the dark, the same 1 mA data settle with ``agc`` 3.1 mV below the ramp's value at tt, where one period moves it by well under 1 mV, so the 5 mV bound cannot see it. The settled eye reads pwd 3.43 % and 216 mV of swing at tt against the bench's 6.95 % and 274 mV, and 8.71 % and 168 mV at ff_rhigh, 1.35 V, 85 C against 12.45 % and 221 mV (TIA design note, The attack from the dark). At both points the bench overstates pwd, so the rows are not flattered there, but it overstates the swing by 27 % to 31 %, and no other point was compared.
+
+Cases from the crossing study
+=============================
+
+The first crossing study ran the extracted block at the points that the locked grid leaves out, and one finding came of it.
+
+.. list-table:: Cases
+   :header-rows: 1
+   :widths: 5 15 35 25 20
+
+   * - case
+     - finding
+     - failing case
+     - fix
+     - covered by
+   * - C1
+     - The phase margin in the zero bits of the middle AGC states falls under 45 degrees where the grid does not look.
+     - With the resistor coefficient restored, pm_tc read 43.36 degrees at ss with high resistors and low capacitors, 1.65 V, 0 C (zero bit of the 300 uA state), inside the binding ranges, and 41.23 degrees and 44.07 degrees at ss_rhigh and ss_rlow, 1.65 V, -40 C (runs of a793135 and c1cae3a). Low MIM capacitors shrink CCX, and cold or high resistors raise the loop gain, while on the grid CCX is always high when the resistors are.
+     - CCX from 40 um to 45 um square and MCX's fingers from 5 um to 6 um, chosen from trials on the extracted netlist (TIA design note, Phase margin at the crossings). pwd at ff_rhigh, 1.35 V, 85 C rose from 12.33 % to 16.24 % for it.
+     - ``make crossing-check`` in CI runs stb and tc_stb at the three slow crossed points at 1.65 V and 0 C, failing under 45 degrees, and prints the three slow points at 1.65 V and -40 C. On 35d79f6's build they read 49.93 degrees and 48.10 degrees at worst, and the whole crossing study of that build is in the TIA design note. ``tests/test_study.py`` checks that ``--strict`` fails on a figure 0.01 degrees under its limit at either point.
+

@@ -164,7 +164,7 @@ Three native devices lower the transimpedance as the average photocurrent rises.
      - bootstraps the MAGC1 gate to ``in``
    * - MCX, CCX
      - nfet_03v3_nvt, cap_mim_m3_1
-     - 56 fingers of 5 um, L = 0.5 um; 40 um square (3.2 pF)
+     - 56 fingers of 6 um, L = 0.5 um; 45 um square (4.1 pF)
      - input capacitor switched in with MAGC1's gate
 
 The layout of the control sheet draws RAGC, ROFF, RAGI and RREF as segments in series, so that they fit under the 44.7 um capacitors. Each segment has its own two heads, so ``tarps.sizing`` sizes one segment for the resistor's ohms divided by the count, and writes its body length and the count (``ragc_l`` and ``ragc_segments``, for example). The sheet lists every segment as a device of its own, because the resistor check compares the segment counts of the two. The segments are numbered from the node the resistor feeds, so RAGC1 and ROFF1 sit on ``agc``, RAGI1 on ina and RREF1 on nr, and the nets between them are ragc_1, roff_1 and so on.
@@ -179,7 +179,7 @@ The replica loop could not be a plain diode-connected native. MAGC1's idle gate-
 
 MCX and CCX keep the fast loop stable once MAGC1 conducts. MAGC1 in a zero bit has almost no drain-source voltage and a resistance near 150 ohm, so the feedback pole moves up among the amplifier's own poles at 1.5 GHz to 2 GHz, and without MCX the probe found -17 degrees in the zero bits of the 300 uA state. MCX shares MAGC1's gate and source, so it switches CCX onto ``in`` as MAGC1 comes on, and the input pole stays dominant in every state. MCX's drain sees only the capacitor, so it carries no DC current and changes none of the AGC's DC figures. The price is bandwidth in the middle AGC states and some noise in the dark. At ss_rhigh, 1.35 V, 85 C the small-signal bandwidth is 622 MHz in the dark, 102 MHz at 30 uA, 167 MHz at 100 uA, 358 MHz at 300 uA and 473 MHz at 1 mA (a run of the ac deck with the AGC nodes held, at 4 of the 36 points, made while the filter still ran at 1 us, which leaves these frequencies alone). In the dark MCX is partly on into CCX, which puts about 12 kohm of channel on ``in`` at tt. The noise deck at tt read 89 nA before MCX was added and reads 108 nA now. The pwd bench will show what the low middle-state bandwidth costs at 622 Mb/s.
 
-Before MCX we tried, on the 8 points of ss_rhigh and sf_rhigh first and then on all 33 where a change looked good: MAGC3 of 4, 8 and 16 fingers; a fixed 77 fF across Rf; CBP of 20 um; RBP of 30 kohm; lifting MAGC2's gate, and MAGC3's, by 60 mV to 150 mV; a capacitor switched onto n1, n2 or n3 instead of ``in``; and the capacitor to n1 in Miller form. None held 45 degrees in the zero bits without losing the crossing in the 1000 uA state, and the Miller form fell to -47 degrees in the 1000 uA state. The switched input capacitor passed with 48 or more fingers and 40 um or more of MIM, and we drew 56 fingers for margin.
+Before MCX we tried, on the 8 points of ss_rhigh and sf_rhigh first and then on all 33 where a change looked good: MAGC3 of 4, 8 and 16 fingers; a fixed 77 fF across Rf; CBP of 20 um; RBP of 30 kohm; lifting MAGC2's gate, and MAGC3's, by 60 mV to 150 mV; a capacitor switched onto n1, n2 or n3 instead of ``in``; and the capacitor to n1 in Miller form. None held 45 degrees in the zero bits without losing the crossing in the 1000 uA state, and the Miller form fell to -47 degrees in the 1000 uA state. The switched input capacitor passed with 48 or more fingers and 40 um or more of MIM, and we drew 56 fingers of 5 um and 40 um for margin. The crossing study later showed that margin too thin where MIM runs low, and both grew (Phase margin at the crossings).
 
 .. list-table:: AGC figures from the sizing run (``make sizing``) and the agc bench
    :header-rows: 1
@@ -379,7 +379,7 @@ The figures are read from ``out`` in the measured period (``tarps.pwdbench``):
 
 * The one and zero levels are the means of ``out`` over the last quarter UI of the longest runs of ones and zeros, before the input's next edge, and the threshold lies midway.
 * A slicer samples every bit at the threshold at 128 phases over two UI and keeps the fewest wrong bits. That count is lost_bits, and the middle of the widest span of phases with that count is the eye's centre.
-* Every crossing of the threshold is found by linear interpolation over one period, starting half a UI before the first sample. Each run of n equal bits gives a width w between its crossings, and pwd_pct is 100 x |mean(w1 - n UI) - mean(w0 - n UI)| / (2 UI), which is half the difference of a 1010 pattern's pulse widths.
+* Every crossing of the threshold is found by linear interpolation over one period, starting half a UI before the first sample. Each run of n equal bits gives a width w between its crossings, and pwd_pct is 100 x ``|mean(w1 - n UI) - mean(w0 - n UI)|`` / (2 UI), which is half the difference of a 1010 pattern's pulse widths.
 * ddj_pct is the peak-to-peak spread of the crossing times, each taken from its input edge's middle, in percent of a UI. It includes the pulse-width part.
 * swing_mv is the one level less the zero level, and agc_drift_mv is ``agc`` at the end of the measured period less ``agc`` at its start. Both moments are at the same place in the pattern, so the ripple drops out.
 
@@ -664,7 +664,7 @@ The pwd bench added 43 runs of about 18 s each, and the two runs of d65f00c and 
 Results after extraction
 ========================
 
-Signoff judges every row on Magic's extraction of ``tarps_tia`` (parasitics "c"). The extracted column is from ``signoff run signoff/tia.toml`` on 20120c2, whose verdict was SIGNOFF PASS. Its other rows gave the figures of the run of d7b2658 within 0.01 %, and the onsets to the printed digit, though the agc bench's step is now shorter and its onset points end past the 1 dB drop (see CPU time). The schematic column is from ``signoff sim signoff/tia.toml BENCH --schematic``, for each bench, on d7b2658 and for pwd on 20120c2. The worst point and margin are the extracted netlist's. Every binding row is met, and the three faults are caught. After that run the pwd bench's source lost a repeated point at t = 0, on which ngspice had warned of non-increasing PWL times. The CI run of 01d8810 then gave pwd 12.33 % at the same worst point and pwd_nominal 7.04 %, with every other row as in the table.
+Signoff judges every row on Magic's extraction of ``tarps_tia`` (parasitics "c"). The extracted column is from ``signoff run signoff/tia.toml`` on 20120c2, whose verdict was SIGNOFF PASS. That run came before the larger CCX and wider MCX of Phase margin at the crossings, and the table below keeps it. The sign-off of 35d79f6's build, with them, is in that section and in the datasheet (``doc/datasheet/tarps_tia.rst``). Its other rows gave the figures of the run of d7b2658 within 0.01 %, and the onsets to the printed digit, though the agc bench's step is now shorter and its onset points end past the 1 dB drop (see CPU time). The schematic column is from ``signoff sim signoff/tia.toml BENCH --schematic``, for each bench, on d7b2658 and for pwd on 20120c2. The worst point and margin are the extracted netlist's. Every binding row is met, and the three faults are caught. After that run the pwd bench's source lost a repeated point at t = 0, on which ngspice had warned of non-increasing PWL times. The CI run of 01d8810 then gave pwd 12.33 % at the same worst point and pwd_nominal 7.04 %, with every other row as in the table.
 
 .. list-table::
    :header-rows: 1
@@ -846,9 +846,9 @@ Signoff judges every row on Magic's extraction of ``tarps_tia`` (parasitics "c")
 
 The extraction costs 2.8 degrees of pm and pm_tc, 27 MHz of bandwidth and 4 nA of noise at the weakest points, about what the early study of the signal path alone had shown (2.7 degrees and 23 MHz), so the control cell and the routes to it add little. The wiring on ``in`` went from 66.2 fF to 73.2 fF and on ``out`` from 16.6 fF to 24.4 fF with the branches to RAGI and RAGC (``make wiring``, whose total of 948.9 fF equals signoff's ``tarps_tia.wiring_fF``). zt_mc and onset_mc moved by more than their corner rows, because ngspice draws the mismatch samples in device order and the extracted netlist has its own order, so they are a new set of 30 samples. The schematic's mismatch samples moved the same way when the control sheet's resistors became segments.
 
-The area row misses by 58 %. The signal path takes 6781 um2, of which CCX alone is 1600 um2, and the control 8199 um2, most of it the two 44.7 um capacitors stacked one above the other. Nothing is drawn under CCX, and the lower right of the control holds only RGR, RGS and RREF.
+The area row misses by 66 % (16602 um2, sign-off of 35d79f6's build). The signal path takes 7482 um2, of which CCX alone is 2025 um2, and the control 8199 um2, most of it the two 44.7 um capacitors stacked one above the other. Nothing is drawn under CCX, and the lower right of the control holds only RGR, RGS and RREF.
 
-On the extracted netlist the worst margin of each group of stb runs, over all 36 points, is 59.7 degrees in the settled states, 51.1 degrees in the zero bits and 60.1 degrees in the one bits, all at ss_rhigh, 1.65 V, 0 C (61.4, 53.9 and 61.2 degrees on the schematic). The dark and low states and the zero bits of the middle states are the tightest. From 50 uA up the settled states hold 78 degrees or more, because CCX makes the loop overdamped there.
+Before the compensation grew, the worst margin of each group of stb runs on the extracted netlist, over all 36 points, was 59.7 degrees in the settled states, 51.1 degrees in the zero bits and 60.1 degrees in the one bits, all at ss_rhigh, 1.65 V, 0 C (61.4, 53.9 and 61.2 degrees on the schematic). The dark and low states and the zero bits of the middle states are the tightest. From 50 uA up the settled states hold 78 degrees or more, because CCX makes the loop overdamped there.
 
 Splitting the schematic into its two sheets left every corner figure as it was. It does draw the mismatch samples afresh, because ngspice draws them in the order in which it expands the devices, and MCX and CCX now come ahead of the control devices, so zt_mc and onset_mc moved as a new set of 30 samples would. Re-fingering MAP and MAN into four 1 um fingers lowered the onset by about 1 uA (14.4 uA to 13.4 uA at the low end, and 17.5 uA to 15.8 uA with the coefficient restored) and the worst pm and pm_tc by 0.2 degrees. Every other corner row held within 0.4 %.
 
@@ -962,13 +962,15 @@ The locked grid runs every process corner with its resistor and MIM corners at t
 3. The slow corners (ss and fs, both resistor extremes) at -40 C, at 1.35 V and 1.65 V, and the fast corners (ff and sf, both extremes) at 125 C and 1.35 V, through stb and pwd.
 4. Parts 2 and 3 again with the coefficient restored (tc_stb and tc_pwd), since the kit's resistors move further from their 25 C values at these temperatures than anywhere on the grid.
 
-Each figure is judged against the binding limit of its row (zt, bw, pm, pm_tc and pwd). As a check of the plumbing, the study gives 51.12 deg and 48.61 deg for stb and tc_stb at ss_rhigh, 1.65 V, 0 C, the grid's own figures for pm and pm_tc there. The stb figure is the least phase margin over every AGC state and data level, and the table names that state as the data level's current on the state's average current. A pwd figure passes only where ``agc`` also drifts less than 5 mV over the measured period, as in the bench, and no run exceeded 1.5 mV.
+Each figure is judged against the binding limit of its row (zt, bw, pm, pm_tc and pwd). As a check of the plumbing, the study gives 60.21 deg and 57.91 deg for stb and tc_stb at ss_rhigh, 1.65 V, 0 C, the grid's own figures for pm and pm_tc there. The stb figure is the least phase margin over every AGC state and data level, and the table names that state as the data level's current on the state's average current. A pwd figure passes only where ``agc`` also drifts less than 5 mV over the measured period, as in the bench, and no run exceeded 1.5 mV.
 
-Parts 1 to 3 are the run of a793135 (``make crossing JOBS=4`` after ``make gds`` and ``signoff extract signoff/tia.toml tarps_tia``), and part 4 is the run of c1cae3a of the fourth command that ``make crossing`` holds there. The 212 runs took 4055 s of ngspice CPU (157 s, 1613 s, 577 s and 1708 s for the four parts), with 4 runs at a time on a machine that another signoff run shared. That load made each run's CPU time up to twice the figure of a quiet machine (about 20 s for a pwd run).
+The tables below are the run of 35d79f6's build (``make crossing JOBS=7`` after ``make gds`` and ``signoff extract signoff/tia.toml tarps_tia``), with the larger CCX and wider MCX of Phase margin at the crossings. Its 212 runs took 3132 s of ngspice CPU (81 s, 1116 s, 433 s and 1502 s for the four parts), with 7 runs at a time while other runs shared the machine.
 
-Every figure of parts 1 to 3 is met, and three figures of part 4 miss, all three pm_tc on the slow corner at 1.65 V in the zero bit of a middle AGC state. None of these points is on the locked grid, so signoff does not judge them. The study judges zt, bw, pm and pwd only. idd, noise, the AGC onset and ac with the coefficient restored were not run at these points.
+Every figure is met. The least phase margin from 0 C to 85 C is 52.38 deg plain and 49.93 deg with the coefficient restored, both at ss with high resistors and low capacitors, 1.65 V, 0 C, in the zero bit of the 300 uA state. At -40 C it is 53.79 deg plain and 48.10 deg restored, both at ss_rhigh, 1.65 V, in the zero bit of the 50 uA state. The least zt is 2935 ohm (ff, low resistors, high capacitors, 1.35 V, 85 C), the least bandwidth 469.7 MHz (ff, high resistors, low capacitors, 1.35 V, 85 C), and the largest pwd 18.10 % (ff_rhigh, 1.35 V, 125 C, stretch), or 16.36 % there with the coefficient restored. From 0 C to 85 C the largest pwd is 15.47 %, the grid's worst point with the coefficient restored. idd, noise, the AGC onset and ac with the coefficient restored were not run at these points.
 
-.. list-table:: Misses of the crossing study
+The first study, the runs of a793135 and c1cae3a on the earlier compensation, missed 45 degrees at three points, all pm_tc on the slow corner at 1.65 V in the zero bit of a middle AGC state. Phase margin at the crossings gives their cause and the fix.
+
+.. list-table:: Misses of the first crossing study (runs of a793135 and c1cae3a)
    :header-rows: 1
 
    * - point
@@ -992,17 +994,15 @@ Every figure of parts 1 to 3 is met, and three figures of part 4 miss, all three
      - 45 deg or more
      - zero bit of the 300 uA state
 
-Low MIM capacitors cost phase margin where the grid has them high. At ss with high resistors, 1.65 V and 0 C, pm falls from the grid's 51.1 deg to 45.64 deg (0.64 deg of margin), and restoring the coefficient takes it to 43.36 deg. The cold slow corners lose more with the coefficient restored, because at -40 C the res_xhigh_po bodies are 1.16 to 1.18 times their 25 C value and the loop gain rises with them. The other figures keep their margins. The least zt is 2962 ohm (ff, low resistors, high capacitors, 1.35 V, 85 C), the least bandwidth 483.5 MHz (ff, high resistors, low capacitors, 1.35 V, 85 C), and the largest pwd 13.89 % (ff_rhigh, 1.35 V, 125 C), or 12.31 % there with the coefficient restored. At the grid's four worst pwd points, restoring the coefficient lowers pwd by 0.45 % to 0.69 %.
-
 .. table:: Part 1, pwd with the coefficient restored
 
    =========================  ======  ===  =======  =======  ======
    point                      bench   row  figure   limit    result
    =========================  ======  ===  =======  =======  ======
-   ff_rhigh temp=85 vdd=1.35  tc_pwd  pwd  11.76 %  <= 20 %  met
-   sf_rhigh temp=85 vdd=1.35  tc_pwd  pwd  10.84 %  <= 20 %  met
-   fs_rhigh temp=85 vdd=1.35  tc_pwd  pwd  8.91 %   <= 20 %  met
-   ss_rhigh temp=85 vdd=1.35  tc_pwd  pwd  8.69 %   <= 20 %  met
+   ff_rhigh temp=85 vdd=1.35  tc_pwd  pwd  15.47 %  <= 20 %  met
+   sf_rhigh temp=85 vdd=1.35  tc_pwd  pwd  14.18 %  <= 20 %  met
+   fs_rhigh temp=85 vdd=1.35  tc_pwd  pwd  12.24 %  <= 20 %  met
+   ss_rhigh temp=85 vdd=1.35  tc_pwd  pwd  11.96 %  <= 20 %  met
    =========================  ======  ===  =======  =======  ======
 
 .. table:: Part 2, resistor and MIM corners crossed
@@ -1010,134 +1010,134 @@ Low MIM capacitors cost phase margin where the grid has them high. At ss with hi
    ====================================  =====  ===  ==========================  ===========  ======
    point                                 bench  row  figure                      limit        result
    ====================================  =====  ===  ==========================  ===========  ======
-   ss res=high cap=low temp=0 vdd=1.35   ac     zt   4381 ohm                    >= 2500 ohm  met
-   ss res=high cap=low temp=0 vdd=1.35   ac     bw   636.1 MHz                   >= 400 MHz   met
-   ss res=high cap=low temp=0 vdd=1.35   stb    pm   59.77 deg (0 uA of 300 uA)  >= 45 deg    met
-   ss res=high cap=low temp=0 vdd=1.35   pwd    pwd  3.80 %                      <= 20 %      met
-   ss res=high cap=low temp=0 vdd=1.65   ac     zt   4339 ohm                    >= 2500 ohm  met
-   ss res=high cap=low temp=0 vdd=1.65   ac     bw   760.4 MHz                   >= 400 MHz   met
-   ss res=high cap=low temp=0 vdd=1.65   stb    pm   45.64 deg (0 uA of 300 uA)  >= 45 deg    met
-   ss res=high cap=low temp=0 vdd=1.65   pwd    pwd  6.74 %                      <= 20 %      met
-   ss res=high cap=low temp=85 vdd=1.35  ac     zt   4136 ohm                    >= 2500 ohm  met
-   ss res=high cap=low temp=85 vdd=1.35  ac     bw   594.2 MHz                   >= 400 MHz   met
-   ss res=high cap=low temp=85 vdd=1.35  stb    pm   66.87 deg (3 uA of 3 uA)    >= 45 deg    met
-   ss res=high cap=low temp=85 vdd=1.35  pwd    pwd  7.56 %                      <= 20 %      met
-   ss res=high cap=low temp=85 vdd=1.65  ac     zt   4222 ohm                    >= 2500 ohm  met
-   ss res=high cap=low temp=85 vdd=1.65  ac     bw   707.9 MHz                   >= 400 MHz   met
-   ss res=high cap=low temp=85 vdd=1.65  stb    pm   56.93 deg (0 uA of 300 uA)  >= 45 deg    met
-   ss res=high cap=low temp=85 vdd=1.65  pwd    pwd  6.38 %                      <= 20 %      met
-   ff res=high cap=low temp=0 vdd=1.35   ac     zt   4259 ohm                    >= 2500 ohm  met
-   ff res=high cap=low temp=0 vdd=1.35   ac     bw   562.6 MHz                   >= 400 MHz   met
-   ff res=high cap=low temp=0 vdd=1.35   stb    pm   67.90 deg (0 uA of 300 uA)  >= 45 deg    met
-   ff res=high cap=low temp=0 vdd=1.35   pwd    pwd  7.93 %                      <= 20 %      met
-   ff res=high cap=low temp=0 vdd=1.65   ac     zt   4294 ohm                    >= 2500 ohm  met
-   ff res=high cap=low temp=0 vdd=1.65   ac     bw   635.8 MHz                   >= 400 MHz   met
-   ff res=high cap=low temp=0 vdd=1.65   stb    pm   55.29 deg (0 uA of 300 uA)  >= 45 deg    met
-   ff res=high cap=low temp=0 vdd=1.65   pwd    pwd  7.01 %                      <= 20 %      met
-   ff res=high cap=low temp=85 vdd=1.35  ac     zt   4042 ohm                    >= 2500 ohm  met
-   ff res=high cap=low temp=85 vdd=1.35  ac     bw   483.5 MHz                   >= 400 MHz   met
-   ff res=high cap=low temp=85 vdd=1.35  stb    pm   75.49 deg (6 uA of 3 uA)    >= 45 deg    met
-   ff res=high cap=low temp=85 vdd=1.35  pwd    pwd  10.06 %                     <= 20 %      met
-   ff res=high cap=low temp=85 vdd=1.65  ac     zt   4127 ohm                    >= 2500 ohm  met
-   ff res=high cap=low temp=85 vdd=1.65  ac     bw   545.6 MHz                   >= 400 MHz   met
-   ff res=high cap=low temp=85 vdd=1.65  stb    pm   72.65 deg (6 uA of 3 uA)    >= 45 deg    met
-   ff res=high cap=low temp=85 vdd=1.65  pwd    pwd  7.65 %                      <= 20 %      met
-   sf res=high cap=low temp=0 vdd=1.35   ac     zt   4419 ohm                    >= 2500 ohm  met
-   sf res=high cap=low temp=0 vdd=1.35   ac     bw   629.3 MHz                   >= 400 MHz   met
-   sf res=high cap=low temp=0 vdd=1.35   stb    pm   63.71 deg (0 uA of 300 uA)  >= 45 deg    met
-   sf res=high cap=low temp=0 vdd=1.35   pwd    pwd  4.92 %                      <= 20 %      met
-   sf res=high cap=low temp=0 vdd=1.65   ac     zt   4336 ohm                    >= 2500 ohm  met
-   sf res=high cap=low temp=0 vdd=1.65   ac     bw   724.0 MHz                   >= 400 MHz   met
-   sf res=high cap=low temp=0 vdd=1.65   stb    pm   50.12 deg (0 uA of 300 uA)  >= 45 deg    met
-   sf res=high cap=low temp=0 vdd=1.65   pwd    pwd  6.91 %                      <= 20 %      met
-   sf res=high cap=low temp=85 vdd=1.35  ac     zt   4088 ohm                    >= 2500 ohm  met
-   sf res=high cap=low temp=85 vdd=1.35  ac     bw   544.9 MHz                   >= 400 MHz   met
-   sf res=high cap=low temp=85 vdd=1.35  stb    pm   71.41 deg (6 uA of 3 uA)    >= 45 deg    met
-   sf res=high cap=low temp=85 vdd=1.35  pwd    pwd  9.36 %                      <= 20 %      met
-   sf res=high cap=low temp=85 vdd=1.65  ac     zt   4154 ohm                    >= 2500 ohm  met
-   sf res=high cap=low temp=85 vdd=1.65  ac     bw   617.5 MHz                   >= 400 MHz   met
-   sf res=high cap=low temp=85 vdd=1.65  stb    pm   68.44 deg (6 uA of 3 uA)    >= 45 deg    met
-   sf res=high cap=low temp=85 vdd=1.65  pwd    pwd  7.14 %                      <= 20 %      met
-   fs res=high cap=low temp=0 vdd=1.35   ac     zt   4249 ohm                    >= 2500 ohm  met
-   fs res=high cap=low temp=0 vdd=1.35   ac     bw   620.7 MHz                   >= 400 MHz   met
-   fs res=high cap=low temp=0 vdd=1.35   stb    pm   62.54 deg (0 uA of 300 uA)  >= 45 deg    met
-   fs res=high cap=low temp=0 vdd=1.35   pwd    pwd  4.04 %                      <= 20 %      met
-   fs res=high cap=low temp=0 vdd=1.65   ac     zt   4316 ohm                    >= 2500 ohm  met
-   fs res=high cap=low temp=0 vdd=1.65   ac     bw   703.1 MHz                   >= 400 MHz   met
-   fs res=high cap=low temp=0 vdd=1.65   stb    pm   49.02 deg (0 uA of 300 uA)  >= 45 deg    met
-   fs res=high cap=low temp=0 vdd=1.65   pwd    pwd  6.36 %                      <= 20 %      met
-   fs res=high cap=low temp=85 vdd=1.35  ac     zt   4097 ohm                    >= 2500 ohm  met
-   fs res=high cap=low temp=85 vdd=1.35  ac     bw   550.6 MHz                   >= 400 MHz   met
-   fs res=high cap=low temp=85 vdd=1.35  stb    pm   69.81 deg (3 uA of 3 uA)    >= 45 deg    met
-   fs res=high cap=low temp=85 vdd=1.35  pwd    pwd  7.62 %                      <= 20 %      met
-   fs res=high cap=low temp=85 vdd=1.65  ac     zt   4202 ohm                    >= 2500 ohm  met
-   fs res=high cap=low temp=85 vdd=1.65  ac     bw   657.5 MHz                   >= 400 MHz   met
-   fs res=high cap=low temp=85 vdd=1.65  stb    pm   59.43 deg (0 uA of 300 uA)  >= 45 deg    met
-   fs res=high cap=low temp=85 vdd=1.65  pwd    pwd  6.60 %                      <= 20 %      met
-   ss res=low cap=high temp=0 vdd=1.35   ac     zt   3246 ohm                    >= 2500 ohm  met
-   ss res=low cap=high temp=0 vdd=1.35   ac     bw   761.5 MHz                   >= 400 MHz   met
-   ss res=low cap=high temp=0 vdd=1.35   stb    pm   66.57 deg (3 uA of 3 uA)    >= 45 deg    met
-   ss res=low cap=high temp=0 vdd=1.35   pwd    pwd  2.65 %                      <= 20 %      met
-   ss res=low cap=high temp=0 vdd=1.65   ac     zt   3185 ohm                    >= 2500 ohm  met
-   ss res=low cap=high temp=0 vdd=1.65   ac     bw   925.8 MHz                   >= 400 MHz   met
-   ss res=low cap=high temp=0 vdd=1.65   stb    pm   59.82 deg (0 uA of 50 uA)   >= 45 deg    met
-   ss res=low cap=high temp=0 vdd=1.65   pwd    pwd  5.88 %                      <= 20 %      met
-   ss res=low cap=high temp=85 vdd=1.35  ac     zt   3032 ohm                    >= 2500 ohm  met
-   ss res=low cap=high temp=85 vdd=1.35  ac     bw   709.1 MHz                   >= 400 MHz   met
-   ss res=low cap=high temp=85 vdd=1.35  stb    pm   70.51 deg (3 uA of 3 uA)    >= 45 deg    met
-   ss res=low cap=high temp=85 vdd=1.35  pwd    pwd  7.68 %                      <= 20 %      met
-   ss res=low cap=high temp=85 vdd=1.65  ac     zt   3092 ohm                    >= 2500 ohm  met
-   ss res=low cap=high temp=85 vdd=1.65  ac     bw   855.1 MHz                   >= 400 MHz   met
-   ss res=low cap=high temp=85 vdd=1.65  stb    pm   65.39 deg (3 uA of 3 uA)    >= 45 deg    met
-   ss res=low cap=high temp=85 vdd=1.65  pwd    pwd  6.10 %                      <= 20 %      met
-   ff res=low cap=high temp=0 vdd=1.35   ac     zt   3139 ohm                    >= 2500 ohm  met
-   ff res=low cap=high temp=0 vdd=1.35   ac     bw   676.8 MHz                   >= 400 MHz   met
-   ff res=low cap=high temp=0 vdd=1.35   stb    pm   72.99 deg (3 uA of 3 uA)    >= 45 deg    met
-   ff res=low cap=high temp=0 vdd=1.35   pwd    pwd  7.56 %                      <= 20 %      met
-   ff res=low cap=high temp=0 vdd=1.65   ac     zt   3152 ohm                    >= 2500 ohm  met
-   ff res=low cap=high temp=0 vdd=1.65   ac     bw   772.0 MHz                   >= 400 MHz   met
-   ff res=low cap=high temp=0 vdd=1.65   stb    pm   70.56 deg (20 uA of 10 uA)  >= 45 deg    met
-   ff res=low cap=high temp=0 vdd=1.65   pwd    pwd  6.32 %                      <= 20 %      met
-   ff res=low cap=high temp=85 vdd=1.35  ac     zt   2962 ohm                    >= 2500 ohm  met
-   ff res=low cap=high temp=85 vdd=1.35  ac     bw   583.2 MHz                   >= 400 MHz   met
-   ff res=low cap=high temp=85 vdd=1.35  stb    pm   78.28 deg (6 uA of 3 uA)    >= 45 deg    met
-   ff res=low cap=high temp=85 vdd=1.35  pwd    pwd  10.41 %                     <= 20 %      met
-   ff res=low cap=high temp=85 vdd=1.65  ac     zt   3026 ohm                    >= 2500 ohm  met
-   ff res=low cap=high temp=85 vdd=1.65  ac     bw   663.1 MHz                   >= 400 MHz   met
-   ff res=low cap=high temp=85 vdd=1.65  stb    pm   74.88 deg (20 uA of 10 uA)  >= 45 deg    met
-   ff res=low cap=high temp=85 vdd=1.65  pwd    pwd  7.42 %                      <= 20 %      met
-   sf res=low cap=high temp=0 vdd=1.35   ac     zt   3273 ohm                    >= 2500 ohm  met
-   sf res=low cap=high temp=0 vdd=1.35   ac     bw   754.5 MHz                   >= 400 MHz   met
-   sf res=low cap=high temp=0 vdd=1.35   stb    pm   67.87 deg (20 uA of 10 uA)  >= 45 deg    met
-   sf res=low cap=high temp=0 vdd=1.35   pwd    pwd  2.48 %                      <= 20 %      met
-   sf res=low cap=high temp=0 vdd=1.65   ac     zt   3180 ohm                    >= 2500 ohm  met
-   sf res=low cap=high temp=0 vdd=1.65   ac     bw   879.1 MHz                   >= 400 MHz   met
-   sf res=low cap=high temp=0 vdd=1.65   stb    pm   65.35 deg (0 uA of 50 uA)   >= 45 deg    met
-   sf res=low cap=high temp=0 vdd=1.65   pwd    pwd  6.21 %                      <= 20 %      met
-   sf res=low cap=high temp=85 vdd=1.35  ac     zt   3014 ohm                    >= 2500 ohm  met
-   sf res=low cap=high temp=85 vdd=1.35  ac     bw   653.0 MHz                   >= 400 MHz   met
-   sf res=low cap=high temp=85 vdd=1.35  stb    pm   74.41 deg (6 uA of 3 uA)    >= 45 deg    met
-   sf res=low cap=high temp=85 vdd=1.35  pwd    pwd  9.50 %                      <= 20 %      met
-   sf res=low cap=high temp=85 vdd=1.65  ac     zt   3051 ohm                    >= 2500 ohm  met
-   sf res=low cap=high temp=85 vdd=1.65  ac     bw   748.9 MHz                   >= 400 MHz   met
-   sf res=low cap=high temp=85 vdd=1.65  stb    pm   70.89 deg (20 uA of 10 uA)  >= 45 deg    met
-   sf res=low cap=high temp=85 vdd=1.65  pwd    pwd  6.84 %                      <= 20 %      met
-   fs res=low cap=high temp=0 vdd=1.35   ac     zt   3130 ohm                    >= 2500 ohm  met
-   fs res=low cap=high temp=0 vdd=1.35   ac     bw   745.6 MHz                   >= 400 MHz   met
-   fs res=low cap=high temp=0 vdd=1.35   stb    pm   69.92 deg (3 uA of 3 uA)    >= 45 deg    met
-   fs res=low cap=high temp=0 vdd=1.35   pwd    pwd  4.54 %                      <= 20 %      met
-   fs res=low cap=high temp=0 vdd=1.65   ac     zt   3168 ohm                    >= 2500 ohm  met
-   fs res=low cap=high temp=0 vdd=1.65   ac     bw   857.2 MHz                   >= 400 MHz   met
-   fs res=low cap=high temp=0 vdd=1.65   stb    pm   65.47 deg (0 uA of 50 uA)   >= 45 deg    met
-   fs res=low cap=high temp=0 vdd=1.65   pwd    pwd  5.70 %                      <= 20 %      met
-   fs res=low cap=high temp=85 vdd=1.35  ac     zt   2994 ohm                    >= 2500 ohm  met
-   fs res=low cap=high temp=85 vdd=1.35  ac     bw   660.1 MHz                   >= 400 MHz   met
-   fs res=low cap=high temp=85 vdd=1.35  stb    pm   73.18 deg (3 uA of 3 uA)    >= 45 deg    met
-   fs res=low cap=high temp=85 vdd=1.35  pwd    pwd  7.99 %                      <= 20 %      met
-   fs res=low cap=high temp=85 vdd=1.65  ac     zt   3077 ohm                    >= 2500 ohm  met
-   fs res=low cap=high temp=85 vdd=1.65  ac     bw   796.3 MHz                   >= 400 MHz   met
-   fs res=low cap=high temp=85 vdd=1.65  stb    pm   68.12 deg (3 uA of 3 uA)    >= 45 deg    met
-   fs res=low cap=high temp=85 vdd=1.65  pwd    pwd  6.34 %                      <= 20 %      met
+   ss res=high cap=low temp=0 vdd=1.35   ac     zt   4367 ohm                    >= 2500 ohm  met
+   ss res=high cap=low temp=0 vdd=1.35   ac     bw   619.3 MHz                   >= 400 MHz   met
+   ss res=high cap=low temp=0 vdd=1.35   stb    pm   64.20 deg (3 uA of 3 uA)    >= 45 deg    met
+   ss res=high cap=low temp=0 vdd=1.35   pwd    pwd  5.05 %                      <= 20 %      met
+   ss res=high cap=low temp=0 vdd=1.65   ac     zt   4321 ohm                    >= 2500 ohm  met
+   ss res=high cap=low temp=0 vdd=1.65   ac     bw   742.2 MHz                   >= 400 MHz   met
+   ss res=high cap=low temp=0 vdd=1.65   stb    pm   52.38 deg (0 uA of 300 uA)  >= 45 deg    met
+   ss res=high cap=low temp=0 vdd=1.65   pwd    pwd  7.50 %                      <= 20 %      met
+   ss res=high cap=low temp=85 vdd=1.35  ac     zt   4103 ohm                    >= 2500 ohm  met
+   ss res=high cap=low temp=85 vdd=1.35  ac     bw   578.2 MHz                   >= 400 MHz   met
+   ss res=high cap=low temp=85 vdd=1.35  stb    pm   68.20 deg (3 uA of 3 uA)    >= 45 deg    met
+   ss res=high cap=low temp=85 vdd=1.35  pwd    pwd  9.62 %                      <= 20 %      met
+   ss res=high cap=low temp=85 vdd=1.65  ac     zt   4193 ohm                    >= 2500 ohm  met
+   ss res=high cap=low temp=85 vdd=1.65  ac     bw   690.1 MHz                   >= 400 MHz   met
+   ss res=high cap=low temp=85 vdd=1.65  stb    pm   62.99 deg (3 uA of 3 uA)    >= 45 deg    met
+   ss res=high cap=low temp=85 vdd=1.65  pwd    pwd  7.53 %                      <= 20 %      met
+   ff res=high cap=low temp=0 vdd=1.35   ac     zt   4241 ohm                    >= 2500 ohm  met
+   ff res=high cap=low temp=0 vdd=1.35   ac     bw   547.2 MHz                   >= 400 MHz   met
+   ff res=high cap=low temp=0 vdd=1.35   stb    pm   71.15 deg (3 uA of 3 uA)    >= 45 deg    met
+   ff res=high cap=low temp=0 vdd=1.35   pwd    pwd  9.29 %                      <= 20 %      met
+   ff res=high cap=low temp=0 vdd=1.65   ac     zt   4276 ohm                    >= 2500 ohm  met
+   ff res=high cap=low temp=0 vdd=1.65   ac     bw   619.3 MHz                   >= 400 MHz   met
+   ff res=high cap=low temp=0 vdd=1.65   stb    pm   61.58 deg (0 uA of 300 uA)  >= 45 deg    met
+   ff res=high cap=low temp=0 vdd=1.65   pwd    pwd  8.19 %                      <= 20 %      met
+   ff res=high cap=low temp=85 vdd=1.35  ac     zt   4006 ohm                    >= 2500 ohm  met
+   ff res=high cap=low temp=85 vdd=1.35  ac     bw   469.7 MHz                   >= 400 MHz   met
+   ff res=high cap=low temp=85 vdd=1.35  stb    pm   76.77 deg (3 uA of 3 uA)    >= 45 deg    met
+   ff res=high cap=low temp=85 vdd=1.35  pwd    pwd  12.85 %                     <= 20 %      met
+   ff res=high cap=low temp=85 vdd=1.65  ac     zt   4095 ohm                    >= 2500 ohm  met
+   ff res=high cap=low temp=85 vdd=1.65  ac     bw   530.5 MHz                   >= 400 MHz   met
+   ff res=high cap=low temp=85 vdd=1.65  stb    pm   73.81 deg (6 uA of 3 uA)    >= 45 deg    met
+   ff res=high cap=low temp=85 vdd=1.65  pwd    pwd  9.31 %                      <= 20 %      met
+   sf res=high cap=low temp=0 vdd=1.35   ac     zt   4408 ohm                    >= 2500 ohm  met
+   sf res=high cap=low temp=0 vdd=1.35   ac     bw   613.0 MHz                   >= 400 MHz   met
+   sf res=high cap=low temp=0 vdd=1.35   stb    pm   65.96 deg (20 uA of 10 uA)  >= 45 deg    met
+   sf res=high cap=low temp=0 vdd=1.35   pwd    pwd  6.24 %                      <= 20 %      met
+   sf res=high cap=low temp=0 vdd=1.65   ac     zt   4319 ohm                    >= 2500 ohm  met
+   sf res=high cap=low temp=0 vdd=1.65   ac     bw   706.8 MHz                   >= 400 MHz   met
+   sf res=high cap=low temp=0 vdd=1.65   stb    pm   56.60 deg (0 uA of 300 uA)  >= 45 deg    met
+   sf res=high cap=low temp=0 vdd=1.65   pwd    pwd  8.28 %                      <= 20 %      met
+   sf res=high cap=low temp=85 vdd=1.35  ac     zt   4055 ohm                    >= 2500 ohm  met
+   sf res=high cap=low temp=85 vdd=1.35  ac     bw   530.2 MHz                   >= 400 MHz   met
+   sf res=high cap=low temp=85 vdd=1.35  stb    pm   72.64 deg (6 uA of 3 uA)    >= 45 deg    met
+   sf res=high cap=low temp=85 vdd=1.35  pwd    pwd  11.81 %                     <= 20 %      met
+   sf res=high cap=low temp=85 vdd=1.65  ac     zt   4124 ohm                    >= 2500 ohm  met
+   sf res=high cap=low temp=85 vdd=1.65  ac     bw   601.3 MHz                   >= 400 MHz   met
+   sf res=high cap=low temp=85 vdd=1.65  stb    pm   69.58 deg (6 uA of 3 uA)    >= 45 deg    met
+   sf res=high cap=low temp=85 vdd=1.65  pwd    pwd  8.62 %                      <= 20 %      met
+   fs res=high cap=low temp=0 vdd=1.35   ac     zt   4227 ohm                    >= 2500 ohm  met
+   fs res=high cap=low temp=0 vdd=1.35   ac     bw   608.9 MHz                   >= 400 MHz   met
+   fs res=high cap=low temp=0 vdd=1.35   stb    pm   67.85 deg (3 uA of 3 uA)    >= 45 deg    met
+   fs res=high cap=low temp=0 vdd=1.35   pwd    pwd  5.23 %                      <= 20 %      met
+   fs res=high cap=low temp=0 vdd=1.65   ac     zt   4296 ohm                    >= 2500 ohm  met
+   fs res=high cap=low temp=0 vdd=1.65   ac     bw   685.0 MHz                   >= 400 MHz   met
+   fs res=high cap=low temp=0 vdd=1.65   stb    pm   55.65 deg (0 uA of 300 uA)  >= 45 deg    met
+   fs res=high cap=low temp=0 vdd=1.65   pwd    pwd  7.21 %                      <= 20 %      met
+   fs res=high cap=low temp=85 vdd=1.35  ac     zt   4062 ohm                    >= 2500 ohm  met
+   fs res=high cap=low temp=85 vdd=1.35  ac     bw   534.9 MHz                   >= 400 MHz   met
+   fs res=high cap=low temp=85 vdd=1.35  stb    pm   71.21 deg (3 uA of 3 uA)    >= 45 deg    met
+   fs res=high cap=low temp=85 vdd=1.35  pwd    pwd  9.84 %                      <= 20 %      met
+   fs res=high cap=low temp=85 vdd=1.65  ac     zt   4172 ohm                    >= 2500 ohm  met
+   fs res=high cap=low temp=85 vdd=1.65  ac     bw   639.7 MHz                   >= 400 MHz   met
+   fs res=high cap=low temp=85 vdd=1.65  stb    pm   65.34 deg (0 uA of 300 uA)  >= 45 deg    met
+   fs res=high cap=low temp=85 vdd=1.65  pwd    pwd  7.78 %                      <= 20 %      met
+   ss res=low cap=high temp=0 vdd=1.35   ac     zt   3237 ohm                    >= 2500 ohm  met
+   ss res=low cap=high temp=0 vdd=1.35   ac     bw   739.7 MHz                   >= 400 MHz   met
+   ss res=low cap=high temp=0 vdd=1.35   stb    pm   67.33 deg (3 uA of 3 uA)    >= 45 deg    met
+   ss res=low cap=high temp=0 vdd=1.35   pwd    pwd  4.54 %                      <= 20 %      met
+   ss res=low cap=high temp=0 vdd=1.65   ac     zt   3171 ohm                    >= 2500 ohm  met
+   ss res=low cap=high temp=0 vdd=1.65   ac     bw   902.3 MHz                   >= 400 MHz   met
+   ss res=low cap=high temp=0 vdd=1.65   stb    pm   63.45 deg (3 uA of 3 uA)    >= 45 deg    met
+   ss res=low cap=high temp=0 vdd=1.65   pwd    pwd  7.43 %                      <= 20 %      met
+   ss res=low cap=high temp=85 vdd=1.35  ac     zt   3007 ohm                    >= 2500 ohm  met
+   ss res=low cap=high temp=85 vdd=1.35  ac     bw   688.7 MHz                   >= 400 MHz   met
+   ss res=low cap=high temp=85 vdd=1.35  stb    pm   71.84 deg (3 uA of 3 uA)    >= 45 deg    met
+   ss res=low cap=high temp=85 vdd=1.35  pwd    pwd  10.76 %                     <= 20 %      met
+   ss res=low cap=high temp=85 vdd=1.65  ac     zt   3070 ohm                    >= 2500 ohm  met
+   ss res=low cap=high temp=85 vdd=1.65  ac     bw   832.2 MHz                   >= 400 MHz   met
+   ss res=low cap=high temp=85 vdd=1.65  stb    pm   66.64 deg (3 uA of 3 uA)    >= 45 deg    met
+   ss res=low cap=high temp=85 vdd=1.65  pwd    pwd  7.92 %                      <= 20 %      met
+   ff res=low cap=high temp=0 vdd=1.35   ac     zt   3125 ohm                    >= 2500 ohm  met
+   ff res=low cap=high temp=0 vdd=1.35   ac     bw   657.4 MHz                   >= 400 MHz   met
+   ff res=low cap=high temp=0 vdd=1.35   stb    pm   73.75 deg (3 uA of 3 uA)    >= 45 deg    met
+   ff res=low cap=high temp=0 vdd=1.35   pwd    pwd  10.13 %                     <= 20 %      met
+   ff res=low cap=high temp=0 vdd=1.65   ac     zt   3137 ohm                    >= 2500 ohm  met
+   ff res=low cap=high temp=0 vdd=1.65   ac     bw   751.2 MHz                   >= 400 MHz   met
+   ff res=low cap=high temp=0 vdd=1.65   stb    pm   71.46 deg (3 uA of 3 uA)    >= 45 deg    met
+   ff res=low cap=high temp=0 vdd=1.65   pwd    pwd  7.98 %                      <= 20 %      met
+   ff res=low cap=high temp=85 vdd=1.35  ac     zt   2935 ohm                    >= 2500 ohm  met
+   ff res=low cap=high temp=85 vdd=1.35  ac     bw   566.1 MHz                   >= 400 MHz   met
+   ff res=low cap=high temp=85 vdd=1.35  stb    pm   79.54 deg (3 uA of 3 uA)    >= 45 deg    met
+   ff res=low cap=high temp=85 vdd=1.35  pwd    pwd  13.80 %                     <= 20 %      met
+   ff res=low cap=high temp=85 vdd=1.65  ac     zt   3001 ohm                    >= 2500 ohm  met
+   ff res=low cap=high temp=85 vdd=1.65  ac     bw   644.1 MHz                   >= 400 MHz   met
+   ff res=low cap=high temp=85 vdd=1.65  stb    pm   76.29 deg (20 uA of 10 uA)  >= 45 deg    met
+   ff res=low cap=high temp=85 vdd=1.65  pwd    pwd  9.63 %                      <= 20 %      met
+   sf res=low cap=high temp=0 vdd=1.35   ac     zt   3267 ohm                    >= 2500 ohm  met
+   sf res=low cap=high temp=0 vdd=1.35   ac     bw   733.6 MHz                   >= 400 MHz   met
+   sf res=low cap=high temp=0 vdd=1.35   stb    pm   68.58 deg (20 uA of 10 uA)  >= 45 deg    met
+   sf res=low cap=high temp=0 vdd=1.35   pwd    pwd  4.35 %                      <= 20 %      met
+   sf res=low cap=high temp=0 vdd=1.65   ac     zt   3167 ohm                    >= 2500 ohm  met
+   sf res=low cap=high temp=0 vdd=1.65   ac     bw   857.1 MHz                   >= 400 MHz   met
+   sf res=low cap=high temp=0 vdd=1.65   stb    pm   66.94 deg (20 uA of 10 uA)  >= 45 deg    met
+   sf res=low cap=high temp=0 vdd=1.65   pwd    pwd  7.81 %                      <= 20 %      met
+   sf res=low cap=high temp=85 vdd=1.35  ac     zt   2990 ohm                    >= 2500 ohm  met
+   sf res=low cap=high temp=85 vdd=1.35  ac     bw   634.5 MHz                   >= 400 MHz   met
+   sf res=low cap=high temp=85 vdd=1.35  stb    pm   75.59 deg (6 uA of 3 uA)    >= 45 deg    met
+   sf res=low cap=high temp=85 vdd=1.35  pwd    pwd  12.58 %                     <= 20 %      met
+   sf res=low cap=high temp=85 vdd=1.65  ac     zt   3028 ohm                    >= 2500 ohm  met
+   sf res=low cap=high temp=85 vdd=1.65  ac     bw   728.4 MHz                   >= 400 MHz   met
+   sf res=low cap=high temp=85 vdd=1.65  stb    pm   72.29 deg (20 uA of 10 uA)  >= 45 deg    met
+   sf res=low cap=high temp=85 vdd=1.65  pwd    pwd  8.87 %                      <= 20 %      met
+   fs res=low cap=high temp=0 vdd=1.35   ac     zt   3114 ohm                    >= 2500 ohm  met
+   fs res=low cap=high temp=0 vdd=1.35   ac     bw   730.2 MHz                   >= 400 MHz   met
+   fs res=low cap=high temp=0 vdd=1.35   stb    pm   70.87 deg (3 uA of 3 uA)    >= 45 deg    met
+   fs res=low cap=high temp=0 vdd=1.35   pwd    pwd  6.62 %                      <= 20 %      met
+   fs res=low cap=high temp=0 vdd=1.65   ac     zt   3153 ohm                    >= 2500 ohm  met
+   fs res=low cap=high temp=0 vdd=1.65   ac     bw   834.0 MHz                   >= 400 MHz   met
+   fs res=low cap=high temp=0 vdd=1.65   stb    pm   66.49 deg (3 uA of 3 uA)    >= 45 deg    met
+   fs res=low cap=high temp=0 vdd=1.65   pwd    pwd  7.23 %                      <= 20 %      met
+   fs res=low cap=high temp=85 vdd=1.35  ac     zt   2967 ohm                    >= 2500 ohm  met
+   fs res=low cap=high temp=85 vdd=1.35  ac     bw   640.0 MHz                   >= 400 MHz   met
+   fs res=low cap=high temp=85 vdd=1.35  stb    pm   74.62 deg (3 uA of 3 uA)    >= 45 deg    met
+   fs res=low cap=high temp=85 vdd=1.35  pwd    pwd  11.00 %                     <= 20 %      met
+   fs res=low cap=high temp=85 vdd=1.65  ac     zt   3052 ohm                    >= 2500 ohm  met
+   fs res=low cap=high temp=85 vdd=1.65  ac     bw   773.5 MHz                   >= 400 MHz   met
+   fs res=low cap=high temp=85 vdd=1.65  stb    pm   69.40 deg (3 uA of 3 uA)    >= 45 deg    met
+   fs res=low cap=high temp=85 vdd=1.65  pwd    pwd  8.24 %                      <= 20 %      met
    ====================================  =====  ===  ==========================  ===========  ======
 
 .. table:: Part 3, slow corners at -40 C and fast corners at 125 C
@@ -1145,30 +1145,30 @@ Low MIM capacitors cost phase margin where the grid has them high. At ss with hi
    ==========================  =====  ===  ==========================  =========  ======
    point                       bench  row  figure                      limit      result
    ==========================  =====  ===  ==========================  =========  ======
-   ss_rhigh temp=-40 vdd=1.35  stb    pm   60.60 deg (0 uA of 50 uA)   >= 45 deg  met
-   ss_rhigh temp=-40 vdd=1.35  pwd    pwd  2.76 %                      <= 20 %    met
-   ss_rhigh temp=-40 vdd=1.65  stb    pm   47.46 deg (0 uA of 50 uA)   >= 45 deg  met
-   ss_rhigh temp=-40 vdd=1.65  pwd    pwd  6.22 %                      <= 20 %    met
-   ss_rlow temp=-40 vdd=1.35   stb    pm   64.26 deg (3 uA of 3 uA)    >= 45 deg  met
-   ss_rlow temp=-40 vdd=1.35   pwd    pwd  7.31 %                      <= 20 %    met
-   ss_rlow temp=-40 vdd=1.65   stb    pm   50.14 deg (0 uA of 300 uA)  >= 45 deg  met
-   ss_rlow temp=-40 vdd=1.65   pwd    pwd  4.69 %                      <= 20 %    met
-   fs_rhigh temp=-40 vdd=1.35  stb    pm   65.84 deg (3 uA of 3 uA)    >= 45 deg  met
-   fs_rhigh temp=-40 vdd=1.35  pwd    pwd  1.44 %                      <= 20 %    met
-   fs_rhigh temp=-40 vdd=1.65  stb    pm   53.29 deg (0 uA of 300 uA)  >= 45 deg  met
-   fs_rhigh temp=-40 vdd=1.65  pwd    pwd  5.71 %                      <= 20 %    met
-   fs_rlow temp=-40 vdd=1.35   stb    pm   67.82 deg (3 uA of 3 uA)    >= 45 deg  met
-   fs_rlow temp=-40 vdd=1.35   pwd    pwd  1.96 %                      <= 20 %    met
-   fs_rlow temp=-40 vdd=1.65   stb    pm   54.17 deg (0 uA of 300 uA)  >= 45 deg  met
-   fs_rlow temp=-40 vdd=1.65   pwd    pwd  4.33 %                      <= 20 %    met
-   ff_rhigh temp=125 vdd=1.35  stb    pm   82.17 deg (6 uA of 3 uA)    >= 45 deg  met
-   ff_rhigh temp=125 vdd=1.35  pwd    pwd  13.89 %                     <= 20 %    met
-   ff_rlow temp=125 vdd=1.35   stb    pm   83.36 deg (6 uA of 3 uA)    >= 45 deg  met
-   ff_rlow temp=125 vdd=1.35   pwd    pwd  9.07 %                      <= 20 %    met
-   sf_rhigh temp=125 vdd=1.35  stb    pm   79.61 deg (6 uA of 3 uA)    >= 45 deg  met
-   sf_rhigh temp=125 vdd=1.35  pwd    pwd  12.65 %                     <= 20 %    met
-   sf_rlow temp=125 vdd=1.35   stb    pm   80.68 deg (6 uA of 3 uA)    >= 45 deg  met
-   sf_rlow temp=125 vdd=1.35   pwd    pwd  8.30 %                      <= 20 %    met
+   ss_rhigh temp=-40 vdd=1.35  stb    pm   62.60 deg (3 uA of 3 uA)    >= 45 deg  met
+   ss_rhigh temp=-40 vdd=1.35  pwd    pwd  2.10 %                      <= 20 %    met
+   ss_rhigh temp=-40 vdd=1.65  stb    pm   53.79 deg (0 uA of 50 uA)   >= 45 deg  met
+   ss_rhigh temp=-40 vdd=1.65  pwd    pwd  7.61 %                      <= 20 %    met
+   ss_rlow temp=-40 vdd=1.35   stb    pm   64.86 deg (3 uA of 3 uA)    >= 45 deg  met
+   ss_rlow temp=-40 vdd=1.35   pwd    pwd  8.88 %                      <= 20 %    met
+   ss_rlow temp=-40 vdd=1.65   stb    pm   58.02 deg (0 uA of 300 uA)  >= 45 deg  met
+   ss_rlow temp=-40 vdd=1.65   pwd    pwd  5.92 %                      <= 20 %    met
+   fs_rhigh temp=-40 vdd=1.35  stb    pm   66.58 deg (3 uA of 3 uA)    >= 45 deg  met
+   fs_rhigh temp=-40 vdd=1.35  pwd    pwd  2.81 %                      <= 20 %    met
+   fs_rhigh temp=-40 vdd=1.65  stb    pm   60.28 deg (0 uA of 50 uA)   >= 45 deg  met
+   fs_rhigh temp=-40 vdd=1.65  pwd    pwd  7.14 %                      <= 20 %    met
+   fs_rlow temp=-40 vdd=1.35   stb    pm   68.54 deg (3 uA of 3 uA)    >= 45 deg  met
+   fs_rlow temp=-40 vdd=1.35   pwd    pwd  2.45 %                      <= 20 %    met
+   fs_rlow temp=-40 vdd=1.65   stb    pm   61.97 deg (0 uA of 300 uA)  >= 45 deg  met
+   fs_rlow temp=-40 vdd=1.65   pwd    pwd  5.49 %                      <= 20 %    met
+   ff_rhigh temp=125 vdd=1.35  stb    pm   84.34 deg (6 uA of 3 uA)    >= 45 deg  met
+   ff_rhigh temp=125 vdd=1.35  pwd    pwd  18.10 %                     <= 20 %    met
+   ff_rlow temp=125 vdd=1.35   stb    pm   85.35 deg (6 uA of 3 uA)    >= 45 deg  met
+   ff_rlow temp=125 vdd=1.35   pwd    pwd  11.59 %                     <= 20 %    met
+   sf_rhigh temp=125 vdd=1.35  stb    pm   81.84 deg (6 uA of 3 uA)    >= 45 deg  met
+   sf_rhigh temp=125 vdd=1.35  pwd    pwd  16.47 %                     <= 20 %    met
+   sf_rlow temp=125 vdd=1.35   stb    pm   82.66 deg (6 uA of 3 uA)    >= 45 deg  met
+   sf_rlow temp=125 vdd=1.35   pwd    pwd  10.58 %                     <= 20 %    met
    ==========================  =====  ===  ==========================  =========  ======
 
 .. table:: Part 4, parts 2 and 3 with the coefficient restored
@@ -1176,92 +1176,235 @@ Low MIM capacitors cost phase margin where the grid has them high. At ss with hi
    ====================================  ======  =====  ==========================  =========  ======
    point                                 bench   row    figure                      limit      result
    ====================================  ======  =====  ==========================  =========  ======
-   ss res=high cap=low temp=0 vdd=1.35   tc_stb  pm_tc  57.53 deg (0 uA of 300 uA)  >= 45 deg  met
-   ss res=high cap=low temp=0 vdd=1.35   tc_pwd  pwd    3.93 %                      <= 20 %    met
-   ss res=high cap=low temp=0 vdd=1.65   tc_stb  pm_tc  43.36 deg (0 uA of 300 uA)  >= 45 deg  missed
-   ss res=high cap=low temp=0 vdd=1.65   tc_pwd  pwd    7.02 %                      <= 20 %    met
-   ss res=high cap=low temp=85 vdd=1.35  tc_stb  pm_tc  69.64 deg (3 uA of 3 uA)    >= 45 deg  met
-   ss res=high cap=low temp=85 vdd=1.35  tc_pwd  pwd    7.14 %                      <= 20 %    met
-   ss res=high cap=low temp=85 vdd=1.65  tc_stb  pm_tc  62.99 deg (0 uA of 300 uA)  >= 45 deg  met
-   ss res=high cap=low temp=85 vdd=1.65  tc_pwd  pwd    6.04 %                      <= 20 %    met
-   ff res=high cap=low temp=0 vdd=1.35   tc_stb  pm_tc  65.92 deg (0 uA of 300 uA)  >= 45 deg  met
-   ff res=high cap=low temp=0 vdd=1.35   tc_pwd  pwd    8.05 %                      <= 20 %    met
-   ff res=high cap=low temp=0 vdd=1.65   tc_stb  pm_tc  53.07 deg (0 uA of 300 uA)  >= 45 deg  met
-   ff res=high cap=low temp=0 vdd=1.65   tc_pwd  pwd    7.20 %                      <= 20 %    met
-   ff res=high cap=low temp=85 vdd=1.35  tc_stb  pm_tc  77.73 deg (6 uA of 3 uA)    >= 45 deg  met
-   ff res=high cap=low temp=85 vdd=1.35  tc_pwd  pwd    9.63 %                      <= 20 %    met
-   ff res=high cap=low temp=85 vdd=1.65  tc_stb  pm_tc  74.92 deg (6 uA of 3 uA)    >= 45 deg  met
-   ff res=high cap=low temp=85 vdd=1.65  tc_pwd  pwd    7.14 %                      <= 20 %    met
-   sf res=high cap=low temp=0 vdd=1.35   tc_stb  pm_tc  61.54 deg (0 uA of 300 uA)  >= 45 deg  met
-   sf res=high cap=low temp=0 vdd=1.35   tc_pwd  pwd    5.39 %                      <= 20 %    met
-   sf res=high cap=low temp=0 vdd=1.65   tc_stb  pm_tc  47.90 deg (0 uA of 300 uA)  >= 45 deg  met
-   sf res=high cap=low temp=0 vdd=1.65   tc_pwd  pwd    7.24 %                      <= 20 %    met
-   sf res=high cap=low temp=85 vdd=1.35  tc_stb  pm_tc  73.82 deg (6 uA of 3 uA)    >= 45 deg  met
-   sf res=high cap=low temp=85 vdd=1.35  tc_pwd  pwd    9.03 %                      <= 20 %    met
-   sf res=high cap=low temp=85 vdd=1.65  tc_stb  pm_tc  70.98 deg (6 uA of 3 uA)    >= 45 deg  met
-   sf res=high cap=low temp=85 vdd=1.65  tc_pwd  pwd    6.67 %                      <= 20 %    met
-   fs res=high cap=low temp=0 vdd=1.35   tc_stb  pm_tc  60.32 deg (0 uA of 300 uA)  >= 45 deg  met
-   fs res=high cap=low temp=0 vdd=1.35   tc_pwd  pwd    3.91 %                      <= 20 %    met
-   fs res=high cap=low temp=0 vdd=1.65   tc_stb  pm_tc  46.72 deg (0 uA of 300 uA)  >= 45 deg  met
-   fs res=high cap=low temp=0 vdd=1.65   tc_pwd  pwd    6.54 %                      <= 20 %    met
-   fs res=high cap=low temp=85 vdd=1.35  tc_stb  pm_tc  72.39 deg (3 uA of 3 uA)    >= 45 deg  met
-   fs res=high cap=low temp=85 vdd=1.35  tc_pwd  pwd    7.30 %                      <= 20 %    met
-   fs res=high cap=low temp=85 vdd=1.65  tc_stb  pm_tc  65.42 deg (0 uA of 300 uA)  >= 45 deg  met
-   fs res=high cap=low temp=85 vdd=1.65  tc_pwd  pwd    6.19 %                      <= 20 %    met
-   ss res=low cap=high temp=0 vdd=1.35   tc_stb  pm_tc  65.59 deg (3 uA of 3 uA)    >= 45 deg  met
-   ss res=low cap=high temp=0 vdd=1.35   tc_pwd  pwd    3.03 %                      <= 20 %    met
-   ss res=low cap=high temp=0 vdd=1.65   tc_stb  pm_tc  57.15 deg (0 uA of 50 uA)   >= 45 deg  met
-   ss res=low cap=high temp=0 vdd=1.65   tc_pwd  pwd    6.07 %                      <= 20 %    met
-   ss res=low cap=high temp=85 vdd=1.35  tc_stb  pm_tc  73.22 deg (3 uA of 3 uA)    >= 45 deg  met
-   ss res=low cap=high temp=85 vdd=1.35  tc_pwd  pwd    7.56 %                      <= 20 %    met
-   ss res=low cap=high temp=85 vdd=1.65  tc_stb  pm_tc  68.25 deg (3 uA of 3 uA)    >= 45 deg  met
-   ss res=low cap=high temp=85 vdd=1.65  tc_pwd  pwd    5.86 %                      <= 20 %    met
-   ff res=low cap=high temp=0 vdd=1.35   tc_stb  pm_tc  72.17 deg (3 uA of 3 uA)    >= 45 deg  met
-   ff res=low cap=high temp=0 vdd=1.35   tc_pwd  pwd    7.81 %                      <= 20 %    met
-   ff res=low cap=high temp=0 vdd=1.65   tc_stb  pm_tc  69.62 deg (20 uA of 10 uA)  >= 45 deg  met
-   ff res=low cap=high temp=0 vdd=1.65   tc_pwd  pwd    6.54 %                      <= 20 %    met
-   ff res=low cap=high temp=85 vdd=1.35  tc_stb  pm_tc  80.50 deg (3 uA of 3 uA)    >= 45 deg  met
-   ff res=low cap=high temp=85 vdd=1.35  tc_pwd  pwd    10.17 %                     <= 20 %    met
-   ff res=low cap=high temp=85 vdd=1.65  tc_stb  pm_tc  77.04 deg (20 uA of 10 uA)  >= 45 deg  met
-   ff res=low cap=high temp=85 vdd=1.65  tc_pwd  pwd    7.08 %                      <= 20 %    met
-   sf res=low cap=high temp=0 vdd=1.35   tc_stb  pm_tc  66.96 deg (20 uA of 10 uA)  >= 45 deg  met
-   sf res=low cap=high temp=0 vdd=1.35   tc_pwd  pwd    3.00 %                      <= 20 %    met
-   sf res=low cap=high temp=0 vdd=1.65   tc_stb  pm_tc  62.76 deg (0 uA of 50 uA)   >= 45 deg  met
-   sf res=low cap=high temp=0 vdd=1.65   tc_pwd  pwd    6.47 %                      <= 20 %    met
-   sf res=low cap=high temp=85 vdd=1.35  tc_stb  pm_tc  76.77 deg (6 uA of 3 uA)    >= 45 deg  met
-   sf res=low cap=high temp=85 vdd=1.35  tc_pwd  pwd    9.09 %                      <= 20 %    met
-   sf res=low cap=high temp=85 vdd=1.65  tc_stb  pm_tc  73.29 deg (20 uA of 10 uA)  >= 45 deg  met
-   sf res=low cap=high temp=85 vdd=1.65  tc_pwd  pwd    6.56 %                      <= 20 %    met
-   fs res=low cap=high temp=0 vdd=1.35   tc_stb  pm_tc  68.98 deg (3 uA of 3 uA)    >= 45 deg  met
-   fs res=low cap=high temp=0 vdd=1.35   tc_pwd  pwd    4.52 %                      <= 20 %    met
-   fs res=low cap=high temp=0 vdd=1.65   tc_stb  pm_tc  62.97 deg (0 uA of 50 uA)   >= 45 deg  met
-   fs res=low cap=high temp=0 vdd=1.65   tc_pwd  pwd    5.83 %                      <= 20 %    met
-   fs res=low cap=high temp=85 vdd=1.35  tc_stb  pm_tc  75.75 deg (3 uA of 3 uA)    >= 45 deg  met
-   fs res=low cap=high temp=85 vdd=1.35  tc_pwd  pwd    7.84 %                      <= 20 %    met
-   fs res=low cap=high temp=85 vdd=1.65  tc_stb  pm_tc  70.73 deg (3 uA of 3 uA)    >= 45 deg  met
-   fs res=low cap=high temp=85 vdd=1.65  tc_pwd  pwd    6.06 %                      <= 20 %    met
-   ss_rhigh temp=-40 vdd=1.35            tc_stb  pm_tc  54.31 deg (0 uA of 50 uA)   >= 45 deg  met
-   ss_rhigh temp=-40 vdd=1.35            tc_pwd  pwd    1.25 %                      <= 20 %    met
-   ss_rhigh temp=-40 vdd=1.65            tc_stb  pm_tc  41.23 deg (0 uA of 50 uA)   >= 45 deg  missed
-   ss_rhigh temp=-40 vdd=1.65            tc_pwd  pwd    6.93 %                      <= 20 %    met
-   ss_rlow temp=-40 vdd=1.35             tc_stb  pm_tc  59.48 deg (0 uA of 300 uA)  >= 45 deg  met
-   ss_rlow temp=-40 vdd=1.35             tc_pwd  pwd    4.01 %                      <= 20 %    met
-   ss_rlow temp=-40 vdd=1.65             tc_stb  pm_tc  44.07 deg (0 uA of 300 uA)  >= 45 deg  missed
-   ss_rlow temp=-40 vdd=1.65             tc_pwd  pwd    5.09 %                      <= 20 %    met
-   fs_rhigh temp=-40 vdd=1.35            tc_stb  pm_tc  60.74 deg (0 uA of 300 uA)  >= 45 deg  met
-   fs_rhigh temp=-40 vdd=1.35            tc_pwd  pwd    0.63 %                      <= 20 %    met
-   fs_rhigh temp=-40 vdd=1.65            tc_stb  pm_tc  47.38 deg (0 uA of 50 uA)   >= 45 deg  met
-   fs_rhigh temp=-40 vdd=1.65            tc_pwd  pwd    6.40 %                      <= 20 %    met
-   fs_rlow temp=-40 vdd=1.35             tc_stb  pm_tc  61.52 deg (0 uA of 300 uA)  >= 45 deg  met
-   fs_rlow temp=-40 vdd=1.35             tc_pwd  pwd    2.13 %                      <= 20 %    met
-   fs_rlow temp=-40 vdd=1.65             tc_stb  pm_tc  48.10 deg (0 uA of 300 uA)  >= 45 deg  met
-   fs_rlow temp=-40 vdd=1.65             tc_pwd  pwd    4.83 %                      <= 20 %    met
-   ff_rhigh temp=125 vdd=1.35            tc_stb  pm_tc  85.23 deg (6 uA of 3 uA)    >= 45 deg  met
-   ff_rhigh temp=125 vdd=1.35            tc_pwd  pwd    12.31 %                     <= 20 %    met
-   ff_rlow temp=125 vdd=1.35             tc_stb  pm_tc  86.74 deg (6 uA of 3 uA)    >= 45 deg  met
-   ff_rlow temp=125 vdd=1.35             tc_pwd  pwd    8.46 %                      <= 20 %    met
-   sf_rhigh temp=125 vdd=1.35            tc_stb  pm_tc  82.67 deg (6 uA of 3 uA)    >= 45 deg  met
-   sf_rhigh temp=125 vdd=1.35            tc_pwd  pwd    11.16 %                     <= 20 %    met
-   sf_rlow temp=125 vdd=1.35             tc_stb  pm_tc  84.08 deg (6 uA of 3 uA)    >= 45 deg  met
-   sf_rlow temp=125 vdd=1.35             tc_pwd  pwd    7.71 %                      <= 20 %    met
+   ss res=high cap=low temp=0 vdd=1.35   tc_stb  pm_tc  63.24 deg (3 uA of 3 uA)    >= 45 deg  met
+   ss res=high cap=low temp=0 vdd=1.35   tc_pwd  pwd    5.11 %                      <= 20 %    met
+   ss res=high cap=low temp=0 vdd=1.65   tc_stb  pm_tc  49.93 deg (0 uA of 300 uA)  >= 45 deg  met
+   ss res=high cap=low temp=0 vdd=1.65   tc_pwd  pwd    7.66 %                      <= 20 %    met
+   ss res=high cap=low temp=85 vdd=1.35  tc_stb  pm_tc  70.99 deg (3 uA of 3 uA)    >= 45 deg  met
+   ss res=high cap=low temp=85 vdd=1.35  tc_pwd  pwd    9.28 %                      <= 20 %    met
+   ss res=high cap=low temp=85 vdd=1.65  tc_stb  pm_tc  65.88 deg (3 uA of 3 uA)    >= 45 deg  met
+   ss res=high cap=low temp=85 vdd=1.65  tc_pwd  pwd    7.23 %                      <= 20 %    met
+   ff res=high cap=low temp=0 vdd=1.35   tc_stb  pm_tc  70.33 deg (3 uA of 3 uA)    >= 45 deg  met
+   ff res=high cap=low temp=0 vdd=1.35   tc_pwd  pwd    9.47 %                      <= 20 %    met
+   ff res=high cap=low temp=0 vdd=1.65   tc_stb  pm_tc  59.26 deg (0 uA of 300 uA)  >= 45 deg  met
+   ff res=high cap=low temp=0 vdd=1.65   tc_pwd  pwd    8.34 %                      <= 20 %    met
+   ff res=high cap=low temp=85 vdd=1.35  tc_stb  pm_tc  79.00 deg (3 uA of 3 uA)    >= 45 deg  met
+   ff res=high cap=low temp=85 vdd=1.35  tc_pwd  pwd    12.14 %                     <= 20 %    met
+   ff res=high cap=low temp=85 vdd=1.65  tc_stb  pm_tc  76.11 deg (6 uA of 3 uA)    >= 45 deg  met
+   ff res=high cap=low temp=85 vdd=1.65  tc_pwd  pwd    8.90 %                      <= 20 %    met
+   sf res=high cap=low temp=0 vdd=1.35   tc_stb  pm_tc  65.09 deg (20 uA of 10 uA)  >= 45 deg  met
+   sf res=high cap=low temp=0 vdd=1.35   tc_pwd  pwd    6.82 %                      <= 20 %    met
+   sf res=high cap=low temp=0 vdd=1.65   tc_stb  pm_tc  54.26 deg (0 uA of 300 uA)  >= 45 deg  met
+   sf res=high cap=low temp=0 vdd=1.65   tc_pwd  pwd    8.33 %                      <= 20 %    met
+   sf res=high cap=low temp=85 vdd=1.35  tc_stb  pm_tc  75.05 deg (6 uA of 3 uA)    >= 45 deg  met
+   sf res=high cap=low temp=85 vdd=1.35  tc_pwd  pwd    11.14 %                     <= 20 %    met
+   sf res=high cap=low temp=85 vdd=1.65  tc_stb  pm_tc  72.15 deg (6 uA of 3 uA)    >= 45 deg  met
+   sf res=high cap=low temp=85 vdd=1.65  tc_pwd  pwd    8.30 %                      <= 20 %    met
+   fs res=high cap=low temp=0 vdd=1.35   tc_stb  pm_tc  66.25 deg (0 uA of 300 uA)  >= 45 deg  met
+   fs res=high cap=low temp=0 vdd=1.35   tc_pwd  pwd    5.16 %                      <= 20 %    met
+   fs res=high cap=low temp=0 vdd=1.65   tc_stb  pm_tc  53.20 deg (0 uA of 300 uA)  >= 45 deg  met
+   fs res=high cap=low temp=0 vdd=1.65   tc_pwd  pwd    7.37 %                      <= 20 %    met
+   fs res=high cap=low temp=85 vdd=1.35  tc_stb  pm_tc  73.83 deg (3 uA of 3 uA)    >= 45 deg  met
+   fs res=high cap=low temp=85 vdd=1.35  tc_pwd  pwd    9.37 %                      <= 20 %    met
+   fs res=high cap=low temp=85 vdd=1.65  tc_stb  pm_tc  68.76 deg (3 uA of 3 uA)    >= 45 deg  met
+   fs res=high cap=low temp=85 vdd=1.65  tc_pwd  pwd    7.49 %                      <= 20 %    met
+   ss res=low cap=high temp=0 vdd=1.35   tc_stb  pm_tc  66.35 deg (3 uA of 3 uA)    >= 45 deg  met
+   ss res=low cap=high temp=0 vdd=1.35   tc_pwd  pwd    4.88 %                      <= 20 %    met
+   ss res=low cap=high temp=0 vdd=1.65   tc_stb  pm_tc  62.37 deg (3 uA of 3 uA)    >= 45 deg  met
+   ss res=low cap=high temp=0 vdd=1.65   tc_pwd  pwd    7.58 %                      <= 20 %    met
+   ss res=low cap=high temp=85 vdd=1.35  tc_stb  pm_tc  74.56 deg (3 uA of 3 uA)    >= 45 deg  met
+   ss res=low cap=high temp=85 vdd=1.35  tc_pwd  pwd    10.69 %                     <= 20 %    met
+   ss res=low cap=high temp=85 vdd=1.65  tc_stb  pm_tc  69.56 deg (3 uA of 3 uA)    >= 45 deg  met
+   ss res=low cap=high temp=85 vdd=1.65  tc_pwd  pwd    7.76 %                      <= 20 %    met
+   ff res=low cap=high temp=0 vdd=1.35   tc_stb  pm_tc  72.93 deg (3 uA of 3 uA)    >= 45 deg  met
+   ff res=low cap=high temp=0 vdd=1.35   tc_pwd  pwd    10.18 %                     <= 20 %    met
+   ff res=low cap=high temp=0 vdd=1.65   tc_stb  pm_tc  70.53 deg (20 uA of 10 uA)  >= 45 deg  met
+   ff res=low cap=high temp=0 vdd=1.65   tc_pwd  pwd    8.10 %                      <= 20 %    met
+   ff res=low cap=high temp=85 vdd=1.35  tc_stb  pm_tc  81.79 deg (3 uA of 3 uA)    >= 45 deg  met
+   ff res=low cap=high temp=85 vdd=1.35  tc_pwd  pwd    13.59 %                     <= 20 %    met
+   ff res=low cap=high temp=85 vdd=1.65  tc_stb  pm_tc  78.38 deg (20 uA of 10 uA)  >= 45 deg  met
+   ff res=low cap=high temp=85 vdd=1.65  tc_pwd  pwd    9.44 %                      <= 20 %    met
+   sf res=low cap=high temp=0 vdd=1.35   tc_stb  pm_tc  67.69 deg (20 uA of 10 uA)  >= 45 deg  met
+   sf res=low cap=high temp=0 vdd=1.35   tc_pwd  pwd    5.06 %                      <= 20 %    met
+   sf res=low cap=high temp=0 vdd=1.65   tc_stb  pm_tc  65.87 deg (20 uA of 10 uA)  >= 45 deg  met
+   sf res=low cap=high temp=0 vdd=1.65   tc_pwd  pwd    7.90 %                      <= 20 %    met
+   sf res=low cap=high temp=85 vdd=1.35  tc_stb  pm_tc  77.93 deg (6 uA of 3 uA)    >= 45 deg  met
+   sf res=low cap=high temp=85 vdd=1.35  tc_pwd  pwd    12.39 %                     <= 20 %    met
+   sf res=low cap=high temp=85 vdd=1.65  tc_stb  pm_tc  74.61 deg (20 uA of 10 uA)  >= 45 deg  met
+   sf res=low cap=high temp=85 vdd=1.65  tc_pwd  pwd    8.61 %                      <= 20 %    met
+   fs res=low cap=high temp=0 vdd=1.35   tc_stb  pm_tc  69.93 deg (3 uA of 3 uA)    >= 45 deg  met
+   fs res=low cap=high temp=0 vdd=1.35   tc_pwd  pwd    6.57 %                      <= 20 %    met
+   fs res=low cap=high temp=0 vdd=1.65   tc_stb  pm_tc  65.51 deg (3 uA of 3 uA)    >= 45 deg  met
+   fs res=low cap=high temp=0 vdd=1.65   tc_pwd  pwd    7.35 %                      <= 20 %    met
+   fs res=low cap=high temp=85 vdd=1.35  tc_stb  pm_tc  77.23 deg (3 uA of 3 uA)    >= 45 deg  met
+   fs res=low cap=high temp=85 vdd=1.35  tc_pwd  pwd    10.92 %                     <= 20 %    met
+   fs res=low cap=high temp=85 vdd=1.65  tc_stb  pm_tc  72.06 deg (3 uA of 3 uA)    >= 45 deg  met
+   fs res=low cap=high temp=85 vdd=1.65  tc_pwd  pwd    8.09 %                      <= 20 %    met
+   ss_rhigh temp=-40 vdd=1.35            tc_stb  pm_tc  60.29 deg (3 uA of 3 uA)    >= 45 deg  met
+   ss_rhigh temp=-40 vdd=1.35            tc_pwd  pwd    0.46 %                      <= 20 %    met
+   ss_rhigh temp=-40 vdd=1.65            tc_stb  pm_tc  48.10 deg (0 uA of 50 uA)   >= 45 deg  met
+   ss_rhigh temp=-40 vdd=1.65            tc_pwd  pwd    7.67 %                      <= 20 %    met
+   ss_rlow temp=-40 vdd=1.35             tc_stb  pm_tc  62.47 deg (3 uA of 3 uA)    >= 45 deg  met
+   ss_rlow temp=-40 vdd=1.35             tc_pwd  pwd    5.16 %                      <= 20 %    met
+   ss_rlow temp=-40 vdd=1.65             tc_stb  pm_tc  51.52 deg (0 uA of 300 uA)  >= 45 deg  met
+   ss_rlow temp=-40 vdd=1.65             tc_pwd  pwd    6.34 %                      <= 20 %    met
+   fs_rhigh temp=-40 vdd=1.35            tc_stb  pm_tc  64.40 deg (3 uA of 3 uA)    >= 45 deg  met
+   fs_rhigh temp=-40 vdd=1.35            tc_pwd  pwd    1.69 %                      <= 20 %    met
+   fs_rhigh temp=-40 vdd=1.65            tc_stb  pm_tc  54.58 deg (0 uA of 300 uA)  >= 45 deg  met
+   fs_rhigh temp=-40 vdd=1.65            tc_pwd  pwd    7.04 %                      <= 20 %    met
+   fs_rlow temp=-40 vdd=1.35             tc_stb  pm_tc  66.33 deg (3 uA of 3 uA)    >= 45 deg  met
+   fs_rlow temp=-40 vdd=1.35             tc_pwd  pwd    2.36 %                      <= 20 %    met
+   fs_rlow temp=-40 vdd=1.65             tc_stb  pm_tc  55.49 deg (0 uA of 300 uA)  >= 45 deg  met
+   fs_rlow temp=-40 vdd=1.65             tc_pwd  pwd    5.92 %                      <= 20 %    met
+   ff_rhigh temp=125 vdd=1.35            tc_stb  pm_tc  87.31 deg (6 uA of 3 uA)    >= 45 deg  met
+   ff_rhigh temp=125 vdd=1.35            tc_pwd  pwd    16.36 %                     <= 20 %    met
+   ff_rlow temp=125 vdd=1.35             tc_stb  pm_tc  88.75 deg (6 uA of 3 uA)    >= 45 deg  met
+   ff_rlow temp=125 vdd=1.35             tc_pwd  pwd    11.05 %                     <= 20 %    met
+   sf_rhigh temp=125 vdd=1.35            tc_stb  pm_tc  84.74 deg (6 uA of 3 uA)    >= 45 deg  met
+   sf_rhigh temp=125 vdd=1.35            tc_pwd  pwd    14.84 %                     <= 20 %    met
+   sf_rlow temp=125 vdd=1.35             tc_stb  pm_tc  85.98 deg (6 uA of 3 uA)    >= 45 deg  met
+   sf_rlow temp=125 vdd=1.35             tc_pwd  pwd    10.06 %                     <= 20 %    met
    ====================================  ======  =====  ==========================  =========  ======
+
+Phase margin at the crossings
+=============================
+
+The first crossing study (runs of a793135 and c1cae3a) found three phase margins under 45 degrees, all with the resistor coefficient restored and all in a zero bit of a middle AGC state on the slow corner at 1.65 V. One of them, ss with high resistors and low capacitors at 0 C, lies inside the binding ranges. The design now has a larger CCX and a wider MCX, and every crossing point from 0 C to 85 C holds 49.9 degrees or more.
+
+In a zero bit the input is at zero while the AGC gate stays where the average put it, so MAGC1 sits in triode with almost no drain-source voltage and shunts Rf with a few hundred ohms (about 150 ohm in the 300 uA state). The feedback pole then moves up among the amplifier's own poles, and only CCX, switched onto ``in`` through MCX's channel, keeps the input pole dominant. The margin is therefore set by CCX against the channel of MCX, and both move with the corner: low MIM capacitors shrink CCX, and cold or high resistors raise the loop gain. The probe confirms both. Crossing the MIM corner alone, at ss with high resistors, 1.65 V and 0 C, cost 5.5 degrees of pm (51.12 to 45.64 degrees), and restoring the coefficient cost 2.3 more. In the 50 uA state MCX is only partly on, so CCX barely reaches ``in`` there, and that state set the margin at -40 C.
+
+We tried each change on the extraction of 621bd28's build, with the device sizes edited in the extracted netlist, and read pm_tc at three points and pwd at the grid's worst pwd point (``python3 -m tarps.study --netlist``). The stage shunts were tried as well, since lowering the amplifier gain in the AGC states also lowers the crossover.
+
+.. list-table:: Trials on the extracted netlist, pm_tc in degrees (with the state) and pwd
+   :header-rows: 1
+
+   * - change
+     - ss, high res, low cap, 1.65 V, 0 C
+     - ss_rhigh, 1.65 V, -40 C
+     - ss_rhigh, 1.65 V, 0 C
+     - pwd, ff_rhigh, 1.35 V, 85 C
+   * - as drawn, CCX 40 um, MCX 56 x 5 um
+     - 43.36 (0 of 300 uA)
+     - 41.23 (0 of 50 uA)
+     - 48.61 (0 of 50 uA)
+     - 12.33 %
+   * - CCX 45 um
+     - 48.38 (0 of 50 uA)
+     - 41.82 (0 of 50 uA)
+     - 49.27 (0 of 50 uA)
+     - 15.98 %
+   * - CCX 50 um
+     - 48.97 (0 of 50 uA)
+     - 42.24 (0 of 50 uA)
+     - not run
+     - 20.69 %
+   * - MCX 56 x 7.5 um
+     - 39.02 (0 of 300 uA)
+     - 40.11 (0 of 300 uA)
+     - 47.09 (0 of 300 uA)
+     - not run
+   * - CCX 50 um, MCX 56 x 7.5 um
+     - 55.00 (0 of 300 uA)
+     - 56.55 (0 of 300 uA)
+     - 60.39 (3 of 3 uA)
+     - 20.62 %
+   * - CCX 50 um, MCX 56 x 6 um
+     - 57.62 (0 of 300 uA)
+     - 48.80 (0 of 50 uA)
+     - 58.77 (0 of 50 uA)
+     - 20.67 %
+   * - CCX 42 um, MCX 56 x 6 um
+     - 45.00 (0 of 300 uA)
+     - 45.93 (0 of 300 uA)
+     - 53.26 (0 of 300 uA)
+     - not run
+   * - CCX 45 um, MCX 56 x 6.5 um
+     - 49.03 (0 of 300 uA)
+     - 50.19 (0 of 300 uA)
+     - 57.46 (0 of 300 uA)
+     - not run
+   * - CCX 45 um, MCX 56 x 6 um (drawn)
+     - 49.92 (0 of 300 uA)
+     - 48.18 (0 of 50 uA)
+     - 57.99 (0 of 50 uA)
+     - 15.93 %
+   * - MAGC3 doubled
+     - 47.02 (0 of 50 uA)
+     - 40.44 (0 of 50 uA)
+     - 47.92 (0 of 50 uA)
+     - 19.91 %
+   * - MAGC2 and MAGC3 doubled
+     - 46.79 (0 of 50 uA)
+     - 40.34 (0 of 50 uA)
+     - 47.69 (0 of 50 uA)
+     - 23.02 %
+   * - CCX 45 um, MAGC2 and MAGC3 doubled
+     - 47.42 (0 of 50 uA)
+     - 40.81 (0 of 50 uA)
+     - 48.19 (0 of 50 uA)
+     - 29.50 %
+
+A larger CCX mends the 300 uA zero bit, and a wider MCX alone makes it worse (39.0 degrees), because MCX's channel in series with CCX is part of the compensation and a lower resistance there takes away damping. The 50 uA zero bit needs MCX to conduct harder, which a wider MCX gives. The price of every change is pwd at the hot, fast corners, where the 504 uA state's input pole comes down with CCX, and the stage shunts cost far more pwd for less margin. CCX of 45 um with MCX fingers of 6 um is the smallest of the pairs we tried that held 48 degrees at all three points. On the same netlist the grid's 36 points, the three crossed points at 1.65 V and 0 C and the three cold points kept 48.18 degrees or more in stb and tc_stb, with pwd at 15.93 % or less. We drew it (``DESIGN`` in ``tarps.sizing``, then ``make sizing``). CCX is now 4.1 pF, and CBP moved right with it, past the end of MCX's drain bus, so its feed from ``in`` now drops from the end of the bus.
+
+The sizing code's headroom check broke on the new netlist. Its DC sweep of the input with the AGC held off stopped at ss_rhigh, 1.35 V, 0 C on an overflow in a res_xhigh_po body under gmin stepping, and with a 2.5 uA step at ss_rlow, 1.35 V, 85 C. It now ramps the input to 1.2 mA over 100 us in a transient instead, as the agc bench does. That also ends the 5 uA quantisation of the room figure, which reads 382 mV at worst (fs_rhigh, 1.35 V, 0 C) where it read 368 mV. The sizing code's loop model was not brought up to the probe in the zero bits, so ``tarps:sizing:phase_margin`` stays open.
+
+.. list-table:: Before and after the change, sign-off runs of 621bd28 and 35d79f6 and the crossing check
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+     - where (after)
+   * - pm, worst on the grid
+     - 51.12 deg (0 of 50 uA)
+     - 60.21 deg (0 of 50 uA)
+     - ss_rhigh, 1.65 V, 0 C
+   * - pm_tc, worst on the grid
+     - 48.61 deg (0 of 50 uA)
+     - 57.91 deg (0 of 50 uA)
+     - ss_rhigh, 1.65 V, 0 C
+   * - pm_tc, worst crossing from 0 C to 85 C
+     - 43.36 deg (0 of 300 uA)
+     - 49.93 deg (0 of 300 uA)
+     - ss, high res, low cap, 1.65 V, 0 C
+   * - pm_tc, worst at -40 C
+     - 41.23 deg (0 of 50 uA)
+     - 48.10 deg (0 of 50 uA)
+     - ss_rhigh, 1.65 V, -40 C
+   * - noise, worst
+     - 138.75 nA
+     - 143.81 nA
+     - fs_rhigh, 1.35 V, 85 C
+   * - bw, worst
+     - 479.41 MHz
+     - 466.04 MHz
+     - ff_rhigh, 1.35 V, 85 C
+   * - bw_tc, worst
+     - 513.75 MHz
+     - 499.02 MHz
+     - ff_rhigh, 1.35 V, 85 C
+   * - zt_tc, worst
+     - 2577.8 ohm
+     - 2555.8 ohm
+     - ff_rlow, 1.35 V, 85 C
+   * - pwd, worst
+     - 12.33 %
+     - 16.24 %
+     - ff_rhigh, 1.35 V, 85 C
+   * - pwd_nominal
+     - 7.04 %
+     - 8.69 %
+     - tt, 1.5 V, 27 C
+   * - sensitivity (stretch)
+     - -29.99 dBm
+     - -29.84 dBm
+     - fs_rhigh, 1.35 V, 85 C
+   * - area (stretch)
+     - 15804 um2
+     - 16602 um2
+     - the bounding box of tarps_tia
+
+Every binding row is met after the change (sign-off of 35d79f6's build, SIGNOFF PASS, 3446 s user and 292 s system). The margin bought by the change went mostly into pwd, which keeps 3.8 % to its limit at ff_rhigh, 1.35 V, 85 C. zt_mc and onset_mc read a new set of samples (3282 ohm and 16.9 uA at worst), since ngspice draws the mismatch samples in device order and the wider MCX comes out of Magic in another order.
+
+``make crossing-check``, in CI, runs stb and tc_stb on the extracted block at the points where the first crossing study found less than 3 degrees of margin: ss, sf and fs with high resistors and low capacitors at 1.65 V and 0 C, where a figure under 45 degrees fails it, and ss_rhigh, ss_rlow and fs_rhigh at 1.65 V and -40 C, which are stretch and only printed. The list is fixed. On 35d79f6's build the binding points read 49.93 degrees at worst and the cold points 48.10 degrees, and the check took 162 s user and 21 s system.
+

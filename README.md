@@ -32,7 +32,7 @@ make test                                             # the tests
 | `make doc/tia_layout.png` | the design note's picture of the TIA, with the regions that its layout scripts name |
 | `python3 -m tarps.study POINT ...` | the TIA's schematic with the signal path swapped for its extraction (`make extract CELL=tarps_tia_signal` first), against the plain schematic: ac, stb and the tc bench's stb at each point (`"ss_rhigh temp=0 vdd=1.65"`), the noise bench with `--benches noise`, pwd and tc_pwd (pwd with the coefficient restored) likewise, and `--without NET` to take a net's wiring out. `--netlist FILE` runs one netlist as it stands, such as the whole extracted block. A point may pair a process with res and cap corners of its own (`"ss res=high cap=low temp=0 vdd=1.35"`), and commas list values (`"ss,ff res=high cap=low temp=0,85 vdd=1.35,1.65"`). Each figure is judged against its row's limit, and `--rst FILE` writes them as a table; outside CI |
 | `make eye` | the pwd bench on the extracted block at 20 uA to 2 mA, at tt and at ff_rhigh, 1.35 V, 85 C, and the attack from the dark to 1 mA data at both (`python3 -m tarps.eye`), into `build/eye/`; `make doc/tia_eye_tt.png doc/tia_eye_ff_rhigh.png` then draws the 1 mA eyes; outside CI |
-| `make crossing` | the crossing study of `doc/tia.rst` on the extracted block, into `build/crossing/`; outside CI (its 212 runs took 4055 s of ngspice CPU on a shared machine) |
+| `make crossing` | the crossing study of `doc/tia.rst` on the extracted block, into `build/crossing/`; outside CI (its 212 runs took 3132 s of ngspice CPU on the build of 35d79f6, on a shared machine) |
 | `make crossing-check` | stb and tc_stb on the extracted block at the crossing study's weakest points (`CROSSING_BINDING`, the slow corners with high resistors and low capacitors at 1.65 V and 0 C, where a phase margin under 45 deg fails it, and `CROSSING_COLD`, three slow points at 1.65 V and -40 C, which are printed); in CI |
 | `make sizing` | reruns `tarps.sizing`, rewrites `blocks/tia/params.toml` and prints each sizing check (exits 1 while one fails) |
 | `make signoff` | `signoff run` on `signoff/primitives.toml` and `signoff/tia.toml` |
@@ -105,7 +105,7 @@ GDS, waveforms and extraction output are never committed.
 
 ## Two model gaps in ngspice
 
-ngspice drops the res_xhigh_po body temperature coefficient of the kit (tc1 near -2.5e-3 per kelvin), because the kit writes the body as a voltage-dependent resistance. Every figure that signoff simulates therefore sees the resistors at their 25 C values. At 85 C with low resistors a res_xhigh_po is about 0.72 to 0.74 of its typical value on silicon, and at 0 C with high resistors about 1.22 of it. The TIA's rows are held both ways: the `tc` bench restores the coefficient on a copy of the netlist and runs ac, agc and stb on it, and its figures are the rows zt_tc, bw_tc, pm_tc, idd_tc and onset_tc. The pwd rows are held as the kit simulates only. The crossing study (`make crossing`) runs pwd with the coefficient restored at the four worst pwd points and at the crossed and wide-temperature points, outside CI, and three of its phase margins with the coefficient restored miss 45 deg (`doc/tia.rst`, Crossing study; listed in `signoff/pending`).
+ngspice drops the res_xhigh_po body temperature coefficient of the kit (tc1 near -2.5e-3 per kelvin), because the kit writes the body as a voltage-dependent resistance. Every figure that signoff simulates therefore sees the resistors at their 25 C values. At 85 C with low resistors a res_xhigh_po is about 0.72 to 0.74 of its typical value on silicon, and at 0 C with high resistors about 1.22 of it. The TIA's rows are held both ways: the `tc` bench restores the coefficient on a copy of the netlist and runs ac, agc and stb on it, and its figures are the rows zt_tc, bw_tc, pm_tc, idd_tc and onset_tc. The pwd rows are held as the kit simulates only. The crossing study (`make crossing`) runs pwd with the coefficient restored at the four worst pwd points and at the crossed and wide-temperature points, outside CI. Its first run found three phase margins under 45 deg with the coefficient restored, which a larger CCX and a wider MCX mended, and `make crossing-check` holds its weakest points in CI (`doc/tia.rst`, Crossing study and Phase margin at the crossings).
 
 For the same reason the body has no thermal noise in ngspice. A res_xhigh_po of 12.6 kohm gave 17.4 uV of output noise from 1 MHz to 100 MHz, the noise of its two heads alone, against 144 uV for a plain 12.6 kohm resistor. The TIA's noise bench is therefore a command (`benches/tia/noise.py`): it puts beside each body a plain resistor with a conductance of minus its value, so the operating point and the response stay as they were while the body's noise comes back (`tarps.tempco.noisy`), and runs the noise deck on that copy. On the TIA at tt, 1.5 V and 27 C, before the AGC loop was drawn, this raised the integrated input noise from 52 nA to 86 nA.
 
