@@ -4,12 +4,12 @@ Datasheet: tarps_tia
 ``tarps_tia`` is a transimpedance amplifier for a 0.6 pF photodiode at 0.9 A/W in SKY130, for a 1.35 V to 1.65 V
 supply. Three resistor-loaded common-source stages and a native source follower are closed by a 4371 ohm
 feedback resistor. An AGC loop lowers the transimpedance once the average photocurrent passes its onset
-(22.9 uA at tt), so that data up to 1 mA pass with little pulse-width distortion. The design is
+(23.0 uA at tt), so that data up to 1 mA pass with little pulse-width distortion. The design is
 described in the TIA's design note.
 
-This sheet was written by ``make datasheet`` (``python3 -m blocks.tia.datasheet``) from commit 17ac969518,
+This sheet was written by ``make datasheet`` (``python3 -m blocks.tia.datasheet``) from commit a3ba6fb014 with uncommitted changes,
 from the sign-off run of its build (signoff 1.6c, verdict PASS, on the
-``tarps_tia.gds`` whose SHA-256 begins 5cff3f744aea) and from ``make compare``'s curves of the same extraction. Every figure below comes from those runs.
+``tarps_tia.gds`` whose SHA-256 begins 195a4cf7a7ba) and from ``make compare``'s curves of the same extraction. Every figure below comes from those runs.
 
 Ports
 -----
@@ -97,9 +97,9 @@ with the 0.6 pF photodiode on ``in`` and 100 fF on ``out``. The wide-temperature
      - low
      - 1.35 V, 85 C
 
-At tt, 1.5 V, 27 C the extracted block reads 3697 ohm at 10 MHz, a bandwidth of 724 MHz,
-111.4 nA of integrated input noise, an input level of 0.774 V, an AGC onset of
-22.9 uA and 7.04 % pulse-width distortion with data from 0 to 1 mA.
+At tt, 1.5 V, 27 C the extracted block reads 3677 ohm at 10 MHz, a bandwidth of 705 MHz,
+114.9 nA of integrated input noise, an input level of 0.774 V, an AGC onset of
+23.0 uA and 8.69 % pulse-width distortion with data from 0 to 1 mA.
 
 Specification
 -------------
@@ -119,39 +119,39 @@ so in the last column, and these are missed: ``vin_shift``, ``sensitivity``, ``p
      - status
    * - zt: transimpedance at 10 MHz, no light
      - at least 2500
-     - 2971 ohm
+     - 2945.6 ohm
      - ff_rlow temp=85 vdd=1.35
-     - +471 ohm (+18.8 %)
+     - +445.6 ohm (+17.8 %)
      - met
    * - bw: -3 dB bandwidth with the 0.6 pF photodiode and 100 fF load
      - at least 400
-     - 479.41 MHz
+     - 466.04 MHz
      - ff_rhigh temp=85 vdd=1.35
-     - +79.41 MHz (+19.9 %)
+     - +66.04 MHz (+16.5 %)
      - met
    * - noise: integrated input noise, 10 kHz to 470 MHz
      - at most 200
-     - 138.75 nA
+     - 143.81 nA
      - fs_rhigh temp=85 vdd=1.35
-     - +61.25 nA (+30.6 %)
+     - +56.19 nA (+28.1 %)
      - met
    * - pm: phase margin by loop-gain probe, printed for every AGC state
      - at least 45
-     - 51.119 deg
+     - 60.211 deg
      - ss_rhigh temp=0 vdd=1.65
-     - +6.119 deg (+13.6 %)
+     - +15.21 deg (+33.8 %)
      - met
    * - pwd: pulse-width distortion, 622.08 Mb/s PRBS7, 0 to 1 mA
      - at most 20
-     - 12.326 %
+     - 16.236 %
      - ff_rhigh temp=85 vdd=1.35
-     - +7.674 % (+38.4 %)
+     - +3.764 % (+18.8 %)
      - met
    * - pwd_nominal: pulse-width distortion at the nominal point
      - at most 20
-     - 7.0432 %
+     - 8.6865 %
      - tt
-     - +12.96 % (+64.8 %)
+     - +11.31 % (+56.6 %)
      - met
    * - idd: supply current in every AGC state, photocurrent included
      - at most 6
@@ -173,27 +173,27 @@ so in the last column, and these are missed: ``vin_shift``, ``sensitivity``, ``p
      - missed (stretch)
    * - onset: average input current at 1 dB transimpedance compression
      - at least 10, at most 50
-     - 13.116 uA
+     - 12.982 uA
      - ff_rhigh temp=85 vdd=1.35
-     - +3.116 uA (+31.2 %)
+     - +2.982 uA (+29.8 %)
      - met
    * - zt_tc: transimpedance, resistor temperature coefficient restored
      - at least 2500
-     - 2577.8 ohm
+     - 2555.8 ohm
      - ff_rlow temp=85 vdd=1.35
-     - +77.8 ohm (+3.1 %)
+     - +55.8 ohm (+2.2 %)
      - met
    * - bw_tc: bandwidth, resistor temperature coefficient restored
      - at least 400
-     - 513.75 MHz
+     - 499.02 MHz
      - ff_rhigh temp=85 vdd=1.35
-     - +113.8 MHz (+28.4 %)
+     - +99.02 MHz (+24.8 %)
      - met
    * - pm_tc: phase margin in every AGC state, resistor temperature coefficient restored
      - at least 45
-     - 48.608 deg
+     - 57.907 deg
      - ss_rhigh temp=0 vdd=1.65
-     - +3.608 deg (+8.0 %)
+     - +12.91 deg (+28.7 %)
      - met
    * - idd_tc: supply current in every AGC state, resistor temperature coefficient restored
      - at most 6
@@ -203,39 +203,39 @@ so in the last column, and these are missed: ``vin_shift``, ``sensitivity``, ``p
      - met
    * - onset_tc: AGC onset, resistor temperature coefficient restored
      - at least 10, at most 50
-     - 15.559 uA
+     - 15.575 uA
      - sf_rhigh temp=85 vdd=1.35
-     - +5.559 uA (+55.6 %)
+     - +5.575 uA (+55.7 %)
      - met
    * - zt_mc: transimpedance in mismatch
      - at least 2500
-     - 2988.2 ohm
-     - tt sample 16
-     - +488.2 ohm (+19.5 %)
+     - 3281.5 ohm
+     - tt sample 2
+     - +781.5 ohm (+31.3 %)
      - met
    * - onset_mc: AGC onset in mismatch
      - at least 10, at most 50
-     - 15.367 uA
-     - tt sample 7
-     - +5.367 uA (+53.7 %)
+     - 16.883 uA
+     - tt sample 22
+     - +6.883 uA (+68.8 %)
      - met
    * - sensitivity: sensitivity from 6.5 in/R at 0.9 A/W, 1e-10 BER
      - at most -33
-     - -29.991 dBm
+     - -29.835 dBm
      - fs_rhigh temp=85 vdd=1.35
-     - -3.009 dBm (-9.1 %)
+     - -3.165 dBm (-9.6 %)
      - missed (stretch)
    * - psrr: supply rejection at 10 MHz
      - at least 20
-     - 11.701 dB
+     - 11.162 dB
      - ss_rhigh temp=85 vdd=1.35
-     - -8.299 dB (-41.5 %)
+     - -8.838 dB (-44.2 %)
      - missed (stretch)
    * - peaking: closed-loop peaking above the 10 MHz transimpedance
      - at most 2
-     - 0.2664 dB
+     - 0.22442 dB
      - ss_rhigh temp=0 vdd=1.65
-     - +1.734 dB (+86.7 %)
+     - +1.776 dB (+88.8 %)
      - met (stretch)
    * - zt_overload: incremental transimpedance from 500 to 600 uA DC
      - at least 250, at most 1200
@@ -245,39 +245,39 @@ so in the last column, and these are missed: ``vin_shift``, ``sensitivity``, ``p
      - missed (stretch)
    * - area: layout area
      - at most 10000
-     - 15804 um2
+     - 16602 um2
      - the bounding box of tarps_tia
-     - -5804 um2 (-58.0 %)
+     - -6602 um2 (-66.0 %)
      - missed (stretch)
    * - zt_wide: transimpedance at -40 C and 125 C
      - at least 2500
-     - 2843.5 ohm
+     - 2814.6 ohm
      - sf_rlow temp=125 vdd=1.5
-     - +343.5 ohm (+13.7 %)
+     - +314.6 ohm (+12.6 %)
      - met (stretch)
    * - bw_wide: bandwidth at -40 C and 125 C
      - at least 400
-     - 586.61 MHz
+     - 570.33 MHz
      - fs_rhigh temp=125 vdd=1.5
-     - +186.6 MHz (+46.7 %)
+     - +170.3 MHz (+42.6 %)
      - met (stretch)
    * - noise_wide: noise at -40 C and 125 C
      - at most 200
-     - 140.81 nA
+     - 146.13 nA
      - fs_rhigh temp=125 vdd=1.5
-     - +59.19 nA (+29.6 %)
+     - +53.87 nA (+26.9 %)
      - met (stretch)
    * - pm_wide: phase margin at -40 C and 125 C
      - at least 45
-     - 56.432 deg
+     - 63.624 deg
      - tt temp=-40 vdd=1.5
-     - +11.43 deg (+25.4 %)
+     - +18.62 deg (+41.4 %)
      - met (stretch)
    * - pwd_wide: pulse-width distortion at -40 C and 125 C
      - at most 20
-     - 8.9009 %
+     - 11.553 %
      - fs_rhigh temp=125 vdd=1.5
-     - +11.1 % (+55.5 %)
+     - +8.447 % (+42.2 %)
      - met (stretch)
    * - idd_wide: supply current at -40 C and 125 C
      - at most 6
@@ -305,7 +305,7 @@ The eye of 622.08 Mb/s PRBS7 from 0 to 1 mA at tt, 1.5 V, 27 C, on ``out``:
 
 .. image:: tarps_tia_eye.png
 
-The layout, 15804 um2:
+The layout, 16602 um2:
 
 .. image:: tarps_tia_layout.png
 
@@ -356,27 +356,27 @@ Beside the extracted block at tt, 1.5 V, 27 C, with the sign-off benches' photod
      - allowed
      - met
    * - transimpedance at 10 MHz
-     - 3697 ohm
-     - 3711 ohm
+     - 3677 ohm
+     - 3693 ohm
      - +0.4 %
      - 10 %
      - yes
    * - -3 dB bandwidth
-     - 724 MHz
-     - 710.5 MHz
+     - 705 MHz
+     - 691.7 MHz
      - -1.9 %
      - 20 %
      - yes
    * - integrated input noise
-     - 111.4 nA
-     - 107.6 nA
+     - 114.9 nA
+     - 111.1 nA
      - -3.3 %
      - 20 %
      - yes
    * - AGC onset
-     - 22.9 uA
-     - 22.2 uA
-     - -3.1 %
+     - 22.97 uA
+     - 22.17 uA
+     - -3.5 %
      - 25 %
      - yes
 
@@ -386,8 +386,8 @@ interpolation of the sign-off figures, not its reach to other corners. The model
 * It covers the typical corner only, and holds its supply and temperature dependence as a bilinear fit of four
   points, so outside 1.35 V to 1.65 V and 0 C to 85 C it extrapolates.
 * Transimpedance, bandwidth, onset and supply current follow the rows with the kit's resistor temperature coefficient
-  restored. ngspice drops it, so the plain rows read high when hot (the zt row's worst is 2971 ohm against
-  2577.8 ohm restored). The peaking follows the plain rows, which have no restored twin.
+  restored. ngspice drops it, so the plain rows read high when hot (the zt row's worst is 2945.6 ohm against
+  2555.8 ohm restored). The peaking follows the plain rows, which have no restored twin.
 * The noise follows the noise rows, which give the res_xhigh_po bodies the thermal noise that the kit's model leaves
   out, but leave their resistance without the coefficient.
 * The response is fitted for the 0.6 pF photodiode and 100 fF load. The input is held through 1 ohm and the output
@@ -397,4 +397,4 @@ interpolation of the sign-off figures, not its reach to other corners. The model
   it does the block, but its voltage is the averaged current times 500 ohm above the dark level, not the block's.
 * The AGC acts on the small-signal transimpedance around the average, so large swings see no slewing and no
   nonlinearity. The model's 1 mA eye shows 0.26 % pulse-width distortion where the
-  block shows 7.04 %.
+  block shows 8.69 %.
