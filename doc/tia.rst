@@ -1346,7 +1346,7 @@ We tried each change on the extraction of 621bd28's build, with the device sizes
 
 A larger CCX mends the 300 uA zero bit, and a wider MCX alone makes it worse (39.0 degrees), because MCX's channel in series with CCX is part of the compensation and a lower resistance there takes away damping. The 50 uA zero bit needs MCX to conduct harder, which a wider MCX gives. The price of every change is pwd at the hot, fast corners, where the 504 uA state's input pole comes down with CCX, and the stage shunts cost far more pwd for less margin. CCX of 45 um with MCX fingers of 6 um is the smallest of the pairs we tried that held 48 degrees at all three points. On the same netlist the grid's 36 points, the three crossed points at 1.65 V and 0 C and the three cold points kept 48.18 degrees or more in stb and tc_stb, with pwd at 15.93 % or less. We drew it (``DESIGN`` in ``tarps.sizing``, then ``make sizing``). CCX is now 4.1 pF, and CBP moved right with it, past the end of MCX's drain bus, so its feed from ``in`` now drops from the end of the bus.
 
-The sizing code's headroom check broke on the new netlist. Its DC sweep of the input with the AGC held off stopped at ss_rhigh, 1.35 V, 0 C on an overflow in a res_xhigh_po body under gmin stepping, and with a 2.5 uA step at ss_rlow, 1.35 V, 85 C. It now ramps the input to 1.2 mA over 100 us in a transient instead, as the agc bench does. That also ends the 5 uA quantisation of the room figure, which reads 382 mV at worst (fs_rhigh, 1.35 V, 0 C) where it read 368 mV. The sizing code's loop model was not brought up to the probe in the zero bits, so ``tarps:sizing:phase_margin`` stays open.
+The sizing code's headroom check broke on the new netlist. Its DC sweep of the input with the AGC held off stopped at ss_rhigh, 1.35 V, 0 C on an overflow in a res_xhigh_po body under gmin stepping, and with a 2.5 uA step at ss_rlow, 1.35 V, 85 C. It now ramps the input to 1.2 mA over 100 us in a transient instead, as the agc bench does. That also ends the 5 uA quantisation of the room figure, which reads 382 mV at worst (fs_rhigh, 1.35 V, 0 C) where it read 368 mV. The sizing code's loop model was not brought up to the probe in the zero bits, so ``tarps:sizing:phase_margin`` stays open. We tried it: RBP to e and CBP from ``in`` onto g1 in the linear model, and the zero and one bits as the probe runs them, with ``agc`` and ina held. At ss_rhigh, 1.65 V, 0 C on the schematic the model then read 15 to 19 degrees above the probe in every state, the dark state included (80.96 against 65.43 degrees), where with the gates grounded it read 4.5 degrees above in the dark. The bootstrap takes MCX's transconductance out of the model, and something else that the probe sees is still missing, so the change was not kept.
 
 .. list-table:: Before and after the change, sign-off runs of 621bd28 and 35d79f6 and the crossing check
    :header-rows: 1
