@@ -93,6 +93,7 @@ The specification's limits are locked. `signoff/primitives.limits.toml` and `sig
 | `cells/cells.py` | the list of primitive test cells; their layouts and schematics are both made from it, with the guard ring that each generator's entry in `tarps/testcells.py` names (`tarps_test_nfet_island` is an nfet_01v8_lvt in a deep n-well island, its body on VNB and the n-well on VDD) |
 | `blocks/tia_stage/` | parameter file, xschem schematic and layout script of the gain stage |
 | `blocks/tia/` | xschem top sheet of `tarps_tia`, its two sheets `tia_signal.sch` and `tia_control.sch` with their symbols (written by `tarps.symbol`), the parameter file, written by `tarps.sizing`, and the layout script of the signal path (`layout.py`, run as a script it prints the floorplan's regions); the Verilog-A model `tia.va` with its generated parameters `tia_model.vams` and the subcircuit `tia_model.spice` that places it, and the characterisation, comparison, model and datasheet generators (`characterise.py`, `compare.py`, `model.py`, `datasheet.py`) |
+| `blocks/postamp/` | the post-amplifier's code as it is started: the readers of its ac bench's lower corner and its acquire bench's settling time (`readers.py`) |
 | `xschemrc` | the kit's xschem set-up with `blocks/` added to the symbol path; the netlister uses it, and xschem started in the repository's root reads it |
 | `benches/primitives/` | the `devices` deck (each drawn device, extracted, against the kit's model at its drawn size) and the `stage` deck (the gain stage into 100 fF) |
 | `benches/tia/` | the TIA's ac, noise and psrr decks, and the command-form stb, tc, noise, agc and pwd benches (their code is `tarps/tiabench.py`, `tarps/agcbench.py` and `tarps/pwdbench.py`), and `tia_ac.sch`, the ac bench drawn in xschem around the block's symbol (`tarps/benchsheet.py` runs it) |
