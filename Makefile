@@ -11,7 +11,7 @@ RESISTOR_CELLS := primitives:tarps_tia_stage tia:tarps_tia
 .PHONY: all gds sym lef views check-rings check-files check-centroids extract check-resistors wiring floorplan \
 	sizing signoff eye crossing va model compare datasheet bench-sheet crossing-check test clean
 
-all: gds lef check-files check-rings check-centroids check-resistors wiring signoff
+all: gds lef check-files check-rings check-centroids check-resistors wiring bench-sheet va compare crossing-check signoff
 
 gds:
 	$(PYTHON) -m tarps.build --build $(BUILD)
