@@ -4,7 +4,7 @@ TARPS is a Python library that draws SKY130 devices in klayout.db, and the optic
 
 The library draws every device the TIA's schematic uses (the table below), matched pairs of its MOS devices, the guard rings and a deep n-well island. The first central cell of the amplifier, `tarps_tia_stage`, is one gain stage: a 120 um nfet_01v8_lvt in 30 fingers with a 495 ohm res_xhigh_po load to vdd, inside a p-tap ring, sized from `blocks/tia_stage/params.toml`.
 
-The TIA itself, `tarps_tia`, is sized by `tarps.sizing` and has automatic transimpedance control: averaging filters, an error amplifier and a native replica that drives the AGC gates. Its schematic is drawn on two sheets, and each sheet is a cell of the layout. `tarps_tia_signal` (`blocks/tia/tia_signal.sch`) holds the three gain stages, the follower with its sink, Rf, the probe strap, the three MAGC devices, MCX and CCX, and the gate network. `tarps_tia_control` (`blocks/tia/tia_control.sch`) holds the averaging filters, the error amplifier and the replica, which drive the gate node `e`. The top sheet `blocks/tia/tia.sch` places them as `xsig` and `xctl`, with `e` as its only inner net. `blocks/tia/layout.py` draws the signal path and the top, and `blocks/tia/control.py` the AGC control. The three cells pass DRC, LVS, extraction and their LEF checks, and signoff judges every row of the specification on Magic's extraction of `tarps_tia`. It meets every row of the specification after extraction, and `signoff run signoff/tia.toml` ends in SIGNOFF PASS. The design and the figures are in `doc/tia.rst`. The `agc` port is the AGC's filter node, for an optional external capacitor.
+The TIA itself, `tarps_tia`, is sized by `tarps.sizing` and has automatic transimpedance control: averaging filters, an error amplifier and a native replica that drives the AGC gates. Its schematic is drawn on two sheets, and each sheet is a cell of the layout. `tarps_tia_signal` (`blocks/tia/tia_signal.sch`) holds the three gain stages, the follower with its sink, Rf, the probe strap, the three MAGC devices, MCX and CCX, and the gate network. `tarps_tia_control` (`blocks/tia/tia_control.sch`) holds the averaging filters, the error amplifier and the replica, which drive the gate node `e`. The top sheet `blocks/tia/tia.sch` places them as `xsig` and `xctl`, with `e` as its only inner net. `blocks/tia/layout.py` draws the signal path and the top, and `blocks/tia/control.py` the AGC control. The three cells pass DRC, LVS, extraction and their LEF checks, and signoff judges every row of the specification on Magic's extraction of `tarps_tia`. It meets every row of the specification after extraction, and `signoff run signoff/tia.toml` ends in SIGNOFF PASS. The design and the figures are in `doc/tia.rst`. The `agc` port is the AGC's filter node, for an optional external capacitor. For designers who take the block, it comes with its LEF (`lef/tarps_tia.lef`), an xschem symbol (`blocks/tia/tia.sym`), a Verilog-A model compiled by OpenVAF (`blocks/tia/tia.va`, `make va`) that `make compare` holds to the extracted block at tt, and a datasheet (`doc/datasheet/tarps_tia.rst`, `make datasheet`).
 
 ## Set-up and use
 
