@@ -32,10 +32,9 @@ def test_other_start_refused(tmp_path):
         benchsheet.deck(text, PLAIN_CELL, "")
 
 
-def test_sheet_against_deck(tmp_path):
-    if not benchsheet.BLOCK.is_file():
-        pytest.skip(f"{benchsheet.BLOCK.relative_to(benchsheet.ROOT)} is not built; make gds lef extract first")
-    result = benchsheet.compare(benchsheet.BLOCK, tmp_path)
+def test_sheet_against_deck(tmp_path, real_build):
+    """On the schematic netlist of a fresh build; make bench-sheet runs the same on the extracted block."""
+    result = benchsheet.compare(real_build / "schematic/tarps_tia.spice", tmp_path)
     assert result["passed"]
     assert abs(result["zt_difference"]) <= benchsheet.LIMIT and abs(result["bw_difference"]) <= benchsheet.LIMIT
 
