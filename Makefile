@@ -9,7 +9,7 @@ NETS ?= in n1 n2 n3 fsrc out
 RESISTOR_CELLS := primitives:tarps_tia_stage tia:tarps_tia
 
 .PHONY: all gds sym lef views check-rings check-files check-centroids extract check-resistors wiring floorplan \
-	sizing signoff eye crossing va model compare datasheet bench-sheet crossing-check test clean
+	sizing postamp-sizing postamp-eyecost signoff eye crossing va model compare datasheet bench-sheet crossing-check test clean
 
 all: gds lef check-files check-rings check-centroids check-resistors wiring bench-sheet va compare crossing-check signoff
 
@@ -73,6 +73,15 @@ doc/tia_layout.png: $(BUILD)/gds/tarps_tia.gds blocks/tia/layout.py blocks/tia/c
 sizing:
 	$(PYTHON) -m tarps.sizing --work $(BUILD)/sizing
 
+# rewrites blocks/postamp/params.toml and prints each of the post-amplifier's sizing checks on its schematic at every
+# point, with the hand figures beside the benches'; exits 1 while one fails
+postamp-sizing:
+	$(PYTHON) -m blocks.postamp.sizing --work $(BUILD)/sizing/postamp --jobs $(JOBS)
+
+# the CPU time of one PRBS7 eye run (two periods, 40 steps a UI) of the post-amplifier's schematic at tt
+postamp-eyecost: gds
+	$(PYTHON) -m blocks.postamp.eyecost $(BUILD)/schematic/tarps_postamp.spice --work $(BUILD)/eyecost
+
 # studies on the extracted block, outside CI (make gds extract first); JOBS ngspice runs at a time
 JOBS ?= 4
 BLOCK := $(BUILD)/extracted/tarps_tia.spice
@@ -124,6 +133,7 @@ crossing-check: extract
 signoff: gds
 	signoff run signoff/primitives.toml
 	signoff run signoff/tia.toml
+	signoff run signoff/postamp.toml
 
 # the TIA's ac bench drawn in xschem around its symbol, against the plain ac deck, on the extracted block
 bench-sheet: extract
