@@ -171,3 +171,43 @@ The first crossing study ran the extracted block at the points that the locked g
      - CCX from 40 um to 45 um square and MCX's fingers from 5 um to 6 um, chosen from trials on the extracted netlist (TIA design note, Phase margin at the crossings). pwd at ff_rhigh, 1.35 V, 85 C rose from 12.33 % to 16.24 % for it.
      - ``make crossing-check`` in CI runs stb and tc_stb at the three slow crossed points at 1.65 V and 0 C, failing under 45 degrees, and prints the three slow points at 1.65 V and -40 C. On 35d79f6's build they read 49.93 degrees and 48.10 degrees at worst, and the whole crossing study of that build is in the TIA design note. ``tests/test_study.py`` checks that ``--strict`` fails on a figure 0.01 degrees under its limit at either point.
 
+
+Cases from the fourth review
+============================
+
+The fourth reading covered the post-amplifier and the receiver, by hand numbers and small schematic runs. The post-amplifier now exists as a schematic, held by signoff to its gain, bw, flow, noise and acquire rows at all 36 points, so P1 and P3 to P5 have figures from the schematic (the post-amplifier design note gives the runs). Nothing is extracted yet, and the receiver is not built.
+
+.. list-table:: Cases
+   :header-rows: 1
+   :widths: 5 15 35 25 20
+
+   * - case
+     - finding
+     - failing case
+     - fix
+     - covered by
+   * - P1
+     - A Miller-multiplied capacitor does not lower the offset loop's corner.
+     - ``ref`` must swing 0.55 V to 1.15 V, so it is the Miller amplifier's output, and the current reaches it through the physical 2 pF alone. With A_s = 100 and G_i = 0.3 uS the simulated loop gave f_L = 2.34 MHz against 47.8 kHz for a plain 100 pF, 12 times the 200 kHz row, and a seven-bit run drooped 15 %.
+     - f_L = A_s G_i / (2 pi C) with C the physical capacitance on ``ref``. As built, ``ref`` follows ``in`` through RM (1 Mohm) into the gate of MC, so A_s = 1 and G_i = 1 / RM, with no Miller amplifier; the integrator loops tried are in the post-amplifier design note, and the amplifier's own offset is not cancelled yet.
+     - The flow row at every point: 26.33 kHz to 48.34 kHz on the schematic. The sizing code's f_L against the ac bench at tt and at the lowest point, +8.1 % and +8.0 %, and ``tests/test_postamp_spice.py`` at tt.
+   * - P2
+     - The post-amplifier and receiver sign-off could not fit 30 CPU minutes.
+     - The draft's rows counted 72 small-signal eye runs at two input levels, 36 large, 30 mismatch, 60 binding rx runs and 18 stretch rx runs, 35 to 89 CPU minutes at 5 s to 36 s a run, before the preset ramps and the fault reruns.
+     - The small-signal eye rows at one level, the rx bench on the TIA's merged-finger netlist, the cost per run measured on the schematic first, and a budget of 35 CPU minutes with bench lengths cut before rows.
+     - The ac, noise and acquire benches took 8.9 CPU minutes in all on the schematic. One schematic eye run at tt (two PRBS7 periods, 40 steps a UI) took 10.5 s of transient and 1.6 s of power-up, about 21 minutes for the 102 eye runs. The eye and rx benches are not built, and the TIA's merged-finger issue is open.
+   * - P3
+     - Acquisition is slew-limited and takes milliseconds.
+     - Once the sensing point limits, ``ref`` moves at G_i V_lin / C. A behavioural loop with a 0.1 V linear range took 3.2 ms at f_L = 10 kHz and 0.17 ms at 200 kHz to settle within 1 mV after the 0.2 V step, and the draft claimed about 16 us.
+     - A new row, acquire, at most 100 us after a 0.2 V step. As built, the level is a linear RC with nothing to slew, so the step settles in about ten time constants.
+     - The acquire row at every point: 27.6 us to 66.2 us on the schematic. The acquire bench's reader fails a run that rings or has not settled (``tests/test_postamp_readers.py``). The receiver's preset is not built.
+   * - P4
+     - The gain budget fails at the fast, hot corners.
+     - The draft's own minimum was 1.3 x 2.5^4 = 34 dB, not 41 dB, and five stages came to 29 dB to 32 dB at ff, 1.35 V, 85 C with the coefficient restored.
+     - More lvt stages, and the sizing code holds the gain at the worst point with the coefficient restored. As built: five lvt stages after the native one, a pre-driver and the output pair; six gave 52 dB to 92 dB but 10.3 mA at the highest point.
+     - The gain row at every point and both input levels: 46.64 dB at worst (sf_rlow, 1.35 V, 85 C, vcm 0.9 V). The sizing code prints each stage's gain at its worst point and compares the whole with the bench, +1.5 % at tt and +2.7 % at the worst point.
+   * - P5
+     - The noise row failed with the planned front end, and the bench hid the resistors' noise.
+     - A native stage of 20 um at 250 uA with gain 1.6 gave 154 uV at tt and 197 uV to 198 uV at fs_rlow and ff_rlow, 85 C, and the kit's resistor bodies, noiseless in ngspice, hid 15 uV to 20 uV of it.
+     - The limit set from the receiver at 200 uV, rx_noise and a stretch sensitivity row, and noise benches that restore the body noise. As built, stage 1 is a native pair of 40 um a side at about 400 uA, and the noise bench puts the body noise back with the TIA's ``tempco.noisy``.
+     - The noise row at every point: 171.1 uV at worst (sf_rhigh, 1.35 V, 85 C). The sizing code's hand noise against the bench, -9.5 % at tt and -15.9 % at the worst point. rx_noise and the sensitivity row wait for the receiver.

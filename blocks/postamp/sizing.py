@@ -53,7 +53,7 @@ DESIGN = {
     # draws fraction * vdd / 25 ohm
     "swing": {"ra_ohm": 60e3, "rb_ohm": 70e3, "fraction": 0.091},
     "ota": {"w_finger": 2.0, "fingers": 4, "l": 1.0},
-    "ota_load": {"w_finger": 2.0, "fingers": 2, "l": 2.0},
+    "ota_load": {"w_finger": 4.0, "fingers": 8, "l": 2.0},
     "ota_tail": {"w_finger": 2.0, "fingers": 1, "l": 0.5},
     # reference: I = Vgs(ref_sense) / rr, supply-independent through ref_pass and the pfet mirror
     "reference": {"rd_ohm": 100e3, "rd_segments": 4, "rr_ohm": 10e3},
@@ -464,6 +464,9 @@ def run(folder, write_params=True, jobs=8):
     summary = {"gain_tt_db": typical["ac"][ROW_VCM[0]]["gain_db"], "bw_tt_mhz": typical["ac"][ROW_VCM[0]]["bw_mhz"],
                "flow_tt_khz": typical["ac"][ROW_VCM[0]]["flow_khz"], "noise_tt_uv": typical["noise"],
                "acquire_tt_us": typical["acquire"]["acquire_us"], "idd_tt_ma": typical["ac"][ROW_VCM[0]]["idd_ma"]}
+    tails = [case["ac"][vcm]["op"][probe("driver_tail", "id").lower()] for case in results[1:] for vcm in ROW_VCM]
+    summary["driver_tail_least_ma"] = min(tails) * 1e3
+    summary["driver_tail_most_ma"] = max(tails) * 1e3
     for name, value, limit, ok, where in found:
         summary[name] = value
     if write_params:
@@ -478,6 +481,9 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=8, help="ngspice runs at once")
     args = parser.parse_args(argv)
     params, summary, found, results = run(args.work, write_params=not args.no_write, jobs=args.jobs)
+    for name in ("gain_tt_db", "bw_tt_mhz", "flow_tt_khz", "noise_tt_uv", "acquire_tt_us", "idd_tt_ma",
+                 "driver_tail_least_ma", "driver_tail_most_ma"):
+        print(f"{name} = {summary[name]:.4g}")
     failed = 0
     for name, value, limit, ok, where in found:
         print(f"{'pass' if ok else 'FAIL'}  {name:22s} {value:10.3f}  {limit:>12s}  {where}")

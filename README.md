@@ -1,10 +1,12 @@
 # TARPS
 
-TARPS is a Python library that draws SKY130 devices in klayout.db, and the optical-receiver front end that we build from them: a three-stage CMOS transimpedance amplifier with automatic transimpedance control for a 1.35 V to 1.65 V supply, followed later by a limiting post-amplifier. Every device is drawn by our own generators, on the 5 nm grid, with the rule values of the kit's DRC deck kept in one table (`tarps/tech.py`).
+TARPS is a Python library that draws SKY130 devices in klayout.db, and the optical-receiver front end that we build from them: a three-stage CMOS transimpedance amplifier with automatic transimpedance control for a 1.35 V to 1.65 V supply, followed by a limiting post-amplifier with an open-drain output driver. Every device is drawn by our own generators, on the 5 nm grid, with the rule values of the kit's DRC deck kept in one table (`tarps/tech.py`).
 
 The library draws every device the TIA's schematic uses (the table below), matched pairs of its MOS devices, the guard rings and a deep n-well island. The first central cell of the amplifier, `tarps_tia_stage`, is one gain stage: a 120 um nfet_01v8_lvt in 30 fingers with a 495 ohm res_xhigh_po load to vdd, inside a p-tap ring, sized from `blocks/tia_stage/params.toml`.
 
 The TIA itself, `tarps_tia`, is sized by `tarps.sizing` and has automatic transimpedance control: averaging filters, an error amplifier and a native replica that drives the AGC gates. Its schematic is drawn on two sheets, and each sheet is a cell of the layout. `tarps_tia_signal` (`blocks/tia/tia_signal.sch`) holds the three gain stages, the follower with its sink, Rf, the probe strap, the three MAGC devices, MCX and CCX, and the gate network. `tarps_tia_control` (`blocks/tia/tia_control.sch`) holds the averaging filters, the error amplifier and the replica, which drive the gate node `e`. The top sheet `blocks/tia/tia.sch` places them as `xsig` and `xctl`, with `e` as its only inner net. `blocks/tia/layout.py` draws the signal path and the top, and `blocks/tia/control.py` the AGC control. The three cells pass DRC, LVS, extraction and their LEF checks, and signoff judges every row of the specification on Magic's extraction of `tarps_tia`. It meets every row of the specification after extraction, and `signoff run signoff/tia.toml` ends in SIGNOFF PASS. The design and the figures are in `doc/tia.rst`. The `agc` port is the AGC's filter node, for an optional external capacitor. For designers who take the block, it comes with its LEF (`lef/tarps_tia.lef`), an xschem symbol (`blocks/tia/tia.sym`), a Verilog-A model compiled by OpenVAF (`blocks/tia/tia.va`, `make va`) that `make compare` holds to the extracted block at tt, and a datasheet (`doc/datasheet/tarps_tia.rst`, `make datasheet`).
+
+The post-amplifier, `tarps_postamp`, exists as a schematic of two sheets (`blocks/postamp/`), sized by `python3 -m blocks.postamp.sizing`: a native input pair against `ref`, the mean of `in`, five nfet_01v8_lvt gain stages, a pre-driver and an open-drain output pair whose tail a swing loop sets from the outputs' mean. It has no layout yet. `signoff run signoff/postamp.toml` judges its gain, bw, flow, noise and acquire rows on the schematic, where they are met at all 36 points, and ends in SIGNOFF OPEN: every other row waits in `signoff/pending` for the eye bench, the layout or the receiver. The design and the figures are in `doc/postamp.rst`.
 
 ## Set-up and use
 
@@ -35,7 +37,9 @@ make test                                             # the tests
 | `make crossing` | the crossing study of `doc/tia.rst` on the extracted block, into `build/crossing/`; outside CI (its 212 runs took 3132 s of ngspice CPU on the build of 35d79f6, on a shared machine) |
 | `make crossing-check` | stb and tc_stb on the extracted block at the crossing study's weakest points (`CROSSING_BINDING`, the slow corners with high resistors and low capacitors at 1.65 V and 0 C, where a phase margin under 45 deg fails it, and `CROSSING_COLD`, three slow points at 1.65 V and -40 C, which are printed); in CI |
 | `make sizing` | reruns `tarps.sizing`, rewrites `blocks/tia/params.toml` and prints each sizing check (exits 1 while one fails) |
-| `make signoff` | `signoff run` on `signoff/primitives.toml` and `signoff/tia.toml` |
+| `make signoff` | `signoff run` on `signoff/primitives.toml`, `signoff/tia.toml` and `signoff/postamp.toml` |
+| `make postamp-sizing` | reruns the post-amplifier's sizing (`python3 -m blocks.postamp.sizing`), rewrites `blocks/postamp/params.toml` and prints each check at all 36 points with the hand figures beside the benches' (exits 1 while one fails); outside CI, about 11 CPU minutes |
+| `make postamp-eyecost` | one PRBS7 eye run of the post-amplifier's schematic at tt (two periods, 40 steps a UI) and its CPU time; outside CI |
 | `make bench-sheet` | the TIA's ac bench drawn in xschem around its symbol (`benches/tia/tia_ac.sch`), netlisted and run on the extracted block, against the plain ac deck; exits 1 unless zt and bw agree within 1 % |
 | `make va` | compiles the TIA's Verilog-A model (`blocks/tia/tia.va`) with OpenVAF into `build/va/tia.osdi` |
 | `make compare` | the curves of the extracted TIA and of its model at tt, 1.5 V, 27 C (`python3 -m blocks.tia.characterise`, into `build/characterise/`), then transimpedance, bandwidth, integrated noise and AGC onset of the two side by side; exits 1 unless they agree within 10 %, 20 %, 20 % and 25 % |
@@ -93,9 +97,10 @@ The specification's limits are locked. `signoff/primitives.limits.toml` and `sig
 | `cells/cells.py` | the list of primitive test cells; their layouts and schematics are both made from it, with the guard ring that each generator's entry in `tarps/testcells.py` names (`tarps_test_nfet_island` is an nfet_01v8_lvt in a deep n-well island, its body on VNB and the n-well on VDD) |
 | `blocks/tia_stage/` | parameter file, xschem schematic and layout script of the gain stage |
 | `blocks/tia/` | xschem top sheet of `tarps_tia`, its two sheets `tia_signal.sch` and `tia_control.sch` with their symbols (written by `tarps.symbol`), the parameter file, written by `tarps.sizing`, and the layout script of the signal path (`layout.py`, run as a script it prints the floorplan's regions); the Verilog-A model `tia.va` with its generated parameters `tia_model.vams` and the subcircuit `tia_model.spice` that places it, and the characterisation, comparison, model and datasheet generators (`characterise.py`, `compare.py`, `model.py`, `datasheet.py`) |
-| `blocks/postamp/` | the post-amplifier's code as it is started: the readers of its ac bench's lower corner and its acquire bench's settling time (`readers.py`) |
+| `blocks/postamp/` | xschem top sheet of `tarps_postamp` and its two sheets `postamp_chain.sch` and `postamp_bias.sch` with their symbols, the parameter file written by the sizing code (`sizing.py`), the ac, noise and acquire bench code (`bench.py`) with its readers (`readers.py`), and the CPU measure of one eye run (`eyecost.py`) |
 | `xschemrc` | the kit's xschem set-up with `blocks/` added to the symbol path; the netlister uses it, and xschem started in the repository's root reads it |
 | `benches/primitives/` | the `devices` deck (each drawn device, extracted, against the kit's model at its drawn size) and the `stage` deck (the gain stage into 100 fF) |
+| `benches/postamp/` | the post-amplifier's command-form ac, noise and acquire benches (their code is `blocks/postamp/bench.py`) |
 | `benches/tia/` | the TIA's ac, noise and psrr decks, and the command-form stb, tc, noise, agc and pwd benches (their code is `tarps/tiabench.py`, `tarps/agcbench.py` and `tarps/pwdbench.py`), and `tia_ac.sch`, the ac bench drawn in xschem around the block's symbol (`tarps/benchsheet.py` runs it) |
 | `signoff/` | configurations, locked limits, open items |
 | `lef/` | committed LEF views, generated by `make views` |
