@@ -195,17 +195,17 @@ The fourth reading covered the post-amplifier and the receiver, by hand numbers 
      - The post-amplifier and receiver sign-off could not fit 30 CPU minutes.
      - The draft's rows counted 72 small-signal eye runs at two input levels, 36 large, 30 mismatch, 60 binding rx runs and 18 stretch rx runs, 35 to 89 CPU minutes at 5 s to 36 s a run, before the preset ramps and the fault reruns.
      - The small-signal eye rows at one level, the rx bench on the TIA's merged-finger netlist, the cost per run measured on the schematic first, and a budget of 35 CPU minutes with bench lengths cut before rows.
-     - The ac, noise and acquire benches took 8.9 CPU minutes in all on the schematic. One schematic eye run at tt (two PRBS7 periods, 40 steps a UI) took 10.5 s of transient and 1.6 s of power-up, about 21 minutes for the 102 eye runs. The eye and rx benches are not built, and the TIA's merged-finger issue is open.
+     - The ac, noise and acquire benches took 9.0 CPU minutes in all on the schematic. One schematic eye run at tt (two PRBS7 periods, 40 steps a UI) took 10.8 s of transient and 1.6 s of power-up, about 21 minutes for the 102 eye runs. The eye and rx benches are not built, and the TIA's merged-finger issue is open.
    * - P3
      - Acquisition is slew-limited and takes milliseconds.
      - Once the sensing point limits, ``ref`` moves at G_i V_lin / C. A behavioural loop with a 0.1 V linear range took 3.2 ms at f_L = 10 kHz and 0.17 ms at 200 kHz to settle within 1 mV after the 0.2 V step, and the draft claimed about 16 us.
      - A new row, acquire, at most 100 us after a 0.2 V step. As built, the level is a linear RC with nothing to slew, so the step settles in about ten time constants.
-     - The acquire row at every point: 27.6 us to 66.2 us on the schematic. The acquire bench's reader fails a run that rings or has not settled (``tests/test_postamp_readers.py``). The receiver's preset is not built.
+     - The acquire row at every point: 27.4 us to 66.1 us on the schematic. The acquire bench's reader fails a run that rings or has not settled (``tests/test_postamp_readers.py``). The receiver's preset is not built.
    * - P4
      - The gain budget fails at the fast, hot corners.
      - The draft's own minimum was 1.3 x 2.5^4 = 34 dB, not 41 dB, and five stages came to 29 dB to 32 dB at ff, 1.35 V, 85 C with the coefficient restored.
-     - More lvt stages, and the sizing code holds the gain at the worst point with the coefficient restored. As built: five lvt stages after the native one, a pre-driver and the output pair; six gave 52 dB to 92 dB but 10.3 mA at the highest point.
-     - The gain row at every point and both input levels: 46.64 dB at worst (sf_rlow, 1.35 V, 85 C, vcm 0.9 V). The sizing code prints each stage's gain at its worst point and compares the whole with the bench, +1.5 % at tt and +2.7 % at the worst point.
+     - More lvt stages, and the sizing code holds the gain at the worst point with the coefficient restored. As built: five lvt stages after the native one, a pre-driver and the output pair; six gave 52 dB to 92 dB in a prototype run but about 10.3 mA at the highest point.
+     - The gain row at every point and both input levels: 46.88 dB at worst (sf_rlow, 1.35 V, 85 C, vcm 0.9 V). The sizing code prints each stage's gain at its worst point and compares the whole with the bench, +1.5 % at tt and +2.7 % at the worst point.
    * - P5
      - The noise row failed with the planned front end, and the bench hid the resistors' noise.
      - A native stage of 20 um at 250 uA with gain 1.6 gave 154 uV at tt and 197 uV to 198 uV at fs_rlow and ff_rlow, 85 C, and the kit's resistor bodies, noiseless in ngspice, hid 15 uV to 20 uV of it.

@@ -2,7 +2,7 @@
 Post-amplifier: chain, level, driver, bias and sizing
 ===================================================
 
-``tarps_postamp`` is the limiting post-amplifier that follows the TIA. It takes the TIA's single-ended ``out`` on ``in``, compares it with ``ref``, the mean of ``in``, and drives ``outp`` and ``outn`` as an open-drain current-steering pair into 50 ohm to vdd on each side. The chain is a native differential pair, five nfet_01v8_lvt pairs with res_xhigh_po loads, a pre-driver and the output pair. A swing loop sets the output pair's tail so that the outputs' mean sits a fixed fraction of vdd below vdd, and a Vgs-over-R reference biases every other tail. ``ref`` follows ``in`` through a 1 Mohm resistor into a 5 pF gate, which sets the lower corner. The block exists as an xschem schematic of two sheets whose sizes all come from ``blocks/postamp/params.toml``, written by the sizing code. It has no layout yet, so signoff judges its rows on the schematic.
+``tarps_postamp`` is the limiting post-amplifier that follows the TIA. It takes the TIA's single-ended ``out`` on ``in``, compares it with ``ref``, the mean of ``in``, and drives ``outp`` and ``outn`` as an open-drain current-steering pair into 50 ohm to vdd on each side. The chain is a native differential pair, five nfet_01v8_lvt pairs with res_xhigh_po loads, a pre-driver and the output pair. A swing loop sets the output pair's tail so that the outputs' mean sits a fixed fraction of vdd below vdd, and a Vgs-over-R reference biases every other tail. ``ref`` follows ``in`` through a 1 Mohm resistor into a gate of about 4 pF, which sets the lower corner. The block exists as an xschem schematic of two sheets whose sizes all come from ``blocks/postamp/params.toml``, written by the sizing code. It has no layout yet, so signoff judges its rows on the schematic.
 
 Ports
 =====
@@ -79,19 +79,19 @@ The chain
      - 50 ohm to vdd outside the block
      - MTD, 40 x 5 um, L 0.5 um, gate from the swing loop
 
-A unit is one 2 um finger of L 0.5 um beside the reference's diode MB (4 units), so the tails carry 8, 4 and 10 times the reference current. Every stage is DC-coupled to the next, so each pair's inputs sit one load drop (I R / 2, 0.2 V to 0.3 V) below vdd, and the lvt tails keep 0.31 V or more of drain voltage at 1.35 V. Five lvt stages follow stage 1, one fewer than the plan's six, because the sizing run with six gave 52 dB to 92 dB and 10.3 mA at the highest-current point (the plan counted six for the gain at the hot, fast points, where five now give 46.6 dB).
+A unit is one 2 um finger of L 0.5 um beside the reference's diode MB (4 units), so the tails carry 8, 4 and 10 times the reference current. Every stage is DC-coupled to the next, so each pair's inputs sit one load drop (I R / 2, 0.2 V to 0.3 V) below vdd. Five lvt stages follow stage 1, one fewer than the plan's six, because a prototype run of the chain with six gave 52 dB to 92 dB and about 10.3 mA at the highest-current point (9.62 mA from vdd with vddo fed apart, and about 0.7 mA on vddo). The plan counted six for the gain at the hot, fast points, where five now give 46.9 dB.
 
-At the worst point of each (sizing run below) stage 1 gives 1.55, each lvt stage 2.36, the pre-driver 2.19 and the output pair 0.87, by hand from the operating point. Their product is 46.6 dB at sf_rlow, 1.35 V, 85 C against the 40 dB row.
+At the worst point of each (sizing run below) stage 1 gives 1.55, each lvt stage 2.36, the pre-driver 2.19 and the output pair 0.89, by hand from the operating point. The bench's gain is 46.9 dB at its worst point, sf_rlow, 1.35 V, 85 C, against the 40 dB row.
 
 Input range
 ===========
 
-``in`` sits from 0.6 V to 1.1 V. At 0.6 V the native pair's sources fall towards the tail, and the sizing code holds the tail in saturation there: 0.399 V of drain voltage over its saturation voltage at worst (fs_rlow, 1.35 V, 85 C). At 1.1 V and 1.35 V the pair's drains have almost no room, and stage 1's gain falls to 0.33 (ff_rlow, 85 C), as the plan foresaw. A high ``in`` comes only with a large signal, so the sizing code asks that the chain's gain there be ten times the gain that just brings the large-signal rows' 300 mV to the limited swing. It is 34.0 dB against 23.3 dB.
+``in`` sits from 0.6 V to 1.1 V. At 0.6 V the native pair's sources fall towards the tail, and the sizing code holds the tail in saturation there: 0.399 V of drain voltage over its saturation voltage at worst (fs_rlow, 1.35 V, 85 C). At 1.1 V and 1.35 V the pair's drains have almost no room, and stage 1's gain falls to 0.33 (ff_rlow, 85 C), as the plan foresaw. A high ``in`` comes only with a large signal, so the sizing code asks that the chain's gain there be ten times the gain that just brings the large-signal rows' 300 mV to the limited swing. It is 34.2 dB against 23.9 dB at the worst point (ff_rlow, 1.35 V, 85 C).
 
 The level and the offset
 ========================
 
-``ref`` is the mean of ``in``: RM, 1 Mohm of res_xhigh_po 0.35 um in eight segments, feeds MC, an nfet_01v8_lvt gate of 6 x 10 um by 10 um (about 5 pF), which stage 1's M1B gate adds to. The response from ``in`` to the outputs is then a first-order high-pass at f_L = 1 / (2 pi RM C). This is the plan's f_L = A_s G_i / (2 pi C) with the sensing point at ``in`` itself (A_s = 1) and G_i = 1 / RM. A 0.2 V step of ``in`` settles as RC: the level first moves at 0.2 V / tau, and the output is back within a tenth of its limited swing once the gain times what is left of the step falls under that band, after tau ln(0.2 V A / (0.1 V_swing)), about 10 tau. Over a run of seven equal bits (11.3 ns) ``ref`` moves 2 mV (1 - exp(-11.3 ns / tau)), 7 uV at the shortest tau, against a tenth of the 4 mV input.
+``ref`` is the mean of ``in``: RM, 1 Mohm of res_xhigh_po 0.35 um in eight segments, feeds MC, an nfet_01v8_lvt gate of 6 x 10 um by 10 um, to which stage 1's M1B gate adds; together they come to 4.2 pF at tt (RM C = 4.19 us by hand). The response from ``in`` to the outputs is then a first-order high-pass at f_L = 1 / (2 pi RM C). This is the plan's f_L = A_s G_i / (2 pi C) with the sensing point at ``in`` itself (A_s = 1) and G_i = 1 / RM. A 0.2 V step of ``in`` settles as RC: the level first moves at 0.2 V / tau, and the output is back within a tenth of its limited swing once the gain times what is left of the step falls under that band, after tau ln(0.2 V A / (0.1 V_swing)), about 10 tau. Over a run of seven equal bits (11.3 ns) ``ref`` moves 2 mV (1 - exp(-11.3 ns / tau)), 7 uV at the shortest tau, against a tenth of the 4 mV input.
 
 This network does not cancel the amplifier's own offset. With the symmetric schematic that offset is zero, so no row of this issue sees it, but random offset in mismatch will show in pwd_mc, and the pending row says so. The plan's integrator was tried first and dropped; the three tries are under "What was tried and dropped".
 
@@ -100,7 +100,33 @@ The driver and the swing loop
 
 The 400 mV differential peak-to-peak row at 50 ohm a side needs 4 mA in the output pair at the lowest-current point, and the 10 mA supply row leaves about 6 mA at the highest. A tail mirrored from a resistor reference spreads too far for that: a resistor from vdd into a diode gave 2.40 to 1 over the 36 points, and the Vgs-over-R reference below gives 2.2 to 1, because res_xhigh_po alone spreads 1.66 to 1 (1700 ohm a square at 85 C against 2454 ohm at 0 C, with the coefficient) and Vgs adds its own spread.
 
-So the tail is set against the outputs themselves. RSA and RSB (60 kohm each) take the mean of ``outp`` and ``outn`` onto ``cm`` over RSC (70 kohm), which equals vdd - 25 ohm times the tail current when the pair steers fully. RTA and RTC divide vddo in the same ratio onto ``tap`` with 9.1 % taken off. A pair of nfet_01v8_lvt (4 x 2 um, L 1 um) with a pfet_01v8_lvt mirror (L 2 um) compares the two and drives MTD's gate, so the tail draws 0.091 vdd / 25 ohm: 4.9 mA at 1.35 V and 6.0 mA at 1.65 V, whatever the process and the resistors. The divided nodes sit near 0.7 vdd, where the pair keeps 0.4 V of drain voltage over its mirror. The first divider (ra 20 kohm, rb 10 kohm, mirror L 0.5 um) sat at 0.5 vdd, and the mirror's systematic offset, 12.5 mV per mA there, put 6.9 mA in the tail at fs_rlow, 1.65 V, 85 C against 5.6 mA meant. The sizing run gives 414 mV of swing at the lowest point (sf_rlow, 1.35 V, 0 C, by hand from the tail current and the load) and 9.17 mA at the highest (fs_rlow, 1.65 V, 85 C, from the ac bench's operating point with vddo fed from vdd). The swing and idd rows themselves come with the eye bench.
+So the tail is set against the outputs themselves. RSA and RSB (60 kohm each) take the mean of ``outp`` and ``outn`` onto ``cm`` over RSC (70 kohm), which equals vdd - 25 ohm times the tail current when the pair steers fully or rests balanced. RTA and RTC divide vddo in the same ratio onto ``tap`` with 9.1 % taken off. A pair of nfet_01v8_lvt (4 x 2 um, L 1 um) with a pfet_01v8_lvt mirror (8 x 4 um, L 2 um) compares the two and drives MTD's gate, so the tail is meant to draw 0.091 vdd / 25 ohm, 4.91 mA at 1.35 V and 6.01 mA at 1.65 V, whatever the process and the resistors. The divided nodes sit near 0.7 vdd, where the pair has room under its mirror. One millivolt of the loop's own offset is 0.057 mA of tail, so the mirror took four tries:
+
+.. list-table:: The swing loop's mirror, tail current at the lowest and highest points of the sizing runs
+   :header-rows: 1
+
+   * - divider, mirror
+     - least tail
+     - most tail
+     - what set it
+   * - to 0.5 vdd, 2 x 2 um at L 0.5 um, 8.5 % (prototype of six lvt stages)
+     - 4.23 mA
+     - 6.93 mA (fs_rhigh, 1.65 V, 85 C)
+     - the mirror's offset, 12.5 mV a mA at this division; 5.61 mA was meant there
+   * - to 0.7 vdd, 2 x 2 um at L 2 um, 9.1 %
+     - 4.14 mA (sf_rlow, 1.35 V, 0 C)
+     - not recorded
+     - the mirror's diode needed 0.94 V of gate drive at sf_rlow, 1.35 V, 0 C and left the pair 0.12 V of drain voltage
+   * - to 0.7 vdd, 4 x 4 um at L 0.5 um, 9.1 %
+     - 4.68 mA
+     - 7.60 mA (fs_rlow, 1.65 V, 85 C)
+     - channel-length modulation of the short mirror; 10.64 mA of supply there
+   * - to 0.7 vdd, 8 x 4 um at L 2 um, 9.1 % (drawn)
+     - 4.71 mA
+     - 6.43 mA
+     - within 4 % under and 7 % over the design value
+
+The sizing run gives 441 mV of swing at the lowest point (sf_rlow, 1.35 V, 0 C, by hand: twice the tail current times the load) and 9.52 mA of supply at the highest (fs_rlow, 1.65 V, 85 C, from the ac bench's operating point with vddo fed from vdd). The swing and idd rows themselves come with the eye bench.
 
 Bias
 ====
@@ -112,7 +138,7 @@ Sizing code
 
 ``python3 -m blocks.postamp.sizing`` (``make postamp-sizing``) turns the choices in its ``DESIGN`` into ``blocks/postamp/params.toml``, netlists the sheets with those sizes, and runs the benches' own code at tt (1.5 V, 27 C) and at all 36 points with the res_xhigh_po coefficient restored. It uses the TIA's helpers for the kit header, the resistor lengths and the temperature rescale. Each run starts from a power-up transient, because plain operating points on this netlist landed on false solutions of the res_xhigh_po voltage coefficient (a stage output at 15 V, 0.55 A from vdd). By hand it computes each stage's gain (gm times the load in parallel with 1/gds), each node's pole (the next gate's intrinsic and overlap capacitance with Miller on the gate-drain overlap, the drain junction, half the load resistor's polysilicon capacitance), f_L from RM and the gate capacitance on ``ref``, and the white input noise of every stage referred through the gains before it (gamma 1.0, the 150 ohm source included, flicker noise left out). It prints each check and exits 1 while one fails.
 
-.. list-table:: Hand against the benches, sizing run of e65656e's tree (all 29 checks pass)
+.. list-table:: Hand against the benches, sizing run of 1c26f49 (all 29 checks pass)
    :header-rows: 1
 
    * - figure
@@ -122,24 +148,24 @@ Sizing code
      - difference
    * - gain
      - tt, 1.5 V, 27 C, vcm 0.6 V
-     - 2560
-     - 2523
+     - 2597
+     - 2559
      - +1.5 %
    * - gain
      - sf_rlow, 1.35 V, 85 C, vcm 0.9 V (least)
-     - 220.7
-     - 214.9
+     - 226.8
+     - 220.8
      - +2.7 %
    * - bw
      - tt
      - 816.5 MHz
-     - 715.8 MHz
+     - 715.3 MHz
      - +14.1 %
    * - bw
      - ss_rhigh, 1.65 V, 0 C, vcm 0.6 V (least)
      - 637.5 MHz
-     - 535.5 MHz
-     - +19.0 %
+     - 535.3 MHz
+     - +19.1 %
    * - f_L
      - tt
      - 38.03 kHz
@@ -161,12 +187,12 @@ Sizing code
      - 171.1 uV
      - -15.9 %
 
-All agree within the 25 % that the issue sets, so a factor of two in any of them fails. The hand bandwidth is high because the model leaves out the wiring and the resistor heads' capacitance and treats the poles as real and apart. The hand noise is low because it leaves out flicker noise and the later stages' own load capacitance. ``tests/test_postamp_spice.py`` repeats the gain and f_L comparison at tt in the test run. The acquisition time by hand, 41.8 us at tt at 0.75 V, sits beside the acquire bench's 46.7 us at tt at 0.6 V (a run of an earlier sizing, not the sign-off run).
+All agree within the 25 % that the issue sets, so a factor of two in any of them fails. The hand bandwidth is high because the model leaves out the wiring and the resistor heads' capacitance and treats the poles as real and apart. The hand noise is low because it leaves out flicker noise and the later stages' own load capacitance. ``tests/test_postamp_spice.py`` repeats the gain and f_L comparison at tt in the test run. The acquisition time by hand (``sizing.acquire_us``), 42.0 us at tt from the operating point at 0.6 V, sits 10.6 % under the acquire bench's 47.0 us at tt, in one run of each on 1c26f49's build.
 
 Results on the schematic
 ========================
 
-From ``signoff run signoff/postamp.toml`` on e65656e's tree (SIGNOFF OPEN, only pending rows open). Every figure is on the schematic with the res_xhigh_po coefficient restored, and noise with the body noise restored as well.
+From ``signoff run signoff/postamp.toml`` on the build of 1c26f49 (SIGNOFF OPEN, only pending rows open). Every figure is on the schematic with the res_xhigh_po coefficient restored, and noise with the body noise restored as well.
 
 .. list-table::
    :header-rows: 1
@@ -179,16 +205,16 @@ From ``signoff run signoff/postamp.toml`` on e65656e's tree (SIGNOFF OPEN, only 
      - range
    * - gain
      - 40 dB or more
-     - 46.64 dB
+     - 46.88 dB
      - sf_rlow, 1.35 V, 85 C, vcm 0.9 V
-     - 6.64 dB
-     - 46.64 dB to 82.01 dB
+     - 6.88 dB
+     - 46.88 dB to 82.11 dB
    * - bw
      - 450 MHz or more
-     - 535.5 MHz
+     - 535.3 MHz
      - ss_rhigh, 1.65 V, 0 C, vcm 0.6 V
-     - 85.5 MHz
-     - 535.5 MHz to 1049 MHz
+     - 85.3 MHz
+     - 535.3 MHz to 1048 MHz
    * - flow
      - 10 kHz to 200 kHz
      - 26.33 kHz and 48.34 kHz
@@ -203,17 +229,17 @@ From ``signoff run signoff/postamp.toml`` on e65656e's tree (SIGNOFF OPEN, only 
      - 89.5 uV to 171.1 uV
    * - acquire
      - 100 us or less
-     - 66.24 us
+     - 66.09 us
      - fs_rhigh, 1.65 V, 0 C
-     - 33.8 us
-     - 27.6 us to 66.2 us
+     - 33.9 us
+     - 27.4 us to 66.1 us
 
-The gain varies from 46.6 dB to 82.0 dB, because gm R of each lvt stage follows the process and the temperature. The eye rows, the supply-current row and the receiver's rows are pending until their benches exist, and every row stays pending until the layout is drawn and extracted.
+The gain varies from 46.9 dB to 82.1 dB, because gm R of each lvt stage follows the process and the temperature. The eye rows, the supply-current row and the receiver's rows are pending until their benches exist, and every row stays pending until the layout is drawn and extracted.
 
 CPU
 ===
 
-Measured on this machine with one ngspice thread, each run including its power-up transient (1.6 s of it). The sign-off run above took 514 s of user time and 20 s of system time on all its benches, 8.9 CPU minutes against the post-amplifier's 35.
+Measured on this machine with one ngspice thread, one run of each at ss_rhigh, 1.65 V, 0 C beside the sign-off run, each including its power-up transient (1.6 s of it). The sign-off run above took 521 s of user time and 20 s of system time, 9.0 CPU minutes against the post-amplifier's 35.
 
 .. list-table::
    :header-rows: 1
@@ -223,19 +249,19 @@ Measured on this machine with one ngspice thread, each run including its power-u
      - runs
      - CPU for the rows
    * - ac
-     - 1.9 s
+     - 2.0 s
      - 72
-     - 137 s
+     - 145 s
    * - noise
-     - 1.9 s
+     - 2.0 s
      - 36
-     - 68 s
+     - 71 s
    * - acquire
-     - 8.1 s
+     - 8.8 s
      - 36
-     - 290 s
+     - 318 s
    * - eye, first measure
-     - 10.5 s transient and 1.6 s power-up
+     - 10.8 s transient and 1.6 s power-up
      - 102 (72 and 30 in mismatch), not built
      - about 21 minutes
 
@@ -244,10 +270,13 @@ The eye figure is one run of ``python3 -m blocks.postamp.eyecost`` (``make posta
 What was tried and dropped
 ==========================
 
-- **The integrator loop, sensing at stage 3.** A_s near 10, a degenerated nfet_01v8_lvt pair into pfet_01v8_lvt diodes, with the output current divided by 16 into ``ref`` on 5 pF. The pfet and nfet output mirrors sit at different drain voltages from their diodes as ``ref`` moves, which unbalanced the pair's currents by 6 % and left 8 mV at the sensing point at tt. The four stages after it amplified that into saturation, and the gain at 10 MHz was 0.05.
-- **The same with a stacked nmos diode and 20 kohm of degeneration.** 2.8 mV was left at the sensing point, still enough to saturate the later stages, and the operating points at many of the 36 points landed on false solutions with ``ref`` at a rail.
+These were prototype runs of a flat netlist of the same chain, not kept, at the 36 points with the coefficient restored unless a point is named.
+
+- **The integrator loop, sensing at stage 3.** A_s near 10, a degenerated nfet_01v8_lvt pair into pfet_01v8_lvt diodes, with the output current divided by 16 into ``ref`` on 5 pF. The pfet and nfet output mirrors sit at different drain voltages from their diodes as ``ref`` moves, which unbalanced the pair's currents by 6 % and left 8 mV at the sensing point at tt (2.8 mV at fs_rhigh, 1.65 V, 0 C with 100 kohm of degeneration). The four stages after it amplified that into saturation, and the gain at 10 MHz was 0.05.
+- **The same with a stacked nmos diode and 20 kohm of degeneration,** to bring the mirrors' drain voltages together. The operating points at many of the 36 points landed on false solutions with ``ref`` at a rail, so its offset was never read.
 - **Sensing at the end.** With A_s near 1000, f_L of 80 kHz and a linear range of 0.4 V, the slew-limited acquisition 0.2 V A_s / (2 pi f_L V_lin) comes to about 1 ms (hand figure, not simulated), ten times the acquire row.
 - **A tail from a resistor from vdd into a diode,** and from the Vgs-over-R reference: 2.40 and 2.2 to 1 over the 36 points, against about 1.5 that the swing and supply rows allow together.
-- **Six lvt stages**: 10.3 mA at the highest point with the swing loop's first divider.
+- **Six lvt stages**: about 10.3 mA at the highest point in a prototype run, with the swing loop's first divider.
+- **The swing loop's first three mirrors**, in the table under "The driver and the swing loop".
 
 The amplifier's own offset will need a loop that cancels it without slowing the level: sensing at the end with its own slow integrator that trims ``ref`` or stage 1's loads, while RM and MC keep the acquisition. That is not built.
