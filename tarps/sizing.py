@@ -74,14 +74,17 @@ GATE_WIDTH = 0.35
 WIDTH_TRIM_UM = 0.056
 
 
-def limits(path=LIMITS):
-    """The corners and the rows we size against, from the locked limits file."""
+ROWS = ("zt", "bw", "noise", "idd", "sensitivity", "onset")
+
+
+def limits(path=LIMITS, needed=ROWS):
+    """The corners and the rows we size against (needed), from a locked limits file."""
     try:
         table = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ValueError(f"{path}: {error}") from error
     rows = {row["name"]: row for row in table.get("spec", [])}
-    for name in ("zt", "bw", "noise", "idd", "sensitivity", "onset"):
+    for name in needed:
         if name not in rows:
             raise ValueError(f"{path}: no spec row {name}")
     corners = {corner["name"]: corner for corner in table.get("corner", [])}
@@ -819,12 +822,17 @@ def main(argv=None):
     params, summary, found, results = run(args.work, write_params=not args.no_write, jobs=args.jobs)
     for key, value in summary.items():
         print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
+    return 1 if report(found) else 0
+
+
+def report(found, width=10):
+    """Prints each sizing check (name, value, limit, passed, where) as pass or FAIL; the count that fail."""
     failed = 0
     for name, value, limit, ok, where in found:
-        print(f"{'pass' if ok else 'FAIL'}  {name:22s} {value:10.3f}  {limit:>10s}  {where}")
+        print(f"{'pass' if ok else 'FAIL'}  {name:22s} {value:10.3f}  {limit:>{width}s}  {where}")
         failed += not ok
     print(f"{failed} of {len(found)} sizing checks fail")
-    return 1 if failed else 0
+    return failed
 
 
 if __name__ == "__main__":

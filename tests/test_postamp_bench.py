@@ -131,3 +131,73 @@ def test_cascade_hand():
 def test_acquire_hand():
     # tau 5 us, gain 1000, swing 0.25 V: 0.5 us + 5 us x ln(0.2 x 1000 / 0.025) = 0.5 + 5 x 8.987 = 45.44 us
     assert sizing.acquire_us(5e-6, 1000, 0.25) == pytest.approx(45.44, rel=1e-3)
+
+
+# the sizing checks, on made-up results just inside and just past each limit
+
+ROWS = {"gain": {"min": 40}, "bw": {"min": 450}, "flow": {"min": 10, "max": 200}, "noise": {"max": 200},
+        "acquire": {"max": 100}, "swing": {"min": 400}, "idd": {"max": 10}}
+
+
+def made_up(**change):
+    """tt and two more points with comfortable figures; change sets one figure at the second point."""
+    def one(name, vdd):
+        figures = {"gain_db": 50.0, "bw_mhz": 600.0, "flow_khz": 30.0, "idd_ma": 9.0}
+        hand = {"gains": [1.5] + [2.4] * 5 + [2.2, 0.9], "gain": 10 ** 2.5, "bw_mhz": 650.0, "flow_khz": 31.0,
+                "swing_v": 0.22, "slew_v_per_s": 4e4, "ripple_v": 1e-5}
+        result = {"point": (name, name, "typ", vdd, 27), "ac": {vcm: dict(figures) for vcm in sizing.ROW_VCM},
+                  "hand": {vcm: dict(hand) for vcm in sizing.ROW_VCM}, "noise": 150.0, "hand_noise": 140.0,
+                  "acquire": {"acquire_us": 60.0}}
+        if vdd == min(sizing.SUPPLIES):
+            device = {"vds": 0.5, "vdsat": 0.1}
+            result["range"] = {vcm: {"tail1": dict(device), "m1": dict(device)} for vcm in sizing.RANGE_VCM}
+            result.update(range_gain=1000.0, range_swing=0.25, range_stage1=0.3)
+        return result
+    results = [one("tt", 1.5), one("a", 1.35), one("b", 1.65)]
+    target = results[1]
+    for key, value in change.items():
+        if key in ("gain_db", "bw_mhz", "flow_khz", "idd_ma"):
+            target["ac"][0.9][key] = value
+        elif key in ("swing_v", "ripple_v"):
+            target["hand"][0.6][key] = value
+        elif key == "acquire_us":
+            target["acquire"][key] = value
+        elif key == "noise":
+            target["noise"] = value
+            target["hand_noise"] = value
+        elif key == "hand_gain":
+            target["hand"][0.9]["gain"] = value
+    return results
+
+
+def verdict(name, **change):
+    found = {check[0]: check for check in sizing.checks(made_up(**change), ROWS)}
+    return found[name][3]
+
+
+@pytest.mark.parametrize("name, key, inside, outside", [
+    ("gain_db", "gain_db", 40.01, 39.99),
+    ("bw_mhz", "bw_mhz", 450.1, 449.9),
+    ("flow_least_khz", "flow_khz", 10.01, 9.99),
+    ("flow_most_khz", "flow_khz", 199.9, 200.1),
+    ("acquire_us", "acquire_us", 99.9, 100.1),
+    ("noise_uv", "noise", 199.9, 200.1),
+    ("swing_mv", "swing_v", 0.20001, 0.19999),
+    ("idd_ma", "idd_ma", 9.99, 10.01),
+    ("ripple_mv", "ripple_v", 0.399e-3, 0.401e-3),
+])
+def test_check_limits(name, key, inside, outside):
+    assert verdict(name, **{key: inside}) is True
+    assert verdict(name, **{key: outside}) is False
+
+
+def test_check_agreement():
+    # the worst gain point is the second one; its hand gain 25 % over the bench's passes, a factor of two fails
+    bench_gain = 10 ** (39.0 / 20)
+    assert verdict("agree_gain_worst", gain_db=39.0, hand_gain=bench_gain * 1.249) is True
+    assert verdict("agree_gain_worst", gain_db=39.0, hand_gain=bench_gain * 2) is False
+
+
+def test_check_garbled():
+    with pytest.raises(ValueError, match="not a number"):
+        sizing.checks(made_up(gain_db=float("nan")), ROWS)

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tarps import kit, tempco
+from tarps import kit, tempco, tiabench
 
 from . import readers
 
@@ -214,17 +214,8 @@ def acquire(text, header, vdd, folder, vcm=ACQUIRE_VCM):
 
 
 def environment():
-    """The run's corner from signoff's variables; a missing one stops the bench."""
-    names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_RES")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise RuntimeError(f"not set: {', '.join(missing)}")
-    run = {"netlist": Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
-           "header": Path(os.environ["SIGNOFF_HEADER"]).read_text(),
-           "folder": Path(os.environ["SIGNOFF_DIR"]),
-           "vdd": float(os.environ["SIGNOFF_VDD"]),
-           "temp": float(os.environ["SIGNOFF_TEMP"]),
-           "res": os.environ["SIGNOFF_RES"]}
+    """The run's corner from signoff's variables, as the TIA's command benches read them, and vcm where it is set."""
+    run = tiabench.environment()
     if os.environ.get("SIGNOFF_VCM"):
         run["vcm"] = float(os.environ["SIGNOFF_VCM"])
     return run

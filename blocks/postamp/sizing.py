@@ -7,7 +7,6 @@ benches on the schematic, and the two must agree within AGREE.
 
 import argparse
 import math
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -114,20 +113,12 @@ def schematic(params):
     return netlist.schematic("postamp", params)
 
 
+ROWS = ("gain", "bw", "flow", "noise", "acquire", "swing", "idd")
+
+
 def limits(path=LIMITS):
     """The post-amplifier's corners and rows from the locked limits file."""
-    try:
-        table = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ValueError(f"{path}: {error}") from error
-    rows = {row["name"]: row for row in table.get("spec", [])}
-    for name in ("gain", "bw", "flow", "noise", "acquire", "swing", "idd"):
-        if name not in rows:
-            raise ValueError(f"{path}: no spec row {name}")
-    corners = {corner["name"]: corner for corner in table.get("corner", [])}
-    if "tt" not in corners:
-        raise ValueError(f"{path}: no tt corner")
-    return rows, corners
+    return tia_sizing.limits(path, ROWS)
 
 
 def points(corners):
@@ -484,12 +475,7 @@ def main(argv=None):
     for name in ("gain_tt_db", "bw_tt_mhz", "flow_tt_khz", "noise_tt_uv", "acquire_tt_us", "idd_tt_ma",
                  "driver_tail_least_ma", "driver_tail_most_ma"):
         print(f"{name} = {summary[name]:.4g}")
-    failed = 0
-    for name, value, limit, ok, where in found:
-        print(f"{'pass' if ok else 'FAIL'}  {name:22s} {value:10.3f}  {limit:>12s}  {where}")
-        failed += not ok
-    print(f"{failed} of {len(found)} sizing checks fail")
-    return 1 if failed else 0
+    return 1 if tia_sizing.report(found, width=12) else 0
 
 
 if __name__ == "__main__":
