@@ -131,7 +131,7 @@ The sizing run gives 441 mV of swing at the lowest point (sf_rlow, 1.35 V, 0 C, 
 Bias
 ====
 
-The reference makes I = Vgs(MN1) / RR. MN1 (nfet_01v8_lvt, 8 x 10 um, L 0.5 um) carries the current of RD (100 kohm from vdd, four segments) and its gate sits on RR (10 kohm). MN2, a native device (4 x 4 um, L 0.5 um), passes RR's current and closes the loop, and a pfet_01v8_lvt pair (8 x 5 um, L 0.5 um) mirrors it into MB, whose gate ``nb`` feeds every tail but MTD's. A gate at 0 V leaves MN1 off and MN2 fully on, so the loop starts itself. Vgs falls about 1 mV/K and res_xhigh_po about 0.25 %/K, so the current barely moves with temperature and follows the process and RR's corner, and each stage's load drop I R follows Vgs. The pfet_01v8 was not used: its threshold near 0.98 V at tt leaves nothing at 1.35 V, while pfet_01v8_lvt conducts 172 uA at 1.0 V of gate drive (4 um, L 0.5 um). The layout will need a pfet_01v8_lvt generator, which the library does not have yet.
+The reference makes I = Vgs(MN1) / RR. MN1 (nfet_01v8_lvt, 8 x 10 um, L 0.5 um) carries the current of RD (100 kohm from vdd, four segments) and its gate sits on RR (10 kohm). MN2, a native device (4 x 4 um, L 0.5 um), passes RR's current and closes the loop, and a pfet_01v8_lvt pair (8 x 5 um, L 0.5 um) mirrors it into MB, whose gate ``nb`` feeds every tail but MTD's. A gate at 0 V leaves MN1 off and MN2 fully on, so the loop starts itself, as every bench's power-up transient from 0 V shows. Vgs falls about 1 mV/K and res_xhigh_po about 0.25 %/K, so the two drifts partly cancel in the current (a reading of the devices' coefficients, not a run), which follows the process and RR's corner, and each stage's load drop I R follows Vgs. The pfet_01v8 was not used: its threshold near 0.98 V at tt leaves nothing at 1.35 V, while pfet_01v8_lvt conducts 172 uA at 1.0 V of gate drive (4 um, L 0.5 um). The layout will need a pfet_01v8_lvt generator, which the library does not have yet.
 
 Sizing code
 ===========

@@ -201,3 +201,24 @@ def test_check_agreement():
 def test_check_garbled():
     with pytest.raises(ValueError, match="not a number"):
         sizing.checks(made_up(gain_db=float("nan")), ROWS)
+
+
+# the eye CPU measure's source
+
+def test_eyecost_source():
+    from blocks.postamp import eyecost
+    text = eyecost.source(0.75, 0.004)
+    values = [float(word) for word in text[text.index("(") + 1:text.rindex(")")].split()]
+    times, levels = values[0::2], values[1::2]
+    assert text.startswith("Vin src 0 pwl(")
+    assert min(levels) == pytest.approx(0.748) and max(levels) == pytest.approx(0.752)
+    # PRBS7 has 64 ones in 127 bits, so it starts at 0.748 + 0.004 x 64 / 127
+    assert levels[0] == pytest.approx(0.748 + 0.004 * 64 / 127)
+    assert times[-1] == pytest.approx(2 * 127 / 622.08e6)
+    assert all(later >= earlier for earlier, later in zip(times, times[1:]))
+
+
+def test_eyecost_needs_a_netlist(tmp_path):
+    from blocks.postamp import eyecost
+    with pytest.raises(OSError):
+        eyecost.run(tmp_path / "missing.spice", tmp_path)
