@@ -1,6 +1,6 @@
-==================
-TIA design review
-==================
+====================================
+TIA and post-amplifier design review
+====================================
 
 The first plan of the TIA was read three times, each reading looking for one kind of failure: ordinary operation, limits and mode changes, and budgets. The readings worked from the requirements and the plan alone, with hand calculations and small ngspice runs of the schematic on the kit's models at the plan's initial sizes. No layout was extracted, so every number below is pre-layout. Every finding changed the plan, and the fix given is the one that the TARPS architecture now carries.
 
