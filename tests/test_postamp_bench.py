@@ -39,14 +39,18 @@ def test_final_nodes_garbled(table, match):
 
 
 def test_operating_point():
-    found = bench.operating_point("v(outp) = 1.36\ni(vdd) = -7.9e-03\n@m.x[gm] = 2e-3\n", 1.5)
-    assert found["i(vdd)"] == -7.9e-3 and found["@m.x[gm]"] == 2e-3
+    found = bench.operating_point("v(outp) = 1.36\ni(vdd) = -7.9e-03\n@m.x[gm] = 2e-3\nx1.xchain.n6 = 1.59\n"
+                                  "vdd#branch = -0.55\n", 1.5)
+    assert found["i(vdd)"] == -7.9e-3 and found["@m.x[gm]"] == 2e-3 and found["x1.xchain.n6"] == 1.59
 
 
 @pytest.mark.parametrize("output, match", [
     ("v(outp) = 15.2\n", "outside 0 V to 1.5 V"),
     ("v(outp) = -0.2\n", "outside"),
     ("i(vdd) = -0.5\n", "no operating point"),
+    # print all gives bare node names: an inner node on a false solution is refused, branches are not nodes
+    ("v(outp) = 1.36\nx1.xchain.n6 = 15.2\n", "x1.xchain.n6 at 15.2 V"),
+    ("x1.xchain.n6 = -0.11\nvdd#branch = -0.55\n", "x1.xchain.n6 at -0.11 V"),
     ("", "no operating point"),
 ])
 def test_operating_point_refused(output, match):

@@ -19,7 +19,6 @@ from tarps import kit, tempco, tiabench
 from . import readers
 
 CELL = "tarps_postamp"
-PORTS = "in outp outn vdd vdd vss"         # vddo is fed from vdd, as the specification's benches do
 SOURCE_OHM = 150
 LOAD_OHM = 50
 LOAD_F = 1e-12
@@ -107,9 +106,11 @@ OP = re.compile(r"^(\S+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
 def operating_point(output, vdd):
-    """The node voltages ngspice printed after op; refused outside the supply range."""
+    """The values ngspice printed after op, every node's voltage among them (``print all`` gives bare node names,
+    ``print v(x)`` gives v(x)); refused when any node lies outside the supply range."""
     values = {name.lower(): float(value) for name, value in OP.findall(output)}
-    nodes = {name: value for name, value in values.items() if name.startswith("v(")}
+    nodes = {name: value for name, value in values.items()
+             if name.startswith("v(") or not any(mark in name for mark in "()#@[")}
     if not nodes:
         raise ValueError("the run printed no operating point")
     for name, value in nodes.items():
@@ -119,6 +120,8 @@ def operating_point(output, vdd):
 
 
 PRINTED = "v(outp) v(outn) v(in) v(x1.ref) v(x1.nb) i(vdd)"
+# every node of the operating point, each judged against the supply range
+EVERY_NODE = "print all\n"
 
 
 def operating(text, header, vdd, vcm, folder, probes=()):
@@ -126,7 +129,7 @@ def operating(text, header, vdd, vcm, folder, probes=()):
     folder = Path(folder)
     nodes = preset(text, header, vdd, vcm, folder / "preset")
     deck = (f"* post-amplifier operating point\n{header}{text}\n" + surroundings(vdd, f"Vin src 0 dc {vcm}")
-            + nodesets(nodes) + f".control\nop\nprint {' '.join((PRINTED,) + tuple(probes))}\n.endc\n.end\n")
+            + nodesets(nodes) + f".control\nop\n{EVERY_NODE}print {' '.join((PRINTED,) + tuple(probes))}\n.endc\n.end\n")
     return operating_point(kit.ngspice(deck, folder), vdd)
 
 
@@ -158,7 +161,7 @@ def ac(text, header, vdd, vcm, folder, probes=()):
     nodes = preset(text, header, vdd, vcm, folder / "preset")
     deck = (f"* post-amplifier ac\n{header}{text}\n" + surroundings(vdd, f"Vin src 0 dc {vcm} ac 1")
             + nodesets(nodes)
-            + f".control\nop\nprint {' '.join((PRINTED,) + tuple(probes))}\nac dec 20 1k 10g\nwrdata ac.txt mag(v(outp)-v(outn))\n.endc\n.end\n")
+            + f".control\nop\n{EVERY_NODE}print {' '.join((PRINTED,) + tuple(probes))}\nac dec 20 1k 10g\nwrdata ac.txt mag(v(outp)-v(outn))\n.endc\n.end\n")
     output = kit.ngspice(deck, folder)
     op = operating_point(output, vdd)
     data = np.loadtxt(folder / "ac.txt", ndmin=2)
@@ -179,7 +182,7 @@ def noise(text, header, vdd, res, vcm, folder):
         raise RuntimeError("no res_xhigh_po in the netlist to give noise")
     deck = (f"* post-amplifier noise\n{header}{noisy}\n" + surroundings(vdd, f"Vin src 0 dc {vcm} ac 1")
             + nodesets(nodes)
-            + f".control\nop\nprint {PRINTED}\nnoise v(outp,outn) Vin dec 50 {NOISE_FROM_HZ:g} {NOISE_TO_HZ:g}\n"
+            + f".control\nop\n{EVERY_NODE}print {PRINTED}\nnoise v(outp,outn) Vin dec 50 {NOISE_FROM_HZ:g} {NOISE_TO_HZ:g}\n"
               "setplot noise2\nprint inoise_total onoise_total\n.endc\n.end\n")
     output = kit.ngspice(deck, folder)
     operating_point(output.split("inoise_total")[0], vdd)
@@ -199,9 +202,9 @@ def acquire(text, header, vdd, folder, vcm=ACQUIRE_VCM):
     top = vcm + ACQUIRE_STEP_V
     source = f"Vin src 0 pwl(0 {vcm} {ACQUIRE_AT_S} {vcm} {ACQUIRE_AT_S + ACQUIRE_EDGE_S} {top})"
     deck = (f"* post-amplifier acquisition\n{header}{text}\n" + surroundings(vdd, source) + nodesets(nodes)
-            + ".control\nset wr_singlescale\n"
+            + f".control\nset wr_singlescale\nop\n{EVERY_NODE}print {PRINTED}\n"
               f"tran 5n {ACQUIRE_STOP_S} 0 {ACQUIRE_STEP_MAX_S}\nwrdata acquire.txt v(outp)-v(outn)\n.endc\n.end\n")
-    kit.ngspice(deck, folder)
+    operating_point(kit.ngspice(deck, folder).split("Initial Transient Solution")[0], vdd)
     data = np.loadtxt(folder / "acquire.txt", ndmin=2)
     if data.shape[1] < 2:
         raise ValueError("the acquire table has fewer than two columns")
