@@ -147,11 +147,12 @@ def made_up(**change):
     """tt and two more points with comfortable figures; change sets one figure at the second point."""
     def one(name, vdd):
         figures = {"gain_db": 50.0, "bw_mhz": 600.0, "flow_khz": 30.0, "idd_ma": 9.0}
-        hand = {"gains": [1.5] + [2.4] * 5 + [2.2, 0.9], "gain": 10 ** 2.5, "bw_mhz": 650.0, "flow_khz": 31.0,
+        hand = {"gains": [1.5] + [2.4] * 5 + [2.2, 0.9], "gain": 10 ** 2.5, "gain_db": 50.0, "bw_mhz": 650.0, "flow_khz": 31.0,
                 "swing_v": 0.22, "slew_v_per_s": 4e4, "ripple_v": 1e-5}
         result = {"point": (name, name, "typ", vdd, 27), "ac": {vcm: dict(figures) for vcm in sizing.ROW_VCM},
                   "hand": {vcm: dict(hand) for vcm in sizing.ROW_VCM}, "noise": 150.0, "hand_noise": 140.0,
-                  "acquire": {"acquire_us": 60.0}}
+                  "acquire": {"acquire_us": 30.0}, "hand_acquire": 28.0,
+                  "powerup": {"ref_ua": 40.0, "startup_v": 0.002}}
         if vdd == min(sizing.SUPPLIES):
             device = {"vds": 0.5, "vdsat": 0.1}
             result["range"] = {vcm: {"tail1": dict(device), "m1": dict(device)} for vcm in sizing.RANGE_VCM}
@@ -166,6 +167,11 @@ def made_up(**change):
             target["hand"][0.6][key] = value
         elif key == "acquire_us":
             target["acquire"][key] = value
+            target["hand_acquire"] = value
+        elif key == "hand_acquire":
+            target["hand_acquire"] = value
+        elif key in ("ref_ua", "startup_v"):
+            target["powerup"][key] = value
         elif key == "noise":
             target["noise"] = value
             target["hand_noise"] = value
@@ -174,8 +180,8 @@ def made_up(**change):
     return results
 
 
-def verdict(name, **change):
-    found = {check[0]: check for check in sizing.checks(made_up(**change), ROWS)}
+def verdict(name, extra=(), **change):
+    found = {check[0]: check for check in sizing.checks(made_up(**change), ROWS, extra)}
     return found[name][3]
 
 
@@ -183,12 +189,21 @@ def verdict(name, **change):
     ("gain_db", "gain_db", 40.01, 39.99),
     ("bw_mhz", "bw_mhz", 450.1, 449.9),
     ("flow_least_khz", "flow_khz", 10.01, 9.99),
-    ("flow_most_khz", "flow_khz", 199.9, 200.1),
-    ("acquire_us", "acquire_us", 99.9, 100.1),
+    ("flow_most_khz", "flow_khz", 189.9, 190.1),
+    ("acquire_us", "acquire_us", 49.9, 50.1),
     ("noise_uv", "noise", 199.9, 200.1),
     ("swing_mv", "swing_v", 0.20001, 0.19999),
     ("idd_ma", "idd_ma", 9.99, 10.01),
     ("ripple_mv", "ripple_v", 0.399e-3, 0.401e-3),
+    # the other points sit at 50 dB, so the spread is taken against them in both orders
+    ("gain_spread_db", "gain_db", 61.99, 62.01),
+    ("gain_spread_db", "gain_db", 38.01, 37.99),
+    # tt's reference runs at 40 uA; a quarter of it is the floor
+    ("powerup_reference", "ref_ua", 10.01, 9.99),
+    ("startup_off_mv", "startup_v", 0.0999, 0.1001),
+    # the bench's 30 us, the hand figure 25 % either side
+    ("agree_acquire_worst", "hand_acquire", 37.49, 37.51),
+    ("agree_acquire_worst", "hand_acquire", 22.51, 22.49),
 ])
 def test_check_limits(name, key, inside, outside):
     assert verdict(name, **{key: inside}) is True
@@ -200,6 +215,38 @@ def test_check_agreement():
     bench_gain = 10 ** (39.0 / 20)
     assert verdict("agree_gain_worst", gain_db=39.0, hand_gain=bench_gain * 1.249) is True
     assert verdict("agree_gain_worst", gain_db=39.0, hand_gain=bench_gain * 2) is False
+
+
+def test_check_agreement_most():
+    # the greatest gain is at the second point; its hand gain a quarter over passes, a factor of two fails
+    bench_gain = 10 ** (55.0 / 20)
+    assert verdict("agree_gain_most", gain_db=55.0, hand_gain=bench_gain * 1.249) is True
+    assert verdict("agree_gain_most", gain_db=55.0, hand_gain=bench_gain * 2) is False
+
+
+def test_check_powerup_outside_grid():
+    # a point outside the rows' grid (tt at 125 C) whose reference stayed off fails the power-up checks
+    off = {"point": ("tt", "tt", "typ", 1.5, 125), "powerup": {"ref_ua": 0.0, "startup_v": 1.5}}
+    assert verdict("powerup_reference", extra=[off]) is False
+    assert verdict("startup_off_mv", extra=[off]) is False
+    assert verdict("powerup_reference") is True
+
+
+def test_reference_state():
+    # 60 mV on rs at tt and 27 C; rs is drawn for 1200 ohm, so about 50 uA
+    params = sizing.design()
+    nodes = {sizing.SOURCE_NET: 0.06, sizing.STARTUP_NET: 0.001}
+    state = sizing.reference_state(nodes, params, "typ", 27)
+    assert state["ref_ua"] == pytest.approx(50, rel=0.03)
+    assert state["startup_v"] == 0.001
+    with pytest.raises(ValueError, match="no x1.xbias.su"):
+        sizing.reference_state({sizing.SOURCE_NET: 0.06}, params, "typ", 27)
+
+
+def test_gain_table():
+    lines = sizing.gain_table(made_up(gain_db=47.5))
+    assert len(lines) == 1 + 3 * len(sizing.ROW_VCM)
+    assert "47.50" in lines[3] + lines[4]
 
 
 def test_check_garbled():

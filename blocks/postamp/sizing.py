@@ -35,17 +35,23 @@ RANGE_OVERDRIVE = 10           # the chain's gain there against the gain that ju
 SWING_MIN_V = 0.4
 IDD_MAX_A = 10e-3
 SETTLE_FRACTION = 0.1          # the acquire row's band, a tenth of the limited swing
+SPREAD_MAX_DB = 12             # the gain over every point and both vcm: A_max at most four times A_min
+ACQUIRE_SHARE = 0.5            # of the acquire row; the rest is left for the trim's drift
+FU2_ROOM_KHZ = 10              # room under the flow row's top for the trim's own unity-gain frequency
+WIDE_TEMPS = (-40, 125)        # the power-up also runs at tt, 1.5 V, at these
+STARTUP_OFF_V = 0.1            # the start-up node once the reference runs
+REFERENCE_FLOOR = 0.25         # the reference's current after power-up against its value at tt, 1.5 V, 27 C
 
 # our choices; the sizing code turns them into lengths and checks them
 DESIGN = {
-    # stage 1: native pair between `in` and `ref`, resistor loads; its tail and every other tail mirror ref_diode
-    "stage1": {"w_finger": 5.0, "fingers": 8, "l": 0.5, "load_ohm": 1200},
-    "tail1": {"w_finger": 2.0, "fingers": 32, "l": 0.5},
+    # stage 1: native pair between `in` and `ref`, resistor loads; every tail mirrors ref_diode, a unit of 4 um by 1 um
+    "stage1": {"w_finger": 9.0, "fingers": 8, "l": 0.9, "load_ohm": 1200},
+    "tail1": {"w_finger": 4.0, "fingers": 48, "l": 1.0},
     # stages 2 to 6
     "gain": {"w_finger": 2.5, "fingers": 4, "l": 0.15, "load_ohm": 2500},
-    "tail": {"w_finger": 2.0, "fingers": 16, "l": 0.5},
+    "tail": {"w_finger": 4.0, "fingers": 16, "l": 1.0},
     "pre": {"w_finger": 3.4, "fingers": 6, "l": 0.15, "load_ohm": 960},
-    "tail_pre": {"w_finger": 2.0, "fingers": 40, "l": 0.5},
+    "tail_pre": {"w_finger": 4.0, "fingers": 40, "l": 1.0},
     "driver": {"w_finger": 5.0, "fingers": 12, "l": 0.15},
     "driver_tail": {"w_finger": 5.0, "fingers": 40, "l": 0.5},
     # swing loop: the outputs' mean through ra (each side) and rb, against vddo through rt and rb; the tail then
@@ -53,19 +59,26 @@ DESIGN = {
     "swing": {"ra_ohm": 60e3, "rb_ohm": 70e3, "fraction": 0.091},
     "ota": {"w_finger": 2.0, "fingers": 4, "l": 1.0},
     "ota_load": {"w_finger": 4.0, "fingers": 8, "l": 2.0},
-    "ota_tail": {"w_finger": 2.0, "fingers": 1, "l": 0.5},
-    # reference: I = Vgs(ref_sense) / rr, supply-independent through ref_pass and the pfet mirror
-    "reference": {"rd_ohm": 100e3, "rd_segments": 4, "rr_ohm": 10e3},
-    "ref_sense": {"w_finger": 10.0, "fingers": 8, "l": 0.5},
-    "ref_pass": {"w_finger": 4.0, "fingers": 4, "l": 0.5},
-    "ref_mirror": {"w_finger": 5.0, "fingers": 8, "l": 0.5},
-    "ref_diode": {"w_finger": 2.0, "fingers": 4, "l": 0.5},
+    "ota_tail": {"w_finger": 4.0, "fingers": 1, "l": 1.0},
+    # constant-gm reference: gm_core's gm is set by rs, a res_xhigh_po of the loads' width, so gm R of every stage
+    # holds over process, temperature and the resistor corners; gm_wide is four times gm_core
+    "reference": {"rs_ohm": 1200},
+    "gm_core": {"w_finger": 3.0, "fingers": 2, "l": 0.25},
+    "gm_wide": {"w_finger": 3.0, "fingers": 8, "l": 0.25},
+    "gm_cascode": {"w_finger": 4.0, "fingers": 4, "l": 0.9},
+    "ref_mirror": {"w_finger": 4.0, "fingers": 8, "l": 1.0},
+    "ref_cascode": {"w_finger": 4.0, "fingers": 16, "l": 0.5},
+    "ref_diode": {"w_finger": 4.0, "fingers": 4, "l": 1.0},
+    # start-up: rsu holds startup_pull on until gm_core conducts and startup_sense pulls its gate down
+    "startup": {"rsu_ohm": 500e3, "rsu_segments": 4},
+    "startup_sense": {"w_finger": 2.0, "fingers": 8, "l": 0.5},
+    "startup_pull": {"w_finger": 0.42, "fingers": 1, "l": 2.0},
     # level: `ref` is the mean of `in`, through rm and the gate of level_cap
-    "level": {"rm_ohm": 1e6, "rm_segments": 8},
+    "level": {"rm_ohm": 500e3, "rm_segments": 4},
     "level_cap": {"w_finger": 10.0, "fingers": 6, "l": 10.0},
 }
 STAGES = 6
-WIDTHS = {"stage1": 5.73, "gain": 5.73, "pre": 5.73, "swing": 0.69, "reference_rd": 0.35, "reference_rr": 0.69,
+WIDTHS = {"stage1": 5.73, "gain": 5.73, "pre": 5.73, "swing": 0.69, "reference": 5.73, "startup": 0.35,
           "level": 0.35}
 
 
@@ -81,13 +94,11 @@ def design(choice=DESIGN):
     out["swing"] = {"ra_l": tia_sizing.length(swing["ra_ohm"], 0.69),
                     "rb_l": tia_sizing.length(swing["rb_ohm"], 0.69),
                     "rt_l": tia_sizing.length(tap_ohm(swing), 0.69)}
-    reference = choice["reference"]
-    out["reference"] = {"rd_l": tia_sizing.length(reference["rd_ohm"] / reference["rd_segments"], 0.35),
-                        "rd_segments": reference["rd_segments"],
-                        "rr_l": tia_sizing.length(reference["rr_ohm"], 0.69)}
-    level = choice["level"]
-    out["level"] = {"rm_l": tia_sizing.length(level["rm_ohm"] / level["rm_segments"], 0.35),
-                    "rm_segments": level["rm_segments"]}
+    out["reference"] = {"rs_l": tia_sizing.length(choice["reference"]["rs_ohm"], WIDTHS["reference"])}
+    for name, key in (("startup", "rsu"), ("level", "rm")):
+        section = choice[name]
+        out[name] = {f"{key}_l": tia_sizing.length(section[f"{key}_ohm"] / section[f"{key}_segments"], WIDTHS[name]),
+                     f"{key}_segments": section[f"{key}_segments"]}
     return out
 
 
@@ -267,6 +278,18 @@ def acquire_us(tau, gain, swing):
     return (bench.ACQUIRE_EDGE_S / 2 + tau * math.log(bench.ACQUIRE_STEP_V * gain / (SETTLE_FRACTION * swing))) * 1e6
 
 
+# the reference's state: its current is the voltage on rs over rs, and the start-up node must sit low once it runs
+SOURCE_NET = "x1.xbias.gs"
+STARTUP_NET = "x1.xbias.su"
+def reference_state(nodes, params, res, temp):
+    """ref_ua, the reference's current through rs, and startup_v from a table of node voltages."""
+    for net in (SOURCE_NET, STARTUP_NET):
+        if net not in nodes:
+            raise ValueError(f"no {net} among the nodes")
+    rs = resistance(WIDTHS["reference"], params["reference"]["rs_l"], res, temp)
+    return {"ref_ua": nodes[SOURCE_NET] / rs * 1e6, "startup_v": nodes[STARTUP_NET]}
+
+
 def hand(op, params, point):
     """The hand figures at one point from its operating point."""
     _, _, res, vdd, temp = point
@@ -310,6 +333,10 @@ def evaluate(cell_text, point, params, folder):
     out["hand_noise"] = hand(op, params, point)["noise_uv"]
     out["idd_noise"] = -op["i(vdd)"]
     out["acquire"] = bench.acquire(text, header, vdd, folder / "acquire")
+    settled = bench.ACQUIRE_VCM + bench.ACQUIRE_STEP_V
+    out["hand_acquire"] = hand(bench.operating(text, header, vdd, settled, folder / "op_acquire", PROBES), params,
+                               point)["acquire_us"]
+    out.update(start(text, header, point, params, folder))
     if vdd == min(SUPPLIES):
         out["range"] = {vcm: devices(bench.operating(text, header, vdd, vcm, folder / f"op_{vcm:g}", PROBES), params)
                         for vcm in RANGE_VCM}
@@ -319,6 +346,20 @@ def evaluate(cell_text, point, params, folder):
                                                                                    ohms(params, res, temp))
         out["range_stage1"] = top[0]
     return out
+
+
+def start(text, header, point, params, folder):
+    """The reference at the end of the power-up from 0 V."""
+    _, _, res, vdd, temp = point
+    nodes = bench.preset(text, header, vdd, NOISE_VCM, Path(folder) / "powerup")
+    return {"powerup": reference_state(nodes, params, res, temp)}
+
+
+def wide(cell_text, point, params, folder):
+    """The power-up alone, for the points outside the rows' grid."""
+    name, process, res, vdd, temp = point
+    text = bench.restored(cell_text, temp, res)
+    return {"point": point, **start(text, kit.header(process, res, res, vdd, temp), point, params, folder)}
 
 
 def range_needed(result):
@@ -350,8 +391,9 @@ def agree(hand_value, bench_value):
     return hand_value / bench_value - 1
 
 
-def checks(results, rows):
-    """(name, value, limit text, passed, where) for every sizing check."""
+def checks(results, rows, extra=()):
+    """(name, value, limit text, passed, where) for every sizing check; extra holds the power-up of the points
+    outside the rows' grid."""
     found = []
     cases = [(result, vcm) for result in results[1:] for vcm in ROW_VCM]
 
@@ -381,6 +423,10 @@ def checks(results, rows):
     result, vcm = worst(cases, lambda case: case[0]["ac"][case[1]]["gain_db"])
     add("gain_db", result["ac"][vcm]["gain_db"], f">= {gain_min:g}", result["ac"][vcm]["gain_db"] >= gain_min,
         label(result["point"], vcm))
+    most, most_vcm = worst(cases, lambda case: case[0]["ac"][case[1]]["gain_db"], max)
+    spread = most["ac"][most_vcm]["gain_db"] - result["ac"][vcm]["gain_db"]
+    add("gain_spread_db", spread, f"<= {SPREAD_MAX_DB:g}", spread <= SPREAD_MAX_DB,
+        f"{label(most['point'], most_vcm)} over {label(result['point'], vcm)}")
     bw_min = rows["bw"]["min"]
     result, vcm = worst(cases, lambda case: case[0]["ac"][case[1]]["bw_mhz"])
     add("bw_mhz", result["ac"][vcm]["bw_mhz"], f">= {bw_min:g}", result["ac"][vcm]["bw_mhz"] >= bw_min,
@@ -392,12 +438,17 @@ def checks(results, rows):
     add("flow_least_khz", result["ac"][vcm]["flow_khz"], f">= {flow['min']:g}", result["ac"][vcm]["flow_khz"] >= flow["min"],
         label(result["point"], vcm))
     result, vcm = worst(cases, lambda case: case[0]["ac"][case[1]]["flow_khz"], max)
-    add("flow_most_khz", result["ac"][vcm]["flow_khz"], f"<= {flow['max']:g}", result["ac"][vcm]["flow_khz"] <= flow["max"],
+    flow_top = flow["max"] - FU2_ROOM_KHZ
+    add("flow_most_khz", result["ac"][vcm]["flow_khz"], f"<= {flow_top:g}", result["ac"][vcm]["flow_khz"] <= flow_top,
         label(result["point"], vcm))
-    acquire_max = rows["acquire"]["max"]
+    acquire_max = rows["acquire"]["max"] * ACQUIRE_SHARE
     result = worst(results[1:], lambda result: result["acquire"]["acquire_us"], max)
     add("acquire_us", result["acquire"]["acquire_us"], f"<= {acquire_max:g}", result["acquire"]["acquire_us"] <= acquire_max,
         label(result["point"], bench.ACQUIRE_VCM))
+    result = worst(results, lambda result: abs(agree(result["hand_acquire"], result["acquire"]["acquire_us"])), max)
+    difference = agree(result["hand_acquire"], result["acquire"]["acquire_us"])
+    add("agree_acquire_worst", difference * 100, f"|x| <= {AGREE * 100:g}", abs(difference) <= AGREE,
+        f"{label(result['point'])}: hand {result['hand_acquire']:.4g}, bench {result['acquire']['acquire_us']:.4g}")
     result, vcm = worst(cases, lambda case: case[0]["hand"][case[1]]["slew_v_per_s"])
     add("level_rate_v_per_ms", result["hand"][vcm]["slew_v_per_s"] / 1e3, "> 0", result["hand"][vcm]["slew_v_per_s"] > 0,
         label(result["point"], vcm))
@@ -418,11 +469,22 @@ def checks(results, rows):
     add("idd_ma", result["ac"][vcm]["idd_ma"], f"<= {IDD_MAX_A * 1e3:g}", result["ac"][vcm]["idd_ma"] <= IDD_MAX_A * 1e3,
         label(result["point"], vcm))
 
+    # the reference after power-up from 0 V, at every point and at tt's wide temperatures
+    started = results + list(extra)
+    reference_tt = results[0]["powerup"]["ref_ua"]
+    result = worst(started, lambda result: result["powerup"]["ref_ua"])
+    ratio = result["powerup"]["ref_ua"] / reference_tt
+    add("powerup_reference", ratio, f">= {REFERENCE_FLOOR:g}", ratio >= REFERENCE_FLOOR,
+        f"{label(result['point'])}: {result['powerup']['ref_ua']:.4g} uA against {reference_tt:.4g} uA at tt")
+    result = worst(started, lambda result: result["powerup"]["startup_v"], max)
+    high = result["powerup"]["startup_v"]
+    add("startup_off_mv", high * 1e3, f"<= {STARTUP_OFF_V * 1e3:g}", high <= STARTUP_OFF_V, label(result["point"]))
+
     # hand against the benches at tt and at the worst point of each
     typical = results[0]
+    gain_pair = (lambda case: (case[0]["hand"][case[1]]["gain"], 10 ** (case[0]["ac"][case[1]]["gain_db"] / 20)))
     comparisons = (
-        ("gain", lambda case: case[0]["ac"][case[1]]["gain_db"], min,
-         lambda case: (case[0]["hand"][case[1]]["gain"], 10 ** (case[0]["ac"][case[1]]["gain_db"] / 20))),
+        ("gain", lambda case: case[0]["ac"][case[1]]["gain_db"], min, gain_pair),
         ("bw", lambda case: case[0]["ac"][case[1]]["bw_mhz"], min,
          lambda case: (case[0]["hand"][case[1]]["bw_mhz"], case[0]["ac"][case[1]]["bw_mhz"])),
         ("flow", lambda case: case[0]["ac"][case[1]]["flow_khz"], min,
@@ -434,6 +496,11 @@ def checks(results, rows):
             difference = agree(hand_value, bench_value)
             add(f"agree_{name}_{where}", difference * 100, f"|x| <= {AGREE * 100:g}", abs(difference) <= AGREE,
                 f"{label(case[0]['point'], case[1])}: hand {hand_value:.4g}, bench {bench_value:.4g}")
+    case = worst(cases, lambda case: case[0]["ac"][case[1]]["gain_db"], max)
+    hand_value, bench_value = gain_pair(case)
+    difference = agree(hand_value, bench_value)
+    add("agree_gain_most", difference * 100, f"|x| <= {AGREE * 100:g}", abs(difference) <= AGREE,
+        f"{label(case[0]['point'], case[1])}: hand {hand_value:.4g}, bench {bench_value:.4g}")
     for where, result in (("tt", typical), ("worst", worst(results[1:], lambda result: result["noise"], max))):
         difference = agree(result["hand_noise"], result["noise"])
         add(f"agree_noise_{where}", difference * 100, f"|x| <= {AGREE * 100:g}", abs(difference) <= AGREE,
@@ -448,9 +515,12 @@ def run(folder, write_params=True, jobs=8):
     every = points(corners)
     folder = Path(folder)
     values = netlist.with_junctions(params)
+    tt = corners["tt"]
+    outside = [("tt", tt["process"], tt["res"], tt["vdd"], temp) for temp in WIDE_TEMPS]
     with ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(lambda point: evaluate(cell_text, point, values, folder / _slug(point)), every))
-    found = checks(results, rows)
+        extra = list(pool.map(lambda point: wide(cell_text, point, values, folder / _slug(point)), outside))
+    found = checks(results, rows, extra)
     typical = results[0]
     summary = {"gain_tt_db": typical["ac"][ROW_VCM[0]]["gain_db"], "bw_tt_mhz": typical["ac"][ROW_VCM[0]]["bw_mhz"],
                "flow_tt_khz": typical["ac"][ROW_VCM[0]]["flow_khz"], "noise_tt_uv": typical["noise"],
@@ -462,7 +532,19 @@ def run(folder, write_params=True, jobs=8):
         summary[name] = value
     if write_params:
         write(params, {key: float(value) for key, value in summary.items()})
-    return params, summary, found, results
+    return params, summary, found, results, extra
+
+
+def gain_table(results):
+    """Lines of the gain at every point and both vcm, with each stage's gm R by hand."""
+    lines = [f"{'point':34s} {'bench dB':>9s} {'hand dB':>8s}  gm R of stage 1 to 6, pre-driver, driver"]
+    for result in results:
+        for vcm in ROW_VCM:
+            hand_figures = result["hand"][vcm]
+            stages = " ".join(f"{gain:5.2f}" for gain in hand_figures["gains"])
+            lines.append(f"{label(result['point'], vcm):34s} {result['ac'][vcm]['gain_db']:9.2f} "
+                         f"{hand_figures['gain_db']:8.2f}  {stages}")
+    return lines
 
 
 def main(argv=None):
@@ -471,7 +553,12 @@ def main(argv=None):
     parser.add_argument("--no-write", action="store_true")
     parser.add_argument("--jobs", type=int, default=8, help="ngspice runs at once")
     args = parser.parse_args(argv)
-    params, summary, found, results = run(args.work, write_params=not args.no_write, jobs=args.jobs)
+    params, summary, found, results, extra = run(args.work, write_params=not args.no_write, jobs=args.jobs)
+    print("\n".join(gain_table(results)))
+    for result in results + extra:
+        state = result["powerup"]
+        print(f"power-up {label(result['point']):24s} reference {state['ref_ua']:7.3f} uA, start-up node "
+              f"{state['startup_v'] * 1e3:6.2f} mV")
     for name in ("gain_tt_db", "bw_tt_mhz", "flow_tt_khz", "noise_tt_uv", "acquire_tt_us", "idd_tt_ma",
                  "driver_tail_least_ma", "driver_tail_most_ma"):
         print(f"{name} = {summary[name]:.4g}")
