@@ -190,7 +190,7 @@ The fourth reading covered the post-amplifier and the receiver, by hand numbers 
      - A Miller-multiplied capacitor does not lower the offset loop's corner.
      - ``ref`` must swing 0.55 V to 1.15 V, so it is the Miller amplifier's output, and the current reaches it through the physical 2 pF alone. With A_s = 100 and G_i = 0.3 uS the simulated loop gave f_L = 2.34 MHz against 47.8 kHz for a plain 100 pF, 12 times the 200 kHz row, and a seven-bit run drooped 15 %.
      - f_L = A_s G_i / (2 pi C) with C the physical capacitance on ``ref``. As built, ``ref`` follows ``in`` through RM (1 Mohm) into the gate of MC, so A_s = 1 and G_i = 1 / RM, with no Miller amplifier; the integrator loops tried are in the post-amplifier design note, and the amplifier's own offset is not cancelled yet.
-     - The flow row at every point: 26.33 kHz to 48.34 kHz on the schematic. The sizing code's f_L against the ac bench at tt and at the lowest point, +8.1 % and +8.0 %, and ``tests/test_postamp_spice.py`` at tt.
+     - The flow row at every point: 51.89 kHz to 95.01 kHz on the schematic with RM at 500 kohm (sign-off run of 6ef06ef). The sizing code's f_L against the ac bench at tt and at the lowest point, +7.6 % and +7.6 %, and ``tests/test_postamp_spice.py`` at tt.
    * - P2
      - The post-amplifier and receiver sign-off could not fit 30 CPU minutes.
      - The draft's rows counted 72 small-signal eye runs at two input levels, 36 large, 30 mismatch, 60 binding rx runs and 18 stretch rx runs, 35 to 89 CPU minutes at 5 s to 36 s a run, before the preset ramps and the fault reruns.
@@ -200,14 +200,55 @@ The fourth reading covered the post-amplifier and the receiver, by hand numbers 
      - Acquisition is slew-limited and takes milliseconds.
      - Once the sensing point limits, ``ref`` moves at G_i V_lin / C. A behavioural loop with a 0.1 V linear range took 3.2 ms at f_L = 10 kHz and 0.17 ms at 200 kHz to settle within 1 mV after the 0.2 V step, and the draft claimed about 16 us.
      - A new row, acquire, at most 100 us after a 0.2 V step. As built, the level is a linear RC with nothing to slew, so the step settles in about ten time constants.
-     - The acquire row at every point: 27.4 us to 66.1 us on the schematic. The acquire bench's reader fails a run that rings or has not settled (``tests/test_postamp_readers.py``). The receiver's preset is not built.
+     - The acquire row at every point: 14.1 us to 26.3 us on the schematic (sign-off run of 6ef06ef), under the sizing code's 50 us. The acquire bench's reader fails a run that rings or has not settled (``tests/test_postamp_readers.py``). The receiver's preset is not built.
    * - P4
      - The gain budget fails at the fast, hot corners.
      - The draft's own minimum was 1.3 x 2.5^4 = 34 dB, not 41 dB, and five stages came to 29 dB to 32 dB at ff, 1.35 V, 85 C with the coefficient restored.
      - More lvt stages, and the sizing code holds the gain at the worst point with the coefficient restored. As built: five lvt stages after the native one, a pre-driver and the output pair; six gave 52 dB to 92 dB in a prototype run but about 10.3 mA at the highest point.
-     - The gain row at every point and both input levels: 46.88 dB at worst (sf_rlow, 1.35 V, 85 C, vcm 0.9 V). The sizing code prints each stage's gain at its worst point and compares the whole with the bench, +1.5 % at tt and +2.7 % at the worst point.
+     - The gain row at every point and both input levels: 46.97 dB at worst (ff_rlow, 1.35 V, 85 C, vcm 0.9 V, sign-off run of 6ef06ef), with a constant-gm reference biasing the stages. The sizing code prints each stage's gm R at every point and compares the whole with the bench, +2.3 % at tt, +3.8 % at the least point and +2.2 % at the greatest.
    * - P5
      - The noise row failed with the planned front end, and the bench hid the resistors' noise.
      - A native stage of 20 um at 250 uA with gain 1.6 gave 154 uV at tt and 197 uV to 198 uV at fs_rlow and ff_rlow, 85 C, and the kit's resistor bodies, noiseless in ngspice, hid 15 uV to 20 uV of it.
      - The limit set from the receiver at 200 uV, rx_noise and a stretch sensitivity row, and noise benches that restore the body noise. As built, stage 1 is a native pair of 40 um a side at about 400 uA, and the noise bench puts the body noise back with the TIA's ``tempco.noisy``.
-     - The noise row at every point: 171.1 uV at worst (sf_rhigh, 1.35 V, 85 C). The sizing code's hand noise against the bench, -9.5 % at tt and -15.9 % at the worst point. rx_noise and the sensitivity row wait for the receiver.
+     - The noise row at every point: 166.5 uV at worst (ss_rhigh, 1.35 V, 85 C, sign-off run of 6ef06ef). The sizing code's hand noise against the bench, -15.2 % at tt and -18.2 % at the worst point. rx_noise and the sensitivity row wait for the receiver.
+
+
+Cases from the fifth review
+===========================
+
+The fifth reading covered the offset-cancellation loop. The post-amplifier's gain is now held over the corners by a constant-gm reference and RM is halved, which is the first half of the fix for Q1 (the post-amplifier design note gives the runs). The trim loop itself, its offset bench and its probe, and the eye bench with its faults are not built yet, so the other rows name what will cover them.
+
+.. list-table:: Cases
+   :header-rows: 1
+   :widths: 5 15 35 25 20
+
+   * - case
+     - finding
+     - failing case
+     - fix
+     - covered by
+   * - Q1
+     - Leakage on the integrator's node sets the duty cycle.
+     - Once the output limits, the integrator balances its mean input against its node's leakage, a sensing offset of I_l V_lin / I_max. At the plan's first bound (a tenth of 13 pA) that is 27 mV, 23 % to 27 % of a UI. One 0.29 um2 junction leaked 0.53 pA at ff and sf, 85 C, about 10 % of a UI alone, and ngspice's default gmin adds 0.8 pA per junction.
+     - The sensing offset from leakage held under 0.5 mV with nanoampere integrator currents and a narrow linear range, the gain spread narrowed to about 12 dB by a constant-gm bias so that the trim's rate bound rises, leakage read with gmin at 1e-15 S, and a clocked trim as the fallback.
+     - The spread: 10.96 dB over the 36 points and both vcm (46.97 dB to 57.93 dB, sign-off run of 6ef06ef), held by the sizing code's ``gain_spread_db`` check, with ``tests/test_postamp_bench.py`` just inside and past 12 dB in both orders. The leakage term and pwd at ff and sf, 85 C with the data-state preset wait for the trim loop's issue and the eye issue.
+   * - Q2
+     - The eye benches read the trim in a state it never holds with data, and a reversed trim passes every row.
+     - The benches start from the operating point, where the trim nulls the level; with data it balances the duty cycle, and over the eye's 408 ns it moves 20 nV. A reversed trim is an operating point too, runs away over 0.4 ms to 24 ms, and has the same ac magnitude.
+     - The trim loop's phase margin by the library's probe at every point as our own row (60 degrees or more), the eye, pwd_mc and rx benches preset to the trim's data state, and a planted fault with the integrator's inputs swapped.
+     - Not built. The trim loop's issue brings the trim_stb row and a test on a copy with the inputs swapped; the eye issue brings the data-state preset and the reversed-trim fault.
+   * - Q3
+     - The swing loop undoes the planned driver-tail fault.
+     - With the tail device at 20 fingers instead of 40, the loop raised its gate 0.13 V to 0.17 V, and the swing stayed at 456 mV to 479 mV at the five lowest points.
+     - The fault moved to the loop's set point: a divider that takes 4.55 % instead of 9.1 % off ``vddo`` asks for half the tail, about 235 mV.
+     - spec:swing under that fault, which comes with the eye issue, since the swing row needs the eye bench.
+   * - Q4
+     - The CPU count left out benches already measured and priced the eye under its measured cost.
+     - ac, noise and acquire took 9.0 CPU minutes on the schematic, and an eye run 12.4 s, so the rows' 102 eye runs take 21 minutes and the post-amplifier alone 30, before the receiver's 78 runs, rx_noise, the offset bench, the fault reruns and extraction.
+     - Every bench and fault rerun counted, each with a cost target (an eye run with its preset about 5 s, an rx run 10 s on the TIA's merged fingers, acquire stopped once settled with margin), summing under 35 CPU minutes.
+     - The CPU table of the post-amplifier design note: 9.2 CPU minutes for the sign-off run of 6ef06ef. The eye, offset, trim_stb and rx benches add their costs with their issues.
+   * - Q5
+     - The level-network fault tied ``ref`` to a net that the layout does not have.
+     - No net of tarps_postamp sits at a fixed 0.6 V, so the layout patch could not be drawn.
+     - ``ref`` tied to vss in both views, which shuts the eye at every point.
+     - spec:pwd under that fault, which comes with the eye issue.

@@ -6,7 +6,7 @@ The library draws every device the TIA's schematic uses (the table below), match
 
 The TIA itself, `tarps_tia`, is sized by `tarps.sizing` and has automatic transimpedance control: averaging filters, an error amplifier and a native replica that drives the AGC gates. Its schematic is drawn on two sheets, and each sheet is a cell of the layout. `tarps_tia_signal` (`blocks/tia/tia_signal.sch`) holds the three gain stages, the follower with its sink, Rf, the probe strap, the three MAGC devices, MCX and CCX, and the gate network. `tarps_tia_control` (`blocks/tia/tia_control.sch`) holds the averaging filters, the error amplifier and the replica, which drive the gate node `e`. The top sheet `blocks/tia/tia.sch` places them as `xsig` and `xctl`, with `e` as its only inner net. `blocks/tia/layout.py` draws the signal path and the top, and `blocks/tia/control.py` the AGC control. The three cells pass DRC, LVS, extraction and their LEF checks, and signoff judges every row of the specification on Magic's extraction of `tarps_tia`. It meets every row of the specification after extraction, and `signoff run signoff/tia.toml` ends in SIGNOFF PASS. The design and the figures are in `doc/tia.rst`. The `agc` port is the AGC's filter node, for an optional external capacitor. For designers who take the block, it comes with its LEF (`lef/tarps_tia.lef`), an xschem symbol (`blocks/tia/tia.sym`), a Verilog-A model compiled by OpenVAF (`blocks/tia/tia.va`, `make va`) that `make compare` holds to the extracted block at tt, and a datasheet (`doc/datasheet/tarps_tia.rst`, `make datasheet`).
 
-The post-amplifier, `tarps_postamp`, exists as a schematic of two sheets (`blocks/postamp/`), sized by `python3 -m blocks.postamp.sizing`: a native input pair against `ref`, the mean of `in`, five nfet_01v8_lvt gain stages, a pre-driver and an open-drain output pair whose tail a swing loop sets from the outputs' mean. It has no layout yet. `signoff run signoff/postamp.toml` judges its gain, bw, flow, noise and acquire rows on the schematic, where they are met at all 36 points, and ends in SIGNOFF OPEN: every other row waits in `signoff/pending` for the eye bench, the layout or the receiver. The design and the figures are in `doc/postamp.rst`.
+The post-amplifier, `tarps_postamp`, exists as a schematic of two sheets (`blocks/postamp/`), sized by `python3 -m blocks.postamp.sizing`: a native input pair against `ref`, the mean of `in`, five nfet_01v8_lvt gain stages, a pre-driver and an open-drain output pair whose tail a swing loop sets from the outputs' mean. A constant-gm reference, whose resistor is the loads' res_xhigh_po, biases every other tail, so the gain stays within 46.97 dB to 57.93 dB over the 36 points and both input levels. It has no layout yet. `signoff run signoff/postamp.toml` judges its gain, bw, flow, noise and acquire rows on the schematic, where they are met at all 36 points, and ends in SIGNOFF OPEN: every other row waits in `signoff/pending` for the eye bench, the layout or the receiver. The design and the figures are in `doc/postamp.rst`.
 
 ## Set-up and use
 
@@ -38,7 +38,7 @@ make test                                             # the tests
 | `make crossing-check` | stb and tc_stb on the extracted block at the crossing study's weakest points (`CROSSING_BINDING`, the slow corners with high resistors and low capacitors at 1.65 V and 0 C, where a phase margin under 45 deg fails it, and `CROSSING_COLD`, three slow points at 1.65 V and -40 C, which are printed); in CI |
 | `make sizing` | reruns `tarps.sizing`, rewrites `blocks/tia/params.toml` and prints each sizing check (exits 1 while one fails) |
 | `make signoff` | `signoff run` on `signoff/primitives.toml`, `signoff/tia.toml` and `signoff/postamp.toml` |
-| `make postamp-sizing` | reruns the post-amplifier's sizing (`python3 -m blocks.postamp.sizing`), rewrites `blocks/postamp/params.toml` and prints each check at all 36 points with the hand figures beside the benches' (exits 1 while one fails); outside CI, about 11 CPU minutes |
+| `make postamp-sizing` | reruns the post-amplifier's sizing (`python3 -m blocks.postamp.sizing`), rewrites `blocks/postamp/params.toml` and prints the gain at every point and both vcm with each stage's gm R, the reference after each power-up, and each check at all 36 points with the hand figures beside the benches' (exits 1 while one fails); outside CI, about 15 CPU minutes |
 | `make postamp-eyecost` | one PRBS7 eye run of the post-amplifier's schematic at tt (two periods, 40 steps a UI) and its CPU time; outside CI |
 | `make bench-sheet` | the TIA's ac bench drawn in xschem around its symbol (`benches/tia/tia_ac.sch`), netlisted and run on the extracted block, against the plain ac deck; exits 1 unless zt and bw agree within 1 % |
 | `make va` | compiles the TIA's Verilog-A model (`blocks/tia/tia.va`) with OpenVAF into `build/va/tia.osdi` |
