@@ -281,6 +281,8 @@ def acquire_us(tau, gain, swing):
 # the reference's state: its current is the voltage on rs over rs, and the start-up node must sit low once it runs
 SOURCE_NET = "x1.xbias.gs"
 STARTUP_NET = "x1.xbias.su"
+
+
 def reference_state(nodes, params, res, temp):
     """ref_ua, the reference's current through rs, and startup_v from a table of node voltages."""
     for net in (SOURCE_NET, STARTUP_NET):
