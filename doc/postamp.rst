@@ -166,7 +166,7 @@ Every tail but the driver's mirrors ``nb``, which comes from a constant-gm refer
 
 The cascodes are there for the supply. Without them the reference current rose 16 % from 1.35 V to 1.65 V (a run of the reference alone at ss with high resistors, 0 C), from the wide device's drain-induced barrier lowering and the mirror's channel-length modulation, and over eight stages that was the largest part of the spread. MGC is native and sits at L 0.9 um, the top of its model bins, because a gate at ``ga`` leaves it almost no gate-source voltage; the pfet cascodes take their gates from the diode's, so MP2 keeps a few hundred millivolts of drain voltage. The tails went from L 0.5 um to L 1 um for the same reason, and stage 1's native pair from L 0.5 um to L 0.9 um, whose own output conductance had taken 31 % of its gain at sf_rlow, 1.35 V, 85 C, vcm 0.9 V in a prototype run.
 
-A constant-gm loop also has a state with no current. RSU pulls ``su`` up, and MSU then pulls ``gb`` down, which turns the pfets on. Once MGA conducts, MSD holds ``su`` within 4.1 mV of vss at every point, so MSU is off in operation and draws nothing from the loop. The sizing code powers the block up from 0 V (the benches' 1 us ramp of vdd) at all 36 points and at tt, 1.5 V, -40 C and 125 C, and checks that the reference ends at its running current (at least a quarter of its current at tt; 0.633 of it at -40 C, the least) and that ``su`` is under 100 mV. Note that this ramp starts the pfet gates at 0 V, so it would start the loop with or without RSU and MSU. A DC operating point from a nodeset at the zero state does not test the path either: it found the running state on a copy with MSU's drain moved to vss. The path's own action is therefore shown by no run yet.
+A constant-gm loop also has a state with no current. RSU pulls ``su`` up, and MSU then pulls ``gb`` down, which turns the pfets on. Once MGA conducts, MSD holds ``su`` within 4.1 mV of vss at every point, so MSU is off in operation and draws nothing from the loop. The sizing code powers the block up from 0 V (the benches' 1 us ramp of vdd) at all 36 points and at tt, 1.5 V, -40 C and 125 C, and checks that the reference ends at its running current (at least a quarter of its current at tt; 0.633 of it at -40 C, the least) and that ``su`` is under 100 mV. Note that this ramp starts the pfet gates at 0 V, so it would start the loop with or without RSU and MSU, and at tt a ramp of 100 us started it without them as well: in the kit's models the zero state is not stable, because at the smallest currents RGS drops nothing and the loop's gain is the width ratio, four. The path's own action is shown by ``tests/test_postamp_spice.py`` at tt instead: started at the zero state with vdd up (the nfet gates at vss and the pfet gates at vdd, the bias sheet alone), the reference reaches 40.3 uA within 0.2 us, while a copy with MSU's drain moved to vss still carries 0.017 uA after 2 us. A DC operating point from a nodeset at the zero state cannot show it, because it found the running state on that copy too.
 
 The pfet_01v8 was not used: its threshold near 0.98 V at tt leaves nothing at 1.35 V, while pfet_01v8_lvt conducts 172 uA at 1.0 V of gate drive (4 um, L 0.5 um). The layout will need a pfet_01v8_lvt generator, which the library does not have yet.
 
@@ -385,7 +385,7 @@ These were prototype runs of a flat netlist of the same chain, not kept, at the 
        - 10.96 dB
        - noise 166.5 uV; supply current 9.16 mA at most
 
-- **A start-up check from the zero state.** An operating point from a nodeset at the reference's zero-current state found the running state with MSU's drain moved to vss, and a transient from initial conditions at that state (uic, vdd already up) left them within the first step, so neither shows the start-up path at work. Both were dropped from the sizing code.
+- **A start-up check from the zero state at every point.** An operating point from a nodeset at the reference's zero-current state found the running state with MSU's drain moved to vss, so it shows nothing, and was dropped from the sizing code. The transient from that state is the test at tt described under "Bias"; it does not run at the other points.
 
 - **The integrator loop, sensing at stage 3.** A_s near 10, a degenerated nfet_01v8_lvt pair into pfet_01v8_lvt diodes, with the output current divided by 16 into ``ref`` on 5 pF. The pfet and nfet output mirrors sit at different drain voltages from their diodes as ``ref`` moves, which unbalanced the pair's currents by 6 % and left 8 mV at the sensing point at tt (2.8 mV at fs_rhigh, 1.65 V, 0 C with 100 kohm of degeneration). The four stages after it amplified that into saturation, and the gain at 10 MHz was 0.05.
 - **The same with a stacked nmos diode and 20 kohm of degeneration,** to bring the mirrors' drain voltages together. The operating points at many of the 36 points landed on false solutions with ``ref`` at a rail, so its offset was never read.
