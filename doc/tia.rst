@@ -812,7 +812,7 @@ Signoff judges every row on Magic's extraction of ``tarps_tia`` (parasitics "c")
      - 2858 ohm
      - 2844 ohm
      - sf_rlow, 1.5 V, 125 C
-     - 344 ohm
+     - 344 ohm as ngspice reads the kit; fails at sf_rlow, 1.5 V, 125 C with the resistor temperature coefficient restored
    * - bw_wide (stretch)
      - 400 MHz or more
      - 616 MHz

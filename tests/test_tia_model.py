@@ -240,6 +240,19 @@ def test_report_reads_signoff_table():
     assert datasheet.names(table) == ["zt", "onset", "psrr"]
 
 
+def test_restored_miss_is_named_only_where_the_row_is_met():
+    met = ["", "", "", "", "", "", "", "met (stretch)"]
+    missed = met[:7] + ["missed (stretch)"]
+    found, misses = datasheet.statuses(["zt", "zt_wide", "psrr"], [met[:7] + ["met"], met, missed])
+    assert found[0] == "met" and found[2] == "missed (stretch)"
+    assert found[1].startswith("met (stretch) as ngspice reads the kit; fails at sf_rlow, 1.5 V, 125 C")
+    assert misses == ["``zt_wide`` (at sf_rlow, 1.5 V, 125 C, with the resistor temperature coefficient restored)",
+                      "``psrr``"]
+    # a zt_wide that the sign-off run itself misses is listed once, with no caveat
+    found, misses = datasheet.statuses(["zt_wide"], [missed])
+    assert found == ["missed (stretch)"] and misses == ["``zt_wide``"]
+
+
 def broken_report(tmp_path, name, old, new):
     folder = tmp_path / "report"
     shutil.copytree(CASES / "datasheet", folder)

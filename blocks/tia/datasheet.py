@@ -19,6 +19,15 @@ SHEET = ROOT / "blocks/tia/tia.sch"
 HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 LIMIT = re.compile(r"(at least|at most) ([-+\d.eE]+)")
 
+# Rows that the sign-off run meets only because ngspice drops the res_xhigh_po temperature coefficient, with the
+# point where a run with the coefficient restored misses them. The sign-off grid cannot show this, so it is held here.
+RESTORED_MISSES = {"zt_wide": "sf_rlow, 1.5 V, 125 C"}
+
+# the AGC state in which the pwd bench reads the eye
+PWD_STATE = ("pwd and the eye are read one pattern period after a DC preset at the pattern's mean, before the AGC has "
+             "settled on the data. The settled eye has less distortion and a smaller swing (TIA design note, The "
+             "attack from the dark).")
+
 PORTS = {"in": "photodiode cathode; light pulls current out of it",
          "out": "output, rising with the photocurrent",
          "agc": "AGC filter node, 0.85 of the averaged out; an external capacitor to vss slows the AGC",
@@ -85,6 +94,21 @@ def margin(limit, worst):
     return min(distances)
 
 
+def statuses(spec_names, table):
+    """Each row's status, with the restored-coefficient caveat where it applies, and the rows to name as missed."""
+    found, misses = [], []
+    for name, row in zip(spec_names, table):
+        status = row[7]
+        if not status.startswith("met"):
+            misses.append(f"``{name}``")
+        elif name in RESTORED_MISSES:
+            where = RESTORED_MISSES[name]
+            status += f" as ngspice reads the kit; fails at {where} with the resistor temperature coefficient restored"
+            misses.append(f"``{name}`` (at {where}, with the resistor temperature coefficient restored)")
+        found.append(status)
+    return found, misses
+
+
 def rst_table(title, header, rows):
     lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
     for row in [header] + rows:
@@ -141,13 +165,13 @@ def document(found, table, measured, comparison, pictures, made_from):
     worst_of = {name: f"{row[2]} {row[3]}" for name, row in zip(spec_names, table)}
     gds_hash = str(found.get("inputs", {}).get("build/gds/tarps_tia.gds", "(not in the report)"))[:12]
     feedback = tomllib.loads((ROOT / "blocks/tia/params.toml").read_text())["feedback"]["ohm"]
+    status_of, misses = statuses(spec_names, table)
     limits = []
-    for name, row in zip(spec_names, table):
-        about, limit, worst, unit, where, least, greatest, status = row
+    for name, row, status in zip(spec_names, table, status_of):
+        about, limit, worst, unit, where = row[:5]
         distance, fraction = margin(limit, float(worst))
         limits.append([f"{name}: {about}", limit, f"{worst} {unit}", where, f"{distance:+.4g} {unit} "
                        f"({fraction * 100:+.1f} %)", status])
-    misses = [f"``{name}``" for name, row in zip(spec_names, table) if not row[7].startswith("met")]
 
     pins = symbol.pins(SHEET.read_text())
     ports = [[f"``{name}``", direction, PORTS.get(name, "")] for name, direction in pins]
@@ -186,7 +210,7 @@ with the 0.6 pF photodiode on ``in`` and 100 fF on ``out``. The wide-temperature
            [[c["name"], c["process"], c["res"], c["cap"], f"{c['vdd']:g} V, {c['temp']:g} C"] for c in corners])}
 At tt, 1.5 V, 27 C the extracted block reads {tt['zt_ohm']:.0f} ohm at 10 MHz, a bandwidth of {tt['bw_mhz']:.0f} MHz,
 {tt['noise_na']:.1f} nA of integrated input noise, an input level of {tt['vin_v']:.3f} V, an AGC onset of
-{tt['onset_ua']:.1f} uA and {tt['pwd_pct']:.2f} % pulse-width distortion with data from 0 to 1 mA.
+{tt['onset_ua']:.1f} uA and {tt['pwd_pct']:.2f} % pulse-width distortion with data from 0 to 1 mA. {PWD_STATE}
 
 Specification
 -------------
@@ -211,7 +235,7 @@ Transimpedance at 10 MHz against average input current (the AGC curve):
 
 .. image:: {pictures['agc']}
 
-The eye of 622.08 Mb/s PRBS7 from 0 to 1 mA at tt, 1.5 V, 27 C, on ``out``:
+The eye of 622.08 Mb/s PRBS7 from 0 to 1 mA at tt, 1.5 V, 27 C, on ``out``. {PWD_STATE}
 
 .. image:: tarps_tia_eye.png
 

@@ -99,14 +99,14 @@ with the 0.6 pF photodiode on ``in`` and 100 fF on ``out``. The wide-temperature
 
 At tt, 1.5 V, 27 C the extracted block reads 3677 ohm at 10 MHz, a bandwidth of 705 MHz,
 114.9 nA of integrated input noise, an input level of 0.774 V, an AGC onset of
-23.0 uA and 8.69 % pulse-width distortion with data from 0 to 1 mA.
+23.0 uA and 8.69 % pulse-width distortion with data from 0 to 1 mA. pwd and the eye are read one pattern period after a DC preset at the pattern's mean, before the AGC has settled on the data. The settled eye has less distortion and a smaller swing (TIA design note, The attack from the dark).
 
 Specification
 -------------
 
 Every row of the locked specification with its worst value over all its points, where that was, and the margin to
 the nearer limit (negative past it). Stretch rows are measured and printed but bind nothing. A row missed is marked
-so in the last column, and these are missed: ``vin_shift``, ``sensitivity``, ``psrr``, ``zt_overload``, ``area``.
+so in the last column, and these are missed: ``vin_shift``, ``sensitivity``, ``psrr``, ``zt_overload``, ``area``, ``zt_wide`` (at sf_rlow, 1.5 V, 125 C, with the resistor temperature coefficient restored).
 
 .. list-table:: Specification, sign-off run
    :header-rows: 1
@@ -254,7 +254,7 @@ so in the last column, and these are missed: ``vin_shift``, ``sensitivity``, ``p
      - 2814.6 ohm
      - sf_rlow temp=125 vdd=1.5
      - +314.6 ohm (+12.6 %)
-     - met (stretch)
+     - met (stretch) as ngspice reads the kit; fails at sf_rlow, 1.5 V, 125 C with the resistor temperature coefficient restored
    * - bw_wide: bandwidth at -40 C and 125 C
      - at least 400
      - 570.33 MHz
@@ -301,7 +301,7 @@ Transimpedance at 10 MHz against average input current (the AGC curve):
 
 .. image:: tarps_tia_agc.png
 
-The eye of 622.08 Mb/s PRBS7 from 0 to 1 mA at tt, 1.5 V, 27 C, on ``out``:
+The eye of 622.08 Mb/s PRBS7 from 0 to 1 mA at tt, 1.5 V, 27 C, on ``out``. pwd and the eye are read one pattern period after a DC preset at the pattern's mean, before the AGC has settled on the data. The settled eye has less distortion and a smaller swing (TIA design note, The attack from the dark).
 
 .. image:: tarps_tia_eye.png
 

@@ -111,7 +111,7 @@ GDS, waveforms and extraction output are never committed.
 
 ## Two model gaps in ngspice
 
-ngspice drops the res_xhigh_po body temperature coefficient of the kit (tc1 near -2.5e-3 per kelvin), because the kit writes the body as a voltage-dependent resistance. Every figure that signoff simulates therefore sees the resistors at their 25 C values. At 85 C with low resistors a res_xhigh_po is about 0.72 to 0.74 of its typical value on silicon, and at 0 C with high resistors about 1.22 of it. The TIA's rows are held both ways: the `tc` bench restores the coefficient on a copy of the netlist and runs ac, agc and stb on it, and its figures are the rows zt_tc, bw_tc, pm_tc, idd_tc and onset_tc. The pwd rows are held as the kit simulates only. The crossing study (`make crossing`) runs pwd with the coefficient restored at the four worst pwd points and at the crossed and wide-temperature points, outside CI. Its first run found three phase margins under 45 deg with the coefficient restored, which a larger CCX and a wider MCX mended, and `make crossing-check` holds its weakest points in CI (`doc/tia.rst`, Crossing study and Phase margin at the crossings).
+ngspice drops the res_xhigh_po body temperature coefficient of the kit (tc1 near -2.5e-3 per kelvin), because the kit writes the body as a voltage-dependent resistance. Every figure that signoff simulates therefore sees the resistors at their 25 C values. At 85 C with low resistors a res_xhigh_po is about 0.72 to 0.74 of its typical value on silicon, and at 0 C with high resistors about 1.22 of it. The TIA's rows are held both ways: the `tc` bench restores the coefficient on a copy of the netlist and runs ac, agc and stb on it, and its figures are the rows zt_tc, bw_tc, pm_tc, idd_tc and onset_tc. The pwd rows and the wide-temperature stretch rows are held as the kit simulates only, and zt_wide fails at 125 C with the coefficient restored. The crossing study (`make crossing`) runs pwd with the coefficient restored at the four worst pwd points and at the crossed and wide-temperature points, outside CI. Its first run found three phase margins under 45 deg with the coefficient restored, which a larger CCX and a wider MCX mended, and `make crossing-check` holds its weakest points in CI (`doc/tia.rst`, Crossing study and Phase margin at the crossings).
 
 For the same reason the body has no thermal noise in ngspice. A res_xhigh_po of 12.6 kohm gave 17.4 uV of output noise from 1 MHz to 100 MHz, the noise of its two heads alone, against 144 uV for a plain 12.6 kohm resistor. The TIA's noise bench is therefore a command (`benches/tia/noise.py`): it puts beside each body a plain resistor with a conductance of minus its value, so the operating point and the response stay as they were while the body's noise comes back (`tarps.tempco.noisy`), and runs the noise deck on that copy. On the TIA at tt, 1.5 V and 27 C, before the AGC loop was drawn, this raised the integrated input noise from 52 nA to 86 nA.
 
